@@ -1,0 +1,41 @@
+# Kedrin delay-locked loop
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := refbuf pfd pump bigcap delay_line interpolator outbuf sampler div16
+
+.PHONY: all build unit signoff test run cv tuning plots pending clean
+
+all: build
+
+# every block netlists and reaches an operating point on its own
+build:
+	$(PYTHON) -m compileall -q kedrin benches
+	$(PYTHON) benches/parse_check.py $(CELLS)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: build unit signoff pending
+
+# closed loop at typical, 250 MHz, with the lock-transient plot
+run:
+	signoff sim signoff/kedrin.toml loop --corner tt
+	$(PYTHON) benches/lock_plot.py
+
+cv:
+	$(PYTHON) benches/cv_sweep.py
+
+tuning:
+	$(PYTHON) benches/tuning.py
+
+plots: cv tuning run
+
+pending:
+	@echo "== signoff/pending: open items"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Kedrin delay-locked loop: measurements, benches and the loop model."""

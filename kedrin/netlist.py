@@ -1,0 +1,72 @@
+"""Device count of a deck, with every subcircuit instance expanded."""
+
+import re
+
+
+def subcircuits(text):
+    """{name: [lines]} of the .subckt blocks in a SPICE text, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise ValueError(f"nested .subckt {words[1]} inside {current}")
+            current = words[1].lower()
+            found[current] = []
+        elif head == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            found[current].append(line)
+    if current is not None:
+        raise ValueError(f".subckt {current} has no .ends")
+    return found
+
+
+def _model(words):
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[-1].lower() if plain else ""
+
+
+def count(text, top_lines):
+    """{kind: count} for the instance lines `top_lines`, expanding the subcircuits of `text`.
+
+    Kinds: mos (kit transistors), passive (kit resistors and capacitors), wire (plain C and R)."""
+    parts = subcircuits(text)
+    totals = {"mos": 0, "passive": 0, "wire": 0}
+    cache = {}
+
+    def expand(lines, stack):
+        tally = {"mos": 0, "passive": 0, "wire": 0}
+        for line in lines:
+            words = line.split()
+            if not words or words[0][0] in "*.":
+                continue
+            letter, model = words[0][0].lower(), _model(words)
+            if letter == "x" and re.match(r"sky130_fd_pr__[np]fet", model):
+                tally["mos"] += 1
+            elif letter == "x" and model.startswith("sky130_fd_pr__"):
+                tally["passive"] += 1
+            elif letter == "x":
+                if model not in parts:
+                    raise ValueError(f"no .subckt {model}, used by {words[0]}")
+                if model in stack:
+                    raise ValueError(f".subckt {model} holds itself")
+                if model not in cache:
+                    cache[model] = expand(parts[model], stack | {model})
+                for kind in tally:
+                    tally[kind] += cache[model][kind]
+            elif letter == "m":
+                tally["mos"] += 1
+            elif letter in "rc":
+                tally["wire"] += 1
+        return tally
+
+    for kind, value in expand(top_lines, frozenset()).items():
+        totals[kind] += value
+    return totals

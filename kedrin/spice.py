@@ -1,0 +1,57 @@
+"""Run ngspice on a deck that a Python bench writes, under signoff or by hand."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .oppoint import ROOT
+
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def setting():
+    """Header, netlist and working folder: signoff's when it runs the bench, else the typical corner."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sim"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are unset: run the bench with 'signoff sim signoff/kedrin.toml BENCH'")
+    return Path(header), Path(netlist), folder
+
+
+def head(header, netlist):
+    """The include lines every bench deck starts with."""
+    return "\n".join([f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "benches" / "operating_point.spice"}"'])
+
+
+def run(text, folder, name, minutes=30):
+    """Write folder/name.sp, run it in batch, and return the log. Any ngspice error raises."""
+    deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
+    deck.write_text(text if text.rstrip().lower().endswith(".end") else text + "\n.end\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran past {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0 or ERROR.search(output):
+        found = ERROR.search(output)
+        raise SimulationError(f"{deck} failed (exit {done.returncode}): {found[0] if found else 'see ' + str(log)}")
+    return output
+
+
+def measures(log):
+    """{name: value} of the 'name = number' lines of .meas and print."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
+        found[name.lower()] = float(value)
+    return found

@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from kedrin import lock
+
+PERIOD = 4e-9
+
+
+def edges(count=200, offset=0.0):
+    return np.arange(count) * PERIOD + offset
+
+
+def test_late_feedback_is_positive():
+    _, errors = lock.phase_errors(edges(), edges(offset=30e-12)[1:-1])
+    assert errors == pytest.approx(30e-12)
+
+
+def test_early_feedback_is_negative():
+    _, errors = lock.phase_errors(edges(), edges(offset=-45e-12)[1:-1])
+    assert errors == pytest.approx(-45e-12)
+
+
+def test_nearest_edge_is_taken_either_side():
+    _, errors = lock.phase_errors(edges(), np.array([PERIOD * 10 + 1.9e-9, PERIOD * 10 + 2.1e-9]))
+    assert errors == pytest.approx([1.9e-9, -1.9e-9])
+
+
+def test_settled_and_not():
+    decay = 100e-12 * 0.9 ** np.arange(200)
+    assert lock.settled(decay)
+    assert not lock.settled(decay[:40])
+    ramp = np.arange(30) * 2e-12
+    assert not lock.settled(ramp)
+    assert not lock.settled(ramp[::-1])
+
+
+def test_ripple_in_both_orders():
+    assert lock.ripple([1e-12, 5e-12, 2e-12]) == pytest.approx(4e-12)
+    assert lock.ripple([5e-12, 1e-12, 2e-12]) == pytest.approx(4e-12)
+
+
+def test_time_constant_of_known_decay():
+    times = np.arange(300) * PERIOD
+    tau = 50e-9
+    errors = np.where(times < 100e-9, 0.0, 250e-12 * np.exp(-(times - 100e-9) / tau))
+    assert lock.time_constant(times, errors, 100e-9 - 1e-12, 0.0) == pytest.approx(tau, rel=0.02)
+    slower = np.where(times < 100e-9, 0.0, -250e-12 * np.exp(-(times - 100e-9) / (2 * tau)))
+    assert lock.time_constant(times, slower, 100e-9 - 1e-12, 0.0) == pytest.approx(2 * tau, rel=0.02)
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(ValueError):
+        lock.phase_errors([1e-9], [1e-9])
+    with pytest.raises(ValueError):
+        lock.settled([0.0] * 5)
+    with pytest.raises(ValueError):
+        lock.ripple([1.0])
+    growing = np.arange(100) * 1e-12
+    with pytest.raises(ValueError):
+        lock.time_constant(np.arange(100) * PERIOD, growing, 0, 0.0)

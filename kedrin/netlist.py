@@ -4,27 +4,25 @@ import re
 
 
 def subcircuits(text):
-    """{name: [lines]} of the .subckt blocks in a SPICE text, continuation lines joined."""
+    """{name: [lines]} of the .subckt blocks in a SPICE text, continuation lines joined; nested ones count as global."""
     text = re.sub(r"\n\+", " ", text)
-    found, current = {}, None
+    found, stack = {}, []
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            if current is not None:
-                raise ValueError(f"nested .subckt {words[1]} inside {current}")
-            current = words[1].lower()
-            found[current] = []
+            stack.append(words[1].lower())
+            found[stack[-1]] = []
         elif head == ".ends":
-            if current is None:
+            if not stack:
                 raise ValueError(".ends without .subckt")
-            current = None
-        elif current is not None:
-            found[current].append(line)
-    if current is not None:
-        raise ValueError(f".subckt {current} has no .ends")
+            stack.pop()
+        elif stack:
+            found[stack[-1]].append(line)
+    if stack:
+        raise ValueError(f".subckt {stack[-1]} has no .ends")
     return found
 
 

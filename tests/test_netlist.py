@@ -30,6 +30,11 @@ def test_missing_subcircuit_fails():
         netlist.count(TEXT, ["x1 a y vdd 0 nothing"])
 
 
+def test_nested_subcircuit_is_found():
+    nested = ".subckt outer a vss\n.subckt inner a vss\nXn a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends inner\nX1 a vss inner\nX2 a vss inner\n.ends outer\n"
+    assert netlist.count(nested, ["x1 a 0 outer"])["mos"] == 2
+
+
 def test_garbled_netlist_fails():
     with pytest.raises(ValueError):
         netlist.subcircuits(".subckt a x\nR1 x 0 1k\n")

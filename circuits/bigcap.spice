@@ -1,0 +1,25 @@
+* Floating loop-filter capacitor (BIGCAP) between vcnt and vcntb, with the common-mode caps
+.subckt bigcap vcnt vcntb vdd vss
+
+* Reversed nMOS pair, each in its own isolated p-well tied to its source/drain line. The gate then sees
+* only vd, and over W it stays in depletion at every corner (inversion flank at vd > +0.5 V, accumulation
+* below -0.85 V). Minimum length, because the bias-independent overlap and fringe share flattens the curve.
+* 130 fingers a side give about 1.13 pF floating at tt, with the grounded caps below making up 1.3 pF.
+XnA vcntb vcnt vcntb vcntb sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=130
+XnB vcnt vcntb vcnt vcnt sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=130
+
+* p-well junctions to the deep n-well on vdd, one pocket per side, 130 fingers at a 0.46 um pitch plus taps
+XpwA vcntb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=396 perim=81
+XpwB vcnt vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=396 perim=81
+* deep n-well to substrate, both pockets with their n-well rings
+Xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1045 perim=182
+
+* Grounded caps of about 0.2 pF a line give the common mode its own pole for the CMFB.
+* MIM above the MOS array, bottom plate on vss
+XcmA vss vcnt sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XcmB vss vcntb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* wire estimates, about 100 um of route a line
+Cwa vcnt vss 10f
+Cwb vcntb vss 10f
+.ends bigcap

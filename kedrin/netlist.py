@@ -46,7 +46,7 @@ def count(text, top_lines):
             if not words or words[0][0] in "*.":
                 continue
             letter, model = words[0][0].lower(), _model(words)
-            if letter == "x" and re.match(r"sky130_fd_pr__[np]fet", model):
+            if letter == "x" and re.match(r"sky130_fd_pr__(special_)?[np]fet", model):
                 tally["mos"] += 1
             elif letter == "x" and model.startswith("sky130_fd_pr__"):
                 tally["passive"] += 1

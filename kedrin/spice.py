@@ -33,7 +33,8 @@ def head(header, netlist):
 
 def run(text, folder, name, minutes=30):
     """Write folder/name.sp, run it in batch, and return the log. Any ngspice error raises."""
-    deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
+    folder = Path(folder).resolve()
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text if text.rstrip().lower().endswith(".end") else text + "\n.end\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:

@@ -5,7 +5,7 @@ from kedrin import netlist
 TEXT = """
 .subckt inv a y vdd vss
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+Xn y a vss vss sky130_fd_pr__special_nfet_01v8 w=0.5 l=0.15
 Cw y vss 1f
 .ends inv
 .subckt pair a y vdd vss

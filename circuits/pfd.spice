@@ -1,0 +1,36 @@
+* Phase-frequency detector with its start gate
+.subckt pfd ref_pfd ph8 pfd_en up dn line_en vdd vss
+
+* matched clock buffers
+* The reference passes through the same buffer and load as ph8. Without it the loop locks ph8 early by one buffer delay.
+Xbuf_ref ref_pfd vss vss vdd vdd ref_clk sky130_fd_sc_hd__buf_1
+Xbuf_ph8 ph8 vss vss vdd vdd ph8_clk sky130_fd_sc_hd__buf_1
+Cw_ref_clk ref_clk vss 2f $ wire estimate, 20 um
+Cw_ph8_clk ph8_clk vss 2f $ wire estimate, 20 um
+
+* detector flip-flops
+Xff_up ref_clk vdd reset_b vss vss vdd vdd up sky130_fd_sc_hd__dfrtp_1
+Xff_dn ph8_clk vdd reset_b vss vss vdd vdd dn sky130_fd_sc_hd__dfrtp_1
+Cw_up up vss 3f $ wire estimate, 30 um to the pump
+Cw_dn dn vss 3f $ wire estimate, 30 um to the pump
+
+* start gate
+* line_en is retimed on the reference's falling edge, so the line gate opens and closes half a period clear of any
+* rising edge. enable follows line_en one rising edge later, so the edge that opens the line is never compared,
+* and it clears at once when line_en falls.
+Xff_line ref_pfd pfd_en vdd vss vss vdd vdd line_en sky130_fd_sc_hd__dfrtn_1
+Xff_enable ref_pfd line_en line_en vss vss vdd vdd enable sky130_fd_sc_hd__dfrtp_1
+Cw_line_en line_en vss 4f $ wire estimate, 40 um to the reference buffer
+Xni enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the timing path
+Xpi enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+
+* reset gate, reset_b = !(up & dn | !enable)
+* No delay is added: the flip-flops' own reset-to-Q (155 ps at tt) and this gate make a 210 ps reset pulse.
+Xna reset_b up stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide stack, it sets the reset pulse
+Xnb stack dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ other half of the stack
+Xnc reset_b enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds reset only
+Xpa pull up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, keeps the load on Q low
+Xpb pull dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as pa
+Xpc reset_b enable_b pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ release edge, not timing-critical
+Cw_reset reset_b vss 2f $ wire estimate, 20 um to both flip-flops
+.ends pfd

@@ -9,8 +9,11 @@ XnA vcntb vcnt vcntb vcntb sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 XnB vcnt vcntb vcnt vcnt sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=130
 
 * p-well junctions to the deep n-well on vdd, one pocket per side, 130 fingers at a 0.46 um pitch plus taps
-XpwA vcntb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=396 perim=81
-XpwB vcnt vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=396 perim=81
+* They stand as capacitance estimates: 396 um2 and 81 um of junction at the kit's pw2dn parameters give 135 fF
+* at 0.9 V of reverse bias. The kit's pw2dn diode model returns non-physical currents at this area in ngspice,
+* which pulled both lines to 0.15 V at the operating point.
+Cjpa vcnt vdd 135f
+Cjpb vcntb vdd 135f
 * deep n-well to substrate, both pockets with their n-well rings
 Xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1045 perim=182
 

@@ -8,6 +8,7 @@ def subcircuits(text):
     text = re.sub(r"\n\+", " ", text)
     found, stack = {}, []
     for line in text.splitlines():
+        line = re.sub(r"(\s\$|;).*", "", line)
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -42,7 +43,7 @@ def count(text, top_lines):
     def expand(lines, stack):
         tally = {"mos": 0, "passive": 0, "wire": 0}
         for line in lines:
-            words = line.split()
+            words = re.sub(r"(\s\$|;).*", "", line).split()
             if not words or words[0][0] in "*.":
                 continue
             letter, model = words[0][0].lower(), _model(words)

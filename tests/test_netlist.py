@@ -11,7 +11,7 @@ Cw y vss 1f
 .subckt pair a y vdd vss
 X1 a m vdd vss inv
 X2 m y vdd vss inv
-Xr m vss sky130_fd_pr__res_high_po_0p35 l=2
+Xr m vss sky130_fd_pr__res_high_po_0p35 l=2 $ bias resistor, two squares
 .ends pair
 """
 

@@ -1,0 +1,287 @@
+"""Pump bench: currents and up/down match over the control window, locked-state charge, comparators, preset, CMFB."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kedrin import oppoint, pump, spice, waveform  # noqa: E402
+
+POINTS = 9
+PERIOD = 1 / oppoint.read()["fref"]
+EDGE = oppoint.read()["tedge"]
+WIDTH = 200e-12
+# the kit inverter in front of each pump input narrows a high pulse by about 20 ps
+SKEW = 20e-12
+RAMP = 10e-6
+
+DRIVER = """
+R{name} {name}_src {name}_r {{rsource}}
+X{name} {name}_r vss vss vdrv vdrv {name} sky130_fd_sc_hd__inv_1
+"""
+
+# loop filter as kit MIM (1.1 pF floating, 0.2 pF a line to vss) and the delay line's starving gates, eight a line
+LOADS = """
+Xcf{tag} {vcnt} {vcntb} sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+Xca{tag} {vcnt} vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xcb{tag} {vcntb} vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+""" + "".join(f"Xn{{tag}}{k} vss {{vcnt}} vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+              f"Xp{{tag}}{k} vdd{{tag}} {{vcntb}} vdd{{tag}} vdd{{tag}} sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+              for k in range(8))
+
+
+def driver(name):
+    return DRIVER.format(name=name)
+
+
+ROW = ("let line = i(vla)\n  let lineb = i(vlb)\n  let vd = v(bvcnt) - v(bvcntb)\n"
+       "  let common = (v(bvcnt) + v(bvcntb))/2 - v(vddb)/2\n"
+       "  echo row $point {state} $&line $&lineb $&vd $&common")
+
+
+def dc_deck(header, netlist):
+    """Deck A holds both lines, deck B holds only vd and lets the CMFB set the common mode."""
+    points = " ".join(f"{value:.6f}" for value in np.linspace(-1, 1, POINTS))
+    return f"""* Pump bench, currents and common mode over the control window
+{spice.head(header, netlist)}
+.param vdpoint=0 upon=0 downon=0
+
+* supplies
+Vdrv vdrv 0 {{vdd}}
+Vdda vdda 0 {{vdd}}
+Vddb vddb 0 {{vdd}}
+Vss vss 0 0
+
+* switch drives through kit inverters
+Vup up_src 0 {{vdd*(1-upon)}}
+Vdn dn_src 0 {{vdd*(1-downon)}}
+Vpr pr_src 0 {{vdd}}
+{driver("up")}{driver("dn")}{driver("pr")}
+* A: both lines held
+Vla vcnta vss {{vcm*vdd/1.8 + vdpoint*vwin/2}}
+Vlb vcntba vss {{vcm*vdd/1.8 - vdpoint*vwin/2}}
+Xa up dn pr vcnta vcntba fasta slowa vdda vss pump
+
+* B: vd held, common mode free
+Vvd bvcnt bvcntb {{vdpoint*vwin}}
+Xb up dn pr bvcnt bvcntb fastb slowb vddb vss pump
+Xcab bvcnt vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xcbb bvcntb vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+.control
+set num_threads=1
+foreach point {points}
+  alterparam vdpoint = $point
+  alterparam upon = 0
+  alterparam downon = 0
+  reset
+  op
+  {ROW.format(state=0)}
+  alterparam upon = 1
+  reset
+  op
+  {ROW.format(state=1)}
+  alterparam upon = 0
+  alterparam downon = 1
+  reset
+  op
+  {ROW.format(state=2)}
+end
+
+.endc
+"""
+
+
+def tran_deck(header, netlist):
+    """X1 and X4 locked pulses at vd = 0 and +vwin, X2 common-mode current step, X3 preset from a low vd."""
+    start = 10e-9
+    pulses = []
+    for cycle in range(12):
+        edge = start + cycle * PERIOD
+        pulses += [(edge, 1), (edge + EDGE, 0), (edge + WIDTH + SKEW, 0), (edge + WIDTH + SKEW + EDGE, 1)]
+    locked = " ".join(f"{time * 1e9:.4f}n {{vdd*{level}}}" for time, level in pulses)
+    return f"""* Pump bench, locked charge, CMFB step and preset
+{spice.head(header, netlist)}
+.option method=trap
+
+* supplies
+Vdrv vdrv 0 {{vdd}}
+Vdd1 vdd1 0 {{vdd}}
+Vdd2 vdd2 0 {{vdd}}
+Vdd3 vdd3 0 {{vdd}}
+Vdd4 vdd4 0 {{vdd}}
+Vss vss 0 0
+
+* X1: up and down pulsed together, vd held at 0
+Vup1 up1_src 0 pwl(0 {{vdd}} {locked})
+Vdn1 dn1_src 0 pwl(0 {{vdd}} {locked})
+Vpr1 pr1_src 0 {{vdd}}
+{driver("up1")}{driver("dn1")}{driver("pr1")}
+Vvd1 vcnt1 vcntb1 0
+X1 up1 dn1 pr1 vcnt1 vcntb1 fast1 slow1 vdd1 vss pump
+{LOADS.format(tag="1", vcnt="vcnt1", vcntb="vcntb1")}
+
+* X4: the same pulses at the window's fast edge
+Vup4 up4_src 0 pwl(0 {{vdd}} {locked})
+Vdn4 dn4_src 0 pwl(0 {{vdd}} {locked})
+{driver("up4")}{driver("dn4")}
+Vvd4 vcnt4 vcntb4 {{vwin}}
+X4 up4 dn4 pr1 vcnt4 vcntb4 fast4 slow4 vdd4 vss pump
+{LOADS.format(tag="4", vcnt="vcnt4", vcntb="vcntb4")}
+
+* X2: common-mode current step at vd = 0
+Vidle idle_src 0 {{vdd}}
+{driver("idle")}
+Vvd2 vcnt2 vcntb2 0
+X2 idle idle idle vcnt2 vcntb2 fast2 slow2 vdd2 vss pump
+{LOADS.format(tag="2", vcnt="vcnt2", vcntb="vcntb2")}
+Ikicka vss vcnt2 pwl(0 0 60n 0 60.1n 2u 160n 2u 160.1n 0)
+Ikickb vss vcntb2 pwl(0 0 60n 0 60.1n 2u 160n 2u 160.1n 0)
+
+* X3: down held to push vd low, then preset
+Vup3 up3_src 0 {{vdd}}
+Vdn3 dn3_src 0 pwl(0 {{vdd}} 5n {{vdd}} 5.06n 0 45n 0 45.06n {{vdd}})
+Vpr3 pr3_src 0 pwl(0 {{vdd}} 50n {{vdd}} 50.06n 0 150n 0 150.06n {{vdd}})
+{driver("up3")}{driver("dn3")}{driver("pr3")}
+X3 up3 dn3 pr3 vcnt3 vcntb3 fast3 slow3 vdd3 vss pump
+{LOADS.format(tag="3", vcnt="vcnt3", vcntb="vcntb3")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 200n
+let vd3 = v(vcnt3) - v(vcntb3)
+let cm2 = (v(vcnt2) + v(vcntb2))/2 - v(vdd2)/2
+let p1 = -i(vdd1)*v(vdd1)
+wrdata fast.txt i(vvd1) i(vvd4) v(up1) v(dn1) v(vdd1) p1 vd3 cm2
+.endc
+"""
+
+
+def trip_deck(header, netlist, window):
+    """vd ramped slowly across each threshold and back, 10 mV/us, so the comparators' delay moves the trips little."""
+    span = 0.05
+    corners = [(0, 0), (1e-6, window - span), (1e-6 + RAMP, window + span), (1e-6 + 2 * RAMP, window - span),
+               (2e-6 + 2 * RAMP, -window + span), (2e-6 + 3 * RAMP, -window - span), (2e-6 + 4 * RAMP, -window + span)]
+    ramp = " ".join(f"{time * 1e6:.3f}u {value:.5f}" for time, value in corners)
+    return f"""* Pump bench, comparator trips on slow ramps
+{spice.head(header, netlist)}
+.option method=trap
+
+* supplies
+Vdrv vdrv 0 {{vdd}}
+Vddc vddc 0 {{vdd}}
+Vss vss 0 0
+
+* pumps and preset idle
+Vidle idle_src 0 {{vdd}}
+{driver("idle")}
+* vd forced, common mode from the CMFB
+Vvd vcnt vcntb pwl({ramp})
+X1 idle idle idle vcnt vcntb fast slow vddc vss pump
+{LOADS.format(tag="c", vcnt="vcnt", vcntb="vcntb")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20n {(2e-6 + 4 * RAMP) * 1e6:.3f}u
+let vd = v(vcnt) - v(vcntb)
+wrdata trips.txt vd v(fast) v(slow) v(vddc)
+.endc
+"""
+
+
+def dc_rows(log):
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["row"]:
+            if len(words) != 7:
+                raise spice.SimulationError(f"garbled row in the DC run: {line!r}")
+            rows.append([float(word) for word in words[1:]])
+    if len(rows) != 3 * POINTS:
+        raise spice.SimulationError(f"the DC run gave {len(rows)} rows, not {3 * POINTS}")
+    return np.array(rows)
+
+
+def main():
+    header, netlist, folder = spice.setting()
+    values = oppoint.read()
+    window = values["vwin"]
+
+    # currents and common mode over W
+    log = spice.run(dc_deck(header, netlist), folder, "pump_dc")
+    rows = dc_rows(log)
+    table = {state: rows[rows[:, 1] == state] for state in (0, 1, 2)}
+    vd = table[0][:, 4]
+    _, i_up, i_down, mismatch = pump.line_currents(vd, table[0][:, 2:4], table[1][:, 2:4], table[2][:, 2:4], window)
+    vcm_error = np.abs(rows[:, 5]).max()
+    leak = np.abs(table[0][:, 2] - table[0][:, 3]).max() / 2
+
+    # locked charge, preset and CMFB step
+    spice.run(tran_deck(header, netlist), folder, "pump_tran")
+    time, fast = waveform.load(Path(folder) / "fast.txt")
+    start = 10e-9 + 4 * PERIOD
+    stop = start + 6 * PERIOD
+    net_charge = pump.charge_per_cycle(time, fast["i(vvd1)"], start, stop, PERIOD)
+    edge_charge = pump.charge_per_cycle(time, fast["i(vvd4)"], start, stop, PERIOD)
+    half = fast["v(vdd1)"].mean() / 2
+    up_width = waveform.crossings(time, fast["v(up1)"], half, "fall")[5] - waveform.crossings(time, fast["v(up1)"], half, "rise")[5]
+    power = waveform.average(time, fast["p1"], start, stop)
+    preset_vd = waveform.average(time, fast["vd3"], 140e-9, 150e-9)
+    released_vd = waveform.average(time, fast["vd3"], 190e-9, 200e-9)
+    settle = pump.settling(time, fast["vd3"], 50e-9, 150e-9, preset_vd, 0.01)
+    kick = fast["cm2"]
+    base = waveform.average(time, kick, 50e-9, 60e-9)
+    moved = waveform.average(time, kick, 150e-9, 160e-9) - base
+    tau = waveform.crossings(time, kick - base, 0.632 * moved, "rise")[0] - 60e-9
+    overshoot = 100 * ((kick[(time > 60e-9) & (time < 160e-9)] - base).max() / moved - 1)
+
+    # comparator trips
+    spice.run(trip_deck(header, netlist, window), folder, "pump_trips")
+    time, ramp = waveform.load(Path(folder) / "trips.txt")
+    half = ramp["v(vddc)"].mean() / 2
+    fast_rise, fast_fall = pump.trips(time, ramp["vd"], ramp["v(fast)"], half)
+    slow_rise, slow_fall = pump.trips(time, ramp["vd"], ramp["v(slow)"], half)
+    if not fast_rise.size == fast_fall.size == slow_rise.size == slow_fall.size == 1:
+        raise spice.SimulationError("a comparator chattered on the slow ramp")
+    fast_rise, fast_fall, slow_rise, slow_fall = (float(edge[0]) for edge in (fast_rise, fast_fall, slow_rise, slow_fall))
+
+    figures = {
+        "i_up_min_ua": i_up.min() * 1e6,
+        "i_up_max_ua": i_up.max() * 1e6,
+        "i_dn_min_ua": i_down.min() * 1e6,
+        "i_dn_max_ua": i_down.max() * 1e6,
+        "mismatch_max_pct": mismatch.max(),
+        "net_charge_fc": net_charge * 1e15,
+        "net_charge_edge_fc": edge_charge * 1e15,
+        "vd_fast_mv": pump.inner([fast_rise, fast_fall], "fast") * 1e3,
+        "vd_slow_mv": pump.inner([slow_rise, slow_fall], "slow") * 1e3,
+        "vd_fast_rise_mv": fast_rise * 1e3,
+        "vd_fast_fall_mv": fast_fall * 1e3,
+        "vd_slow_rise_mv": slow_rise * 1e3,
+        "vd_slow_fall_mv": slow_fall * 1e3,
+        "preset_vd_mv": preset_vd * 1e3,
+        "preset_settle_ns": (settle - 50e-9) * 1e9,
+        "preset_released_vd_mv": released_vd * 1e3,
+        "vcm_error_mv": vcm_error * 1e3,
+        "leak_na": leak * 1e9,
+        "cmfb_bandwidth_mhz": 1 / (2 * np.pi * tau) / 1e6,
+        "cmfb_overshoot_pct": overshoot,
+        "pump_power_uw": power * 1e6,
+        "up_width_ps": up_width * 1e12,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"{name} could not be measured")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

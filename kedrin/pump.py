@@ -1,0 +1,89 @@
+"""Charge-pump measurements: line currents and their match, charge per cycle, comparator trips."""
+
+import numpy as np
+
+from . import waveform
+
+
+def _table(values, points, name):
+    array = np.asarray(values, float)
+    if array.shape != (points, 2):
+        raise ValueError(f"{name} must hold one (vcnt, vcntb) pair for each of the {points} vd points")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds nan or inf")
+    return array
+
+
+def line_currents(vd, idle, up, down, window):
+    """Pump currents on each line from the holding sources' currents (A, positive into the line).
+
+    idle, up and down are (points, 2) arrays of the currents that the pump drives into vcnt and vcntb
+    with no switch, the up switch and the down switch held on. Returns (vd, i_up, i_down, mismatch_pct),
+    each current as a positive magnitude and the mismatch as |I_up - I_down| / mean, column 0 vcnt, 1 vcntb.
+    """
+    vd = np.asarray(vd, float)
+    if vd.ndim != 1 or vd.size < 5:
+        raise ValueError("the window needs five vd points or more")
+    if np.any(np.diff(vd) <= 0):
+        raise ValueError("vd points must rise")
+    if vd[0] > -window + 1e-9 or vd[-1] < window - 1e-9:
+        raise ValueError(f"vd points {vd[0]:g} to {vd[-1]:g} V do not span the window of +-{window:g} V")
+    idle, up, down = (_table(values, vd.size, name) for values, name in ((idle, "idle"), (up, "up"), (down, "down")))
+
+    # up sources into vcnt and sinks from vcntb, down the opposite
+    i_up = (up - idle) * np.array([1.0, -1.0])
+    i_down = (down - idle) * np.array([-1.0, 1.0])
+    if np.any(i_up <= 0) or np.any(i_down <= 0):
+        raise ValueError("a switch held on moved a line the wrong way or not at all")
+    mismatch = 100 * np.abs(i_up - i_down) / ((i_up + i_down) / 2)
+    return vd, i_up, i_down, mismatch
+
+
+def charge_per_cycle(time, current, start, stop, period):
+    """Mean charge per cycle of current between start and stop, which must span whole cycles."""
+    cycles = (stop - start) / period
+    if cycles < 1 or abs(cycles - round(cycles)) > 1e-3:
+        raise ValueError(f"{start:g} to {stop:g} s is not a whole number of {period:g} s cycles")
+    return waveform.average(time, current, start, stop) * (stop - start) / round(cycles)
+
+
+def settling(time, value, start, stop, target, tolerance):
+    """Time of the last sample in start..stop outside target +- tolerance, or start if none is; fails if that is the window's end."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise ValueError("time and value must be equal, finite arrays")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise ValueError(f"no samples between {start:g} and {stop:g} s")
+    outside = np.nonzero(inside & (np.abs(value - target) > tolerance))[0]
+    if outside.size == 0:
+        return float(start)
+    if outside[-1] == np.nonzero(inside)[0][-1]:
+        raise ValueError(f"the waveform is still outside {target:g} +- {tolerance:g} at {stop:g} s")
+    return float(time[outside[-1]])
+
+
+def trips(time, vd, output, level):
+    """vd at the comparator's rising and falling output edges, each as an array."""
+    time, vd, output = (np.asarray(values, float) for values in (time, vd, output))
+    if not time.shape == vd.shape == output.shape:
+        raise ValueError("time, vd and output must be equal arrays")
+    found = {}
+    for edge in ("rise", "fall"):
+        when = waveform.crossings(time, output, level, edge)
+        if when.size == 0:
+            raise ValueError(f"the comparator output never crosses {level:g} V on a {edge}")
+        found[edge] = np.interp(when, time, vd)
+    return found["rise"], found["fall"]
+
+
+def inner(trip_points, side):
+    """The trip point nearest vd = 0, which narrows the window most: the lowest on the fast side, the highest on the slow side."""
+    points = np.asarray(trip_points, float).ravel()
+    if points.size == 0 or not np.all(np.isfinite(points)):
+        raise ValueError("no trip points")
+    if side == "fast":
+        return float(points.min())
+    if side == "slow":
+        return float(points.max())
+    raise ValueError(f"side must be fast or slow, not {side!r}")

@@ -1,0 +1,206 @@
+"""Line bench: delay against vd for the four bands, the band table, and the taps at a 250 MHz lock."""
+
+import csv
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kedrin import line, oppoint, spice, waveform  # noqa: E402
+
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = ["inv_1", "inv_2", "dfxtp_1", "buf_1"]
+BANDS = range(4)
+STEPS = 11
+TAPS = line.TAPS
+
+
+def loads():
+    """Stand-in loads of every tap: two interpolator inputs, a code-latch clock, a sampler D and the ph8 buffer."""
+    text = []
+    for k, tap in enumerate(TAPS, 1):
+        text += [f"Xia{k} {tap} 0 0 vdd vdd ya{k} sky130_fd_sc_hd__inv_2",
+                 f"Xib{k} {tap} 0 0 vdd vdd yb{k} sky130_fd_sc_hd__inv_2",
+                 f"Xic{k} {tap} 0 0 vdd vdd yc{k} sky130_fd_sc_hd__inv_1",
+                 f"Xff{k} refclk {tap} 0 0 vdd vdd q{k} sky130_fd_sc_hd__dfxtp_1",
+                 f"Xbf{k} {tap} 0 0 vdd vdd yd{k} sky130_fd_sc_hd__buf_1",
+                 f"Cya{k} ya{k} 0 5f", f"Cyb{k} yb{k} 0 5f", f"Cyc{k} yc{k} 0 3f", f"Cq{k} q{k} 0 3f", f"Cyd{k} yd{k} 0 5f",
+                 f"Cwt{k} {tap} 0 10f $ wire estimate, 100 um of tap route to the interpolators"]
+    return "\n".join(text)
+
+
+def kit_cells(netlist, folder):
+    """The load cells that the cell netlist lacks, read from the PDK's own library into the run folder."""
+    defined = re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())
+    wanted = [f"sky130_fd_sc_hd__{cell}" for cell in CELLS if f"sky130_fd_sc_hd__{cell}" not in map(str.lower, defined)]
+    found = {}
+    for block in re.findall(r"(?ims)^\.subckt\s+.*?^\.ends", LIBRARY.read_text()):
+        name = block.split()[1]
+        if name in wanted:
+            found[name] = block
+    missing = set(wanted) - set(found)
+    if missing:
+        raise ValueError(f"{LIBRARY} lacks {sorted(missing)}")
+    path = Path(folder) / "line_kit_cells.spice"
+    path.write_text("* kit cells for the line bench loads\n" + "\n".join(found[name] for name in wanted) + "\n")
+    return path
+
+
+def deck(header, netlist, source, params, control):
+    """A bench deck around the line. The line has its own supply so that its power can be read alone."""
+    setting = " ".join(f"{name}={value:g}" for name, value in params.items())
+    return f"""* line bench
+{spice.head(header, netlist)}
+.include "line_kit_cells.spice"
+.param {setting}
+.param vcmv={{vcm*vdd/1.8}}
+
+vdd vdd 0 {{vdd}}
+vline vline 0 {{vdd}}
+vcnt vcnt 0 {{vcmv+vd/2}}
+vcntb vcntb 0 {{vcmv-vd/2}}
+
+* band bits from the controller's cells
+vb0 b0n 0 {{vdd*(1-bit0)}}
+vb1 b1n 0 {{vdd*(1-bit1)}}
+Xb0 b0n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+Xb1 b1n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+
+* reference into the line and the sampler clock
+vsrc src 0 {source}
+rin src in {{rsource}}
+rclk src refclk {{rsource}}
+
+Xline in vcnt vcntb band0 band1 {" ".join(TAPS)} vline 0 delay_line
+{loads()}
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{control}
+.endc
+.end
+"""
+
+
+def sweep(header, netlist, folder, values):
+    """One run over every band and vd point with an isolated rising and falling edge each."""
+    width = 13e-9
+    source = f"pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {width:g} {4 * width:g})"
+    vds = np.linspace(-values["vwin"], values["vwin"], STEPS)
+    steps, names = [], {}
+    for band in BANDS:
+        for index, vd in enumerate(vds):
+            name = f"sweep_b{band}_v{index}.txt"
+            names[band, index] = Path(folder) / name
+            steps += [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}", f"alterparam vd={vd:.6f}", "reset",
+                      f"tran 2p {2 * width + 1e-9:g} 0 20p", f"wrdata {name} v(in) {' '.join(f'v({tap})' for tap in TAPS)}",
+                      "destroy all"]
+    for path in names.values():
+        path.unlink(missing_ok=True)
+    spice.run(deck(header, netlist, source, dict(bit0=0, bit1=0, vd=0), "\n".join(steps)), folder, "sweep")
+    table = {}
+    for band in BANDS:
+        for index in range(STEPS):
+            time, waves = waveform.load(names[band, index])
+            table[band, index] = line.edge_delays(time, waves, values["vdd"] / 2)
+    return vds, table
+
+
+def locked(header, netlist, folder, values, band, vd, gain, tries=3):
+    """Periodic run at fref with the line near D = T, vd corrected by the local gain. Returns the last try's figures."""
+    period = 1 / values["fref"]
+    source = f"pulse(0 {{vdd}} 0.5n {{tedge}} {{tedge}} {period / 2 - values['tedge']:g} {period:g})"
+    cycles = 10
+    for attempt in range(tries):
+        name = f"lock{attempt}.txt"
+        (Path(folder) / name).unlink(missing_ok=True)
+        control = "\n".join([f"tran 2p {cycles * period + 0.5e-9:g} 0 {period / 80:g}",
+                             f"wrdata {name} v(in) {' '.join(f'v({tap})' for tap in TAPS)} i(vline)"])
+        spice.run(deck(header, netlist, source, dict(bit0=band & 1, bit1=band >> 1, vd=vd), control), folder, f"lock{attempt}")
+        time, waves = waveform.load(Path(folder) / name)
+        error, delay, spacings = line.spacing_error(time, waves, values["vdd"] / 2, period)
+        stop = time[-1]
+        power = -values["vdd"] * waveform.average(time, waves["i(vline)"], stop - 4 * period, stop)
+        yield dict(vd=vd, delay=delay, error=error, power=power, spacings=spacings)
+        if abs(delay - period) < 3e-12:
+            return
+        vd = vd + np.log(delay / period) / gain
+
+
+def main():
+    header, netlist, folder = spice.setting()
+    values = oppoint.read()
+    values["vdd"] = float(os.environ.get("SIGNOFF_VDD", 1.8))
+    kit_cells(netlist, folder)
+    vds, table = sweep(header, netlist, folder, values)
+
+    rise = {band: np.array([table[band, i]["rise"][-1] for i in range(STEPS)]) for band in BANDS}
+    fall = {band: np.array([table[band, i]["fall"][-1] for i in range(STEPS)]) for band in BANDS}
+    ranges = {band: line.band_range(vds, rise[band], values["vlock"]) for band in BANDS}
+    overlaps = [line.overlap_pct(ranges[band], ranges[band + 1]) for band in list(BANDS)[:-1]]
+    ratios = [line.band_ratio(vds, rise[band], values["vwin"]) for band in BANDS]
+    gains = {band: line.delay_gain(vds, rise[band], values["vwin"]) for band in BANDS}
+    duties = [line.duty_pct(rise[band][i], fall[band][i], rise[band][i]) for band in BANDS for i in (0, STEPS - 1)]
+    stages = [d / 8 for band in BANDS for d in rise[band]]
+
+    with open(Path(folder) / "line_table.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vd", "delay_rise_s", "delay_fall_s"])
+        for band in BANDS:
+            for i, vd in enumerate(vds):
+                writer.writerow([band, f"{vd:.4f}", f"{rise[band][i]:.6e}", f"{fall[band][i]:.6e}"])
+
+    # 250 MHz lock point: the band whose inner window holds T nearest its middle
+    period = 1 / values["fref"]
+    inner = np.linspace(-values["vlock"], values["vlock"], 41)
+    best = None
+    for band in BANDS:
+        curve = np.interp(inner, vds, rise[band])
+        if curve.min() <= period <= curve.max():
+            vd = float(np.interp(period, curve[::-1], inner[::-1]))
+            if best is None or abs(vd) < abs(best[1]):
+                best = (band, vd)
+    if best is None:
+        raise SystemExit("no band holds the 250 MHz lock point inside the inner window")
+    lock_band, vd = best
+    gain = float(np.interp(vd, vds, gains[lock_band]))
+    lock = list(locked(header, netlist, folder, values, lock_band, vd, gain))[-1]
+
+    for band in BANDS:
+        print(f"band {band}: {ranges[band][0] / 1e6:.1f} to {ranges[band][1] / 1e6:.1f} MHz, ratio over W {ratios[band]:.3f}, "
+              f"k {gains[band].min():.2f} to {gains[band].max():.2f} /V, D {rise[band].min() * 1e9:.3f} to {rise[band].max() * 1e9:.3f} ns")
+    print(f"lock point: band {lock_band}, vd {lock['vd']:.4f} V, D {lock['delay'] * 1e9:.4f} ns, "
+          f"spacings {' '.join(f'{s * 1e12:.1f}' for s in lock['spacings'])} ps")
+    print(f"fmin_mhz = {min(r[0] for r in ranges.values()) / 1e6:.2f}")
+    print(f"fmax_mhz = {max(r[1] for r in ranges.values()) / 1e6:.2f}")
+    print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"band_ratio_max = {max(ratios):.4f}")
+    print(f"k_min = {min(g.min() for g in gains.values()):.3f}")
+    print(f"k_max = {max(g.max() for g in gains.values()):.3f}")
+    for band in BANDS:
+        print(f"k_band{band}_min = {gains[band].min():.3f}")
+        print(f"k_band{band}_max = {gains[band].max():.3f}")
+        print(f"band{band}_fmin_mhz = {ranges[band][0] / 1e6:.2f}")
+        print(f"band{band}_fmax_mhz = {ranges[band][1] / 1e6:.2f}")
+    print(f"ph8_duty_min_pct = {min(duties):.2f}")
+    print(f"ph8_duty_max_pct = {max(duties):.2f}")
+    print(f"stage_delay_min_ps = {min(stages) * 1e12:.1f}")
+    print(f"stage_delay_max_ps = {max(stages) * 1e12:.1f}")
+    print(f"untrimmed_spacing_ps = {lock['error'] * 1e12:.2f}")
+    print(f"line_power_mw = {lock['power'] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, FileNotFoundError) as error:
+        print(f"line bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

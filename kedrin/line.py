@@ -1,0 +1,112 @@
+"""Delay-line figures: edge delays, the band table, overlap, delay gain and tap spacing."""
+
+import numpy as np
+
+from . import waveform
+
+TAPS = [f"ph{k}" for k in range(1, 9)]
+
+
+def edge_delays(time, waves, level):
+    """Delay from the first rising and the first falling edge of v(in) to the same edge of every tap.
+
+    Returns {"rise": [8 delays], "fall": [8 delays]} in seconds. A tap that never follows raises.
+    """
+    delays = {}
+    for edge in ("rise", "fall"):
+        starts = waveform.crossings(time, waves["v(in)"], level, edge)
+        if starts.size < 1:
+            raise ValueError(f"input has no {edge} edge")
+        row = []
+        for tap in TAPS:
+            ends = waveform.crossings(time, waves[f"v({tap})"], level, edge)
+            delay = waveform.following(starts[:1], ends)[0]
+            if not np.isfinite(delay):
+                raise ValueError(f"{tap} has no {edge} edge after the input's")
+            row.append(delay)
+        if np.any(np.diff(row) <= 0):
+            raise ValueError(f"tap {edge} edges are out of order: {np.array(row) * 1e12} ps")
+        delays[edge] = row
+    return delays
+
+
+def window_values(vd, values, low, high):
+    """Values at low and high and at every sample between them, linearly interpolated at the ends."""
+    vd, values = np.asarray(vd, float), np.asarray(values, float)
+    if vd.size < 2 or vd.shape != values.shape or np.any(np.diff(vd) <= 0):
+        raise ValueError("vd must rise and match the values")
+    if low < vd[0] - 1e-9 or high > vd[-1] + 1e-9:
+        raise ValueError(f"window {low} to {high} V lies outside the sweep {vd[0]} to {vd[-1]} V")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("delays must be positive numbers")
+    inside = values[(vd > low) & (vd < high)]
+    return np.concatenate([[np.interp(low, vd, values)], inside, [np.interp(high, vd, values)]])
+
+
+def band_range(vd, delay, vlock):
+    """(fmin, fmax) of one band in Hz over vd from -vlock to +vlock."""
+    span = window_values(vd, delay, -vlock, vlock)
+    return 1.0 / span.max(), 1.0 / span.min()
+
+
+def overlap_pct(faster, slower):
+    """Shared frequency range of two bands over the narrower band's range, in percent.
+
+    Each band is (fmin, fmax). No shared range gives a negative figure: the gap over the narrower range.
+    """
+    (low_a, high_a), (low_b, high_b) = faster, slower
+    if high_a <= low_a or high_b <= low_b:
+        raise ValueError("a band's fmax must exceed its fmin")
+    shared = min(high_a, high_b) - max(low_a, low_b)
+    return 100.0 * shared / min(high_a - low_a, high_b - low_b)
+
+
+def band_ratio(vd, delay, vwin):
+    """Slowest over fastest line delay of one band over vd from -vwin to +vwin."""
+    span = window_values(vd, delay, -vwin, vwin)
+    return span.max() / span.min()
+
+
+def delay_gain(vd, delay, vwin):
+    """Relative delay gain -(1/D) dD/dvd in 1/V at each sample inside the window, by centred differences.
+
+    The sign is turned so that a delay falling with vd gives a positive gain.
+    """
+    vd, delay = np.asarray(vd, float), np.asarray(delay, float)
+    window_values(vd, delay, -vwin, vwin)
+    slope = np.gradient(np.log(delay), vd)
+    inside = (vd >= -vwin - 1e-9) & (vd <= vwin + 1e-9)
+    return -slope[inside]
+
+
+def duty_pct(rise, fall, period):
+    """Duty cycle of a tap for a 50 % input of the given period, from its rise and fall delays."""
+    if period <= 0:
+        raise ValueError("period must be positive")
+    return 50.0 + 100.0 * (fall - rise) / period
+
+
+def spacing_error(time, waves, level, period):
+    """Worst |spacing - T/8| over the eight tap spacings of the last whole cycle, the line delay and the spacings, in seconds.
+
+    Each tap's edge is the first after the previous tap's, because at lock ph8 lands on the next input edge.
+    The eighth spacing runs from ph8 to the next ph1 edge, and the line delay runs from in to ph8.
+    """
+    starts = waveform.crossings(time, waves["v(in)"], level, "rise")
+    if starts.size < 3:
+        raise ValueError("the periodic run needs three input edges or more")
+    start = starts[-3]
+    edges = []
+    for tap in TAPS:
+        found = waveform.following([edges[-1] if edges else start], waveform.crossings(time, waves[f"v({tap})"], level, "rise"))[0]
+        if not np.isfinite(found):
+            raise ValueError(f"{tap} has no rising edge in the last cycles")
+        edges.append(found + (edges[-1] if edges else start))
+    ph1 = waveform.crossings(time, waves["v(ph1)"], level, "rise")
+    later = ph1[ph1 > edges[-1]]
+    if later.size == 0:
+        raise ValueError("no ph1 edge follows ph8")
+    spacings = np.diff(edges + [later[0]])
+    if np.any(spacings <= 0):
+        raise ValueError("taps are out of order")
+    return float(np.max(np.abs(spacings - period / 8))), edges[-1] - start, spacings

@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+from kedrin import line
+
+VD = np.linspace(-0.25, 0.25, 11)
+
+
+def ramp_waves(rise_delays, fall_delays, start=1e-9, width=10e-9, edge=50e-12):
+    """Ideal trapezoids: in rises at start, falls at start + width, each tap follows by its own delays."""
+    time = np.linspace(0, 30e-9, 30001)
+
+    def pulse(rise_at, fall_at):
+        up = np.clip((time - rise_at) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall_at) / edge + 0.5, 0, 1)
+        return 1.8 * (up - down)
+
+    waves = {"v(in)": pulse(start, start + width)}
+    for k, tap in enumerate(line.TAPS):
+        waves[f"v({tap})"] = pulse(start + rise_delays[k], start + width + fall_delays[k])
+    return time, waves
+
+
+def test_edge_delays_known():
+    rise = [0.5e-9 * (k + 1) for k in range(8)]
+    fall = [0.45e-9 * (k + 1) for k in range(8)]
+    delays = line.edge_delays(*ramp_waves(rise, fall), 0.9)
+    assert delays["rise"] == pytest.approx(rise, abs=2e-12)
+    assert delays["fall"] == pytest.approx(fall, abs=2e-12)
+
+
+def test_edge_delays_missing_tap():
+    time, waves = ramp_waves([0.5e-9 * (k + 1) for k in range(8)], [0.5e-9 * (k + 1) for k in range(8)])
+    waves["v(ph5)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        line.edge_delays(time, waves, 0.9)
+    del waves["v(ph5)"]
+    with pytest.raises(KeyError):
+        line.edge_delays(time, waves, 0.9)
+
+
+def test_band_range_uses_inner_window():
+    delay = 4e-9 * np.exp(-0.9 * VD)
+    low, high = line.band_range(VD, delay, 0.2)
+    assert low == pytest.approx(1 / (4e-9 * np.exp(0.18)), rel=1e-3)
+    assert high == pytest.approx(1 / (4e-9 * np.exp(-0.18)), rel=1e-3)
+
+
+def test_band_ratio_and_gain():
+    delay = 4e-9 * np.exp(-0.9 * VD)
+    assert line.band_ratio(VD, delay, 0.25) == pytest.approx(np.exp(0.45), rel=1e-6)
+    gain = line.delay_gain(VD, delay, 0.25)
+    assert gain == pytest.approx(np.full(VD.size, 0.9), rel=1e-6)
+    assert np.all(line.delay_gain(VD, delay[::-1], 0.25) < 0)
+
+
+def test_overlap_definition_both_orders():
+    wide, narrow = (200e6, 300e6), (280e6, 330e6)
+    assert line.overlap_pct(wide, narrow) == pytest.approx(40.0)
+    assert line.overlap_pct(narrow, wide) == pytest.approx(40.0)
+    assert line.overlap_pct((200e6, 250e6), (260e6, 300e6)) == pytest.approx(-25.0)
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(ValueError):
+        line.band_range(VD, np.full(VD.size, np.nan), 0.2)
+    with pytest.raises(ValueError):
+        line.band_range(VD[::-1], np.ones(VD.size), 0.2)
+    with pytest.raises(ValueError):
+        line.band_ratio(VD, np.ones(VD.size), 0.3)
+    with pytest.raises(ValueError):
+        line.overlap_pct((300e6, 200e6), (200e6, 250e6))
+
+
+def test_duty():
+    assert line.duty_pct(4e-9, 3.8e-9, 4e-9) == pytest.approx(45.0)
+    assert line.duty_pct(3.8e-9, 4e-9, 4e-9) == pytest.approx(55.0)
+    with pytest.raises(ValueError):
+        line.duty_pct(4e-9, 4e-9, 0)
+
+
+def periodic(offsets, period=4e-9, cycles=6, edge=50e-12):
+    time = np.linspace(0, cycles * period, cycles * 4000 + 1)
+
+    def clock(shift):
+        phase = np.mod(time - shift, period)
+        return np.where(phase < period / 2, 1.8, 0.0) if edge == 0 else 1.8 * (
+            np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1))
+
+    waves = {"v(in)": clock(0.5e-9)}
+    for k, tap in enumerate(line.TAPS):
+        waves[f"v({tap})"] = clock(0.5e-9 + offsets[k])
+    return time, waves
+
+
+def test_spacing_error_finds_worst():
+    ideal = [0.5e-9 * (k + 1) for k in range(8)]
+    error, delay, spacings = line.spacing_error(*periodic(ideal), 0.9, 4e-9)
+    assert spacings == pytest.approx(np.full(8, 0.5e-9), abs=2e-12)
+    assert error == pytest.approx(0, abs=2e-12)
+    assert delay == pytest.approx(4e-9, abs=2e-12)
+    late = list(ideal)
+    late[2] += 30e-12
+    assert line.spacing_error(*periodic(late), 0.9, 4e-9)[0] == pytest.approx(30e-12, abs=2e-12)
+    early = list(ideal)
+    early[6] -= 20e-12
+    early[2] += 10e-12
+    assert line.spacing_error(*periodic(early), 0.9, 4e-9)[0] == pytest.approx(20e-12, abs=2e-12)
+
+
+def test_spacing_error_needs_cycles():
+    time, waves = periodic([0.5e-9 * (k + 1) for k in range(8)], cycles=1)
+    with pytest.raises(ValueError):
+        line.spacing_error(time, waves, 0.9, 4e-9)

@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kedrin import line, oppoint, spice, waveform  # noqa: E402
 
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["inv_1", "inv_2", "dfxtp_1", "buf_1"]
 BANDS = range(4)
 STEPS = 11
@@ -33,29 +32,12 @@ def loads():
     return "\n".join(text)
 
 
-def kit_cells(netlist, folder):
-    """The load cells that the cell netlist lacks, read from the PDK's own library into the run folder."""
-    defined = re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())
-    wanted = [f"sky130_fd_sc_hd__{cell}" for cell in CELLS if f"sky130_fd_sc_hd__{cell}" not in map(str.lower, defined)]
-    found = {}
-    for block in re.findall(r"(?ims)^\.subckt\s+.*?^\.ends", LIBRARY.read_text()):
-        name = block.split()[1]
-        if name in wanted:
-            found[name] = block
-    missing = set(wanted) - set(found)
-    if missing:
-        raise ValueError(f"{LIBRARY} lacks {sorted(missing)}")
-    path = Path(folder) / "line_kit_cells.spice"
-    path.write_text("* kit cells for the line bench loads\n" + "\n".join(found[name] for name in wanted) + "\n")
-    return path
-
-
 def deck(header, netlist, source, params, control):
     """A bench deck around the line. The line has its own supply so that its power can be read alone."""
     setting = " ".join(f"{name}={value:g}" for name, value in params.items())
     return f"""* line bench
 {spice.head(header, netlist)}
-.include "line_kit_cells.spice"
+.include "kit_cells.spice"
 .param {setting}
 .param vcmv={{vcm*vdd/1.8}}
 
@@ -90,11 +72,11 @@ option numdgt=7
 """
 
 
-def sweep(header, netlist, folder, values):
+def sweep(header, netlist, folder, values, vds=None):
     """One run over every band and vd point with an isolated rising and falling edge each."""
     width = 13e-9
     source = f"pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {width:g} {4 * width:g})"
-    vds = np.linspace(-values["vwin"], values["vwin"], STEPS)
+    vds = np.linspace(-values["vwin"], values["vwin"], STEPS) if vds is None else np.asarray(vds, float)
     steps, names = [], {}
     for band in BANDS:
         for index, vd in enumerate(vds):
@@ -108,7 +90,7 @@ def sweep(header, netlist, folder, values):
     spice.run(deck(header, netlist, source, dict(bit0=0, bit1=0, vd=0), "\n".join(steps)), folder, "sweep")
     table = {}
     for band in BANDS:
-        for index in range(STEPS):
+        for index in range(vds.size):
             time, waves = waveform.load(names[band, index])
             table[band, index] = line.edge_delays(time, waves, values["vdd"] / 2)
     return vds, table
@@ -139,7 +121,7 @@ def main():
     header, netlist, folder = spice.setting()
     values = oppoint.read()
     values["vdd"] = float(os.environ.get("SIGNOFF_VDD", 1.8))
-    kit_cells(netlist, folder)
+    spice.kit_cells(netlist, folder, CELLS)
     vds, table = sweep(header, netlist, folder, values)
 
     rise = {band: np.array([table[band, i]["rise"][-1] for i in range(STEPS)]) for band in BANDS}
@@ -160,17 +142,7 @@ def main():
 
     # 250 MHz lock point: the band whose inner window holds T nearest its middle
     period = 1 / values["fref"]
-    inner = np.linspace(-values["vlock"], values["vlock"], 41)
-    best = None
-    for band in BANDS:
-        curve = np.interp(inner, vds, rise[band])
-        if curve.min() <= period <= curve.max():
-            vd = float(np.interp(period, curve[::-1], inner[::-1]))
-            if best is None or abs(vd) < abs(best[1]):
-                best = (band, vd)
-    if best is None:
-        raise SystemExit("no band holds the 250 MHz lock point inside the inner window")
-    lock_band, vd = best
+    lock_band, vd = line.lock_point(vds, rise, period, values["vlock"])
     gain = float(np.interp(vd, vds, gains[lock_band]))
     lock = list(locked(header, netlist, folder, values, lock_band, vd, gain))[-1]
 

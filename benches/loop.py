@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kedrin import lock, netlist, oppoint, spice, waveform  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line as line_bench  # noqa: E402
+from kedrin import line, lock, netlist, oppoint, spice, waveform  # noqa: E402
 from kedrin.oppoint import ROOT  # noqa: E402
 
 RELEASE = 30e-9
@@ -17,6 +19,7 @@ STEP = 330e-9
 STOP = 560e-9
 WINDOW = 20
 CODE = 16
+KIT_CELLS = ["inv_1", "conb_1", "dfxtp_1", "buf_1"]
 
 
 def gray(value):
@@ -43,7 +46,7 @@ def deck(header, cells, band, values):
     period, edge = 1 / values["fref"], values["tedge"]
     code = gray(CODE)
     lines = [f"* loop bench, band {band}, {values['fref'] / 1e6:g} MHz", spice.head(header, cells),
-             f'.include "{ROOT / "circuits" / "dll_core.spice"}"', ".option method=trap", "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             '.include "kit_cells.spice"', f'.include "{ROOT / "circuits" / "dll_core.spice"}"', ".option method=trap", "vsupply vdd 0 {vdd}", "vground vss 0 0",
              "* reference through its source impedance, with a T/16 phase step",
              reference_pwl(period, STOP, STEP, period / 16, edge), "rsource ref_source ref_in {rsource}",
              "* controls from the bench through kit cells"]
@@ -59,7 +62,8 @@ def deck(header, cells, band, values):
                 "samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core")
     lines += [instance] + [f"cadc{k} clk_adc{k} vss {{cadc}}" for k in range(1, 9)]
     lines += [".control", "set num_threads=1", f"tran {period / 100:.4e} {STOP:.4e}", "set wr_singlescale", "set wr_vecnames",
-              "wrdata loop.txt v(xdut.ref_pfd) v(xdut.ph8) v(xdut.vcnt) v(xdut.vcntb) i(vsupply) v(clk_adc1) v(vd_fast) v(vd_slow)",
+              "wrdata loop.txt v(xdut.ref_pfd) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
+              " i(vsupply) v(clk_adc1) v(clk_adc5) v(vd_fast) v(vd_slow)",
               ".endc"]
     return "\n".join(lines), instance
 
@@ -75,8 +79,9 @@ def kit_cells():
 
 def main():
     header, cells, folder = spice.setting()
-    values = oppoint.read()
+    values = oppoint.read() | {"vdd": vdd()}
     band = pick_band(header, cells, folder, values)
+    spice.kit_cells(cells, folder, KIT_CELLS)
     text, instance = deck(header, cells, band, values)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, folder, "loop", minutes=55)
@@ -89,26 +94,35 @@ def main():
 
 
 def pick_band(header, cells, folder, values):
-    from kedrin import line as line_measure
-    return line_measure.band_for(header, cells, folder, values["fref"])
+    """The band whose inner window holds the period nearest its middle, from a line run at this corner."""
+    vds = np.linspace(-values["vlock"], values["vlock"], 3)
+    spice.kit_cells(cells, folder, line_bench.CELLS)
+    _, table = line_bench.sweep(header, cells, folder, values, vds)
+    delays = {band: np.array([table[band, index]["rise"][-1] for index in range(vds.size)]) for band in line_bench.BANDS}
+    band, _ = line.lock_point(vds, delays, 1 / values["fref"], values["vlock"])
+    return band
 
 
 def measure(path, values):
     time, vectors = waveform.load(path)
-    period, half = 1 / values["fref"], values["vwin"]
-    reference = waveform.crossings(time, vectors["v(xdut.ref_pfd)"], 0.9, "rise")
-    feedback = waveform.crossings(time, vectors["v(xdut.ph8)"], 0.9, "rise")
-    times, errors = lock.phase_errors(reference, feedback)
+    level, half = values["vdd"] / 2, values["vwin"] * values["vdd"] / 1.8
+    figures = {}
+    for suffix, reference, feedback in (("", "v(xdut.ref_pfd)", "v(xdut.ph8)"), ("_clk", "v(xdut.xpfd.ref_clk)", "v(xdut.xpfd.ph8_clk)")):
+        times, errors = lock.phase_errors(waveform.crossings(time, vectors[reference], level, "rise"),
+                                          waveform.crossings(time, vectors[feedback], level, "rise"))
+        held = errors[times < STEP][-WINDOW:]
+        figures[f"phase_error{suffix}_ps"] = abs(float(np.mean(held))) * 1e12
+        if not suffix:
+            ports = times, errors, held
+    times, errors, held = ports
     vd = np.interp(times, time, vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"])
     before = times < STEP
-    held = errors[before][-WINDOW:]
-    locked = lock.settled(errors[before], WINDOW, 1e-12) and bool(np.all(np.abs(vd[before][-WINDOW:]) < half))
-    relocked = lock.settled(errors, WINDOW, 1e-12) and bool(np.all(np.abs(vd[-WINDOW:]) < half))
+    inside = bool(np.all(np.abs(vd[before][-WINDOW:]) < half)) and bool(np.all(np.abs(vd[-WINDOW:]) < half))
+    locked = lock.settled(errors[before], WINDOW, 1e-12) and lock.settled(errors, WINDOW, 1e-12) and inside
     start, stop = times[before][-WINDOW], times[before][-1]
     supply = waveform.average(time, -vectors["i(vsupply)"], start, stop)
-    return {"locked": float(locked and relocked), "phase_error_ps": abs(float(np.mean(held))) * 1e12,
-            "ripple_pp_ps": lock.ripple(held) * 1e12, "power_mw": supply * vdd() * 1e3,
-            "vd_locked_mv": float(np.mean(vd[before][-WINDOW:])) * 1e3, "settle_tau_ns": settle_tau(times, errors) * 1e9}
+    return figures | {"locked": float(locked), "ripple_pp_ps": lock.ripple(held) * 1e12, "power_mw": supply * values["vdd"] * 1e3,
+                      "vd_locked_mv": float(np.mean(vd[before][-WINDOW:])) * 1e3, "settle_tau_ns": settle_tau(times, errors) * 1e9}
 
 
 def settle_tau(times, errors):

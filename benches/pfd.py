@@ -268,11 +268,12 @@ def main():
               folder, "pfd_sweep", minutes=30)
 
     errors = sweep(folder, runs, factor_of, vdd)
-    figures = {"sign_errors": errors, **lock_figures(folder, period, vdd), "buffer_skew_ps": buffer_skew * 1e12}
+    figures = {"sign_errors": errors, **lock_figures(folder, period, vdd), "buffer_skew_ps": buffer_skew * 1e12,
+               "buffer_skew_abs_ps": abs(buffer_skew) * 1e12}
     for name, value in figures.items():
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")
-    order = ["sign_errors", "reset_pulse_ps_min", "reset_pulse_ps_max", "up_dn_skew_ps", "buffer_skew_ps",
+    order = ["sign_errors", "reset_pulse_ps_min", "reset_pulse_ps_max", "up_dn_skew_ps", "buffer_skew_ps", "buffer_skew_abs_ps",
              "refbuf_edge_ps", "refbuf_skew_ps", "refbuf_power_uw", "pfd_power_uw"]
     for name in order:
         print(f"{name} = {figures[name]:.4g}")

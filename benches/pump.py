@@ -264,6 +264,7 @@ def main():
         "vd_slow_rise_mv": slow_rise * 1e3,
         "vd_slow_fall_mv": slow_fall * 1e3,
         "preset_vd_mv": preset_vd * 1e3,
+        "preset_margin_mv": (pump.inner([fast_rise, fast_fall], "fast") - preset_vd) * 1e3,
         "preset_settle_ns": (settle - 50e-9) * 1e9,
         "preset_released_vd_mv": released_vd * 1e3,
         "vcm_error_mv": vcm_error * 1e3,

@@ -110,3 +110,18 @@ def spacing_error(time, waves, level, period):
     if np.any(spacings <= 0):
         raise ValueError("taps are out of order")
     return float(np.max(np.abs(spacings - period / 8))), edges[-1] - start, spacings
+
+
+def lock_point(vd, delays, period, vlock):
+    """(band, vd) of the band whose inner window holds the period nearest its middle. delays is {band: D(vd)}."""
+    inner = np.linspace(-vlock, vlock, 41)
+    best = None
+    for band, delay in sorted(delays.items()):
+        curve = np.interp(inner, vd, delay)
+        if curve.min() <= period <= curve.max():
+            where = float(np.interp(period, curve[::-1], inner[::-1]))
+            if best is None or abs(where) < abs(best[1]):
+                best = (band, where)
+    if best is None:
+        raise ValueError(f"no band holds a {period * 1e9:.3f} ns delay inside vd = +-{vlock} V")
+    return best

@@ -56,3 +56,17 @@ def measures(log):
     for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
         found[name.lower()] = float(value)
     return found
+
+
+def kit_cells(netlist, folder, cells):
+    """Write folder/kit_cells.spice with the kit cells that a bench deck uses and the cell netlist lacks."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    wanted = [f"sky130_fd_sc_hd__{cell}" for cell in cells if f"sky130_fd_sc_hd__{cell}" not in defined]
+    found = {block.split()[1]: block for block in re.findall(r"(?ims)^\.subckt\s+.*?^\.ends", library.read_text())
+             if block.split()[1] in wanted}
+    if missing := set(wanted) - set(found):
+        raise SimulationError(f"{library} lacks {sorted(missing)}")
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text("* kit cells that the bench deck uses, read from the PDK at run time\n" + "\n".join(found[name] for name in wanted) + "\n")
+    return path

@@ -112,3 +112,19 @@ def test_spacing_error_needs_cycles():
     time, waves = periodic([0.5e-9 * (k + 1) for k in range(8)], cycles=1)
     with pytest.raises(ValueError):
         line.spacing_error(time, waves, 0.9, 4e-9)
+
+
+def test_lock_point_takes_the_band_nearest_its_middle():
+    vd = np.linspace(-0.25, 0.25, 11)
+    slow = 4.4e-9 * np.exp(-vd)
+    fast = 3.9e-9 * np.exp(-vd)
+    band, where = line.lock_point(vd, {0: fast, 1: slow}, 4e-9, 0.2)
+    assert band == 0 and where == pytest.approx(np.log(3.9 / 4.0), abs=0.005)
+    band, where = line.lock_point(vd, {0: slow, 1: fast}, 4e-9, 0.2)
+    assert band == 1 and where == pytest.approx(np.log(3.9 / 4.0), abs=0.005)
+
+
+def test_lock_point_outside_every_band_fails():
+    vd = np.linspace(-0.25, 0.25, 11)
+    with pytest.raises(ValueError):
+        line.lock_point(vd, {0: 3e-9 * np.exp(-vd)}, 5e-9, 0.2)

@@ -137,9 +137,11 @@ def deck(header, netlist, period, vdd, edge, schedule, cycles, stop, end):
     lines += ["", "* codes and gate through kit buffers"]
     for prefix in ("ga", "gb"):
         for bit in range(5):
-            lines.append(f"V{prefix}{bit} s{prefix}{bit} 0 pwl({schedule.pwl(f'{prefix}{bit}')})")
+            lines.append(f"V{prefix}{bit} r{prefix}{bit} 0 pwl({schedule.pwl(f'{prefix}{bit}')})")
+            lines.append(f"R{prefix}{bit} r{prefix}{bit} s{prefix}{bit} {{rsource}}")
             lines.append(f"Xb{prefix}{bit} s{prefix}{bit} 0 0 vdd vdd {prefix}{bit} sky130_fd_sc_hd__buf_1")
-    lines.append(f"Vgate sgate 0 pwl({schedule.pwl('gate')})")
+    lines.append(f"Vgate rgate 0 pwl({schedule.pwl('gate')})")
+    lines.append("Rgate rgate sgate {rsource}")
     lines.append("Xbgate sgate 0 0 vdd vdd gate sky130_fd_sc_hd__buf_1")
     lines += ["", "* interpolators k = 1 and k + 4 = 5, and their output buffers",
               "Xi1 ph1 ph2 ph4 ga0 ga1 ga2 ga3 ga4 int1 vdd_i1 0 interpolator",
@@ -148,7 +150,9 @@ def deck(header, netlist, period, vdd, edge, schedule, cycles, stop, end):
               "Xo5 int5 int1 gate out5 vdd_o5 0 outbuf",
               "Cadc1 out1 0 {cadc}", "Cadc5 out5 0 {cadc}", ""]
     step = period / 128
-    lines += [".option method=trap", ".control", "set num_threads=1", f"tran {step:.4e} {end:.6e} 0 {step:.4e}",
+    # A code bit caught at the latch edge stopped plain trap with a time step too small at ss_hot;
+    # xmu under 0.5 damps trap's ringing on the latches' regenerative nodes.
+    lines += [".option method=trap xmu=0.4", ".control", "set num_threads=1", f"tran {step:.4e} {end:.6e} 0 {step:.4e}",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata wave.txt v(ph1) v(ph4) v(ph5) v(int1) v(int5) v(out1) v(out5) v(gate) "
               "i(vsi1) i(vsi5) i(vso1) i(vso5)", ".endc", ".end"]

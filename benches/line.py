@@ -47,8 +47,10 @@ vcnt vcnt 0 {{vcmv+vd/2}}
 vcntb vcntb 0 {{vcmv-vd/2}}
 
 * band bits from the controller's cells
-vb0 b0n 0 {{vdd*(1-bit0)}}
-vb1 b1n 0 {{vdd*(1-bit1)}}
+vb0 b0s 0 {{vdd*(1-bit0)}}
+vb1 b1s 0 {{vdd*(1-bit1)}}
+rb0 b0s b0n {{rsource}}
+rb1 b1s b1n {{rsource}}
 Xb0 b0n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
 Xb1 b1n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
 

@@ -13,10 +13,10 @@ import line as line_bench  # noqa: E402
 from kedrin import line, lock, netlist, oppoint, spice, waveform  # noqa: E402
 from kedrin.oppoint import ROOT  # noqa: E402
 
-RELEASE = 30e-9
-GATES_OPEN = 120e-9
-STEP = 330e-9
-STOP = 560e-9
+RELEASE = 15e-9
+GATES_OPEN = 100e-9
+STEP = 290e-9
+STOP = 430e-9
 WINDOW = 20
 CODE = 16
 KIT_CELLS = ["inv_1", "conb_1", "dfxtp_1", "buf_1"]
@@ -37,20 +37,21 @@ def reference_pwl(period, stop, step_time, step, edge):
 
 
 def control(name, times_levels):
-    """A control line from a source through a kit inverter, so the block sees a kit cell's edge."""
+    """A control line from a source through its source impedance and a kit inverter, so the block sees a kit cell's edge."""
     points = " ".join(f"{when:.4e} {{vdd*{1 - level}}}" for when, level in times_levels)
-    return [f"v{name} {name}_n 0 pwl({points})", f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1"]
+    return [f"v{name} {name}_s 0 pwl({points})", f"r{name} {name}_s {name}_n {{rsource}}",
+            f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1"]
 
 
 def deck(header, cells, band, values):
     period, edge = 1 / values["fref"], values["tedge"]
     code = gray(CODE)
     lines = [f"* loop bench, band {band}, {values['fref'] / 1e6:g} MHz", spice.head(header, cells),
-             '.include "kit_cells.spice"', f'.include "{ROOT / "circuits" / "dll_core.spice"}"', ".option method=trap", "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             '.include "kit_cells.spice"', f'.include "{ROOT / "circuits" / "dll_core.spice"}"', ".option method=trap klu", "vsupply vdd 0 {vdd}", "vground vss 0 0",
              "* reference through its source impedance, with a T/16 phase step",
              reference_pwl(period, STOP, STEP, period / 16, edge), "rsource ref_source ref_in {rsource}",
              "* controls from the bench through kit cells"]
-    lines += control("preset", [(0, 1), (RELEASE - 10e-9, 1), (RELEASE - 10e-9 + edge, 0)])
+    lines += control("preset", [(0, 1), (RELEASE - 5e-9, 1), (RELEASE - 5e-9 + edge, 0)])
     lines += control("pfd_en", [(0, 0), (RELEASE, 0), (RELEASE + edge, 1)])
     lines += control("band0", [(0, band & 1)]) + control("band1", [(0, band >> 1 & 1)])
     lines += control("gate", [(0, 0), (GATES_OPEN, 0), (GATES_OPEN + edge, 1)])
@@ -61,10 +62,10 @@ def deck(header, cells, band, values):
     instance = (f"xdut ref_in band0 band1 preset pfd_en {codes} {' '.join(['gate'] * 8)} {clocks} "
                 "samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core")
     lines += [instance] + [f"cadc{k} clk_adc{k} vss {{cadc}}" for k in range(1, 9)]
-    lines += [".control", "set num_threads=1", f"tran {period / 100:.4e} {STOP:.4e}", "set wr_singlescale", "set wr_vecnames",
-              "wrdata loop.txt v(xdut.ref_pfd) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
-              " i(vsupply) v(clk_adc1) v(clk_adc5) v(vd_fast) v(vd_slow)",
-              ".endc"]
+    probes = ("v(xdut.ref_pfd) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
+              " i(vsupply) v(clk_adc1) v(clk_adc5) v(vd_fast) v(vd_slow)")
+    lines += [".control", "set num_threads=1", f"save {probes}", f"tran {period / 100:.4e} {STOP:.4e}", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata loop.txt {probes}", ".endc"]
     return "\n".join(lines), instance
 
 

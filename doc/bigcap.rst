@@ -41,9 +41,9 @@ Devices
      - nfet_01v8
      - w = 5 um, l = 0.15 um, m = 130 each (195 um2 of gate in total)
      - gate on one line, source, drain and p-well on the other
-   * - XpwA, XpwB
+   * - Cjpa, Cjpb
      - p-well to deep n-well junction
-     - 396 um2, 81 um each (estimate)
+     - 396 um2, 81 um each, as 135 fF at 0.9 V reverse bias from the kit's pw2dn parameters (the kit's diode model returns non-physical currents at this area, see doc/failures.rst)
      - line to vdd
    * - Xdnw
      - deep n-well to substrate junction

@@ -53,6 +53,25 @@ Delay line
 
 **Spacing measurement took the wrong cycle.** At lock ph8's edge lands on the next input edge, and a search from the input picked the previous cycle's ph8. A unit test caught it. Fix: each tap's edge is taken as the first after the previous tap's.
 
+Interpolator and output buffer
+------------------------------
+
+**Idle legs dumped their charge on the mixing node.** Each side switch sat above the long unit legs, so an idle leg collapsed to 0 V and its channel charge landed on the mixing node when its side turned on. The edge came at 283 ps whatever the code. Fix: idle current flows to vdd through a dump device, so every leg conducts all the time.
+
+**Dump devices driven by the inverted tap bowed the steps.** The gap between the two inverter delays collapsed the side node and bowed the steps by 0.7 LSB. Fix: the dump gates sit at a fixed 0.72 vdd from a kit resistor divider.
+
+**Model bins split the unit current.** Wide single devices (w = 4, nf = 4 against w = 8, nf = 8) fall in different model bins and gave 1.89 against 2.61 uA per unit, so the 7 to 8 step was 39 ps. Fix: every leg is built from identical 2 by 5 um units, which also draws mismatch for the whole area.
+
+**Steering switches pushed legs out of saturation.** Minimum switches dropped enough under 8 units to push the legs out of saturation at ss_hot, and the 7 to 8 carry was 1.8 LSB. Fix: switch width follows the leg weight.
+
+**An nMOS-only latch pass could not write a 1.** It reached 0.48 V. Fix: transmission gates.
+
+**Weak latch feedback reflected codes 16 to 23, and stronger feedback resolved late.** With weak always-on feedback the driving kit buf_1 could not write g4. Weaker feedback fixed the write, but a bit caught at the end of the latch pulse then took about 3 ns to resolve and one pulse fell to 39.7 %. Fix: feedback that is cut off during the latch pulse and at full strength otherwise.
+
+**Set and clear paths unequal in the output buffer.** The set path had one more NOR pull-up than the clear path, so every pulse was 120 ps short (44.7 % at the clamp). Fix: wider NOR pull-ups and a 0.5 um nMOS in the clear input inverter, which leaves 19 to 23 ps of asymmetry.
+
+**A late gate cut a pulse.** The output buffer's gate-retiming latches also had weak feedback, and a gate that resolved late cut one pulse to 18.3 % at 300 MHz. Fix: clocked full-strength feedback (buffer bench, 47.0 % at tt).
+
 Closing the loop
 ----------------
 
@@ -61,3 +80,11 @@ The loop was first closed at tt and 250 MHz with every block behavioural (sim/be
 **The capacitor swap stalled the behavioural loop.** With the transistor capacitor and the behavioural pump the run stopped with a time step too small at 3.4 ns. Cause: the kit's p-well diode model described under the floating capacitor. Fix: the junction estimates; the loop then ran with the reference buffer, detector, pumps and capacitor as transistors and locked within 150 ns.
 
 **The line swap locked outside W.** With the transistor line and no tap loads in the development deck, the loop settled at vd = -327 mV with -40 ps of error, because the line is sized with its loads and runs fast without them. Fix: the loop bench runs the core with every tap load in place (dll_core).
+
+**A code bit caught at the latch edge stopped the buffer bench at ss_hot.** The run failed with a time step too small at 377.6 ns, where a Gray bit changes at the latch edge and the latch resolves slowly. Fix: the buffer bench runs trap with xmu = 0.4, which damps the method's ringing on the regenerative nodes (gear also ran through).
+
+**The loop stopped at ss_hot with a time step too small.** The loop deck fed its control lines from sources straight into kit inverters and failed at 33 ns at ss_hot. With each control source behind its source impedance (rsource) the run went through at all three corners, and the benches now feed every control that way.
+
+**A two-cycle ripple read as an unsettled loop.** At tt the locked error alternates by 1.1 ps from cycle to cycle, so a cycle-to-cycle test of "moves less than 1 ps per cycle" never passed, although the error had stopped drifting. The alternation follows the divider's first stage, which loads the reference buffer differently on alternate cycles. Fix: the lock test takes the drift as the slope of a line fitted over the 20 cycles, and the alternation is reported in ripple_pp_ps. The coupling itself is still there.
+
+**Loop run too slow.** The first transistor loop run took 38 CPU minutes at tt for 560 ns. The KLU solver halved the time, and a shorter run (release at 15 ns, step at 290 ns, stop at 430 ns) brought it to 10 to 17 CPU minutes a corner.

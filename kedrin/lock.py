@@ -24,11 +24,17 @@ def window(times, values, start, stop):
 
 
 def settled(errors, cycles=20, tolerance=1e-12):
-    """True when, over the last `cycles` errors, the error moves less than `tolerance` per cycle."""
+    """True when, over the last `cycles` errors, the error drifts by less than `tolerance` per cycle.
+
+    The drift is the slope of a straight line fitted to those errors, so a steady ripple from cycle
+    to cycle (reported on its own as ripple) does not count as movement, while a loop still settling does."""
     errors = np.asarray(errors, float)
-    if errors.size < cycles + 1:
-        raise ValueError(f"settling needs {cycles + 1} cycles or more, got {errors.size}")
-    return bool(np.max(np.abs(np.diff(errors[-cycles - 1:]))) < tolerance)
+    if errors.size < cycles:
+        raise ValueError(f"settling needs {cycles} cycles or more, got {errors.size}")
+    if not np.all(np.isfinite(errors[-cycles:])):
+        raise ValueError("phase errors hold nan or inf")
+    slope = np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0]
+    return bool(abs(slope) < tolerance)
 
 
 def ripple(errors):
@@ -42,20 +48,25 @@ def ripple(errors):
 def time_constant(times, errors, start, final):
     """Settling time constant after a step at `start`, fitted as ln|e - final| against time.
 
-    Uses the span where |e - final| falls from 80 % to 10 % of its first value after the step."""
+    A delay-locked loop sees a reference phase step as one large error, after which the loop's own
+    correction decays. The fit starts on the cycle after the largest error and uses the span where
+    |e - final| falls from 80 % to 10 % of its value there."""
     times, errors = np.asarray(times, float), np.asarray(errors, float)
     after = times > start
-    distance = np.abs(errors[after] - final)
-    if distance.size < 4 or distance[0] <= 0:
+    times, distance = times[after], np.abs(errors[after] - final)
+    if distance.size < 4:
         raise ValueError("no step to fit")
+    peak = int(np.argmax(distance))
+    times, distance = times[peak + 1:], distance[peak + 1:]
+    if distance.size < 3 or distance[0] <= 0:
+        raise ValueError("nothing follows the step's largest error")
     top = distance[0]
     keep = (distance <= 0.8 * top) & (distance >= 0.1 * top)
-    first = np.argmax(keep)
-    stop = first + np.argmin(keep[first:]) if not keep[first:].all() else keep.size
-    span = slice(first, stop)
-    if stop - first < 3:
+    first = int(np.argmax(keep))
+    stop = first + int(np.argmin(keep[first:])) if not keep[first:].all() else keep.size
+    if not keep[first] or stop - first < 3:
         raise ValueError("too few cycles between 80 % and 10 % of the step to fit")
-    slope = np.polyfit(times[after][span], np.log(distance[span]), 1)[0]
+    slope = np.polyfit(times[first:stop], np.log(distance[first:stop]), 1)[0]
     if slope >= 0:
         raise ValueError("the error does not decay after the step")
     return float(-1 / slope)

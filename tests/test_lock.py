@@ -26,7 +26,7 @@ def test_nearest_edge_is_taken_either_side():
 
 
 def test_settled_and_not():
-    decay = 100e-12 * 0.9 ** np.arange(200)
+    decay = 300e-12 * 0.95 ** np.arange(200)
     assert lock.settled(decay)
     assert not lock.settled(decay[:40])
     ramp = np.arange(30) * 2e-12
@@ -34,18 +34,35 @@ def test_settled_and_not():
     assert not lock.settled(ramp[::-1])
 
 
+def test_ripple_is_not_drift():
+    alternating = -33e-12 + 0.6e-12 * (-1.0) ** np.arange(40)
+    assert lock.settled(alternating)
+    assert not lock.settled(alternating + np.arange(40) * 1.5e-12)
+    assert not lock.settled(alternating - np.arange(40) * 1.5e-12)
+    assert lock.settled(alternating + np.arange(40) * 0.5e-12)
+
+
 def test_ripple_in_both_orders():
     assert lock.ripple([1e-12, 5e-12, 2e-12]) == pytest.approx(4e-12)
     assert lock.ripple([5e-12, 1e-12, 2e-12]) == pytest.approx(4e-12)
 
 
-def test_time_constant_of_known_decay():
+def dll_step(tau, sign=1.0):
+    """A locked error of -30 ps, one 250 ps spike at the step, then a decay back with time constant tau."""
     times = np.arange(300) * PERIOD
+    errors = np.full(times.shape, -30e-12)
+    step = 100
+    errors[step] += sign * 250e-12
+    errors[step + 1:] += sign * 40e-12 * np.exp(-(times[step + 1:] - times[step + 1]) / tau)
+    return times, errors, times[step] - 1e-12
+
+
+def test_time_constant_of_known_decay():
     tau = 50e-9
-    errors = np.where(times < 100e-9, 0.0, 250e-12 * np.exp(-(times - 100e-9) / tau))
-    assert lock.time_constant(times, errors, 100e-9 - 1e-12, 0.0) == pytest.approx(tau, rel=0.02)
-    slower = np.where(times < 100e-9, 0.0, -250e-12 * np.exp(-(times - 100e-9) / (2 * tau)))
-    assert lock.time_constant(times, slower, 100e-9 - 1e-12, 0.0) == pytest.approx(2 * tau, rel=0.02)
+    times, errors, start = dll_step(tau)
+    assert lock.time_constant(times, errors, start, -30e-12) == pytest.approx(tau, rel=0.02)
+    times, errors, start = dll_step(2 * tau, sign=-1.0)
+    assert lock.time_constant(times, errors, start, -30e-12) == pytest.approx(2 * tau, rel=0.02)
 
 
 def test_garbled_inputs_fail():
@@ -53,6 +70,8 @@ def test_garbled_inputs_fail():
         lock.phase_errors([1e-9], [1e-9])
     with pytest.raises(ValueError):
         lock.settled([0.0] * 5)
+    with pytest.raises(ValueError):
+        lock.settled([float("nan")] * 30)
     with pytest.raises(ValueError):
         lock.ripple([1.0])
     growing = np.arange(100) * 1e-12

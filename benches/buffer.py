@@ -149,6 +149,9 @@ def deck(header, netlist, period, vdd, edge, schedule, cycles, stop, end):
               "Xo1 int1 int5 gate out1 vdd_o1 0 outbuf",
               "Xo5 int5 int1 gate out5 vdd_o5 0 outbuf",
               "Cadc1 out1 0 {cadc}", "Cadc5 out5 0 {cadc}", ""]
+    # At ss_hot the operating point otherwise settled with the close timer near 7 kV and q at -0.9 V,
+    # a solution of no physical meaning from which the latch never recovered.
+    lines += [".nodeset v(xo1.q)=0 v(xo1.qb)={vdd} v(xo1.held)=0 v(xo5.q)=0 v(xo5.qb)={vdd} v(xo5.held)=0", ""]
     step = period / 128
     # A code bit caught at the latch edge stopped plain trap with a time step too small at ss_hot;
     # xmu under 0.5 damps trap's ringing on the latches' regenerative nodes.

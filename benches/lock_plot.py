@@ -34,7 +34,7 @@ def main(path=RUN, plot=PLOT):
     figure.tight_layout()
     plot.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(plot)
-    print(f"wrote {plot.relative_to(ROOT)} from {np.size(times)} edges")
+    print(f"wrote {plot} from {np.size(times)} edges")
 
 
 if __name__ == "__main__":

@@ -36,27 +36,27 @@ The plan was reviewed before any design work by readers who had only the require
      - Outputs set on tap k and cleared on tap k+4 are runts while D < 0.9T, and on a lost reference no edge is left to close a retimed gate.
      - serious
      - Gate retimed inside the output buffer on the output's falling edge, plus an asynchronous close once the clocks stop.
-     - Buffer bench with gate changes at swept offsets (see its row). The logic's gate sequencing is not built yet.
+     - Buffer bench: gate changes at 20 offsets and a stopped-reference case, shortest pulse 47.0, 47.8 and 46.8 % at tt, ss_hot and ff_cold (row min_output_pulse). The logic's gate sequencing is not built yet.
    * - R6
      - An output pulse is T/2 plus the code difference of k and k+4; codes 31 and 0 give 35.5 %.
      - serious
      - The controller holds the difference at 6 LSB or less.
-     - Buffer bench at the clamp. The controller is not built yet, so nothing enforces the clamp.
+     - Buffer bench with the other code held 6 LSB away and steps in each direction (row min_output_pulse). The controller is not built yet, so nothing enforces the clamp.
    * - R7
      - Binary code bits change during a ramp and move an edge by up to 16 LSB for a cycle.
      - serious
      - Codes latched inside each interpolator on ph(k+3), which lies between its rising and falling ramps.
-     - Buffer bench stepping codes at offsets across the cycle.
+     - Buffer bench stepping 7 to 8, 15 to 16 and 23 to 24 in both interpolators at 14 offsets, six of them 50 ps apart across the latch edge (row min_output_pulse).
    * - R8
      - beta times f over 2 pi understates the bandwidth at large beta, and at 200 MHz with the corner spreads it passes 10 MHz.
      - serious
      - I = 35 uA and C = 1.3 pF sized from the exact expression.
-     - Not covered yet: the model bench's bandwidth row. The measured k reaches 1.47/V and the pump current 44 uA at ff_cold, against the plan's 1.2/V and 38.5 uA, so this row needs the model.
+     - Not covered yet: the model bench's bandwidth row. The measured k reaches 1.47/V and the pump current 44 uA at ff_cold, against the plan's 1.2/V and 38.5 uA, and the transistor loop settles after the step with 12 to 24 ns, which at tt puts the bandwidth above 10 MHz. Still open.
    * - R9
      - The loop deck holds 1,700 to 2,300 devices and may pass 30 CPU minutes a corner.
      - moderate
      - Device budget of 1,800, counted and printed by the loop bench with its CPU time.
-     - Loop bench (devices, cpu_s); the README lists them per corner.
+     - Loop bench prints devices (2,272, over the budget) and cpu_s (566 to 958 s a corner with KLU); the README lists them per corner.
    * - R10
      - A 7 to 8 carry with mismatch breaks the spacing budget.
      - moderate
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by readers who had only the require
      - Binary codes from an unrelated clock can be latched half-changed (15 to 16 read as 31).
      - serious
      - Codes reach the interpolators in Gray form, so one LSB changes one bit; each interpolator latches them and decodes after the latch.
-     - Buffer bench with Gray code steps swept across the latch edge.
+     - Buffer bench with Gray code steps swept across the latch edge (row min_output_pulse). The controller's Gray registers are not built yet.
    * - S4
      - The kit buffer between ph8 and the detector, unmatched on the reference, locks the line short by the buffer delay.
      - serious

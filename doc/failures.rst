@@ -88,3 +88,5 @@ The loop was first closed at tt and 250 MHz with every block behavioural (sim/be
 **A two-cycle ripple read as an unsettled loop.** At tt the locked error alternates by 1.1 ps from cycle to cycle, so a cycle-to-cycle test of "moves less than 1 ps per cycle" never passed, although the error had stopped drifting. The alternation follows the divider's first stage, which loads the reference buffer differently on alternate cycles. Fix: the lock test takes the drift as the slope of a line fitted over the 20 cycles, and the alternation is reported in ripple_pp_ps. The coupling itself is still there.
 
 **Loop run too slow.** The first transistor loop run took 38 CPU minutes at tt for 560 ns. The KLU solver halved the time, and a shorter run (release at 15 ns, step at 290 ns, stop at 430 ns) brought it to 10 to 17 CPU minutes a corner.
+
+**The buffer bench's operating point was non-physical at ss_hot.** With xmu set, the ss_hot run went through but no output pulse came out of the gated run. The operating point had settled with the output buffer's close-timer node near 7.3 kV and its latch output q at -0.9 V, and the latch never left that state. The same blocks in the loop deck start cleanly and pulse at every corner (82 pulses of clk_adc1 and clk_adc5, 47.6 % at the least). Fix: the buffer bench sets .nodeset on both buffers' latch and timer nodes.

@@ -21,7 +21,63 @@ ph(k), ph(k+1) ─ INTERPOLATOR k (Gray code latched on ph(k+3)) ─┐
 
 Every figure below is from the schematic, simulated by the named bench through `signoff sim signoff/kedrin.toml BENCH --corner CORNER` (tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). `signoff run` recomputes all of them in CI. A dash means the row has no figure yet.
 
-RESULTS_TABLE
+Specification rows:
+
+| Row | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| band_low_edge | lowest frequency in some band (MHz) | ≤ 200 | 127.9 | 96.9 | 182.1 | line | met |
+| band_high_edge | highest frequency in some band (MHz) | ≥ 300 | 427.2 | 316.0 | 597.6 | line | met |
+| band_overlap | least overlap of adjacent bands (%) | ≥ 10 | 27.8 | 31.9 | 16.7 | line | met |
+| band_one_period | slowest to fastest delay within a band | < 2 | 1.704 | 1.704 | 1.630 | line | met |
+| cap_linearity_typical | capacitor (Cmax − Cmin)/(2 Cavg) over W (%) | ≤ 5 at tt | 1.43 |  |  | cap | met |
+| cap_linearity | the same at every corner (%) | ≤ 10 | 1.43 | 2.18 | 0.88 | cap | met |
+| cap_area_against_mim | gate area against twin grounded MIM (%) | stretch | 8.62 | 9.69 | 7.49 | cap | printed |
+| lock_typical | transistor loop locked at 250 MHz | 1 at tt | 1 |  |  | loop | met |
+| lock_every_corner | the same at every corner | 1 | 1 | 1 | 1 | loop | met |
+| static_phase_error | reference against ph8 at the detector ports (ps) | ≤ 150 | 34.2 | 56.5 | 19.0 | loop | met |
+| power | supply power, locked, gates open (mW) | ≤ 12 at tt | 4.63 |  |  | loop | met |
+| ripple_jitter | ph8 error peak to peak over 20 locked cycles (ps) | stretch ≤ 4 | 4.10 | 5.42 | 5.62 | loop | printed, missed |
+| min_output_pulse | shortest output pulse (% of T) | ≥ 45 | 47.0 | 47.8 | 46.8 | buffer | met |
+| lock_flag_fall | lock flag after the reference stops (ns) | ≤ 200 | — | — | — | loop | pending: no controller yet |
+| model_agreement | model against transistors after a step (%) | ≤ 20 | — | — | — | loop | pending: no model yet |
+| lock_time | reset to lock, band search included (µs) | ≤ 3 | — | — | — | model | pending: no model yet |
+| no_false_lock | preset starts settling wrongly | 0 | — | — | — | model | pending: no model yet |
+| loop_bandwidth | largest loop bandwidth (MHz) | ≤ 10 | — | — | — | model | pending: no model yet, at risk (see below) |
+| spacing_after_trim | adjacent-phase spacing error after trim (ps) | ≤ 20, 10 samples | — | — | — | interp | pending: bench not built |
+| spacing_before_trim | the same before trim (ps) | stretch | — | — | — | interp | pending: bench not built |
+| random_jitter | added random jitter at ph8 (ps rms) | ≤ 4 at tt | — | — | — | jitter | pending: bench not built |
+| logic_bench, logic_reset | logic bench failures, unknown outputs after reset | 0 | — |  |  | logic | pending: no controller yet |
+| logic_slack, logic_routing | routed logic slack (ns), routing violations | ≥ 0, 0 | — |  |  | flow | pending: no controller yet |
+
+The project's own rows, from the design review:
+
+| Row | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| detector_start_sign | wrong-sign comparisons after release, D from 0.3T to 1.7T | 0 | 0 | 0 | 0 | pfd | met |
+| detector_buffer_skew | reference buffer against ph8 buffer (ps) | ≤ 5 | 0.04 | 0.01 | 0.00 | pfd | met |
+| pump_match | up/down mismatch over W (%) | ≤ 5 | 0.34 | 0.42 | 0.39 | pump | met |
+| pump_preset_margin | preset inside the vd_fast threshold (mV) | ≥ 30 | 54.1 | 52.0 | 56.2 | pump | met |
+| line_ph8_duty_low | ph8 duty, lowest over bands and W edges (%) | ≥ 40 | 41.95 | 41.32 | 43.53 | line | met |
+| line_ph8_duty_high | ph8 duty, highest over bands and W edges (%) | ≤ 60 | 46.63 | 50.12 | 45.45 | line | met |
+
+The loop bench runs the whole transistor core (dll_core) at 250 MHz with the band that the line run at the same corner picks, starts from the preset with pfd_en low, releases at 15 ns, steps the reference by T/16 at 290 ns and stops at 430 ns. The band and the controls reach the core through kit cells, and the eight outputs drive 100 fF each. Locked means that over the 20 cycles before the step, and again over the last 20, the error drifts by less than 1 ps per cycle (slope of a fitted line) and vd lies inside W. The remaining figures of the same runs:
+
+| Loop run (schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band picked | 1 | 0 | 2 |
+| vd in lock (mV) | −172 | −169 | −210 |
+| phase error after the detector's buffers (ps) | 8.8 | 18.9 | 7.1 |
+| settling time constant after the step (ns) | 12.2 | 23.8 | 20.3 |
+| clk_adc1 duty, median and least of 82 pulses (%) | 49.7, 48.0 | 50.3, 47.6 | 49.7, 48.3 |
+| devices in the core (MOS and kit passives) | 2,272 | 2,272 | 2,272 |
+| CPU time of the run (s) | 692 | 566 | 958 |
+
+The device count is over the plan's budget of 1,800. The interpolators (132 devices each) and output buffers (51 each) carry most of it. The CPU time stays under the 25 minutes a corner that the plan allows, with the KLU solver.
+
+The step time constants put the loop's bandwidth above the 10 MHz limit at tt (a first-order loop with 12 ns at 250 MHz gives about 13 MHz). The loop_bandwidth row waits for the model, but the pump current or the capacitance will have to move first. The loop also locks at vd = −170 to −210 mV, nearer the slow edge than the line bench's band table predicts, because the line bench loads each tap with stand-in kit cells that are heavier than the real interpolator inputs.
+
+![Lock transient, loop bench, tt, schematic](doc/plots/lock_transient.png)
+
 
 ## Sign-off
 

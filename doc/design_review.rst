@@ -36,7 +36,7 @@ The plan was reviewed before any design work by readers who had only the require
      - Outputs set on tap k and cleared on tap k+4 are runts while D < 0.9T, and on a lost reference no edge is left to close a retimed gate.
      - serious
      - Gate retimed inside the output buffer on the output's falling edge, plus an asynchronous close once the clocks stop.
-     - Buffer bench: gate changes at 20 offsets and a stopped-reference case, shortest pulse 47.0, 47.8 and 46.8 % at tt, ss_hot and ff_cold (row min_output_pulse). The logic's gate sequencing is not built yet.
+     - Buffer bench: gate changes at 20 offsets and a stopped-reference case, shortest pulse 47.1, 47.8 and 46.8 % at tt, ss_hot and ff_cold (row min_output_pulse). The logic's gate sequencing is not built yet.
    * - R6
      - An output pulse is T/2 plus the code difference of k and k+4; codes 31 and 0 give 35.5 %.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The loop deck holds 1,700 to 2,300 devices and may pass 30 CPU minutes a corner.
      - moderate
      - Device budget of 1,800, counted and printed by the loop bench with its CPU time.
-     - Loop bench prints devices (2,272, over the budget) and cpu_s (566 to 958 s a corner with KLU); the README lists them per corner.
+     - Loop bench prints devices (2,272, over the budget) and cpu_s (781 to 1,306 s a corner with KLU on a fully loaded machine); the README lists them per corner.
    * - R10
      - A 7 to 8 carry with mismatch breaks the spacing budget.
      - moderate

@@ -2,7 +2,7 @@
 
 Kedrin is an eight-phase delay-locked loop that clocks a time-interleaved SAR ADC on SKY130 at 1.8 V. A 200 to 300 MHz reference runs down a line of eight current-starved stages, and the loop holds the line's delay at one reference period, so the eight taps sit T/8 apart. Each pair of adjacent taps feeds a 32-step phase interpolator, and a gated buffer turns interpolators k and k+4 into the ADC's sampling phase k. The loop filter is one floating gate capacitor between the two differential control lines. Every block is a hand-written ngspice subcircuit on the kit's devices in `circuits/`.
 
-This is the first closed loop. Every analog block exists as transistors and the loop locks at typical on them. The SystemVerilog controller, the z-domain model, the mismatch and jitter benches, and the drawn delay line are not built yet; `signoff/pending` lists them with every row they hold open.
+This is the first closed loop. Every analog block exists as transistors, and the loop locks on them at tt, ss_hot and ff_cold. The SystemVerilog controller, the z-domain model, the mismatch and jitter benches, and the drawn delay line are not built yet; `signoff/pending` lists them with every row they hold open.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ ph(k), ph(k+1) ─ INTERPOLATOR k (Gray code latched on ph(k+3)) ─┐
 
 ## Results
 
-Every figure below is from the schematic, simulated by the named bench through `signoff sim signoff/kedrin.toml BENCH --corner CORNER` (tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). `signoff run` recomputes all of them in CI. A dash means the row has no figure yet.
+Every figure below is from the schematic, simulated by the named bench under `signoff run signoff/kedrin.toml` (tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). The figures are those of the last full run in a fresh clone (`bash .ci/run`, 24 minutes on 8 cores). CI recomputes all of them. A dash means the row has no figure yet.
 
 Specification rows:
 
@@ -37,7 +37,7 @@ Specification rows:
 | static_phase_error | reference against ph8 at the detector ports (ps) | ≤ 150 | 34.2 | 56.5 | 19.0 | loop | met |
 | power | supply power, locked, gates open (mW) | ≤ 12 at tt | 4.63 |  |  | loop | met |
 | ripple_jitter | ph8 error peak to peak over 20 locked cycles (ps) | stretch ≤ 4 | 4.10 | 5.42 | 5.62 | loop | printed, missed |
-| min_output_pulse | shortest output pulse (% of T) | ≥ 45 | 47.0 | 47.8 | 46.8 | buffer | met |
+| min_output_pulse | shortest output pulse (% of T) | ≥ 45 | 47.1 | 47.8 | 46.8 | buffer | met |
 | lock_flag_fall | lock flag after the reference stops (ns) | ≤ 200 | — | — | — | loop | pending: no controller yet |
 | model_agreement | model against transistors after a step (%) | ≤ 20 | — | — | — | loop | pending: no model yet |
 | lock_time | reset to lock, band search included (µs) | ≤ 3 | — | — | — | model | pending: no model yet |
@@ -70,14 +70,18 @@ The loop bench runs the whole transistor core (dll_core) at 250 MHz with the ban
 | settling time constant after the step (ns) | 12.2 | 23.8 | 20.3 |
 | clk_adc1 duty, median and least of 82 pulses (%) | 49.7, 48.0 | 50.3, 47.6 | 49.7, 48.3 |
 | devices in the core (MOS and kit passives) | 2,272 | 2,272 | 2,272 |
-| CPU time of the run (s) | 692 | 566 | 958 |
+| CPU time of the run, 8 cores busy (s) | 937 | 781 | 1,306 |
 
-The device count is over the plan's budget of 1,800. The interpolators (132 devices each) and output buffers (51 each) carry most of it. The CPU time stays under the 25 minutes a corner that the plan allows, with the KLU solver.
+The device count is over the plan's budget of 1,800. The interpolators (132 devices each) and output buffers (51 each) carry most of it. The CPU time stays under the 25 minutes a corner that the plan allows, with the KLU solver. On an idle machine the same runs took 566 to 958 s.
 
 The step time constants put the loop's bandwidth above the 10 MHz limit at tt (a first-order loop with 12 ns at 250 MHz gives about 13 MHz). The loop_bandwidth row waits for the model, but the pump current or the capacitance will have to move first. The loop also locks at vd = −170 to −210 mV, nearer the slow edge than the line bench's band table predicts, because the line bench loads each tap with stand-in kit cells that are heavier than the real interpolator inputs.
 
 ![Lock transient, loop bench, tt, schematic](doc/plots/lock_transient.png)
 
+
+## Departures from the plan
+
+The floating capacitor is a reversed pair of nfet_01v8 gate capacitors in isolated p-wells, with no pMOS share (x = 0). The C-V sweep (`make cv`) shows that in this kit both usable pairs sit in depletion over W and bend the same way, so a pMOS share of 15 to 25 % makes the worst corner slightly worse. The x sweep is recorded in doc/cv/x_sweep.csv. The pMOS starving devices of the line and the preset switches of the pump are pfet_01v8_lvt, because a plain pfet_01v8 is below threshold with its gate at half the supply. doc/design_review.rst keeps both as open points for review.
 
 ## Sign-off
 

@@ -72,7 +72,7 @@ The loop bench runs the whole transistor core (dll_core) at 250 MHz with the ban
 | devices in the core (MOS and kit passives) | 2,272 | 2,272 | 2,272 |
 | CPU time of the run, 8 cores busy (s) | 937 | 781 | 1,306 |
 
-The device count is over the plan's budget of 1,800. The interpolators (132 devices each) and output buffers (51 each) carry most of it. The CPU time stays under the 25 minutes a corner that the plan allows, with the KLU solver. On an idle machine the same runs took 566 to 958 s.
+The device count is over the plan's budget of 1,800. The interpolators (132 devices each) and output buffers (51 each) carry most of it. The CPU time stays under the 25 minutes a corner that the plan allows, with the KLU solver. An earlier full run of the same decks gave 566 to 958 s, so the figure moves with the machine's load.
 
 The step time constants put the loop's bandwidth above the 10 MHz limit at tt (a first-order loop with 12 ns at 250 MHz gives about 13 MHz). The loop_bandwidth row waits for the model, but the pump current or the capacitance will have to move first. The loop also locks at vd = −170 to −210 mV, nearer the slow edge than the line bench's band table predicts, because the line bench loads each tap with stand-in kit cells that are heavier than the real interpolator inputs.
 

@@ -75,7 +75,7 @@ Interpolator and output buffer
 Closing the loop
 ----------------
 
-The loop was first closed at tt and 250 MHz with every block behavioural (sim/behavioural.spice, ``sim/dev_loop.py``), and the blocks were then swapped for transistors one at a time.
+The loop was first closed at tt and 250 MHz with every block behavioural (sim/behavioural.spice, ``sim/dev_loop.py``), and the blocks were then swapped for transistors one at a time. The reference buffer and detector swap kept the loop locked, and so did the pumps once the capacitor's junctions were mended. The two swaps below broke it.
 
 **The capacitor swap stalled the behavioural loop.** With the transistor capacitor and the behavioural pump the run stopped with a time step too small at 3.4 ns. Cause: the kit's p-well diode model described under the floating capacitor. Fix: the junction estimates; the loop then ran with the reference buffer, detector, pumps and capacitor as transistors and locked within 150 ns.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and each finding came with a failing case worked by hand. A second reading of the plan added five cases (S1 to S5). Every finding below was checked against the design as built. The table gives the case in a line, its severity, the fix taken, and the bench or run that covers it, or says plainly that none covers it yet. Figures are from the schematic view.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and each finding came with a failing case worked through by reading and arithmetic. A second reading of the plan added five cases (S1 to S5). Each row below says how the design as built answers the finding. The table gives the case in a line, its severity, the fix taken, and the bench or run that covers it, or says plainly that none covers it yet. Figures are from the schematic view.
 
 .. list-table::
    :header-rows: 1

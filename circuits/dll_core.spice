@@ -10,11 +10,18 @@ Xpfd ref_pfd ph8 pfd_en up dn line_en vdd vss pfd
 * pumps and filter
 Xpump up dn preset vcnt vcntb vd_fast vd_slow vdd vss pump
 Xcap vcnt vcntb vdd vss bigcap
-Cwcnt vcnt vss 10f $ wire estimate, 100 um control route
-Cwcntb vcntb vss 10f $ wire estimate, 100 um control route
 
 * line
 Xline ref_line vcnt vcntb band0 band1 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vss delay_line
+* tap routes to the interpolators, sampler and buffers, about 100 um each (wire estimates, as in the line bench)
+Cwt1 ph1 vss 10f
+Cwt2 ph2 vss 10f
+Cwt3 ph3 vss 10f
+Cwt4 ph4 vss 10f
+Cwt5 ph5 vss 10f
+Cwt6 ph6 vss 10f
+Cwt7 ph7 vss 10f
+Cwt8 ph8 vss 10f
 
 * harmonic-lock sampler, with dummies on the even taps
 Xsampler ref_samp ph1 ph3 ph5 ph7 ph8 samp0 samp1 samp2 samp3 samp4 vdd vss sampler

@@ -119,7 +119,7 @@ Cwv vbias vss 5f $ wire estimate
 * dump reference at 0.72 vdd, above the side nodes' level while a tap is high
 Xrt vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=19 $ 4.5 uA divider
 Xrl vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=51
-Xcr vss vref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0 as=0 pd=0 ps=0 $ gate capacitor, holds vref through the tap edges
+Xcr vss vref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitor, holds vref through the tap edges
 
 * unit legs, 2 um by 5 um for a 3-sigma carry error under 0.1 LSB
 * A leg of weight k is k unit devices (m and mult both k, so the kit draws its mismatch for the

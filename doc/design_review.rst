@@ -51,12 +51,12 @@ The plan was reviewed before any design work by readers who had only the require
      - beta times f over 2 pi understates the bandwidth at large beta, and at 200 MHz with the corner spreads it passes 10 MHz.
      - serious
      - I = 35 uA and C = 1.3 pF sized from the exact expression.
-     - Not covered yet: the model bench's bandwidth row. The measured k reaches 1.47/V and the pump current 44 uA at ff_cold, against the plan's 1.2/V and 38.5 uA, and the transistor loop settles after the step with 12 to 24 ns, which at tt puts the bandwidth above 10 MHz. Still open.
+     - Not covered yet: the model bench's bandwidth row. The measured k reaches 1.47/V and the pump current 44 uA at ff_cold, against the plan's 1.2/V and 38.5 uA, and the transistor loop settles after the step with 13 to 25 ns, which at tt puts the bandwidth above 10 MHz. Still open.
    * - R9
      - The loop deck holds 1,700 to 2,300 devices and may pass 30 CPU minutes a corner.
      - moderate
      - Device budget of 1,800, counted and printed by the loop bench with its CPU time.
-     - Loop bench prints devices (2,272, over the budget) and cpu_s (781 to 1,306 s a corner with KLU on a fully loaded machine); the README lists them per corner.
+     - Loop bench prints devices (2,272, over the budget) and cpu_s (566 to 1,306 s a corner with KLU over three runs, moving with the machine's load); the README lists them per corner.
    * - R10
      - A 7 to 8 carry with mismatch breaks the spacing budget.
      - moderate

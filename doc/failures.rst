@@ -90,3 +90,5 @@ The loop was first closed at tt and 250 MHz with every block behavioural (sim/be
 **Loop run too slow.** The first transistor loop run took 38 CPU minutes at tt for 560 ns. The KLU solver halved the time, and a shorter run (release at 15 ns, step at 290 ns, stop at 430 ns) brought it to 10 to 17 CPU minutes a corner.
 
 **The buffer bench's operating point was non-physical at ss_hot.** With xmu set, the ss_hot run went through but no output pulse came out of the gated run. The operating point had settled with the output buffer's close-timer node near 7.3 kV and its latch output q at -0.9 V, and the latch never left that state. The same blocks in the loop deck start cleanly and pulse at every corner (82 pulses of clk_adc1 and clk_adc5, 47.6 % at the least). Fix: the buffer bench sets .nodeset on both buffers' latch and timer nodes.
+
+**The core lacked the tap route estimates.** The line bench loads every tap with a 10 fF route estimate, but dll_core carried none, so the loop's line ran fast and locked at vd = -169 to -210 mV, about 110 mV from the lock point of the band table, with ff_cold at the inner window's edge. The control lines, on the other hand, carried three route estimates (pump, capacitor and core). Fix: the core carries the eight tap route estimates and leaves the control lines' estimates to the pump and the capacitor. The loop then locks at -60, -44 and -118 mV (loop bench, schematic).

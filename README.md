@@ -19,7 +19,7 @@ ph(k), ph(k+1) ─ INTERPOLATOR k (Gray code latched on ph(k+3)) ─┐
 
 ## Results
 
-Every figure below is from the schematic, simulated by the named bench under `signoff run signoff/kedrin.toml` (tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). The figures are those of the last full run in a fresh clone (`bash .ci/run`, 24 minutes on 8 cores). CI recomputes all of them. A dash means the row has no figure yet.
+Every figure below is from the schematic, simulated by the named bench under `signoff run signoff/kedrin.toml` (tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). The figures are those of the last full run in a fresh clone (`bash .ci/run`, 24 minutes on 8 cores), except the loop rows, which come from `signoff sim signoff/kedrin.toml loop --corner CORNER` after the tap wire estimates were added to the core. CI recomputes all of them. A dash means the row has no figure yet.
 
 Specification rows:
 
@@ -34,9 +34,9 @@ Specification rows:
 | cap_area_against_mim | gate area against twin grounded MIM (%) | stretch | 8.62 | 9.69 | 7.49 | cap | printed |
 | lock_typical | transistor loop locked at 250 MHz | 1 at tt | 1 |  |  | loop | met |
 | lock_every_corner | the same at every corner | 1 | 1 | 1 | 1 | loop | met |
-| static_phase_error | reference against ph8 at the detector ports (ps) | ≤ 150 | 34.2 | 56.5 | 19.0 | loop | met |
-| power | supply power, locked, gates open (mW) | ≤ 12 at tt | 4.63 |  |  | loop | met |
-| ripple_jitter | ph8 error peak to peak over 20 locked cycles (ps) | stretch ≤ 4 | 4.10 | 5.42 | 5.62 | loop | printed, missed |
+| static_phase_error | reference against ph8 at the detector ports (ps) | ≤ 150 | 31.9 | 50.1 | 15.4 | loop | met |
+| power | supply power, locked, gates open (mW) | ≤ 12 at tt | 4.70 |  |  | loop | met |
+| ripple_jitter | ph8 error peak to peak over 20 locked cycles (ps) | stretch ≤ 4 | 4.12 | 8.69 | 4.53 | loop | printed, missed |
 | min_output_pulse | shortest output pulse (% of T) | ≥ 45 | 47.1 | 47.8 | 46.8 | buffer | met |
 | lock_flag_fall | lock flag after the reference stops (ns) | ≤ 200 | — | — | — | loop | pending: no controller yet |
 | model_agreement | model against transistors after a step (%) | ≤ 20 | — | — | — | loop | pending: no model yet |
@@ -65,16 +65,16 @@ The loop bench runs the whole transistor core (dll_core) at 250 MHz with the ban
 | Loop run (schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band picked | 1 | 0 | 2 |
-| vd in lock (mV) | −172 | −169 | −210 |
-| phase error after the detector's buffers (ps) | 8.8 | 18.9 | 7.1 |
-| settling time constant after the step (ns) | 12.2 | 23.8 | 20.3 |
-| clk_adc1 duty, median and least of 82 pulses (%) | 49.7, 48.0 | 50.3, 47.6 | 49.7, 48.3 |
+| vd in lock (mV) | −60 | −44 | −118 |
+| phase error after the detector's buffers (ps) | 3.7 | 5.2 | 3.0 |
+| settling time constant after the step (ns) | 13.1 | 24.2 | 25.4 |
+| clk_adc1 duty, median and least of 82 pulses (%) | 49.9, 48.6 | 50.1, 48.5 | 49.7, 48.8 |
 | devices in the core (MOS and kit passives) | 2,272 | 2,272 | 2,272 |
-| CPU time of the run, 8 cores busy (s) | 937 | 781 | 1,306 |
+| CPU time of the run, 3 runs at once (s) | 811 | 653 | 1,141 |
 
-The device count is over the plan's budget of 1,800. The interpolators (132 devices each) and output buffers (51 each) carry most of it. The CPU time stays under the 25 minutes a corner that the plan allows, with the KLU solver. An earlier full run of the same decks gave 566 to 958 s, so the figure moves with the machine's load.
+The device count is over the plan's budget of 1,800. The interpolators (132 devices each) and output buffers (51 each) carry most of it. The CPU time stays under the 25 minutes a corner that the plan allows, with the KLU solver. It moves with the machine's load: similar decks took 566 to 1,306 s over three runs.
 
-The step time constants put the loop's bandwidth above the 10 MHz limit at tt (a first-order loop with 12 ns at 250 MHz gives about 13 MHz). The loop_bandwidth row waits for the model, but the pump current or the capacitance will have to move first. The loop also locks at vd = −170 to −210 mV, nearer the slow edge than the line bench's band table predicts, because the line bench loads each tap with stand-in kit cells that are heavier than the real interpolator inputs.
+The step time constants put the loop's bandwidth above the 10 MHz limit at tt (a first-order loop with 13 ns at 250 MHz gives about 12 MHz). The loop_bandwidth row waits for the model, but the pump current or the capacitance will have to move first. The loop locks at vd = −44 to −118 mV, inside the inner window at every corner, and at tt within 6 mV of where the line bench's band table puts the 250 MHz lock point.
 
 ![Lock transient, loop bench, tt, schematic](doc/plots/lock_transient.png)
 

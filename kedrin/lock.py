@@ -70,3 +70,37 @@ def time_constant(times, errors, start, final):
     if slope >= 0:
         raise ValueError("the error does not decay after the step")
     return float(-1 / slope)
+
+
+def decay_ratio(times, errors, step_time, cycles=20):
+    """Per-cycle ratio of the error after a reference phase step, taken against the pre-step mean.
+
+    The step's own cycle, the largest departure, is skipped: the loop's correction of it is what
+    decays. Pairs of cycles are averaged so that a two-cycle ripple cancels, and only pairs whose
+    departure is above three times the pre-step ripple enter the fit of ln|departure| against the
+    pair index. Returns (ratio, first departure after the step in seconds, pairs fitted).
+    beta = 1 - ratio is the loop's per-cycle correction."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    if times.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise ValueError("times and errors must be equal, finite arrays")
+    before = errors[times < step_time]
+    if before.size < cycles:
+        raise ValueError(f"the step needs {cycles} settled cycles before it, got {before.size}")
+    before = before[-cycles:]
+    mean, floor = float(np.mean(before)), 3 * ripple(before)
+    departure = errors[times > step_time] - mean
+    if departure.size < 6:
+        raise ValueError("too few cycles after the step")
+    spike = int(np.argmax(np.abs(departure[:4])))
+    departure = departure[spike + 1:]
+    pairs = departure[:departure.size // 2 * 2].reshape(-1, 2).mean(axis=1)
+    keep = 0
+    while keep < pairs.size and abs(pairs[keep]) > floor and np.sign(pairs[keep]) == np.sign(pairs[0]):
+        keep += 1
+    if keep < 2:
+        raise ValueError(f"fewer than two pairs of cycles above three times the ripple ({floor * 1e12:.2f} ps)")
+    slope = np.polyfit(np.arange(keep), np.log(np.abs(pairs[:keep])), 1)[0]
+    ratio = float(np.exp(slope / 2))
+    if not 0 < ratio < 1:
+        raise ValueError(f"the error does not decay after the step (ratio {ratio:.3f} a cycle)")
+    return ratio, float(departure[0]), keep

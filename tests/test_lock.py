@@ -77,3 +77,47 @@ def test_garbled_inputs_fail():
     growing = np.arange(100) * 1e-12
     with pytest.raises(ValueError):
         lock.time_constant(np.arange(100) * PERIOD, growing, 0, 0.0)
+
+
+def stepped(ratio, sign=1.0, tail=0.0, cycles=120):
+    """A locked error of -30 ps with a 0.6 ps two-cycle ripple, a T/16 spike, then a decay by ratio a cycle.
+
+    tail adds a slow drift that is still moving when the record ends."""
+    count = np.arange(cycles)
+    errors = -30e-12 + 0.6e-12 * (-1.0) ** count
+    step = 40
+    errors[step] -= sign * 250e-12
+    after = count[step + 1:] - (step + 1)
+    errors[step + 1:] += sign * 30e-12 * ratio ** after + tail * after
+    return count * PERIOD, errors, (step - 0.5) * PERIOD
+
+
+def test_decay_ratio_recovers_known_decay():
+    # a drift that has not settled, and a record that ends before the decay has
+    for ratio, tail, cycles in ((0.78, 0.05e-12, 120), (0.91, 0.0, 60)):
+        for sign in (1.0, -1.0):
+            times, errors, step = stepped(ratio, sign, tail=sign * tail, cycles=cycles)
+            found, first, pairs = lock.decay_ratio(times, errors, step)
+            assert found == pytest.approx(ratio, rel=0.02)
+            assert 1 - found == pytest.approx(1 - ratio, rel=0.10)
+            assert first == pytest.approx(sign * 30e-12, rel=0.05)
+            assert pairs >= 2
+
+
+def test_decay_ratio_catches_a_halved_beta():
+    times, errors, step = stepped(0.78)
+    found, _, _ = lock.decay_ratio(times, errors, step)
+    assert abs((1 - found) - 0.11) > 0.05
+
+
+def test_decay_ratio_needs_a_decay():
+    times, errors, step = stepped(0.78)
+    with pytest.raises(ValueError):
+        lock.decay_ratio(times, errors, times[5])
+    flat = -30e-12 + 0.6e-12 * (-1.0) ** np.arange(120)
+    with pytest.raises(ValueError):
+        lock.decay_ratio(times, flat, step)
+    with pytest.raises(ValueError):
+        lock.decay_ratio(times, np.full(120, np.nan), step)
+    with pytest.raises(ValueError):
+        lock.decay_ratio(times[:-1], errors, step)

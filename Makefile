@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := refbuf pfd pump bigcap delay_line interpolator outbuf sampler div16
 
-.PHONY: all build unit signoff test run cv tuning plots pending clean
+.PHONY: all build unit signoff test run cv tuning crossings plots pending clean
 
 all: build
 
@@ -30,6 +30,10 @@ cv:
 
 tuning:
 	$(PYTHON) benches/tuning.py
+
+# each block's shortest bench at the crossings, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 plots: cv tuning run
 

@@ -262,6 +262,7 @@ def main():
     print(f"rise_ps = {max(result['rise'] for result in results.values()) * 1e12:.1f}")
     print(f"interp_power_uw = {typical['interp_power'] * 1e6:.1f}")
     print(f"outbuf_power_uw = {typical['outbuf_power'] * 1e6:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

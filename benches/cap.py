@@ -113,6 +113,7 @@ def main():
     point = oppoint.read()
     for name, value in measure(header, netlist, folder, point["vcm"], point["vwin"], point["vlock"]).items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -170,6 +170,7 @@ def main():
     print(f"stage_delay_max_ps = {max(stages) * 1e12:.1f}")
     print(f"untrimmed_spacing_ps = {lock['error'] * 1e12:.2f}")
     print(f"line_power_mw = {lock['power'] * 1e3:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
-"""Detector bench: start-gate pairing over line delays, the reset pulse at lock, and the reference buffer."""
+"""Detector bench: start-gate pairing, the reset pulse at lock, the reference buffer, and the transfer into the pump."""
 
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -44,23 +45,22 @@ def kit_cells(netlist, folder):
     return path
 
 
-def circuit(header, netlist, period, delay, release, extra=""):
-    return f"""* detector bench
-{spice.head(header, netlist)}
-.include "pfd_kit_cells.spice"
-.param per={period:.6g} td={delay:.6g} release={release:.6g} stop=1
-.option method=trap
-
-* supplies, one for each block so that its power reads alone
-Vrefbuf vdd_refbuf 0 {{vdd}}
-Vpfd vdd_pfd 0 {{vdd}}
-Vbench vdd 0 {{vdd}}
+# supplies, one for each block so that its power reads alone, and the reference buffer
+REFERENCE = """
+* supplies
+Vrefbuf vdd_refbuf 0 {vdd}
+Vpfd vdd_pfd 0 {vdd}
+Vbench vdd 0 {vdd}
 
 * reference through its source impedance
-Vref ref_src 0 pulse(0 {{vdd}} 0 {{tedge}} {{tedge}} {{per/2-tedge}} {{per}})
-Rref ref_src ref_in {{rsource}}
+SOURCE
+Rref ref_src ref_in {rsource}
 Xrefbuf ref_in line_en ref_pfd ref_line ref_samp ref_div vdd_refbuf 0 refbuf
+"""
 
+PULSE = "Vref ref_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {per/2-tedge} {per})"
+
+LOADS = """
 * branch loads
 Cline_load ref_line 0 5f $ first line stage, two starved inverter gates
 * the sampler's clock input, one buffer for its five flip-flops
@@ -72,6 +72,25 @@ Xsamp3 samp_clk 0 0 0 vdd vdd samp3 sky130_fd_sc_hd__dfxtp_1
 Xsamp4 samp_clk 0 0 0 vdd vdd samp4 sky130_fd_sc_hd__dfxtp_1
 Cw_samp samp_clk 0 6f $ wire estimate, the sampler's clock spine
 Xdiv ref_div div_d 0 0 vdd vdd div_q div_d sky130_fd_sc_hd__dfxbp_1
+"""
+
+# The transfer reads only ref_pfd, so the other branches carry their loads' pin capacitance from the kit's Liberty.
+PINS = """
+* branch loads as pin capacitance
+Cline_load ref_line 0 5f $ first line stage, two starved inverter gates
+Csamp_pin ref_samp 0 2.2f $ clkbuf_2 input
+Cdiv_pin ref_div 0 1.8f $ dfxbp_1 clock
+"""
+
+
+def circuit(header, netlist, period, delay, release, extra=""):
+    return f"""* detector bench
+{spice.head(header, netlist)}
+.include "pfd_kit_cells.spice"
+.param per={period:.6g} td={delay:.6g} release={release:.6g} stop=1
+.option method=trap
+{REFERENCE.replace("SOURCE", PULSE)}
+{LOADS}
 
 * delay-line stand-in
 * An ideal lossless line (T element) stands in for the delay line between ref_line and ph8, in this bench only.
@@ -210,6 +229,176 @@ def stopping(time, values, period, vdd):
           f"every ref_line pulse whole, no detector pulse after")
 
 
+# transfer offsets at the detector's ports (ps), the small ones from the centre outwards, then the large ones that give I
+SMALL = [0, 1, -1, 2, -2, 3, -3, 5, -5, 7.5, -7.5, 10, -10, 15, -15, 20, -20, 30, -30, 40, -40]
+LARGE = [150, -150, 200, -200, 250, -250]
+LEAD = 4
+SEGMENT = 2
+CALIBRATION = 3
+# A step limit that divides the spacing of the sources' corners lets the quiet steps land a rounding error short of
+# a breakpoint, where ngspice stops with "timestep too small", so the limit is an odd 19.3 ps.
+STEP_LIMIT = 19.3e-12
+# With the default chgtol of 10 fC the step grows through the pump's switching and the charge per cycle scatters by
+# several hundredths of a fC. At 1e-17 it stays within about 0.01 fC of a run with a 4 ps step limit.
+CHARGE_TOLERANCE = 1e-17
+LANDING = 2e-12
+
+
+def clock(name, rises, period, edge):
+    """A PWL source of half-period pulses that begin to rise at the given times."""
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}", f"{rise + period / 2:.6e} {{vdd}}",
+                   f"{rise + period / 2 + edge:.6e} 0"]
+    return f"{name} 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def transfer_circuit(header, netlist, values, placed, vd, stop):
+    """Reference, detector and pump, with ph8 from a kit buffer chain whose source rises at the times in placed."""
+    period, edge = 1 / values["fref"], values["tedge"]
+    reference = clock("Vref ref_src", [cycle * period for cycle in range(1, len(placed) + 1)], period, edge)
+    return f"""* detector and pump transfer
+{spice.head(header, netlist)}
+.include "pfd_kit_cells.spice"
+.param per={period:.6g} release={1.37 * period:.6g}
+.option method=trap chgtol={CHARGE_TOLERANCE:g}
+{REFERENCE.replace("SOURCE", reference)}
+{PINS}
+* ph8 from its own source, placed cycle by cycle and restored by a buf_1 and a buf_2
+{clock("Vph8 ph8_src", placed, period, edge)}
+Rph8 ph8_src ph8_in {{rsource}}
+Xph8_buf ph8_in 0 0 vdd vdd ph8_mid sky130_fd_sc_hd__buf_1
+Xrestore ph8_mid 0 0 vdd vdd ph8 sky130_fd_sc_hd__buf_2
+Cw_ph8 ph8 0 4f $ wire estimate, tap route to the detector
+
+* pfd_en from the controller through a kit buffer, released once
+Ven en_src 0 pwl(0 0 {{release}} 0 {{release+tedge}} {{vdd}})
+Ren en_src en_in {{rsource}}
+Xen en_in 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_1
+
+Xpfd ref_pfd ph8 pfd_en up dn line_en vdd_pfd 0 pfd
+
+* pump with vd held by a floating source and its common mode left to the CMFB
+Vpump vdd_pump 0 {{vdd}}
+Vpreset preset 0 0
+Xpump up dn preset vcnt vcntb vd_fast vd_slow vdd_pump 0 pump
+Vvd vcnt vcntb {vd:.6g}
+Xca vcnt 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, the loop filter's grounded part
+Xcb vcntb 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ as xca
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {STEP_LIMIT:.4g} {stop:.6g} 0 {STEP_LIMIT:.4g}
+wrdata pfd_transfer.txt v(ref_pfd) v(ph8) i(vvd)
+.endc
+.end
+"""
+
+
+def cycle_edges(time, value, level, period, cycles):
+    """The rising crossing of value within the first half of each of the given reference cycles."""
+    rises = waveform.crossings(time, value, level, "rise")
+    found = []
+    for cycle in cycles:
+        inside = rises[(rises >= cycle * period) & (rises < (cycle + 0.5) * period)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} rising edges in the first half of cycle {cycle}, not one")
+        found.append(inside[0])
+    return np.array(found)
+
+
+def charge_transfer(header, netlist, folder, values, offsets, vd=0.0):
+    """Net charge per cycle into the control lines against the offset of ph8 behind ref_pfd, both read at the ports.
+
+    values is the operating point with the corner's supply under "vdd", and vd (V) is held across the lines. Each
+    offset (s) holds for two cycles and the second is read. A first short run finds the lag of ph8's buffer chain
+    behind the reference buffer, so that the offsets fall where asked. Returns the measured offsets and the charges
+    (C, positive for a net up charge), in the order given.
+    """
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets must be a non-empty list of finite numbers")
+    period, level = 1 / values["fref"], values["vdd"] / 2
+    kit_cells(netlist, folder)
+
+    def run(lag, plan):
+        # plan[k] is the offset of reference cycle k + 1
+        placed = [cycle * period + lag + offset for cycle, offset in enumerate(plan, 1)]
+        spice.run(transfer_circuit(header, netlist, values, placed, vd, (len(plan) + 0.7) * period), folder, "pfd_transfer")
+        time, vectors = waveform.load(Path(folder) / "pfd_transfer.txt")
+        references = cycle_edges(time, vectors["v(ref_pfd)"], level, period, range(1, len(plan) + 1))
+        lags = detector.edge_offsets(references, waveform.crossings(time, vectors["v(ph8)"], level, "rise"), period)
+        return time, vectors["i(vvd)"], references, lags
+
+    _, _, _, lags = run(0.0, [0.0] * CALIBRATION)
+    plan = [offsets[0]] * LEAD + [offset for offset in offsets for _ in range(SEGMENT)]
+    time, current, references, lags = run(-lags[-1], plan)
+
+    read = [LEAD + index * SEGMENT + SEGMENT - 1 for index in range(offsets.size)]
+    if np.any(np.abs(lags[read] - offsets) > LANDING):
+        raise ValueError(f"ph8 landed up to {np.abs(lags[read] - offsets).max() * 1e12:.1f} ps from the offsets asked")
+    charges = [waveform.average(time, current, references[k] - period / 2, references[k] + period / 2) * period for k in read]
+    return lags[read], np.array(charges)
+
+
+HELD = "\n".join(f"""alterparam upon = {int(state == 1)}
+alterparam downon = {int(state == 2)}
+reset
+op
+let line = i(vla)
+let lineb = i(vlb)
+echo held {state} $&line $&lineb""" for state in range(3))
+
+
+def held_current(header, netlist, folder):
+    """The pump current with the up or the dn switch held on, both lines held at vcm (A)."""
+    deck = f"""* pump current with a switch held
+{spice.head(header, netlist)}
+.param upon=0 downon=0
+Vpump vdd_pump 0 {{vdd}}
+Vup up 0 {{vdd*upon}}
+Vdn dn 0 {{vdd*downon}}
+Vpreset preset 0 0
+Xpump up dn preset vcnt vcntb vd_fast vd_slow vdd_pump 0 pump
+Vla vcnt 0 {{vcm*vdd/1.8}}
+Vlb vcntb 0 {{vcm*vdd/1.8}}
+.control
+set num_threads=1
+{HELD}
+.endc
+.end
+"""
+    rows = {}
+    for line in spice.run(deck, folder, "pfd_held").splitlines():
+        words = line.split()
+        if words[:1] == ["held"]:
+            if len(words) != 4:
+                raise spice.SimulationError(f"garbled row in the held-switch run: {line!r}")
+            rows[int(words[1])] = [float(word) for word in words[2:]]
+    if sorted(rows) != [0, 1, 2]:
+        raise spice.SimulationError(f"the held-switch run gave states {sorted(rows)}, not 0, 1 and 2")
+    return detector.switch_current(rows[0], rows[1], rows[2])
+
+
+def transfer_figures(header, netlist, folder, values):
+    """Slopes, pump current, dead zone and offset of the detector and pump transfer, with its table printed."""
+    current = held_current(header, netlist, folder)
+    offsets, charges = charge_transfer(header, netlist, folder, values, np.array(SMALL + LARGE) * 1e-12)
+    small = np.abs(offsets) < 100e-12
+    slope = detector.transfer_slope(offsets[small], charges[small])
+    print("transfer at vd = 0: offset (ps), net charge per cycle (fC)")
+    for offset, charge in sorted(zip(offsets, charges)):
+        print(f"  {offset * 1e12:8.2f} {charge * 1e15:9.4f}")
+    return {"transfer_slope_ua": slope * 1e6, "pump_current_ua": current * 1e6,
+            "transfer_gain_ratio": slope / current, "detector_gain_error_pct": detector.gain_error(slope, current),
+            "transfer_large_slope_ua": detector.chord_slope(offsets, charges) * 1e6,
+            "transfer_outer_slope_ua": detector.side_current(offsets, charges, 100e-12) * 1e6,
+            "detector_dead_zone_ps": detector.dead_zone(offsets[small], charges[small], slope) * 1e12,
+            "transfer_offset_ps": detector.zero_crossing(offsets[small], charges[small], slope) * 1e12}
+
+
 def lock_figures(folder, period, vdd):
     time, values = waveform.load(Path(folder) / "pfd_lock.txt")
     stopping(time, values, period, vdd)
@@ -270,11 +459,15 @@ def main():
     errors = sweep(folder, runs, factor_of, vdd)
     figures = {"sign_errors": errors, **lock_figures(folder, period, vdd), "buffer_skew_ps": buffer_skew * 1e12,
                "buffer_skew_abs_ps": abs(buffer_skew) * 1e12}
+    figures |= transfer_figures(header, netlist, folder, point | {"vdd": vdd})
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")
     order = ["sign_errors", "reset_pulse_ps_min", "reset_pulse_ps_max", "up_dn_skew_ps", "buffer_skew_ps", "buffer_skew_abs_ps",
-             "refbuf_edge_ps", "refbuf_skew_ps", "refbuf_power_uw", "pfd_power_uw"]
+             "refbuf_edge_ps", "refbuf_skew_ps", "refbuf_power_uw", "pfd_power_uw", "transfer_slope_ua", "pump_current_ua",
+             "transfer_gain_ratio", "detector_gain_error_pct", "transfer_large_slope_ua", "transfer_outer_slope_ua",
+             "detector_dead_zone_ps", "transfer_offset_ps", "cpu_s"]
     for name in order:
         print(f"{name} = {figures[name]:.4g}")
 

@@ -122,7 +122,7 @@ When pfd_en falls, line_en falls just after the next falling edge of the referen
 Testbench
 ---------
 
-The pfd bench (cells refbuf and pfd) drives ref_in from a source through rsource with tedge edges and loads each branch as in the table above. An ideal lossless transmission line (a T element, terminated) stands in for the delay line between ref_line and ph8, followed by a kit buf_2 that restores the edges. It is in the testbench only. The real line is measured by the line bench. The stand-in's fixed delay beyond its td is measured first, so that D is set at the detector's own inputs.
+The pfd bench (cells refbuf, pfd and pump) drives ref_in from a source through rsource with tedge edges and loads each branch as in the table above. An ideal lossless transmission line (a T element, terminated) stands in for the delay line between ref_line and ph8, followed by a kit buf_2 that restores the edges. It is in the testbench only. The real line is measured by the line bench. The stand-in's fixed delay beyond its td is measured first, so that D is set at the detector's own inputs.
 
 For each of twelve delays from 0.3T to 1.7T at 250 MHz, and for D = 1.3T at 300 MHz, pfd_en is held low for five reference cycles and then raised through a kit buffer at a fixed pseudo-random phase. The sign of (up width - dn width) in the first three comparisons must say "raise vd" when D > T and "lower vd" when D < T. At D = T the bench measures the up and dn widths and the reference buffer's edges, skew and power, then drops pfd_en and checks that line_en falls while the reference is low, that every ref_line pulse is whole, and that the detector stays quiet afterwards. A second detector with equal edges on both inputs gives the clock-buffer skew.
 
@@ -185,6 +185,168 @@ The figures below are from the schematic, with junction areas and estimated wire
 The bench was also run once outside signoff at two crossings, ss at 1.71 V and -40 C and ff at 1.71 V and 125 C. Neither showed a sign error, and the worst branch skew was 1.8 ps. The reset pulse was 290 to 292 ps and 200 to 202 ps there.
 
 The reset pulse misses its 250 ps ceiling at ss_hot, and at the slow and cold crossing. The kit flip-flop's reset-to-Q alone is 219 ps there, and the reset pulse spreads by a factor of 1.9 from ff_cold to ss_hot, against 1.67 for the 150 to 250 ps window. No fixed gate delay can meet both ends. We kept ff_cold inside the window because a pulse that is too short risks a dead zone, while a long one only adds to the pumps' mismatch term.
+
+Transfer into the pump
+----------------------
+
+The loop's small-signal gain is the net charge that the detector and pumps deliver for a small phase error, so the pfd bench measures that charge against the offset between ref_pfd and ph8. The deck holds the reference buffer, the detector with its start gate released, and the pump. ph8 comes from a PWL source of its own through rsource, a kit buf_1 and a buf_2, and its source edges are placed cycle by cycle. A short first run reads the lag of that chain behind the reference buffer, so that the offsets land where they are asked for. The main run holds each offset for two cycles and reads the second, and the offset used is the one measured at the detector's ports at half the supply. The pump's lines are held at vd = 0 by a floating source, with the common mode left to the CMFB and 0.2 pF of MIM on each line. The net charge per cycle is the integral of the holding source's current over one period centred on the reference edge, positive when it raises vd. The other reference branches carry only their loads' pin capacitance in this deck. A DC run of the pump alone holds the up or the dn switch on with both lines at vcm and gives the pump current I as the mean of the four line currents.
+
+The offsets are 0, ±1, ±2, ±3, ±5, ±7.5, ±10, ±15, ±20, ±30 and ±40 ps, then ±150, ±200 and ±250 ps, and the measured ones land within 0.5 ps of these. The measurement is ``charge_transfer()`` in benches/pfd.py, so the model bench can call it, and the fits are in kedrin/detector.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - transfer_slope_ua
+     - slope of a straight line fitted over ±40 ps
+   * - pump_current_ua
+     - I, with a switch held on
+   * - transfer_gain_ratio
+     - the slope over I
+   * - detector_gain_error_pct
+     - \|slope / I - 1\| in percent, judged by detector_gain (at most 20 %)
+   * - transfer_large_slope_ua
+     - charge per second of offset between -250 and +250 ps
+   * - transfer_outer_slope_ua
+     - mean of the slopes fitted on each side from 150 to 250 ps
+   * - detector_dead_zone_ps
+     - widest span around the transfer's zero over which the charge stays under half of the slope times the offset, judged by detector_dead_zone (at most 5 ps)
+   * - transfer_offset_ps
+     - offset at which the fitted line has no charge
+
+The dead zone is taken about the transfer's own zero crossing, not about zero offset. The transfer crosses zero 2.4 to 3.7 ps late, mostly because of the detector's own up/dn skew, and a static offset with full gain on both sides of it is not a dead zone. Points within 1 ps of the crossing are not judged, because the crossing is known only to a fraction of a picosecond.
+
+The figures are from ``signoff sim signoff/kedrin.toml pfd`` at each corner, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - transfer_slope_ua
+     - 50.82
+     - 43.41
+     - 62.89
+   * - pump_current_ua
+     - 35.72
+     - 29.46
+     - 44.32
+   * - transfer_gain_ratio
+     - 1.42
+     - 1.47
+     - 1.42
+   * - detector_gain_error_pct
+     - 42.3
+     - 47.4
+     - 41.9
+   * - transfer_large_slope_ua
+     - 40.57
+     - 35.92
+     - 49.19
+   * - transfer_outer_slope_ua
+     - 36.55
+     - 31.97
+     - 45.23
+   * - detector_dead_zone_ps
+     - 0
+     - 0
+     - 0
+   * - transfer_offset_ps
+     - 3.26
+     - 3.66
+     - 2.41
+
+There is no dead zone at any corner. The charge keeps its full slope down to the smallest offset, and the transfer is smooth through zero. The slope near zero, however, is 1.42 to 1.47 times the pump current, so detector_gain is missed at every corner. The gain falls back towards I beyond about 100 ps, and the chord between ±250 ps is only 1.11 to 1.22 times I. A 250 ps error therefore gets about 0.8 of the charge per picosecond that a 10 ps error gets.
+
+Net charge per cycle (fC) at a few of the offsets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (ps)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - -250
+     - -10.18
+     - -8.99
+     - -12.37
+   * - -150
+     - -6.54
+     - -5.80
+     - -7.83
+   * - -40
+     - -2.107
+     - -1.846
+     - -2.580
+   * - -20
+     - -1.174
+     - -1.034
+     - -1.435
+   * - -10
+     - -0.689
+     - -0.605
+     - -0.813
+   * - -5
+     - -0.439
+     - -0.398
+     - -0.499
+   * - -2
+     - -0.292
+     - -0.264
+     - -0.317
+   * - 0
+     - -0.181
+     - -0.171
+     - -0.181
+   * - 2
+     - -0.078
+     - -0.077
+     - -0.054
+   * - 5
+     - 0.072
+     - 0.056
+     - 0.168
+   * - 10
+     - 0.346
+     - 0.289
+     - 0.480
+   * - 20
+     - 0.886
+     - 0.726
+     - 1.161
+   * - 40
+     - 1.905
+     - 1.616
+     - 2.360
+   * - 150
+     - 6.43
+     - 5.77
+     - 7.71
+   * - 250
+     - 10.09
+     - 8.98
+     - 12.22
+
+We also ran the transfer once outside signoff at tt with vd held at +vlock and -vlock, with a 4.1 ps step limit. The charge between -40 and +40 ps gave 50.1 and 50.0 uA, against 50.4 uA at vd = 0 in the same setting. Only the charge at zero offset moves (-0.74 and +0.37 fC), by the steered sources' drain charge that the pump bench reports.
+
+Why small errors get more charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two effects add up, one in the detector and one in the pump. We separated them in scratch runs of the same deck outside signoff, with a 4.1 ps step limit and probes on the detector's and the pump's inner nodes, at all three corners.
+
+In the detector, the difference of the up and dn pulse widths grows faster than the offset up to about 100 ps. The flip-flop that was clocked first is cleared later by the shared reset than the other one, and the more so the longer its output has been high. At tt, up falls 2.7 ps before dn at zero offset, 8.3 ps after it when up leads by 250 ps, and 14.6 ps before it when dn leads by 250 ps, and most of that change happens within the first 80 ps. Measured from the fall of reset_b, the leading flip-flop's reset-to-Q grows from 152 ps with both clocked together to 160 ps once it leads by 150 ps, while the other one's shortens from 155 to 151 ps because reset_b then falls faster. Inside the kit dfrtp_1, the node that drives Q (the NAND of the slave latch and RESET_B) keeps settling for about 150 ps after it is pulled low, from 15 to 43 mV below ground, and the reset's weak pull-up then takes longer to lift it. Over ±40 ps the pulse difference grows 1.14, 1.12 and 1.17 times as fast as the offset (tt, ss_hot, ff_cold), and 1.00 to 1.03 times beyond 150 ps.
+
+In the pump, the charge grows faster than the pulse difference, by 1.25, 1.32 and 1.22 times I over ±40 ps, and by 1.02 to 1.05 times I beyond 150 ps. Each source is steered between its line and the dump node by two small switches (0.5 um nMOS, 1 um pMOS). At each change of state the cascode nodes jump: under the sinks (nb2, na2) from 0.61 V at rest down to 0.32 V at tt, and above the sources (pa2, pb2) from 1.31 up to 1.45 V. The sink's dump switch opens before its line switch closes, and upn and dnn, which come through the always-on transmission gates, rise over about 300 ps against about 50 ps for the direct inverter outputs. Through the small switches these nodes take a few hundred picoseconds to return, and they return through whichever switch is closed. In the 150 to 300 ps pulses near lock most of that recharge still flows through the line switch. A lone up pulse at tt drives 54 uA into the line 200 ps after it reaches the pump and 42 uA another 100 ps later, against I = 35.7 uA. When up and dn start together their pairs' transients cancel. The difference is what a short lead of one pulse over the other adds, and it saturates once the lead outlasts the recharge, which is what bends the transfer back towards I beyond about 100 ps.
+
+The two effects multiply to the 1.42 to 1.47 of the slope. Between a 10 ps and a 250 ps error they give a ratio of about 1.25, which is a part of the factor of about 2 between the decay after the first loop's reference step and its first post-step correction, but not all of it. The rest is not in the detector and pumps as this bench measures them, with vd held and ph8's edge restored by a kit buffer.
+
+The pump would come closer to I with steering that makes before it breaks for every source, a real inverter in place of each transmission gate so that both gate drives have fast edges, and steering switches wide enough that the cascode nodes settle well inside the shortest pulse (about 140 ps at ff_cold). In the detector, a delay in the reset path would clear both flip-flops only after their outputs have settled, at the cost of a wider reset pulse, which already reaches 300 ps at ss_hot. Until one of these is made, the loop's small-signal gain must be taken from the measured slope and not from I.
+
+The bench takes 157 to 175 s of CPU time at a corner (cpu_s), of which the transfer takes about 64 s at tt. Its figures repeat to about 0.3 ps in offset and 0.01 fC in charge when the placement of ph8 moves by a few femtoseconds, which is the accuracy of the 19.3 ps step limit.
 
 Devices
 -------

@@ -84,3 +84,124 @@ def spread(values):
     slowest = max(values, key=values.get)
     fastest = min(values, key=values.get)
     return values[slowest] - values[fastest], slowest, fastest
+
+
+def edge_offsets(references, edges, period):
+    """For each reference edge, the nearest edge of the other train less the reference edge (positive when it is late)."""
+    references, edges = np.asarray(references, float), np.sort(np.asarray(edges, float))
+    if references.size == 0 or edges.size == 0:
+        raise ValueError("no edges to pair")
+    if not (np.all(np.isfinite(references)) and np.all(np.isfinite(edges))):
+        raise ValueError("edge times hold nan or inf")
+    index = np.clip(np.searchsorted(edges, references), 1, max(edges.size - 1, 1))
+    before, after = edges[index - 1], edges[np.minimum(index, edges.size - 1)]
+    nearest = np.where(np.abs(before - references) <= np.abs(after - references), before, after)
+    offsets = nearest - references
+    if np.any(np.abs(offsets) >= period / 2):
+        raise ValueError(f"an edge has no partner within half a period ({period / 2:g} s)")
+    return offsets
+
+
+def _transfer(offsets, charges, least=3):
+    """Offsets and charges as float arrays sorted by offset, checked."""
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise ValueError("offsets and charges must be one-dimensional arrays of one length")
+    if offsets.size < least:
+        raise ValueError(f"a transfer needs {least} points or more, not {offsets.size}")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("the transfer holds nan or inf")
+    if np.unique(offsets).size != offsets.size:
+        raise ValueError("an offset is repeated")
+    if offsets.min() >= 0 or offsets.max() <= 0:
+        raise ValueError("the offsets must reach both sides of zero")
+    order = np.argsort(offsets)
+    return offsets[order], charges[order]
+
+
+def _positive(slope, name="slope"):
+    if not np.isfinite(slope) or slope <= 0:
+        raise ValueError(f"the {name} is {slope:g}: up and dn act the wrong way round, or not at all")
+
+
+def transfer_slope(offsets, charges):
+    """Slope (A) of a straight line fitted to net charge per cycle against phase offset."""
+    offsets, charges = _transfer(offsets, charges)
+    return float(np.polyfit(offsets, charges, 1)[0])
+
+
+def zero_crossing(offsets, charges, slope):
+    """The offset at which a line of this slope through the transfer's centroid has no charge."""
+    offsets, charges = _transfer(offsets, charges)
+    _positive(slope)
+    return float(offsets.mean() - charges.mean() / slope)
+
+
+def dead_zone(offsets, charges, slope, floor=1e-12):
+    """Widest span of offsets around the transfer's zero over which the charge stays under half of slope times offset.
+
+    Offsets are taken from the zero crossing, so that a static offset is not read as a dead zone, and points nearer
+    to it than floor are not judged, since the crossing itself is known only to a fraction of a picosecond. Out
+    from the crossing on each side, points are dead until the first whose charge, signed with its offset, reaches
+    half the line's. The span runs from the outermost dead point on one side to that on the other, 0 when the nearest
+    judged points on both sides are live.
+    """
+    offsets, charges = _transfer(offsets, charges)
+    relative = offsets - zero_crossing(offsets, charges, slope)
+    span = 0.0
+    for side in (1, -1):
+        chosen = side * relative >= floor
+        if not chosen.any():
+            raise ValueError("no offset beyond the floor on one side of the zero crossing")
+        distance, charge = side * relative[chosen], side * charges[chosen]
+        order = np.argsort(distance)
+        reach = 0.0
+        for far, signed in zip(distance[order], charge[order]):
+            if signed >= 0.5 * slope * far:
+                break
+            reach = far
+        span += reach
+    return float(span)
+
+
+def side_current(offsets, charges, least):
+    """Pump current (A) as the mean of the slopes fitted on each side at offsets of least or more.
+
+    The two sides are fitted apart, so that a step in the transfer at zero does not enter the current.
+    """
+    offsets, charges = _transfer(offsets, charges)
+    slopes = []
+    for side in (1, -1):
+        chosen = side * offsets >= least
+        if chosen.sum() < 2:
+            raise ValueError(f"fewer than two offsets beyond {least:g} s on one side")
+        slopes.append(np.polyfit(offsets[chosen], charges[chosen], 1)[0])
+        _positive(slopes[-1], "slope at large offsets")
+    return float(np.mean(slopes))
+
+
+def chord_slope(offsets, charges):
+    """Charge per second of offset between the most negative and the most positive offset."""
+    offsets, charges = _transfer(offsets, charges, least=2)
+    return float((charges[-1] - charges[0]) / (offsets[-1] - offsets[0]))
+
+
+def switch_current(idle, up, down):
+    """Mean pump current (A) from the currents into (vcnt, vcntb) with no switch, the up and the dn switch held on.
+
+    Up sources into vcnt and sinks from vcntb, dn the opposite, so each of the four changes must have its own sign.
+    """
+    idle, up, down = (np.asarray(values, float) for values in (idle, up, down))
+    if not idle.shape == up.shape == down.shape == (2,) or not np.all(np.isfinite([idle, up, down])):
+        raise ValueError("each state needs two finite line currents")
+    changes = np.concatenate([(up - idle) * [1, -1], (down - idle) * [-1, 1]])
+    if np.any(changes <= 0):
+        raise ValueError("a switch held on moved a line the wrong way or not at all")
+    return float(changes.mean())
+
+
+def gain_error(slope, current):
+    """|slope / current - 1| in percent, for a small-signal slope against the pump current."""
+    _positive(slope)
+    _positive(current, "pump current")
+    return float(abs(slope / current - 1) * 100)

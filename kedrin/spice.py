@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -70,3 +71,12 @@ def kit_cells(netlist, folder, cells):
     path = Path(folder) / "kit_cells.spice"
     path.write_text("* kit cells that the bench deck uses, read from the PDK at run time\n" + "\n".join(found[name] for name in wanted) + "\n")
     return path
+
+
+def cpu_seconds():
+    """User and system CPU time of this process and of every simulator run that it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total

@@ -106,3 +106,115 @@ def test_garbled_waveform_fails():
         detector.pulses(time, value, VDD / 2)
     with pytest.raises(ValueError):
         detector.pulses(time[:1], value[:1], VDD / 2)
+
+
+CURRENT = 36e-6
+SMALL = np.array([0, 1, -1, 2, -2, 3, -3, 5, -5, 7.5, -7.5, 10, -10, 15, -15, 20, -20, 30, -30, 40, -40]) * 1e-12
+LARGE = np.array([150, -150, 200, -200, 250, -250]) * 1e-12
+
+
+def dead(offsets, half_width, current=CURRENT):
+    """A pump current that only acts beyond half_width either side of zero."""
+    return current * np.sign(offsets) * np.maximum(np.abs(offsets) - half_width, 0)
+
+
+def test_edge_offsets_pair_each_reference_with_the_nearest_edge():
+    references = np.array([1e-9, 5e-9, 9e-9])
+    edges = np.array([1.03e-9, 4.98e-9, 9e-9, 11e-9])
+    assert detector.edge_offsets(references, edges, 4e-9) == pytest.approx([30e-12, -20e-12, 0], abs=1e-18)
+    with pytest.raises(ValueError):
+        detector.edge_offsets(references, edges + 2e-9, 4e-9)
+    with pytest.raises(ValueError):
+        detector.edge_offsets(references, [], 4e-9)
+    with pytest.raises(ValueError):
+        detector.edge_offsets([np.nan], edges, 4e-9)
+
+
+def test_linear_transfer_has_its_current_as_slope_and_no_dead_zone():
+    charges = CURRENT * (SMALL - 3.6e-12)
+    slope = detector.transfer_slope(SMALL, charges)
+    assert slope == pytest.approx(CURRENT, rel=1e-9)
+    assert detector.zero_crossing(SMALL, charges, slope) == pytest.approx(3.6e-12, abs=1e-15)
+    assert detector.dead_zone(SMALL, charges, slope) == 0.0
+    assert detector.gain_error(slope, CURRENT) == pytest.approx(0, abs=1e-6)
+
+
+def test_dead_zone_spans_the_points_under_half_the_line():
+    # dead out to 3 ps either side, so points within 6 ps fall under half of the line
+    charges = dead(SMALL, 3e-12)
+    slope = detector.transfer_slope(SMALL, charges)
+    assert detector.dead_zone(SMALL, charges, slope) == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_one_sided_dead_zone_reads_the_same_in_either_direction():
+    # the fitted zero moves to +1.37 ps, so the dead points are those at 0 and -1 ps (1.37 and 2.37 ps from it)
+    # and the one at 3 ps (1.63 ps), while 1 and 2 ps lie inside the 1 ps floor
+    right = np.where(SMALL > 0, dead(SMALL, 3e-12), CURRENT * SMALL)
+    left = -right[::-1]
+    mirrored = -SMALL[::-1]
+    spans = [detector.dead_zone(offsets, charges, detector.transfer_slope(offsets, charges))
+             for offsets, charges in ((SMALL, right), (mirrored, left))]
+    assert spans[0] == pytest.approx(spans[1], abs=1e-15)
+    assert spans[0] == pytest.approx(4e-12, abs=0.01e-12)
+
+
+def test_double_slope_reads_as_a_gain_error_of_100_percent():
+    offsets = np.concatenate([SMALL, LARGE])
+    charges = np.where(np.abs(offsets) < 100e-12, 2 * CURRENT * offsets, CURRENT * offsets + CURRENT * 100e-12 * np.sign(offsets))
+    slope = detector.transfer_slope(SMALL, charges[:SMALL.size])
+    current = detector.side_current(offsets, charges, 100e-12)
+    assert slope == pytest.approx(2 * CURRENT, rel=1e-9)
+    assert current == pytest.approx(CURRENT, rel=1e-9)
+    assert detector.gain_error(slope, current) == pytest.approx(100, rel=1e-6)
+    assert detector.gain_error(current, slope) == pytest.approx(50, rel=1e-6)
+
+
+def test_step_at_zero_stays_out_of_the_current_but_not_the_chord():
+    offsets = np.concatenate([SMALL, LARGE])
+    charges = CURRENT * offsets + 1e-15 * np.sign(offsets)
+    assert detector.side_current(offsets, charges, 100e-12) == pytest.approx(CURRENT, rel=1e-9)
+    assert detector.chord_slope(offsets, charges) == pytest.approx(CURRENT + 1e-15 / 250e-12, rel=1e-9)
+
+
+def test_swapped_sign_fails():
+    offsets = np.concatenate([SMALL, LARGE])
+    charges = -CURRENT * offsets
+    slope = detector.transfer_slope(offsets, charges)
+    assert slope == pytest.approx(-CURRENT, rel=1e-9)
+    with pytest.raises(ValueError):
+        detector.dead_zone(offsets, charges, slope)
+    with pytest.raises(ValueError):
+        detector.side_current(offsets, charges, 100e-12)
+    with pytest.raises(ValueError):
+        detector.gain_error(slope, CURRENT)
+
+
+def test_garbled_transfer_fails():
+    charges = CURRENT * SMALL
+    with pytest.raises(ValueError):
+        detector.transfer_slope(SMALL, charges[:-1])
+    with pytest.raises(ValueError):
+        detector.transfer_slope(SMALL[SMALL >= 0], charges[SMALL >= 0])
+    with pytest.raises(ValueError):
+        detector.transfer_slope(np.append(SMALL, 0.0), np.append(charges, 0.0))
+    with pytest.raises(ValueError):
+        detector.transfer_slope(SMALL[:2], charges[:2])
+    broken = charges.copy()
+    broken[4] = np.nan
+    with pytest.raises(ValueError):
+        detector.transfer_slope(SMALL, broken)
+    with pytest.raises(ValueError):
+        detector.side_current(SMALL, charges, 100e-12)
+
+
+def test_switch_current_is_the_mean_of_the_four_changes():
+    idle = [0.4e-6, 0.6e-6]
+    up = [idle[0] + 36e-6, idle[1] - 35e-6]
+    down = [idle[0] - 34e-6, idle[1] + 35e-6]
+    assert detector.switch_current(idle, up, down) == pytest.approx(35e-6, rel=1e-9)
+    with pytest.raises(ValueError):
+        detector.switch_current(idle, down, up)
+    with pytest.raises(ValueError):
+        detector.switch_current(idle, up, [np.nan, 1e-6])
+    with pytest.raises(ValueError):
+        detector.switch_current(idle, up[:1], down)

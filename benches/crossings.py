@@ -41,13 +41,15 @@ def run(bench):
     """Every crossing of one bench, one after another, since runs of one bench share a folder."""
     results = []
     for corner in CROSSINGS:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT, capture_output=True, text=True)
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
         folder = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec"
         log = folder / bench / corner / "command.log"
-        if done.returncode != 0 or not log.exists():
+        # signoff sim exits 1 on a missed row as well as on a failed run, so the bench's own log decides
+        found = figures(log.read_text()) if log.exists() else {}
+        if not found:
             results.append((bench, corner, {}, [("run", "", f"failed (exit {done.returncode})")]))
             continue
-        results.append((bench, corner, figures(log.read_text()), rows(folder)))
+        results.append((bench, corner, found, rows(folder)))
     return results
 
 

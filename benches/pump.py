@@ -1,4 +1,4 @@
-"""Pump bench: currents and up/down match over the control window, locked-state charge, comparators, preset, CMFB."""
+"""Pump bench: currents, match and leak over the control window, comparators, preset, locked charge, CMFB."""
 
 import sys
 from pathlib import Path
@@ -15,7 +15,16 @@ EDGE = oppoint.read()["tedge"]
 WIDTH = 200e-12
 # the kit inverter in front of each pump input narrows a high pulse by about 20 ps
 SKEW = 20e-12
-RAMP = 10e-6
+# comparator ramps, 10 mV/us, reaching 80 mV past each threshold
+SPAN = 0.08
+RAMP = 2 * SPAN / 10e3
+OPEN = 1e12
+
+# The leak and the mismatch currents scale with the bias unit as the pump current does, so their ratios to the pump
+# current in a tt sample hold at ss_hot, the corner with the least current, to first order. The static error is taken
+# there, at the slowest reference and over the detector's widest reset pulse (302.8 ps at ss_hot, detector bench).
+SLOW_PERIOD = 1 / oppoint.read()["fref_min"]
+RESET_PULSE = 303e-12
 
 DRIVER = """
 R{name} {name}_src {name}_r {{rsource}}
@@ -35,6 +44,98 @@ Xcb{tag} {vcntb} vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 def driver(name):
     return DRIVER.format(name=name)
 
+
+def ramp(window, scale=1.0):
+    """PWL points of vd (times scale) across each threshold and back."""
+    corners = [(0, 0), (1e-6, window - SPAN), (1e-6 + RAMP, window + SPAN), (1e-6 + 2 * RAMP, window - SPAN),
+               (2e-6 + 2 * RAMP, -window + SPAN), (2e-6 + 3 * RAMP, -window - SPAN), (2e-6 + 4 * RAMP, -window + SPAN)]
+    return " ".join(f"{time * 1e6:.3f}u {scale * value:.5f}" for time, value in corners)
+
+
+def static_deck(header, netlist, window):
+    """One pump for every figure that mismatch moves, so that a sample's figures all come from one circuit.
+
+    Vla and Vlb hold the lines through Rfa and Rfb, each half of vd away from the node mid. Rcm ties mid to vcm,
+    or is opened so that the CMFB sets the common mode. Rfa and Rfb are opened for the preset run."""
+    steps = []
+    for point in np.linspace(-window, window, POINTS):
+        steps += [f"alter vla dc = {point / 2:.6f}", f"alter vlb dc = {-point / 2:.6f}"]
+        for free, resistance in ((0, 1), (1, OPEN)):
+            steps.append(f"alter rcm = {resistance:g}")
+            for state, source in ((0, None), (1, "vup"), (2, "vdn")):
+                if source:
+                    steps.append(f"alter {source} dc = 0")
+                steps += ["op", "let line = i(vla)", "let lineb = i(vlb)", "let common = (v(vcnt) + v(vcntb))/2 - v(vddp)/2",
+                          f"echo row {point:.6f} {free} {state} $&line $&lineb $&common"]
+                if source:
+                    steps.append(f"alter {source} dc = $supply")
+    steps = "\n".join(steps)
+    return f"""* Pump bench, one pump: currents, leak and common mode over the window, preset, comparator trips
+{spice.head(header, netlist)}
+.option method=trap
+
+* supplies
+Vdrv vdrv 0 {{vdd}}
+Vddp vddp 0 {{vdd}}
+Vss vss 0 0
+
+* switch drives through kit inverters, dc values for the held states and waveforms for the preset run
+Vup up_src 0 dc {{vdd}}
+Vdn dn_src 0 dc {{vdd}} pwl(0 {{vdd}} 5n {{vdd}} 5.06n 0 45n 0 45.06n {{vdd}})
+Vpr pr_src 0 dc {{vdd}} pwl(0 {{vdd}} 50n {{vdd}} 50.06n 0 150n 0 150.06n {{vdd}})
+{driver("up")}{driver("dn")}{driver("pr")}
+* line holders
+Vcm cm_src 0 {{vcm*vdd/1.8}}
+Rcm cm_src mid 1
+Vla hold mid dc 0 pwl({ramp(window, 0.5)})
+Vlb holdb mid dc 0 pwl({ramp(window, -0.5)})
+Rfa hold vcnt 1
+Rfb holdb vcntb 1
+X1 up dn pr vcnt vcntb fast slow vddp vss pump
+{LOADS.format(tag="p", vcnt="vcnt", vcntb="vcntb")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vddp)
+set supply = "$&supply"
+
+* held states at each vd point, common mode held, then free
+{steps}
+
+* dn held to push vd low, then preset and release, lines free
+alter rcm = {OPEN:g}
+alter rfa = {OPEN:g}
+alter rfb = {OPEN:g}
+tran 10p 200n
+let vd = v(vcnt) - v(vcntb)
+wrdata preset.txt vd
+
+* slow ramps across each threshold, common mode free
+alter rfa = 1
+alter rfb = 1
+tran 20n {(2e-6 + 4 * RAMP) * 1e6:.3f}u
+let vd = v(vcnt) - v(vcntb)
+wrdata trips.txt vd v(fast) v(slow) v(vddp)
+.endc
+"""
+
+
+def static_rows(log):
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["row"]:
+            if len(words) != 7:
+                raise spice.SimulationError(f"garbled row in the one-pump run: {line!r}")
+            rows.append([float(word) for word in words[1:]])
+    if len(rows) != 6 * POINTS:
+        raise spice.SimulationError(f"the one-pump run gave {len(rows)} rows, not {6 * POINTS}")
+    return np.array(rows)
+
+
+# the model bench measures the pump at the corner with dc_deck and trip_deck
 
 ROW = ("let line = i(vla)\n  let lineb = i(vlb)\n  let vd = v(bvcnt) - v(bvcntb)\n"
        "  let common = (v(bvcnt) + v(bvcntb))/2 - v(vddb)/2\n"
@@ -95,14 +196,14 @@ end
 
 
 def tran_deck(header, netlist):
-    """X1 and X4 locked pulses at vd = 0 and +vwin, X2 common-mode current step, X3 preset from a low vd."""
+    """X1 and X4 locked pulses at vd = 0 and +vwin, X2 common-mode current step."""
     start = 10e-9
     pulses = []
     for cycle in range(12):
         edge = start + cycle * PERIOD
         pulses += [(edge, 1), (edge + EDGE, 0), (edge + WIDTH + SKEW, 0), (edge + WIDTH + SKEW + EDGE, 1)]
     locked = " ".join(f"{time * 1e9:.4f}n {{vdd*{level}}}" for time, level in pulses)
-    return f"""* Pump bench, locked charge, CMFB step and preset
+    return f"""* Pump bench, locked charge and CMFB step
 {spice.head(header, netlist)}
 .option method=trap
 
@@ -110,7 +211,6 @@ def tran_deck(header, netlist):
 Vdrv vdrv 0 {{vdd}}
 Vdd1 vdd1 0 {{vdd}}
 Vdd2 vdd2 0 {{vdd}}
-Vdd3 vdd3 0 {{vdd}}
 Vdd4 vdd4 0 {{vdd}}
 Vss vss 0 0
 
@@ -139,33 +239,20 @@ X2 idle idle idle vcnt2 vcntb2 fast2 slow2 vdd2 vss pump
 {LOADS.format(tag="2", vcnt="vcnt2", vcntb="vcntb2")}
 Ikicka vss vcnt2 pwl(0 0 60n 0 60.1n 2u 160n 2u 160.1n 0)
 Ikickb vss vcntb2 pwl(0 0 60n 0 60.1n 2u 160n 2u 160.1n 0)
-
-* X3: down held to push vd low, then preset
-Vup3 up3_src 0 {{vdd}}
-Vdn3 dn3_src 0 pwl(0 {{vdd}} 5n {{vdd}} 5.06n 0 45n 0 45.06n {{vdd}})
-Vpr3 pr3_src 0 pwl(0 {{vdd}} 50n {{vdd}} 50.06n 0 150n 0 150.06n {{vdd}})
-{driver("up3")}{driver("dn3")}{driver("pr3")}
-X3 up3 dn3 pr3 vcnt3 vcntb3 fast3 slow3 vdd3 vss pump
-{LOADS.format(tag="3", vcnt="vcnt3", vcntb="vcntb3")}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 200n
-let vd3 = v(vcnt3) - v(vcntb3)
+tran 10p 170n
 let cm2 = (v(vcnt2) + v(vcntb2))/2 - v(vdd2)/2
 let p1 = -i(vdd1)*v(vdd1)
-wrdata fast.txt i(vvd1) i(vvd4) v(up1) v(dn1) v(vdd1) p1 vd3 cm2
+wrdata fast.txt i(vvd1) i(vvd4) v(up1) v(dn1) v(vdd1) p1 cm2
 .endc
 """
 
 
 def trip_deck(header, netlist, window):
     """vd ramped slowly across each threshold and back, 10 mV/us, so the comparators' delay moves the trips little."""
-    span = 0.05
-    corners = [(0, 0), (1e-6, window - span), (1e-6 + RAMP, window + span), (1e-6 + 2 * RAMP, window - span),
-               (2e-6 + 2 * RAMP, -window + span), (2e-6 + 3 * RAMP, -window - span), (2e-6 + 4 * RAMP, -window + span)]
-    ramp = " ".join(f"{time * 1e6:.3f}u {value:.5f}" for time, value in corners)
     return f"""* Pump bench, comparator trips on slow ramps
 {spice.head(header, netlist)}
 .option method=trap
@@ -179,7 +266,7 @@ Vss vss 0 0
 Vidle idle_src 0 {{vdd}}
 {driver("idle")}
 * vd forced, common mode from the CMFB
-Vvd vcnt vcntb pwl({ramp})
+Vvd vcnt vcntb pwl({ramp(window)})
 X1 idle idle idle vcnt vcntb fast slow vddc vss pump
 {LOADS.format(tag="c", vcnt="vcnt", vcntb="vcntb")}
 .control
@@ -206,48 +293,49 @@ def dc_rows(log):
     return np.array(rows)
 
 
+def trip_points(time, ramp_run):
+    """Rising and falling trips of both comparators on the ramp run (V)."""
+    half = ramp_run["v(vddp)"].mean() / 2
+    fast_rise, fast_fall = pump.trips(time, ramp_run["vd"], ramp_run["v(fast)"], half)
+    slow_rise, slow_fall = pump.trips(time, ramp_run["vd"], ramp_run["v(slow)"], half)
+    if not fast_rise.size == fast_fall.size == slow_rise.size == slow_fall.size == 1:
+        raise spice.SimulationError("a comparator chattered on the slow ramp")
+    return (float(edge[0]) for edge in (fast_rise, fast_fall, slow_rise, slow_fall))
+
+
 def main():
     header, netlist, folder = spice.setting()
-    values = oppoint.read()
-    window = values["vwin"]
+    window = oppoint.read()["vwin"]
 
-    # currents and common mode over W
-    log = spice.run(dc_deck(header, netlist), folder, "pump_dc")
-    rows = dc_rows(log)
-    table = {state: rows[rows[:, 1] == state] for state in (0, 1, 2)}
-    vd = table[0][:, 4]
-    _, i_up, i_down, mismatch = pump.line_currents(vd, table[0][:, 2:4], table[1][:, 2:4], table[2][:, 2:4], window)
-    vcm_error = np.abs(rows[:, 5]).max()
-    leak = np.abs(table[0][:, 2] - table[0][:, 3]).max() / 2
+    # currents over W with the lines held, leak and common mode with the CMFB free
+    rows = static_rows(spice.run(static_deck(header, netlist, window), folder, "pump_static"))
+    held = {state: rows[(rows[:, 1] == 0) & (rows[:, 2] == state)] for state in (0, 1, 2)}
+    free = {state: rows[(rows[:, 1] == 1) & (rows[:, 2] == state)] for state in (0, 1, 2)}
+    vd = held[0][:, 0]
+    _, i_up, i_down, mismatch = pump.line_currents(vd, *(held[state][:, 3:5] for state in (0, 1, 2)), window)
+    leak = pump.leak(free[0][:, 0], free[0][:, 3:5], window)
+    error = pump.mismatch_error(leak, i_up, i_down, SLOW_PERIOD, RESET_PULSE)
 
-    # locked charge, preset and CMFB step
+    # comparator trips, then the preset held and released, all on the same pump
+    time, ramp_run = waveform.load(Path(folder) / "trips.txt")
+    fast_rise, fast_fall, slow_rise, slow_fall = trip_points(time, ramp_run)
+    fast_trip = pump.inner([fast_rise, fast_fall], "fast")
+    time, preset = waveform.load(Path(folder) / "preset.txt")
+    preset_vd = waveform.average(time, preset["vd"], 140e-9, 150e-9)
+    released_vd = waveform.average(time, preset["vd"], 190e-9, 200e-9)
+    settle = pump.settling(time, preset["vd"], 50e-9, 150e-9, preset_vd, 0.01)
+
+    # locked charge and CMFB step
     spice.run(tran_deck(header, netlist), folder, "pump_tran")
     time, fast = waveform.load(Path(folder) / "fast.txt")
     start = 10e-9 + 4 * PERIOD
     stop = start + 6 * PERIOD
-    net_charge = pump.charge_per_cycle(time, fast["i(vvd1)"], start, stop, PERIOD)
-    edge_charge = pump.charge_per_cycle(time, fast["i(vvd4)"], start, stop, PERIOD)
     half = fast["v(vdd1)"].mean() / 2
     up_width = waveform.crossings(time, fast["v(up1)"], half, "fall")[5] - waveform.crossings(time, fast["v(up1)"], half, "rise")[5]
-    power = waveform.average(time, fast["p1"], start, stop)
-    preset_vd = waveform.average(time, fast["vd3"], 140e-9, 150e-9)
-    released_vd = waveform.average(time, fast["vd3"], 190e-9, 200e-9)
-    settle = pump.settling(time, fast["vd3"], 50e-9, 150e-9, preset_vd, 0.01)
     kick = fast["cm2"]
     base = waveform.average(time, kick, 50e-9, 60e-9)
     moved = waveform.average(time, kick, 150e-9, 160e-9) - base
     tau = waveform.crossings(time, kick - base, 0.632 * moved, "rise")[0] - 60e-9
-    overshoot = 100 * ((kick[(time > 60e-9) & (time < 160e-9)] - base).max() / moved - 1)
-
-    # comparator trips
-    spice.run(trip_deck(header, netlist, window), folder, "pump_trips")
-    time, ramp = waveform.load(Path(folder) / "trips.txt")
-    half = ramp["v(vddc)"].mean() / 2
-    fast_rise, fast_fall = pump.trips(time, ramp["vd"], ramp["v(fast)"], half)
-    slow_rise, slow_fall = pump.trips(time, ramp["vd"], ramp["v(slow)"], half)
-    if not fast_rise.size == fast_fall.size == slow_rise.size == slow_fall.size == 1:
-        raise spice.SimulationError("a comparator chattered on the slow ramp")
-    fast_rise, fast_fall, slow_rise, slow_fall = (float(edge[0]) for edge in (fast_rise, fast_fall, slow_rise, slow_fall))
 
     figures = {
         "i_up_min_ua": i_up.min() * 1e6,
@@ -255,23 +343,26 @@ def main():
         "i_dn_min_ua": i_down.min() * 1e6,
         "i_dn_max_ua": i_down.max() * 1e6,
         "mismatch_max_pct": mismatch.max(),
-        "net_charge_fc": net_charge * 1e15,
-        "net_charge_edge_fc": edge_charge * 1e15,
-        "vd_fast_mv": pump.inner([fast_rise, fast_fall], "fast") * 1e3,
+        "leak_na": np.abs(leak).max() * 1e9,
+        "mismatch_error_ps": error.max() * 1e12,
+        "net_charge_fc": pump.charge_per_cycle(time, fast["i(vvd1)"], start, stop, PERIOD) * 1e15,
+        "net_charge_edge_fc": pump.charge_per_cycle(time, fast["i(vvd4)"], start, stop, PERIOD) * 1e15,
+        "vd_fast_mv": fast_trip * 1e3,
         "vd_slow_mv": pump.inner([slow_rise, slow_fall], "slow") * 1e3,
         "vd_fast_rise_mv": fast_rise * 1e3,
         "vd_fast_fall_mv": fast_fall * 1e3,
         "vd_slow_rise_mv": slow_rise * 1e3,
         "vd_slow_fall_mv": slow_fall * 1e3,
         "preset_vd_mv": preset_vd * 1e3,
-        "preset_margin_mv": (pump.inner([fast_rise, fast_fall], "fast") - preset_vd) * 1e3,
+        "preset_margin_mv": (fast_trip - preset_vd) * 1e3,
         "preset_settle_ns": (settle - 50e-9) * 1e9,
         "preset_released_vd_mv": released_vd * 1e3,
-        "vcm_error_mv": vcm_error * 1e3,
-        "leak_na": leak * 1e9,
+        "preset_release_margin_mv": (fast_trip - released_vd) * 1e3,
+        "vcm_error_mv": np.abs(np.concatenate([free[state][:, 5] for state in (0, 1, 2)])).max() * 1e3,
+        "vcm_error_idle_mv": np.abs(free[0][:, 5]).max() * 1e3,
         "cmfb_bandwidth_mhz": 1 / (2 * np.pi * tau) / 1e6,
-        "cmfb_overshoot_pct": overshoot,
-        "pump_power_uw": power * 1e6,
+        "cmfb_overshoot_pct": 100 * ((kick[(time > 60e-9) & (time < 160e-9)] - base).max() / moved - 1),
+        "pump_power_uw": waveform.average(time, fast["p1"], start, stop) * 1e6,
         "up_width_ps": up_width * 1e12,
     }
     for name, value in figures.items():

@@ -9,8 +9,23 @@ Cw_ref_clk ref_clk vss 2f $ wire estimate, 20 um
 Cw_ph8_clk ph8_clk vss 2f $ wire estimate, 20 um
 
 * detector flip-flops
-Xff_up ref_clk vdd reset_b vss vss vdd vdd up sky130_fd_sc_hd__dfrtp_1
-Xff_dn ph8_clk vdd reset_b vss vss vdd vdd dn sky130_fd_sc_hd__dfrtp_1
+Xff_up ref_clk vdd reset_b vss vss vdd vdd up_q sky130_fd_sc_hd__dfrtp_1
+Xff_dn ph8_clk vdd reset_b vss vss vdd vdd dn_q sky130_fd_sc_hd__dfrtp_1
+Cw_up_q up_q vss 1f $ wire estimate, 10 um to the buffer
+
+* output buffers
+* A flip-flop's Q is still creeping towards the rail when the reset arrives, so a wider pulse also falls from higher up
+* and ends later than its extra width alone. Each Q therefore drives one small inverter, and the pump and the reset gate
+* see sharp, full-swing edges.
+Xnup1 up_b up_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on Q
+Xpup1 up_b up_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+Xnup2 up up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pump input and the reset gate
+Xpup2 up up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1
+Xndn1 dn_b dn_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnup1
+Xpdn1 dn_b dn_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpup1
+Xndn2 dn dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnup2
+Xpdn2 dn dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpup2
+Cw_dn_q dn_q vss 1f $ wire estimate, 10 um to the buffer
 Cw_up up vss 3f $ wire estimate, 30 um to the pump
 Cw_dn dn vss 3f $ wire estimate, 30 um to the pump
 
@@ -25,7 +40,7 @@ Xni enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 Xpi enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
 
 * reset gate, reset_b = !(up & dn | !enable)
-* No delay is added: the flip-flops' own reset-to-Q (155 ps at tt) and this gate make a 210 ps reset pulse.
+* No delay is added: the flip-flops' reset-to-Q, the output buffers and this gate make a 262 ps reset pulse (pfd bench, tt, schematic).
 Xna reset_b up stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide stack, it sets the reset pulse
 Xnb stack dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ other half of the stack
 Xnc reset_b enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds reset only

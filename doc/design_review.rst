@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and each finding came with a failing case worked through by reading and arithmetic. A second reading of the plan added five cases (S1 to S5). Each row below says how the design as built answers the finding. The table gives the case in a line, its severity, the fix taken, and the bench or run that covers it, or says plainly that none covers it yet. Figures are from the schematic view.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and each finding came with a failing case worked through by reading and arithmetic. A second reading of the plan added five cases (S1 to S5), and a review of the first transistor loop, made by reading its netlists, benches, measurement code and CI waveforms, added eleven (L1 to L11). Each row below says how the design as built answers the finding. The table gives the case in a line, its severity, the fix taken, and the bench or run that covers it, or says plainly that none covers it yet. Figures are from the schematic view.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had only the require
      - A band too fast for a 200 MHz reference pins vd at the slow edge with the sampler still reading 0, 0, 1, 1, so a false lock is accepted.
      - serious
      - Two comparators on vd in the pump block (vd_fast above +vwin, vd_slow below -vwin), comparing the differential vd against divider taps.
-     - Pump bench (vd_fast_mv, vd_slow_mv at every corner). The loop bench's locked needs vd inside W. The model bench and the logic bench's cal_fail case are not built yet.
+     - Pump bench (vd_fast_mv, vd_slow_mv at every corner). Model bench: every preset start at 200, 250 and 300 MHz and 2 % below each band's slow edge, with the controller's RTL as the search, 0 false locks at tt, ss_hot and ff_cold (row no_false_lock). Logic bench: a reference below every band gives three trials, cal_fail and a retry 64 us later (case below_every_band). The loop bench's locked needs vd inside W and the lock flag high.
    * - R2
      - A start gate clocked by ph8 compares a reference edge with its own delayed copy, so every band reads too short.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before any design work by readers who had only the require
      - Outputs set on tap k and cleared on tap k+4 are runts while D < 0.9T, and on a lost reference no edge is left to close a retimed gate.
      - serious
      - Gate retimed inside the output buffer on the output's falling edge, plus an asynchronous close once the clocks stop.
-     - Buffer bench: gate changes at 20 offsets and a stopped-reference case, shortest pulse 47.1, 47.8 and 46.8 % at tt, ss_hot and ff_cold (row min_output_pulse). The logic's gate sequencing is not built yet.
+     - Buffer bench: gate changes at 20 offsets and a stopped-reference case, shortest pulse 47.1, 47.8 and 46.8 % at tt, ss_hot and ff_cold (row min_output_pulse). Logic bench: gates open only in lock at every cycle of every case; a false lock closes the gates on the edge that drops lock, waits 4 cycles and skips the failed band; a stopped reference drops lock and closes the gates 100 to 139 ns after the last reference edge, and the search restarts only after 16 cycles of returned edges (cases false_lock, reference_stop). Loop bench: lock_fall_ns with the controller co-simulated.
    * - R6
      - An output pulse is T/2 plus the code difference of k and k+4; codes 31 and 0 give 35.5 %.
      - serious
      - The controller holds the difference at 6 LSB or less.
-     - Buffer bench with the other code held 6 LSB away and steps in each direction (row min_output_pulse). The controller is not built yet, so nothing enforces the clamp.
+     - Buffer bench with the other code held 6 LSB away and steps in each direction (row min_output_pulse). Logic bench: targets beyond the clamp stop each pair at exactly 6 LSB, checked at every cycle (case skew_clamp).
    * - R7
      - Binary code bits change during a ramp and move an edge by up to 16 LSB for a cycle.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by readers who had only the require
      - beta times f over 2 pi understates the bandwidth at large beta, and at 200 MHz with the corner spreads it passes 10 MHz.
      - serious
      - I = 35 uA and C = 1.3 pF sized from the exact expression.
-     - Not covered yet: the model bench's bandwidth row. The measured k reaches 1.47/V and the pump current 44 uA at ff_cold, against the plan's 1.2/V and 38.5 uA, and the transistor loop settles after the step with 13 to 25 ns, which at tt puts the bandwidth above 10 MHz. Still open.
+     - Model bench: the exact expression at the worst lock point over every band, W and 200 to 300 MHz, with k, the small-signal detector gain and C measured at the corner (row loop_bandwidth). It first gave 12.0 MHz at ff_cold; after the detector and pump repair (L10) and 180 fingers a side in the capacitor it gives 4.75, 3.84 and 5.76 MHz at tt, ss_hot and ff_cold.
    * - R9
      - The loop deck holds 1,700 to 2,300 devices and may pass 30 CPU minutes a corner.
      - moderate
@@ -71,17 +71,17 @@ The plan was reviewed before any design work by readers who had only the require
      - At 300 MHz with D = 1.3T an edge launched a period earlier is still in the line at release and is compared first, so the search goes the wrong way.
      - serious
      - ref_line is held low while pfd_en is low, so the line empties. The line and the detector are released on the same reference edge, which the detector does not compare.
-     - Detector bench, 300 MHz release at D = 1.3T (in sign_errors). The model's edges in flight are not built yet.
+     - Detector bench, 300 MHz release at D = 1.3T (in sign_errors). The model carries every edge in the line with its progress, so a release with edges in flight, and the pairing for any D between 0 and 2T, follow from its events (unit tests of the start pairing; model bench preset starts).
    * - S2
      - Rising edges see only NMOS starving and falling edges only PMOS, so ph8's duty drifts and can break the sampler's pattern.
      - serious
      - Both inverters of every stage are starved and loaded alike, the second half scaled for its tap load.
-     - Line bench: ph8 duty 41.3 to 50.1 % over every band at both edges of W at the three corners (own row line_ph8_duty).
+     - Line bench: ph8 duty 41.3 to 50.1 % over every band at both edges of W at the three corners (own row line_ph8_duty). The model's sampler reads each tap from its measured rising and falling delays, so the pattern follows the taps' real times and duty (model bench, unit tests of the 0, 0, 1, 1 and 0, 1, 0, 1 patterns).
    * - S3
      - Binary codes from an unrelated clock can be latched half-changed (15 to 16 read as 31).
      - serious
      - Codes reach the interpolators in Gray form, so one LSB changes one bit; each interpolator latches them and decodes after the latch.
-     - Buffer bench with Gray code steps swept across the latch edge (row min_output_pulse). The controller's Gray registers are not built yet.
+     - Buffer bench with Gray code steps swept across the latch edge (row min_output_pulse). The controller sends every code in Gray form, and the logic bench checks at every cycle that each code change flips exactly one bit and moves one LSB (case skew_writes).
    * - S4
      - The kit buffer between ph8 and the detector, unmatched on the reference, locks the line short by the buffer delay.
      - serious
@@ -91,7 +91,63 @@ The plan was reviewed before any design work by readers who had only the require
      - The preset level equals the vd_fast threshold, so a comparator offset holds vd_fast from the start and rejects a good band.
      - serious
      - Thresholds at +-vwin, preset and the band table at +-vlock (0.20 V), inside by more than offset and hysteresis.
-     - Pump bench: preset 52 to 56 mV inside the fast trip at the three corners (own row pump_preset_margin); a fixed-seed mismatch run outside CI left 19 mV at its worst seed. Line bench measures coverage and overlap over +-vlock.
+     - Pump bench: preset 51 to 56 mV inside the fast trip at the three corners (row pump_preset_margin), and at least 44.9 mV after release over ten mismatch samples (row pump_release_margin). The model takes the comparators' rising and falling trips as measured at the corner. Line bench measures coverage and overlap over +-vlock.
+
+   * - L1
+     - The CMFB's 1:1 correction copies leaked up to 968 nA between the lines under mismatch, which at 200 MHz and ss_hot needs about 165 ps of standing error.
+     - serious
+     - Correction copies at a quarter of the CMFB's current in long (l = 3 um) units, with each diode built and cascoded as its copies; every pump mirror built from one long unit.
+     - Pump bench with ten fixed-seed mismatch samples at tt: leak at most 105.9 nA (row pump_leak, at most 350), up/down mismatch at most 1.82 % (pump_match_mismatch), preset margin after release at least 44.9 mV (pump_release_margin), and the standing error they need at 200 MHz at most 19.7 ps (pump_mismatch_error, at most 100, the rest of the 150 ps being the loop's nominal error).
+   * - L2
+     - The settling fit read the step response wrongly and the bandwidth row sat at its limit.
+     - serious
+     - The decay is the per-cycle ratio against the pre-step mean, pairs of cycles averaged, fitted above three times the ripple. The model takes the small-signal detector gain from L10's transfer and explains both the first departure and the decay.
+     - Unit test of kedrin.lock.decay_ratio (0.78 a cycle with a 0.6 ps alternation and an unsettled tail, within 10 %). Model bench bandwidth at every corner, band and frequency (R8). Loop bench model_error_pct compares the per-cycle decays (row model_agreement).
+   * - L3
+     - The detector buffer skew is measured with equal edges, but ph8's starved edge is slower than ref_pfd's.
+     - moderate
+     - None yet.
+     - Not covered yet. It comes with the jitter and detector repairs.
+   * - L4
+     - The interpolator's nominal code sits on its largest carry.
+     - moderate
+     - None yet.
+     - Not covered yet. It comes with the drawn line and the interp bench.
+   * - L5
+     - Stage 1 runs fast, and the buffer bench feeds ideal taps.
+     - moderate
+     - None yet.
+     - Not covered yet. It comes with the drawn line.
+   * - L6
+     - The capacitor's p-well junctions are ideal capacitors, one constant over corners.
+     - moderate
+     - None yet. The estimate was scaled with the capacitor's new finger count (187 fF a side).
+     - Not covered yet. It comes with the capacitor repairs.
+   * - L7
+     - The loop's capacitance is larger than the capacitor bench's.
+     - moderate
+     - The model takes C from the admittance between the lines with the capacitor, the pump and the whole line connected.
+     - Model bench: 2.07 to 2.10 pF at the control nodes against 1.77 pF in the capacitor bench at tt.
+   * - L8
+     - cap_area_against_mim prints gate area, not the footprint.
+     - moderate
+     - None yet.
+     - Not covered yet. It comes with the capacitor repairs.
+   * - L9
+     - The bands have little margin at ss_hot's top and ff_cold's bottom before extraction.
+     - moderate
+     - None yet.
+     - Not covered yet. It comes with the drawn line.
+   * - L10
+     - No bench showed the detector and pumps near zero error, and small errors got 1.4 times the pump current.
+     - moderate
+     - Each detector output buffered so the pump and the reset see sharp edges; cross-coupled NAND and NOR drives in the pump so every switch opens only after its partner has closed.
+     - Detector bench: net charge per cycle against the offset at the ports from -40 to +40 ps at every corner; no dead zone (row detector_dead_zone) and slope within 8.1, 7.8 and 9.7 % of the pump current at tt, ss_hot and ff_cold (row detector_gain).
+   * - L11
+     - A two-cycle ripple follows the divider's first stage through the reference buffer.
+     - moderate
+     - None yet.
+     - Not covered yet. It comes with the jitter estimate.
 
 Notes
 -----

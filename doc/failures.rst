@@ -92,3 +92,38 @@ The loop was first closed at tt and 250 MHz with every block behavioural (sim/be
 **The buffer bench's operating point was non-physical at ss_hot.** With xmu set, the ss_hot run went through but no output pulse came out of the gated run. The operating point had settled with the output buffer's close-timer node near 7.3 kV and its latch output q at -0.9 V, and the latch never left that state. The same blocks in the loop deck start cleanly and pulse at every corner (82 pulses of clk_adc1 and clk_adc5, 47.6 % at the least). Fix: the buffer bench sets .nodeset on both buffers' latch and timer nodes.
 
 **The core lacked the tap route estimates.** The line bench loads every tap with a 10 fF route estimate, but dll_core carried none, so the loop's line ran fast and locked at vd = -169 to -210 mV, about 110 mV from the lock point of the band table, with ff_cold at the inner window's edge. The control lines, on the other hand, carried three route estimates (pump, capacitor and core). Fix: the core carries the eight tap route estimates and leaves the control lines' estimates to the pump and the capacitor. The loop then locks at -60, -44 and -118 mV (loop bench, schematic).
+
+Loop dynamics
+-------------
+
+**The settling fit read the step response wrongly.** The first loop's fit took its final value from a window that had not settled and fitted down into the 3 to 9 ps ripple, so it printed 12.3 ns at tt and 24.2 ns at ss_hot where the errors after the T/16 step fell by 0.78 and 0.91 a cycle. Fix: the decay is now the per-cycle ratio against the pre-step mean, with pairs of cycles averaged and only pairs above three times the ripple fitted (kedrin.lock.decay_ratio, with a unit test on a known 0.78 decay, a 0.6 ps alternation and an unsettled tail).
+
+**Small errors got 1.4 times the pump current.** The detector bench's new transfer near zero error gave a slope of 50.8 uA against a pump current of 35.7 uA at tt (42 % over, 47 % at ss_hot, 42 % at ff_cold, against the project's 20 % row detector_gain). Two effects multiplied. The flip-flop clocked first was cleared later by the shared reset, because its Q was still creeping to the rail when the 210 ps reset came (x1.14). In the pump each sink's dump switch opened before its line switch closed, and the complements came through a slow transmission gate, so the cascode nodes jumped by 0.3 V at every switching and their recharge flowed into the line during short pulses (x1.25). Three attempts, detector bench at tt, ss_hot and ff_cold:
+
+1. Each detector output buffered by two small inverters, with the reset gate reading the buffered outputs: 10.1, 14.8 and 8.5 %. The reset pulse grew from 211 to 262 ps at tt.
+2. Attempt 1 with cross-coupled NAND and NOR drives in the pump, so that every switch opens only after its partner has closed: 8.3, 7.6 and 9.7 %. Kept.
+3. Keeping the short reset pulse, either with the reset taken straight from Q and only the pump path buffered, or with dfrtp_4 flip-flops and no buffers: 50.8 and 82.4 % at tt. Not kept.
+
+The reset pulse is now 262 ps at tt, 360 ps at ss_hot and 199 ps at ff_cold, longer than the plan's 150 to 250 ps. The pump mismatch term of the static error grows with it, and the pump bench's ten-sample error (pump_mismatch_error) is held at the ss_hot width. A first order of the cross-coupled drives (NAND pair from the late and true nodes) lost pulses under about 170 ps, and wider steering switches made the ratio worse (1.55 with the detector's slow edges).
+
+**The loop bandwidth missed 10 MHz.** The model bench gave 10.8, 8.2 and 12.0 MHz at tt, ss_hot and ff_cold (worst over bands, W and 200 to 300 MHz), with the small-signal detector gain at 1.4 to 1.5 times the pump current and 1.45 pF at the control nodes. Lowering the pump current would have multiplied the leak term of the static error. Fix: the detector and pump repair above, which brings the small-signal gain to within 10 % of the pump current, and the floating capacitor at 180 fingers a side instead of 130 (1.77 pF differential in the capacitor bench at tt, was 1.31 pF).
+
+**The CMFB's correction copies leaked between the lines.** Eight mismatch seeds at tt gave up to 968 nA of differential leak with 1:1 copies of w = 1 and 2.5 um at l = 0.5 um. PUMPFIX
+
+Loop model
+----------
+
+**Delay taken at launch.** The first model gave each edge the delay of the vd at its launch, which added a period of delay whenever ph8 was late, so the loop answered late and early errors differently. Fix: each edge in the line moves at the rate that the present vd gives, and a pulse's charge is spread over its length.
+
+**Gain steps at the sweep points.** Linear interpolation of the line delay made the local gain jump by about 2 % at each vd point, so steps of opposite sign gave 16.3 and 15.6 ps. Fix: a cubic Hermite curve through ln D.
+
+**A noisy detector table.** Point-to-point interpolation of an early transfer table put a 0.749 decay on one 84 uA segment, against a 52 uA fit. Fix: a cubic least-squares fit of the table.
+
+**Line sweep too slow and a lost pulse.** With the line bench's 27 ns runs the model's sweep took 266 CPU s, and shorter runs let a 2.5 ns pulse die by ph5 in band 3 at -0.33 V at ss_hot. Fix: each band's slowest point runs first with isolated edges, and the others use an edge spacing of half that band's slowest delay, at least 2.5 ns.
+
+Controller
+----------
+
+**False loss of reference after reset.** The divider's synchroniser came out of reset at 0, so an edge that fell just before release was never seen, and the first visible edge could come after the four-cycle timeout. At 250 MHz most cases raised lor right after reset. Fix: the timeout counter starts at -4 (logic bench, check "lor only without edges").
+
+**A 55-bit co-simulation vector hung.** Icarus under ngspice passes each port through one 32-bit word, and a wider port fails with no message. Fix: the co-simulation wrapper has one input vector and three output vectors of at most 32 bits. With a descending vector the first d_cosim node is the top bit, so the wrapper's vectors ascend.

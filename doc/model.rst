@@ -64,7 +64,7 @@ The model bench (benches/model.py) simulates every parameter itself through the 
    * - Detector transfer Q(e)
      - charge_transfer of the detector bench: net charge per cycle through a source that holds vd = 0, against ph8's offset behind ref_pfd from -40 to +40 ps, read at the detector's ports. The held source also carries one period of leak, which is added back because the model adds the leak on its own. The model uses a cubic least-squares fit of the table, which keeps the gain's curve and drops the scatter of single points. Beyond the table the charge carries on at the pump current.
    * - Capacitance C
-     - AC admittance between vcnt and vcntb with the floating capacitor, the pump (CMFB live, switches idle) and the whole delay line connected, at vd = -vwin, 0 and +vwin. C = Im(Y)/omega, the median of five points from 1 to 10 MHz, which must agree within 5 %. The line is static (input low) in this run.
+     - AC admittance between vcnt and vcntb with the floating capacitor, the pump (CMFB live, switches idle) and the whole delay line connected, at vd = -vwin, 0 and +vwin. C = Im(Y)/omega, the median of the points from 1 to 5 MHz, which must agree within 5 %. Above that band, at W's edges, the admittance has a narrow feature near 10 MHz from the CMFB's tap filter, where C reads up to 10 % low before settling about 5 % under its low-frequency value. The line is static (input low) in this run.
    * - Comparator trips
      - The pump bench's slow ramps across each threshold, rising and falling.
    * - Preset

@@ -1,4 +1,4 @@
-"""Charge-pump measurements: line currents and their match, charge per cycle, comparator trips."""
+"""Charge-pump measurements: line currents and their match, leak, charge per cycle, comparator trips."""
 
 import numpy as np
 
@@ -14,13 +14,7 @@ def _table(values, points, name):
     return array
 
 
-def line_currents(vd, idle, up, down, window):
-    """Pump currents on each line from the holding sources' currents (A, positive into the line).
-
-    idle, up and down are (points, 2) arrays of the currents that the pump drives into vcnt and vcntb
-    with no switch, the up switch and the down switch held on. Returns (vd, i_up, i_down, mismatch_pct),
-    each current as a positive magnitude and the mismatch as |I_up - I_down| / mean, column 0 vcnt, 1 vcntb.
-    """
+def _window(vd, window):
     vd = np.asarray(vd, float)
     if vd.ndim != 1 or vd.size < 5:
         raise ValueError("the window needs five vd points or more")
@@ -28,6 +22,17 @@ def line_currents(vd, idle, up, down, window):
         raise ValueError("vd points must rise")
     if vd[0] > -window + 1e-9 or vd[-1] < window - 1e-9:
         raise ValueError(f"vd points {vd[0]:g} to {vd[-1]:g} V do not span the window of +-{window:g} V")
+    return vd
+
+
+def line_currents(vd, idle, up, down, window):
+    """Pump currents on each line from the holding sources' currents (A, positive into the line).
+
+    idle, up and down are (points, 2) arrays of the currents that the pump drives into vcnt and vcntb
+    with no switch, the up switch and the down switch held on. Returns (vd, i_up, i_down, mismatch_pct),
+    each current as a positive magnitude and the mismatch as |I_up - I_down| / mean, column 0 vcnt, 1 vcntb.
+    """
+    vd = _window(vd, window)
     idle, up, down = (_table(values, vd.size, name) for values, name in ((idle, "idle"), (up, "up"), (down, "down")))
 
     # up sources into vcnt and sinks from vcntb, down the opposite
@@ -37,6 +42,35 @@ def line_currents(vd, idle, up, down, window):
         raise ValueError("a switch held on moved a line the wrong way or not at all")
     mismatch = 100 * np.abs(i_up - i_down) / ((i_up + i_down) / 2)
     return vd, i_up, i_down, mismatch
+
+
+def leak(vd, held, window):
+    """Differential leak at each vd point, (I_vcnt - I_vcntb) / 2 (A, positive where it pushes vd up).
+
+    held is a (points, 2) array of the currents that the pump drives into vcnt and vcntb while only vd is held and
+    the CMFB sets the common mode. The two must cancel: with the common mode held, the CMFB's offset current would
+    reach the lines through the copies' mismatch and read as leak."""
+    vd = _window(vd, window)
+    held = _table(held, vd.size, "held")
+    stray = np.abs(held.sum(axis=1))
+    if np.any(stray > 1e-9 + 1e-3 * np.abs(held).max()):
+        raise ValueError(f"the line currents do not cancel (up to {stray.max():.3g} A), so the common mode was held")
+    return (held[:, 0] - held[:, 1]) / 2
+
+
+def mismatch_error(leak_current, i_up, i_down, period, reset):
+    """Standing phase error (s) at each vd point that the leak and the up/down mismatch need,
+    (|L| T + |I_up - I_down| t_reset) / I, with the worse line's mismatch and I the mean pump current there."""
+    leak_current = np.asarray(leak_current, float)
+    i_up, i_down = np.asarray(i_up, float), np.asarray(i_down, float)
+    if leak_current.ndim != 1 or i_up.shape != (leak_current.size, 2) or i_down.shape != i_up.shape:
+        raise ValueError("leak needs one value and each current one (vcnt, vcntb) pair for every vd point")
+    if not all(np.all(np.isfinite(values)) for values in (leak_current, i_up, i_down)):
+        raise ValueError("leak or currents hold nan or inf")
+    if np.any(i_up <= 0) or np.any(i_down <= 0) or period <= 0 or reset <= 0:
+        raise ValueError("currents, period and reset pulse must be positive")
+    current = (i_up + i_down).mean(axis=1) / 2
+    return (np.abs(leak_current) * period + np.abs(i_up - i_down).max(axis=1) * reset) / current
 
 
 def charge_per_cycle(time, current, start, stop, period):

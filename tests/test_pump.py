@@ -50,6 +50,72 @@ def test_short_or_garbled_table_fails():
         pump.line_currents(VD, IDLE, up[:, :1], down, 0.25)
 
 
+def test_leak_known_and_signed():
+    current = np.array([-200e-9, -100e-9, 0.0, 100e-9, 300e-9])
+    held = np.column_stack([current, -current])
+    assert pump.leak(VD, held, 0.25) == pytest.approx(current)
+    assert pump.leak(VD, held[:, ::-1], 0.25) == pytest.approx(-current)
+
+
+def test_leak_with_held_common_mode_fails():
+    held = np.column_stack([np.full(5, 1.1e-6), np.full(5, -0.9e-6)])
+    with pytest.raises(ValueError):
+        pump.leak(VD, held, 0.25)
+
+
+def test_leak_garbled_fails():
+    held = np.column_stack([np.full(5, 1e-7), np.full(5, -1e-7)])
+    with pytest.raises(ValueError):
+        pump.leak(VD[:4], held[:4], 0.25)
+    garbled = held.copy()
+    garbled[3, 0] = np.nan
+    with pytest.raises(ValueError):
+        pump.leak(VD, garbled, 0.25)
+    with pytest.raises(ValueError):
+        pump.leak(VD * 0.5, held, 0.25)
+
+
+def test_mismatch_error_known():
+    # 350 nA over 5 ns on 35 uA is 50 ps
+    leak = np.full(5, 350e-9)
+    current = np.full((5, 2), 35e-6)
+    assert pump.mismatch_error(leak, current, current, 5e-9, 300e-12) == pytest.approx(np.full(5, 50e-12))
+    assert pump.mismatch_error(-leak, current, current, 5e-9, 300e-12) == pytest.approx(np.full(5, 50e-12))
+
+    # 1 uA of up/down mismatch over a 300 ps reset adds 0.3 fC; the mean current is 35.25 uA
+    up = current.copy()
+    up[:, 0] = 36e-6
+    expected = (350e-9 * 5e-9 + 1e-6 * 300e-12) / 35.25e-6
+    assert pump.mismatch_error(leak, up, current, 5e-9, 300e-12) == pytest.approx(np.full(5, expected))
+
+
+def test_mismatch_error_takes_the_worse_line_either_order():
+    leak = np.zeros(5)
+    down = np.full((5, 2), 35e-6)
+    up = np.column_stack([np.full(5, 36e-6), np.full(5, 35.5e-6)])
+    first = pump.mismatch_error(leak, up, down, 5e-9, 300e-12)
+    second = pump.mismatch_error(leak, up[:, ::-1], down, 5e-9, 300e-12)
+    assert first == pytest.approx(second)
+    assert first == pytest.approx(np.full(5, 1e-6 * 300e-12 / 35.375e-6))
+
+
+def test_mismatch_error_garbled_fails():
+    leak = np.zeros(5)
+    current = np.full((5, 2), 35e-6)
+    with pytest.raises(ValueError):
+        pump.mismatch_error(leak[:4], current, current, 5e-9, 300e-12)
+    with pytest.raises(ValueError):
+        pump.mismatch_error(leak, current[:, :1], current, 5e-9, 300e-12)
+    garbled = current.copy()
+    garbled[2, 1] = np.nan
+    with pytest.raises(ValueError):
+        pump.mismatch_error(leak, garbled, current, 5e-9, 300e-12)
+    with pytest.raises(ValueError):
+        pump.mismatch_error(leak, -current, current, 5e-9, 300e-12)
+    with pytest.raises(ValueError):
+        pump.mismatch_error(leak, current, current, 0, 300e-12)
+
+
 def test_charge_per_cycle_known():
     period = 4e-9
     time = np.linspace(0, 40e-9, 40001)

@@ -9,8 +9,11 @@ all: build
 
 # every block netlists and reaches an operating point on its own
 build:
-	$(PYTHON) -m compileall -q kedrin benches
+	$(PYTHON) -m compileall -q kedrin benches logic
 	$(PYTHON) benches/parse_check.py $(CELLS)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/kedrin_ctrl.vvp rtl/kedrin_ctrl.sv rtl/kedrin_ctrl_cosim.sv
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang rtl/kedrin_ctrl.sv; synth -top kedrin_ctrl; check -assert"
 
 unit:
 	$(PYTHON) -m pytest -q tests

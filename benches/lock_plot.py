@@ -1,4 +1,4 @@
-"""Lock-transient plot from the loop bench's typical run (make run): phase error and vd against time."""
+"""Lock-transient plot from the loop bench's typical run (make run): phase error, vd and the lock flag against time."""
 
 import sys
 from pathlib import Path
@@ -10,27 +10,47 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kedrin import lock, waveform  # noqa: E402
+from kedrin import events, lock, waveform  # noqa: E402
 from kedrin.oppoint import ROOT  # noqa: E402
 
-RUN = ROOT / "build/signoff/kedrin.sim.loop/spec/loop/tt/loop.txt"
+RUN = ROOT / "build/signoff/kedrin.sim.loop/spec/loop/tt"
 PLOT = ROOT / "doc/plots/lock_transient.png"
 
 
-def main(path=RUN, plot=PLOT):
-    time, vectors = waveform.load(path)
-    reference = waveform.crossings(time, vectors["v(xdut.ref_pfd)"], 0.9, "rise")
-    feedback = waveform.crossings(time, vectors["v(xdut.ph8)"], 0.9, "rise")
+def flag(changes, node, stop):
+    """A one-bit node as (times, levels) for a post step plot, unknown drawn as low."""
+    trace = events.trace(changes, node)
+    levels = [1 if value == "1" else 0 for _, value in trace]
+    return np.array([when for when, _ in trace] + [stop]), np.array(levels + levels[-1:])
+
+
+def main(run=RUN, plot=PLOT):
+    time, vectors = waveform.load(run / "loop.txt")
+    changes = events.load(run / "loop.vcd")
+    level = float(np.max(vectors["v(ref_in)"])) / 2
+    reference = waveform.crossings(time, vectors["v(xdut.ref_pfd)"], level, "rise")
+    feedback = waveform.crossings(time, vectors["v(xdut.ph8)"], level, "rise")
     times, errors = lock.phase_errors(reference, feedback)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
-    top.plot(times * 1e9, errors * 1e12, ".-", markersize=3)
-    top.set_ylabel("ph8 - reference (ps)")
-    top.grid(True, alpha=0.3)
-    top.set_title("Loop bench, tt, 250 MHz, schematic: lock from preset and T/16 step")
-    bottom.plot(time * 1e9, (vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"]) * 1e3)
-    bottom.set_ylabel("vd (mV)")
+    release = events.edges(changes, "d_pfd_en", "1")[0]
+    running = (times > release) & (times < reference[-1] + waveform.period(reference) / 2)
+    times, errors = times[running], errors[running]
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7, 4.8), dpi=90,
+                                                 gridspec_kw={"height_ratios": [3, 2, 1]})
+    top.plot(times * 1e9, errors * 1e12, ".-", markersize=2, linewidth=0.6)
+    top.set_ylabel("ph8 - ref (ps)")
+    top.set_title("Loop bench, tt, 250 MHz, schematic, controller co-simulated", fontsize=10)
+    middle.plot(time * 1e9, (vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"]) * 1e3, linewidth=0.8)
+    middle.set_ylabel("vd (mV)")
+    for node, label, shade in (("d_lock", "lock", "tab:green"), ("d_pfd_en", "pfd_en", "tab:gray")):
+        steps, levels = flag(changes, node, time[-1])
+        bottom.step(steps * 1e9, levels, where="post", color=shade, label=label, linewidth=1)
+    bottom.set_ylim(-0.2, 1.3)
+    bottom.set_yticks([0, 1])
+    bottom.legend(loc="upper left", fontsize=7, ncol=2, frameon=False)
     bottom.set_xlabel("time (ns)")
-    bottom.grid(True, alpha=0.3)
+    for axis in (top, middle, bottom):
+        axis.grid(True, alpha=0.3)
     figure.tight_layout()
     plot.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(plot)

@@ -369,6 +369,7 @@ def main():
         if not np.isfinite(value):
             raise spice.SimulationError(f"{name} could not be measured")
         print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

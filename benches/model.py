@@ -22,8 +22,9 @@ FREQUENCIES = (200e6, 250e6, 300e6)
 REACH = 1.4
 POINTS = 15
 OFFSETS = [-40e-12, -20e-12, -10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12, 20e-12, 40e-12]
-# The admittance has a narrow feature near 10 MHz at W's edges (the CMFB's tap filter), which the loop's own band stays below.
-AC_POINTS = "dec 5 1meg 5meg"
+# At W's edges the admittance has a narrow feature from the CMFB's tap filter, near 10 MHz with the capacitor as built and
+# lower with a smaller one, so C is read below it.
+AC_POINTS = "dec 5 200k 2meg"
 PRESET_START = 1e-9
 PRESET_STOP = 40e-9
 
@@ -178,7 +179,7 @@ def control_nodes(header, netlist, folder, values):
         if chosen.shape[0] < 3 or np.any(chosen[:, 2] <= 0):
             raise spice.SimulationError(f"no positive capacitance at vd = {vd:g} V")
         if np.ptp(chosen[:, 2]) > 0.05 * np.median(chosen[:, 2]):
-            raise spice.SimulationError(f"the capacitance moves by over 5 % from 1 to 5 MHz at vd = {vd:g} V: {chosen[:, 2]}")
+            raise spice.SimulationError(f"the capacitance moves by over 5 % from 0.2 to 2 MHz at vd = {vd:g} V: {chosen[:, 2]}")
         caps.append(float(np.median(chosen[:, 2])))
 
     time, vectors = waveform.load(Path(folder) / "model_preset.txt")

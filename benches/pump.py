@@ -22,9 +22,9 @@ OPEN = 1e12
 
 # The leak and the mismatch currents scale with the bias unit as the pump current does, so their ratios to the pump
 # current in a tt sample hold at ss_hot, the corner with the least current, to first order. The static error is taken
-# there, at the slowest reference and over the detector's widest reset pulse (302.8 ps at ss_hot, detector bench).
+# there, at the slowest reference and over the detector's widest reset pulse (360 ps at ss_hot, detector bench).
 SLOW_PERIOD = 1 / oppoint.read()["fref_min"]
-RESET_PULSE = 303e-12
+RESET_PULSE = 360e-12
 
 DRIVER = """
 R{name} {name}_src {name}_r {{rsource}}
@@ -196,21 +196,20 @@ end
 
 
 def tran_deck(header, netlist):
-    """X1 and X4 locked pulses at vd = 0 and +vwin, X2 common-mode current step."""
+    """X1 and X4 locked pulses at vd = 0 and +vwin."""
     start = 10e-9
     pulses = []
     for cycle in range(12):
         edge = start + cycle * PERIOD
         pulses += [(edge, 1), (edge + EDGE, 0), (edge + WIDTH + SKEW, 0), (edge + WIDTH + SKEW + EDGE, 1)]
     locked = " ".join(f"{time * 1e9:.4f}n {{vdd*{level}}}" for time, level in pulses)
-    return f"""* Pump bench, locked charge and CMFB step
+    return f"""* Pump bench, locked charge
 {spice.head(header, netlist)}
 .option method=trap
 
 * supplies
 Vdrv vdrv 0 {{vdd}}
 Vdd1 vdd1 0 {{vdd}}
-Vdd2 vdd2 0 {{vdd}}
 Vdd4 vdd4 0 {{vdd}}
 Vss vss 0 0
 
@@ -230,8 +229,29 @@ Vdn4 dn4_src 0 pwl(0 {{vdd}} {locked})
 Vvd4 vcnt4 vcntb4 {{vwin}}
 X4 up4 dn4 pr1 vcnt4 vcntb4 fast4 slow4 vdd4 vss pump
 {LOADS.format(tag="4", vcnt="vcnt4", vcntb="vcntb4")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {start + 12.5 * PERIOD:.4g}
+let p1 = -i(vdd1)*v(vdd1)
+wrdata fast.txt i(vvd1) i(vvd4) v(up1) v(dn1) v(vdd1) p1
+.endc
+"""
 
-* X2: common-mode current step at vd = 0
+
+def step_deck(header, netlist):
+    """Common-mode current step into both lines at vd = 0. Nothing switches, so it runs on its own with a coarser step."""
+    return f"""* Pump bench, CMFB step
+{spice.head(header, netlist)}
+.option method=trap
+
+* supplies
+Vdrv vdrv 0 {{vdd}}
+Vdd2 vdd2 0 {{vdd}}
+Vss vss 0 0
+
+* X2: 2 uA into each line, common mode free
 Vidle idle_src 0 {{vdd}}
 {driver("idle")}
 Vvd2 vcnt2 vcntb2 0
@@ -243,10 +263,9 @@ Ikickb vss vcntb2 pwl(0 0 60n 0 60.1n 2u 160n 2u 160.1n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 170n
+tran 50p 170n
 let cm2 = (v(vcnt2) + v(vcntb2))/2 - v(vdd2)/2
-let p1 = -i(vdd1)*v(vdd1)
-wrdata fast.txt i(vvd1) i(vvd4) v(up1) v(dn1) v(vdd1) p1 cm2
+wrdata step.txt cm2
 .endc
 """
 
@@ -325,17 +344,22 @@ def main():
     released_vd = waveform.average(time, preset["vd"], 190e-9, 200e-9)
     settle = pump.settling(time, preset["vd"], 50e-9, 150e-9, preset_vd, 0.01)
 
-    # locked charge and CMFB step
+    # locked charge
     spice.run(tran_deck(header, netlist), folder, "pump_tran")
     time, fast = waveform.load(Path(folder) / "fast.txt")
     start = 10e-9 + 4 * PERIOD
     stop = start + 6 * PERIOD
     half = fast["v(vdd1)"].mean() / 2
     up_width = waveform.crossings(time, fast["v(up1)"], half, "fall")[5] - waveform.crossings(time, fast["v(up1)"], half, "rise")[5]
-    kick = fast["cm2"]
-    base = waveform.average(time, kick, 50e-9, 60e-9)
-    moved = waveform.average(time, kick, 150e-9, 160e-9) - base
-    tau = waveform.crossings(time, kick - base, 0.632 * moved, "rise")[0] - 60e-9
+
+    # CMFB step
+    spice.run(step_deck(header, netlist), folder, "pump_step")
+    step_time, step = waveform.load(Path(folder) / "step.txt")
+    kick = step["cm2"]
+    base = waveform.average(step_time, kick, 50e-9, 60e-9)
+    moved = waveform.average(step_time, kick, 150e-9, 160e-9) - base
+    tau = waveform.crossings(step_time, kick - base, 0.632 * moved, "rise")[0] - 60e-9
+    overshoot = 100 * ((kick[(step_time > 60e-9) & (step_time < 160e-9)] - base).max() / moved - 1)
 
     figures = {
         "i_up_min_ua": i_up.min() * 1e6,
@@ -361,7 +385,7 @@ def main():
         "vcm_error_mv": np.abs(np.concatenate([free[state][:, 5] for state in (0, 1, 2)])).max() * 1e3,
         "vcm_error_idle_mv": np.abs(free[0][:, 5]).max() * 1e3,
         "cmfb_bandwidth_mhz": 1 / (2 * np.pi * tau) / 1e6,
-        "cmfb_overshoot_pct": 100 * ((kick[(time > 60e-9) & (time < 160e-9)] - base).max() / moved - 1),
+        "cmfb_overshoot_pct": overshoot,
         "pump_power_uw": waveform.average(time, fast["p1"], start, stop) * 1e6,
         "up_width_ps": up_width * 1e12,
     }

@@ -96,8 +96,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - L1
      - The CMFB's 1:1 correction copies leaked up to 968 nA between the lines under mismatch, which at 200 MHz and ss_hot needs about 165 ps of standing error.
      - serious
-     - Correction copies at a quarter of the CMFB's current in long (l = 3 um) units, with each diode built and cascoded as its copies; every pump mirror built from one long unit.
-     - Pump bench with ten fixed-seed mismatch samples at tt: leak at most 105.9 nA (row pump_leak, at most 350), up/down mismatch at most 1.82 % (pump_match_mismatch), preset margin after release at least 44.9 mV (pump_release_margin), and the standing error they need at 200 MHz at most 19.7 ps (pump_mismatch_error, at most 100, the rest of the 150 ps being the loop's nominal error).
+     - Correction copies at a quarter of the CMFB's current (4.4 uA) in long devices (nMOS l = 2 um, pMOS l = 1.5 um), with each diode built from its copies' units and cascoded as they are; every pump mirror, reference included, built from one long unit (l = 3 um).
+     - Pump bench with ten fixed-seed mismatch samples at tt: leak at most 105.9 nA (row pump_leak, at most 350), up/down mismatch at most 1.82 % (pump_match_mismatch), preset margin after release at least 44.9 mV (pump_release_margin), and the standing error they need at 200 MHz over the 360 ps reset pulse at most 20.7 ps (pump_mismatch_error, at most 100, the rest of the 150 ps being the loop's nominal error).
    * - L2
      - The settling fit read the step response wrongly and the bandwidth row sat at its limit.
      - serious

@@ -108,7 +108,21 @@ The reset pulse is now 262 ps at tt, 360 ps at ss_hot and 199 ps at ff_cold, lon
 
 **The loop bandwidth missed 10 MHz.** The model bench gave 10.8, 8.2 and 12.0 MHz at tt, ss_hot and ff_cold (worst over bands, W and 200 to 300 MHz), with the small-signal detector gain at 1.4 to 1.5 times the pump current and 1.45 pF at the control nodes. Lowering the pump current would have multiplied the leak term of the static error. Fix: the detector and pump repair above, which brings the small-signal gain to within 10 % of the pump current, and the floating capacitor at 180 fingers a side instead of 130 (1.77 pF differential in the capacitor bench at tt, was 1.31 pF).
 
-**The CMFB's correction copies leaked between the lines.** Eight mismatch seeds at tt gave up to 968 nA of differential leak with 1:1 copies of w = 1 and 2.5 um at l = 0.5 um. PUMPFIX
+**The CMFB's correction copies leaked between the lines.** Eight mismatch seeds at tt gave up to 968 nA of differential leak with 1:1 copies of w = 1 and 2.5 um at l = 0.5 um. The first fix tried, quarter-current copies of 8 um2, cut it to 13 nA in one sample but raised the common-mode error to 149 mV. Fix: quarter-current copies (4.4 uA) in long devices, nMOS w = 2, l = 2 um and pMOS w = 3.75, l = 1.5 um, with each diode built from its copies' units and cascoded as they are, and pair tails of two units to keep the CMFB's gain. An earlier ratio built from unmatched geometry was 17 % off and put vcm 9 mV away. Ten seeds at tt now give at most 105.9 nA (pump bench, rows pump_leak and pump_mismatch_error).
+
+**Up/down mismatch under mismatch.** The same eight seeds gave up to 12.6 % between the up and down currents of one line, from the short (l = 1 um) mirror units and the single-unit pMOS reference. Fix: every pump mirror from one long unit (nMOS w = 6, l = 3 um; pMOS w = 15, l = 3 um), the references as large as each output, and mult beside m on the four-unit devices so that the kit draws the mismatch of four gates. Single-unit references still gave 3.35 %. Ten seeds now give at most 1.82 %.
+
+**The long units moved the other tails.** The l = 3 um diode lowered nbias's gate voltage from 0.781 to 0.742 V, so the l = 1 um tails carried 33 % less, and the comparator and CMFB tails fell into triode on the low tap at ss_hot. Fix: every copy an l = 3 um unit, and a low-density bias (nbc) for the tails, which saturate at about 0.1 V.
+
+**Comparator offset and chatter.** Degenerated pairs of line against line and tap against tap spread the trip by about 22 mV over the seeds, one seed never tripped within 50 mV, and one attempt left 28.3 mV of release margin (row pump_release_margin, at least 30 mV). A large second stage added 7 mV of dynamic hysteresis, and a small one chattered at ff_cold. Fix: each line paired with its own tap, long loads, and a small cascoded second stage. The trip now spreads by about 3 mV.
+
+**The CMFB's overshoot was vcm following the lines.** The first design's 13 to 23 % overshoot, and 27 to 31 % after the comparators were rewired, came from the reference divider's taps, decoupled by only 36 fF, following the lines through the pairs' gates. Fix: 0.9 pF on each tap. The step now overshoots by 0.4 to 2.2 %. The l = 0.5 um mirrors credited above did not cause the overshoot.
+
+**The transistors' decay read from the detector's ports was noisy.** With the controller co-simulated, the first loop bench read the decay after the T/16 step from the phase error at the detector's ports, and the model disagreed by 39 % at tt and 35 % at ss_hot (the transistors faster at tt and slower at ss_hot), while at ff_cold the fit stopped with fewer than two pairs of cycles above three times the ripple. The error at the ports carries 1 to 2 ps of edge-time noise at the deck's time step, which left three to five pairs above the floor, and after the repairs the decays sit at 0.89 to 0.92 a cycle. Fix: the decay is fitted on vd halfway between comparisons, where the pumps are idle, with the same estimator. The model then agrees within 5.6, 11.0 and 6.9 % (loop bench, CI run, row model_agreement).
+
+**The loop run with the controller is long.** The controller needs 16 housekeeping cycles (320 ns) of good pattern before lock rises, so the co-simulated run lasts about 1 us against 430 ns before. The first version took 36 to 55 CPU minutes a corner with a 40 ps step limit on a loaded machine. Releasing reset at 0.5 ns, stopping the reference 24 cycles after the step and an odd 39.1 ps step limit (a step that divides the sources' breakpoint intervals stopped ngspice with a time step too small at ss_hot) brought it to 28 to 41 CPU minutes in CI, still over 30 at ff_cold.
+
+**The planted capacitor fault crashed the model bench.** With 18 fingers a side (tests/faults/bigcap_dropped_digit.patch) the CMFB's feature in the differential admittance moved down to about 4 MHz, the capacitance read from 1 to 5 MHz moved by 6 % at ss_hot, and the bench stopped on its own consistency check, which a fault run counts as a crash, not a catch (full CI run). Fix: C is read from 0.2 to 2 MHz, below the feature for both capacitors.
 
 Loop model
 ----------

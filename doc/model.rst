@@ -64,7 +64,7 @@ The model bench (benches/model.py) simulates every parameter itself through the 
    * - Detector transfer Q(e)
      - charge_transfer of the detector bench: net charge per cycle through a source that holds vd = 0, against ph8's offset behind ref_pfd from -40 to +40 ps, read at the detector's ports. The held source also carries one period of leak, which is added back because the model adds the leak on its own. The model uses a cubic least-squares fit of the table, which keeps the gain's curve and drops the scatter of single points. Beyond the table the charge carries on at the pump current.
    * - Capacitance C
-     - AC admittance between vcnt and vcntb with the floating capacitor, the pump (CMFB live, switches idle) and the whole delay line connected, at vd = -vwin, 0 and +vwin. C = Im(Y)/omega, the median of the points from 1 to 5 MHz, which must agree within 5 %. Above that band, at W's edges, the admittance has a narrow feature near 10 MHz from the CMFB's tap filter, where C reads up to 10 % low before settling about 5 % under its low-frequency value. The line is static (input low) in this run.
+     - AC admittance between vcnt and vcntb with the floating capacitor, the pump (CMFB live, switches idle) and the whole delay line connected, at vd = -vwin, 0 and +vwin. C = Im(Y)/omega, the median of the points from 0.2 to 2 MHz, which must agree within 5 %. Above that band, at W's edges, the admittance has a narrow feature from the CMFB's tap filter, near 10 MHz with the capacitor as built and near 4 MHz with a tenth of it, where C reads up to 10 % low before settling about 5 % under its low-frequency value. The line is static (input low) in this run.
    * - Comparator trips
      - The pump bench's slow ramps across each threshold, rising and falling.
    * - Preset
@@ -75,7 +75,7 @@ vwin and vlock are taken at the corner's supply, since the pump's divider taps s
 Figures
 -------
 
-All figures are from the model on the schematic's parameters, from `signoff sim signoff/kedrin.toml model --corner C` (model bench, schematic). They are the runs that wrote tests/cases/.
+All figures are from the model on the schematic's parameters, from the model bench in the last full CI run (signoff run, model bench, schematic), on the repaired detector and pump and the 180-finger capacitor. The parameter sets in tests/cases/ come from runs of the same circuits.
 
 The block parameters at each corner:
 
@@ -87,39 +87,31 @@ The block parameters at each corner:
      - ss_hot
      - ff_cold
    * - pump current, up and down at vd = 0 (uA)
-     - 35.72
-     - 29.46
-     - 44.32
+     - 36.1
+     - 29.9
+     - 44.7
    * - detector gain, line over +-40 ps (uA)
-     - 49.9 (1.40 I)
-     - 43.5 (1.48 I)
-     - 65.3 (1.47 I)
-   * - slope of the fitted transfer at zero error (uA)
-     - 51.7
-     - 43.6
-     - 66.1
+     - 38.4 (1.07 I)
+     - 32.1 (1.08 I)
+     - 49.6 (1.11 I)
    * - dead zone, kedrin.detector.dead_zone (ps)
      - 0
      - 0
      - 0
    * - C at -vwin, 0, +vwin (pF)
-     - 1.475, 1.448, 1.502
-     - 1.490, 1.451, 1.514
-     - 1.478, 1.461, 1.509
-   * - leak (nA)
-     - 0.0
-     - 0.0
-     - 0.0
+     - 2.075, 1.936, 2.102
+     - 2.074, 1.935, 2.120
+     - 2.102, 1.959, 2.122
    * - vd_fast trip, rising and falling (mV); vd_slow mirrors it
-     - 251.2, 249.4
-     - 239.2, 237.2
-     - 263.2, 261.8
+     - 250.8, 249.6
+     - 238.4, 236.8
+     - 263.0, 262.2
    * - preset level (mV) and time constant (ns)
-     - 195.3, 2.91
-     - 185.2, 3.93
-     - 205.6, 2.22
+     - 195.8, 3.92
+     - 185.7, 5.29
+     - 206.0, 2.98
 
-The capacitance at the control nodes is about 10 % above the floating capacitor's 1.31 pF alone, which is the line's and the pump's share that design review L7 expected.
+The capacitance at the control nodes is about 10 to 18 % above the capacitor bench's 1.77 pF, which is the line's and the pump's share that design review L7 expected.
 
 beta and bandwidth at each lock point at 200, 250 and 300 MHz (lock vd in mV, k in 1/V). A lock point outside +-vlock is marked with an asterisk:
 
@@ -131,17 +123,17 @@ beta and bandwidth at each lock point at 200, 250 and 300 MHz (lock vd in mV, k 
      - 250 MHz
      - 300 MHz
    * - tt
-     - band 1: -228*, k 1.45, beta 0.256, 9.48 MHz; band 2: 5, k 1.03, beta 0.185, 6.54 MHz; band 3: 231*, k 0.70, beta 0.121, 4.12 MHz
-     - band 1: -54, k 1.12, beta 0.160, 6.97 MHz
-     - band 0: -162, k 1.31, beta 0.155, 8.05 MHz; band 1: 137, k 0.80, beta 0.094, 4.69 MHz
+     - band 1: -228*, k 1.45, beta 0.138, 4.75 MHz; band 2: 5, k 1.03, beta 0.105, 3.52 MHz; band 3: 231*, k 0.70, beta 0.066, 2.17 MHz
+     - band 1: -54, k 1.12, beta 0.090, 3.74 MHz
+     - band 0: -162, k 1.31, beta 0.085, 4.23 MHz; band 1: 137, k 0.80, beta 0.052, 2.53 MHz
    * - ss_hot
-     - band 0: -233*, k 1.45, beta 0.213, 7.67 MHz; band 1: 10, k 1.01, beta 0.153, 5.29 MHz
-     - band 0: -62, k 1.14, beta 0.136, 5.83 MHz
-     - band 0: 128, k 0.79, beta 0.078, 3.87 MHz
+     - band 0: -233*, k 1.45, beta 0.114, 3.84 MHz; band 1: 10, k 1.01, beta 0.085, 2.81 MHz
+     - band 0: -62, k 1.14, beta 0.075, 3.09 MHz
+     - band 0: 129, k 0.79, beta 0.042, 2.05 MHz
    * - ff_cold
-     - band 3: -125, k 1.18, beta 0.265, 9.88 MHz
-     - band 2: -100, k 1.13, beta 0.204, 9.14 MHz; band 3: 102, k 0.80, beta 0.144, 6.19 MHz
-     - band 1: -199, k 1.29, beta 0.193, 10.29 MHz; band 2: 89, k 0.82, beta 0.122, 6.21 MHz
+     - band 3: -125, k 1.18, beta 0.143, 4.93 MHz
+     - band 2: -100, k 1.13, beta 0.111, 4.69 MHz; band 3: 103, k 0.80, beta 0.078, 3.25 MHz
+     - band 1: -199, k 1.29, beta 0.103, 5.18 MHz; band 2: 89, k 0.81, beta 0.067, 3.29 MHz
 
 The rows and the step response:
 
@@ -153,37 +145,37 @@ The rows and the step response:
      - ss_hot
      - ff_cold
    * - bandwidth_mhz, anywhere inside W (limit 10)
-     - 9.48 (band 1, 200 MHz, -228 mV)
-     - 7.67 (band 0, 200 MHz, -233 mV)
-     - 12.03 (band 2, 210 MHz, -239 mV)
+     - 4.75 (band 1, 200 MHz, -228 mV)
+     - 3.84 (band 0, 200 MHz, -233 mV)
+     - 5.76 (band 2, 210 MHz, -238 mV)
    * - bandwidth_vlock_mhz, inside +-vlock at the three frequencies
-     - 8.05 (band 0, 300 MHz)
-     - 5.83 (band 0, 250 MHz)
-     - 10.29 (band 1, 300 MHz)
+     - 4.23 (band 0, 300 MHz)
+     - 3.09 (band 0, 250 MHz)
+     - 5.18 (band 1, 300 MHz)
    * - lock_time_us (limit 3)
      - 0.57
-     - 0.81
-     - 1.15
+     - 0.87
+     - 1.19
    * - false_locks (limit 0), of starts
      - 0 of 144
      - 0 of 108
      - 0 of 144
-   * - T/16 step at 250 MHz: band, first departure (ps, over the step)
-     - 1, 29.6 (0.118)
-     - 0, 24.8 (0.099)
-     - 2, 36.7 (0.147)
-   * - per-cycle decay after it (beta)
-     - 0.839 (0.161)
-     - 0.863 (0.137)
-     - 0.795 (0.205)
-   * - CPU time of the bench (s)
-     - 239
-     - 262
-     - 245
+   * - T/16 step at 250 MHz: band, first departure (ps)
+     - 1, 20.9
+     - 0, 17.4
+     - 2, 25.6
+   * - per-cycle decay after it
+     - 0.910
+     - 0.925
+     - 0.889
+   * - CPU time of the bench (s, in CI on a loaded machine)
+     - 369
+     - 382
+     - 369
 
-The first post-step departure is the large-signal correction, set by the pump current, and the decay is the small-signal one, set by the detector's gain near zero. The first transistor loop showed 0.11 and 0.78 a cycle at tt, and 0.91 a cycle at ss_hot (loop bench, schematic, first loop).
+The first post-step departure is the large-signal correction, set by the pump current, and the decay is the small-signal one, set by the detector's gain near zero. The transistor loop in the same CI run gave decays of 0.904, 0.917 and 0.894 and first departures of 20.1, 11.1 and 28.9 ps (loop bench, schematic), so the model's time constant lies within 5.6, 11.0 and 6.9 % of the transistors' (row model_agreement).
 
-The loop_bandwidth row is missed at ff_cold. The widest points are all near W's slow edge, where k is largest, at the low end of a band's frequency range. The bandwidth therefore falls only if the gain k G / C falls there. For ff_cold's 12.03 MHz at 210 MHz, beta must come down from 0.30 to 0.257, about 15 % less pump current or capacitance gain, and more for margin. The loop_bandwidth row takes the widest bandwidth wherever a band can settle inside W on a 10 MHz grid from 200 to 300 MHz, because the comparators let a trial pass anywhere inside W and the band search does accept such bands. At 200 MHz it accepts band 1 at vd = -228 mV at tt (binary search from band 1), where k is 1.45/V. Taken only inside +-vlock at the three frequencies, as the band table plans, the widest bandwidth is printed as bandwidth_vlock_mhz, and it misses at ff_cold too.
+Before the repair the model bench gave 9.48, 7.67 and 12.03 MHz, missing the row at ff_cold, with the detector gain at 1.40 to 1.48 times the pump current and 1.45 pF at the control nodes. The widest points are all near W's slow edge, where k is largest, at the low end of a band's frequency range. The loop_bandwidth row takes the widest bandwidth wherever a band can settle inside W on a 10 MHz grid from 200 to 300 MHz, because the comparators let a trial pass anywhere inside W and the band search does accept such bands. At 200 MHz at tt it accepts band 1 at vd = -228 mV (binary search from band 1), 22 mV inside the slow trip, where k is 1.45/V. A comparator offset there could turn that lock into a false-lock restart, which then skips band 1 and locks band 2.
 
 Preset starts
 -------------

@@ -76,7 +76,7 @@ Two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) with D tied high are clocked by th
 
 Each input reaches its flip-flop through a kit buf_1 with the same wire load. ph8 needs its buffer to keep the detector's load off the last tap. If the reference went straight to its flip-flop, the loop would lock ph8 early by the buffer delay (about 75 ps at tt, 100 ps at ss_hot), so the reference gets an identical buffer. With equal edges at both inputs the two paths differ by under 0.05 ps.
 
-The reset gate is a single AOI21, reset_b = NOT(up AND dn OR NOT enable). We add no delay to it. The flip-flop's own reset-to-Q (155 ps at tt) plus the gate give a 210 ps reset pulse, which is wide enough to avoid a dead zone. A 20 ps phase error either side of lock gives a correction of the right sign at every corner.
+The reset gate is a single AOI21, reset_b = NOT(up AND dn OR NOT enable). We add no delay to it. Each flip-flop's Q drives two small inverters, and the pump and the reset gate see their output (up, dn). The flip-flop's reset-to-Q, the two inverters and the gate give a 262 ps reset pulse at tt, which is wide enough to avoid a dead zone. A 20 ps phase error either side of lock gives a correction of the right sign at every corner.
 
 Start gate
 ~~~~~~~~~~
@@ -126,7 +126,7 @@ The pfd bench (cells refbuf, pfd and pump) drives ref_in from a source through r
 
 For each of twelve delays from 0.3T to 1.7T at 250 MHz, and for D = 1.3T at 300 MHz, pfd_en is held low for five reference cycles and then raised through a kit buffer at a fixed pseudo-random phase. The sign of (up width - dn width) in the first three comparisons must say "raise vd" when D > T and "lower vd" when D < T. At D = T the bench measures the up and dn widths and the reference buffer's edges, skew and power, then drops pfd_en and checks that line_en falls while the reference is low, that every ref_line pulse is whole, and that the detector stays quiet afterwards. A second detector with equal edges on both inputs gives the clock-buffer skew.
 
-The figures below are from the schematic, with junction areas and estimated wire loads.
+The figures below are from the schematic, with junction areas and estimated wire loads, from the last full CI run on the repaired detector (see Repair below).
 
 .. list-table::
    :header-rows: 1
@@ -143,19 +143,19 @@ The figures below are from the schematic, with junction areas and estimated wire
      - 0
    * - reset_pulse_ps_min
      - 150 or more
-     - 210.6
-     - 299.0
-     - 155.0
+     - 261.5
+     - 359.0
+     - 199.0
    * - reset_pulse_ps_max
      - 250 or less
-     - 214.2
-     - 302.8
-     - 156.9
+     - 263.2
+     - 361.3
+     - 199.5
    * - up_dn_skew_ps
      -
-     - 3.6
-     - 3.8
      - 1.8
+     - 2.3
+     - 0.5
    * - buffer_skew_ps
      -
      - -0.04
@@ -178,13 +178,13 @@ The figures below are from the schematic, with junction areas and estimated wire
      - 90.7
    * - pfd_power_uw
      -
-     - 69.4
-     - 63.2
-     - 76.4
+     - 87.4
+     - 79.7
+     - 96.7
 
-The bench was also run once outside signoff at two crossings, ss at 1.71 V and -40 C and ff at 1.71 V and 125 C. Neither showed a sign error, and the worst branch skew was 1.8 ps. The reset pulse was 290 to 292 ps and 200 to 202 ps there.
+Before the repair the bench was also run once outside signoff at two crossings, ss at 1.71 V and -40 C and ff at 1.71 V and 125 C (doc/crossings.rst has the repaired detector at four crossings). Neither showed a sign error, and the worst branch skew was 1.8 ps. The reset pulse was 290 to 292 ps and 200 to 202 ps there.
 
-The reset pulse misses its 250 ps ceiling at ss_hot, and at the slow and cold crossing. The kit flip-flop's reset-to-Q alone is 219 ps there, and the reset pulse spreads by a factor of 1.9 from ff_cold to ss_hot, against 1.67 for the 150 to 250 ps window. No fixed gate delay can meet both ends. We kept ff_cold inside the window because a pulse that is too short risks a dead zone, while a long one only adds to the pumps' mismatch term.
+With the buffered outputs the reset pulse misses its 250 ps ceiling at tt too, and at ss_hot it is 360 ps. Before the repair it missed at ss_hot, and at the slow and cold crossing. The kit flip-flop's reset-to-Q alone is 219 ps there, and the reset pulse spreads by a factor of 1.9 from ff_cold to ss_hot, against 1.67 for the 150 to 250 ps window. No fixed gate delay can meet both ends. We kept ff_cold inside the window because a pulse that is too short risks a dead zone, while a long one only adds to the pumps' mismatch term.
 
 Transfer into the pump
 ----------------------
@@ -344,7 +344,12 @@ In the pump, the charge grows faster than the pulse difference, by 1.25, 1.32 an
 
 The two effects multiply to the 1.42 to 1.47 of the slope. Between a 10 ps and a 250 ps error they give a ratio of about 1.25, which is a part of the factor of about 2 between the decay after the first loop's reference step and its first post-step correction, but not all of it. The rest is not in the detector and pumps as this bench measures them, with vd held and ph8's edge restored by a kit buffer.
 
-The pump would come closer to I with steering that makes before it breaks for every source, a real inverter in place of each transmission gate so that both gate drives have fast edges, and steering switches wide enough that the cascode nodes settle well inside the shortest pulse (about 140 ps at ff_cold). In the detector, a delay in the reset path would clear both flip-flops only after their outputs have settled, at the cost of a wider reset pulse, which already reaches 300 ps at ss_hot. Until one of these is made, the loop's small-signal gain must be taken from the measured slope and not from I.
+The figures above describe the detector and pump as first built. Both were then repaired.
+
+Repair
+~~~~~~
+
+Each flip-flop's Q now drives two small inverters, and the pump and the reset gate read their output, so both see a sharp, full-swing edge, and the flip-flop's slow tail no longer decides when a pulse ends. In the pump, the sinks' gates come from cross-coupled NAND gates and the sources' gates from cross-coupled NOR gates, so that a dump or line switch opens only after its partner has closed and no cascode node is ever left without a path. The cascode nodes then move by about 0.14 V instead of 0.3 V. The slope over ±40 ps came to 8.1, 7.8 and 9.7 % above the pump current at tt, ss_hot and ff_cold (detector bench, schematic, row detector_gain), with no dead zone. The price is a longer reset pulse, 262, 360 and 199 ps, and about 65 uW more in the pump at tt. Keeping the short pulse failed: buffering only the pump path with the reset taken straight from Q gave 50.8 %, and dfrtp_4 flip-flops with no buffers gave 82.4 % (doc/failures.rst).
 
 The bench takes 157 to 175 s of CPU time at a corner (cpu_s), of which the transfer takes about 64 s at tt. Its figures repeat to about 0.3 ps in offset and 0.01 fC in charge when the placement of ph8 moves by a few femtoseconds, which is the accuracy of the 19.3 ps step limit.
 

@@ -1,7 +1,7 @@
 PUMP, charge pumps with CMFB, preset and window comparators
 ===========================================================
 
-The block drives the two control lines from the detector's up and dn pulses. An up pulse sources 36 uA into vcnt and sinks 36 uA from vcntb, so vd = vcnt - vcntb rises and the line speeds up, and a dn pulse does the opposite. Every current source is a cascoded mirror that runs all the time and is steered either to its line or to a shared dump node, so a source never collapses between pulses and brings no stored charge onto the line when it turns on. The two sources of one pulse (the vcnt source and the vcntb sink of an up pulse, say) leave the dump node together, so the dump only carries the difference of a pMOS and an nMOS current, about 1 uA, and a small follower of vcm holds it.
+The block drives the two control lines from the detector's up and dn pulses. An up pulse sources 36 uA into vcnt and sinks 36 uA from vcntb, so vd = vcnt - vcntb rises and the line speeds up, and a dn pulse does the opposite. Every current source is a cascoded mirror that runs all the time and is steered either to its line or to a shared dump node, so a source never collapses between pulses and brings no stored charge onto the line when it turns on. The two sources of one pulse (the vcnt source and the vcntb sink of an up pulse, say) leave the dump node within a gate delay of each other, so the dump carries little more than the difference of a pMOS and an nMOS current, about 1 uA, and a small follower of vcm holds it. Each switch pair is driven so that it makes before it breaks ("Reference buffer and phase-frequency detector", section Repair).
 
 The up current on a line comes from a pMOS source and the dn current from an nMOS sink. Both are copies of one nMOS unit, since the pMOS reference is fed by four cascoded nMOS units and is itself a wide-swing cascode whose drain sits where the outputs sit. Up and down therefore match within about 0.25 % over W at every corner. Differentially the match is better still, because a pMOS against nMOS error moves only the common mode, which the CMFB removes.
 
@@ -27,7 +27,7 @@ The pMOS copies are shorter than the nMOS ones, because cb carries six pMOS unit
 
 The loop is a current-mode loop whose only slow node is the line capacitance itself, and the grounded 0.2 pF caps set its crossover. A 2 uA step on both lines settles with a time constant of 2.5 to 6 ns and under 3 % of overshoot. The gain is 50 to 95 uS a line at vd = 0 and falls to about 30 uS at the window's edges.
 
-The reference divider is one xhigh_po string of about 360 kohm between vdd and vss with taps at vcm - vwin/2, vcm and vcm + vwin/2 (0.43056, 0.5 and 0.56944 of the supply). It carries 5 uA and feeds only gates. Its resistors are 1.41 um wide, which keeps the mismatch of the window (vthi - vtlo) near 0.7 %, against 3 % with the 0.35 um resistors of the first design. Each tap has 0.9 pF of gate capacitance. The pairs' tails follow the lines and pull the 90 kohm taps through the gates, and with the first design's 36 fF vcm followed the lines by about a quarter at tens of MHz. That gave the CMFB step its 13 to 23 % of overshoot, which was in fact a slow tail and not ringing.
+The reference divider is one xhigh_po string of about 360 kohm between vdd and vss with taps at vcm - vwin/2, vcm and vcm + vwin/2 (0.43056, 0.5 and 0.56944 of the supply). It carries 5 uA and feeds only gates. Its resistors are 1.41 um wide, which keeps the mismatch of the window (vthi - vtlo) near 0.7 %, against 3 % with the 0.35 um resistors of the first design. Each tap has 0.9 pF of gate capacitance. The pairs' tails follow the lines and pull the 90 kohm taps through the gates, and with the first design's 36 fF caps vcm followed the lines by about a quarter at tens of MHz. That gave the CMFB step its 13 to 23 % of overshoot, which was in fact a slow tail and not ringing.
 
 Comparators
 -----------
@@ -73,18 +73,18 @@ Ports
      - supply
      -
 
-The block holds 86 kit transistor instances (14 of them four-fold and five two-fold), 27 kit resistors, six inv_1 and two buf_1.
+The block holds 126 kit transistor instances (14 of them four-fold and five two-fold), 27 kit resistors, two inv_1 and two buf_1.
 
 Bench
 -----
 
 benches/pump.py puts every figure that mismatch moves on one pump, so that a mismatch sample's figures all come from one circuit. Two sources hold the lines through 1 ohm resistors, each half of vd from a middle node, at nine vd points from -vwin to +vwin. With the middle node tied to vcm the source currents give the up and dn currents, with the up or the dn switch held on through a kit inverter. With the middle node left open the CMFB sets the common mode, which gives the common-mode error, and the current in the holding sources is the leak. A leak read with the common mode held would include the CMFB's offset current as the copies' mismatch splits it. The same run then opens the holding resistors, pushes vd to between -0.8 and -1.5 V with dn held for 40 ns and asserts preset for 100 ns, and finally ramps vd across each threshold and back at 10 mV/us. The line load is kit MIM (1.1 pF floating and 0.2 pF from each line to vss) with eight nfet and eight pfet starving gates a line.
 
-A second run pulses up and dn together, 200 ps wide at 250 MHz, with vd held at 0 and at +vwin, and the current in the holding source gives the net charge per cycle. The same run steps 2 uA into both lines for the CMFB's response.
+A second run pulses up and dn together, 200 ps wide at 250 MHz, with vd held at 0 and at +vwin, and the current in the holding source gives the net charge per cycle. A third run, in which nothing switches, steps 2 uA into both lines for the CMFB's response.
 
-mismatch_error_ps is the standing phase error that the leak and the up/down mismatch need at the slowest reference, (|L| T + |I_up - I_dn| t_reset) / I with T = 5 ns and t_reset = 303 ps, the detector's widest reset pulse at ss_hot (detector bench). The mismatch term takes the worse line at each vd point and I is the mean pump current there. The leak and the mismatch currents scale with the bias unit as the pump current does, so their ratios to I from a tt sample hold at ss_hot, the corner with the least current, to first order. Its row allows 100 ps, so that the specification's 150 ps of static error holds with the loop's nominal error of up to 50 ps at ss_hot (loop bench) added.
+mismatch_error_ps is the standing phase error that the leak and the up/down mismatch need at the slowest reference, (|L| T + |I_up - I_dn| t_reset) / I with T = 5 ns and t_reset = 360 ps, the detector's widest reset pulse at ss_hot (detector bench). The mismatch term takes the worse line at each vd point and I is the mean pump current there. The leak and the mismatch currents scale with the bias unit as the pump current does, so their ratios to I from a tt sample hold at ss_hot, the corner with the least current, to first order. Its row allows 100 ps, so that the specification's 150 ps of static error holds with the loop's nominal error of up to 50 ps at ss_hot (loop bench) added.
 
-One run of the bench takes 104 s of CPU time at tt.
+One run of the bench takes 60 to 90 s of CPU time (cpu_s).
 
 Results
 -------
@@ -115,17 +115,17 @@ Schematic, from ``signoff sim signoff/kedrin.toml pump`` at each corner. Window 
      - 1.0
      - 1.6
    * - standing error from leak and mismatch (ps)
-     - 0.83
-     - 0.91
-     - 0.94
+     - 0.96
+     - 1.05
+     - 1.09
    * - net charge per locked cycle at vd = 0 (fC)
-     - 0.00002
-     - -0.00015
      - 0.00001
+     - -0.00009
+     - 0.00000
    * - the same at vd = +vwin (fC)
-     - -0.73
-     - -0.65
-     - -0.77
+     - -0.81
+     - -0.79
+     - -0.81
    * - vd_fast trip, output rising and falling (mV)
      - 250.8, 249.6
      - 238.4, 236.8
@@ -155,13 +155,13 @@ Schematic, from ``signoff sim signoff/kedrin.toml pump`` at each corner. Window 
      - 28 MHz, 0.4 %
      - 65 MHz, 2.2 %
    * - power, locked pulses at 250 MHz (uW)
-     - 414
-     - 327
-     - 535
+     - 479
+     - 382
+     - 607
 
-The net charge at vd = 0 is under 0.001 fC, because the two lines' errors cancel in vd. Away from vd = 0 the steered sources' drains jump between the dump node at vcm and their line, which puts a charge of about -2.6 fC/V times vd on each locked cycle. At the window edge that is 0.65 to 0.77 fC, worth about 20 ps of static phase error. A dump node for each line would remove it but would have to carry a whole source current.
+The net charge at vd = 0 is under 0.0001 fC, because the two lines' errors cancel in vd. Away from vd = 0 the steered sources' drains jump between the dump node at vcm and their line, which puts a charge of about -3.2 fC/V times vd on each locked cycle. At the window edge that is 0.79 to 0.81 fC, worth 22 to 27 ps of static phase error. A dump node for each line would remove it but would have to carry a whole source current.
 
-The CMFB is slower than in the first design (69 to 169 MHz), because the quarter copies and their long diodes cost gain and speed. Its bandwidth stays at least 2.7 times the loop's 10 MHz limit. The power is 74 uW above the first design's 340 uW at tt, mostly in the four-unit pMOS reference and the CMFB's two-unit tails.
+The CMFB is slower than in the first design (69 to 169 MHz), because the quarter copies and their long diodes cost gain and speed. Its bandwidth stays at least 2.7 times the loop's 10 MHz limit. The power is 479 uW at tt, against 340 uW in the first design. The four-unit pMOS reference, the CMFB's two-unit tails and the comparators' bias add about 75 uW, and the switch drives the rest.
 
 Mismatch
 --------
@@ -178,51 +178,51 @@ The pump bench's mismatch rows run ten fixed-seed samples of the kit's mismatch 
      - Row
    * - differential leak over W (nA)
      - 1.2
-     - 3.1 to 183
-     - 6
+     - 8.5 to 106
+     - 7
      - at most 350
    * - worst up/down mismatch on one line (%)
      - 0.22
-     - 0.34 to 2.21
-     - 8
+     - 0.16 to 1.82
+     - 7
      - at most 5
    * - standing error from leak and mismatch at ss_hot (ps)
-     - 0.83
-     - 3.6 to 26.5
-     - 6
+     - 0.96
+     - 4.5 to 20.7
+     - 7
      - at most 100
    * - preset inside the fast trip after release (mV)
      - 49.6
-     - 43.3 to 55.3
-     - 6
+     - 44.9 to 58.1
+     - 1
      - at least 30
    * - vd_fast trip, nearer edge (mV)
      - 249.6
-     - 246.8 to 255.0
+     - 244.0 to 254.6
      -
      -
    * - vd_slow trip, nearer edge (mV)
      - -249.6
-     - -246.4 to -254.4
+     - -242.6 to -255.0
      -
      -
    * - vd with preset held (mV)
      - 195.9
-     - 193.6 to 197.7
+     - 193.6 to 198.0
      -
      -
    * - worst common-mode error over W (mV)
      - 3.1
-     - 3.1 to 20.7
+     - 5.4 to 15.1
      -
      -
    * - pump current, least over W (uA)
      - 36.0
-     - 35.1 to 37.6
+     - 35.3 to 37.6
      -
      -
 
-Sample 6 has the largest leak, which moves its vd up by 10.6 mV in the 50 ns after release (4.1 mV without mismatch), so it is also the sample with the least preset margin. The first design gave 153 to 612 nA of leak, 4.2 to 7.5 % of up/down mismatch and a vd_fast trip between 207 and 279 mV on these ten seeds.
+The least preset margin, in sample 1, comes from a preset level 2.1 mV high and a trip 1 mV low, with its 52 nA of leak adding 1.6 mV after release. ngspice draws the samples in the netlist's device order, so any added device gives a seed other draws. Before the switch drives were rebuilt, the same ten seeds gave up to 183 nA of leak, 2.2 % of up/down mismatch and 43.3 mV of release margin at the least. The first design gave 153 to 612 nA of leak, 4.2 to 7.5 % of up/down mismatch and a vd_fast trip between 207 and 279 mV on the same seeds.
 
 Lower pump current
 ------------------
@@ -249,8 +249,8 @@ The loop's bandwidth may need a lower pump current. We ran the block with the bi
      - 46.9
      - 50.7
    * - power (uW)
-     - 240
-     - 193
-     - 307
+     - 305
+     - 248
+     - 377
 
-The same ten samples at tt give up to 126 nA of leak, 3.2 % of up/down mismatch and 34.6 ps of standing error. The leak falls less than the current, because the copies then run nearer weak inversion, so L/I rises from 5.0e-3 to 6.5e-3 at the worst sample. The CMFB's bandwidth at ss_hot is then only 1.5 times the loop's 10 MHz limit, which is the first thing to watch if the current is lowered further.
+The same ten samples at tt give up to 73 nA of leak, 2.2 % of up/down mismatch, 26.7 ps of standing error and at least 44.4 mV of release margin. The leak falls less than the current, because the copies then run nearer weak inversion, so L/I rises from 2.9e-3 to 3.8e-3 in the worst sample (sample 7). On the draws from before the switch drives were rebuilt it rose from 5.0e-3 to 6.5e-3, to 126 nA. The CMFB's bandwidth at ss_hot is then only 1.5 times the loop's 10 MHz limit, which is the first thing to watch if the current is lowered further.

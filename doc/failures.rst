@@ -120,7 +120,9 @@ The reset pulse is now 262 ps at tt, 360 ps at ss_hot and 199 ps at ff_cold, lon
 
 **The transistors' decay read from the detector's ports was noisy.** With the controller co-simulated, the first loop bench read the decay after the T/16 step from the phase error at the detector's ports, and the model disagreed by 39 % at tt and 35 % at ss_hot (the transistors faster at tt and slower at ss_hot), while at ff_cold the fit stopped with fewer than two pairs of cycles above three times the ripple. The error at the ports carries 1 to 2 ps of edge-time noise at the deck's time step, which left three to five pairs above the floor, and after the repairs the decays sit at 0.89 to 0.92 a cycle. Fix: the decay is fitted on vd halfway between comparisons, where the pumps are idle, with the same estimator. The model then agrees within 5.6, 11.0 and 6.9 % (loop bench, CI run, row model_agreement).
 
-**The loop run with the controller is long.** The controller needs 16 housekeeping cycles (320 ns) of good pattern before lock rises, so the co-simulated run lasts about 1 us against 430 ns before. The first version took 36 to 55 CPU minutes a corner with a 40 ps step limit on a loaded machine. Releasing reset at 0.5 ns, stopping the reference 24 cycles after the step and an odd 39.1 ps step limit (a step that divides the sources' breakpoint intervals stopped ngspice with a time step too small at ss_hot) brought it to 28 to 41 CPU minutes in CI, still over 30 at ff_cold.
+**The loop run with the controller is long.** The controller needs 16 housekeeping cycles (320 ns) of good pattern before lock rises, so the co-simulated run lasts about 1 us against 430 ns before. The first version took 36 to 55 CPU minutes a corner with a 40 ps step limit on a loaded machine. Releasing reset at 0.5 ns, stopping the reference 24 cycles after the step and an odd 39.1 ps step limit (a step that divides the sources' breakpoint intervals stopped ngspice with a time step too small at ss_hot) brought it to 28 to 41 CPU minutes in CI, still over 30 at ff_cold. Most of the first version's time went to a time-step tolerance that ngspice cuts to 1 whenever an XSPICE event instance is in the deck, which doubled the time points of the loop deck. Fix: set xtrtol=7. An hk_clk edge that fell exactly on a reference breakpoint, and a 40 ps step grid that landed on the breakpoint half a period later, each stopped ngspice with a time step too small at ss_hot. Fix: the clock's phase is moved 0.8 ns clear of every reference breakpoint and the largest step is 39.1 ps.
+
+**Gates opening at lock moved the error.** The output gates open as lock rises and move the error by up to 9 ps for about three cycles, so with the step at 620 ns the 20 locked cycles before it showed 9.5 ps of ripple. Fix: the step comes at 650 ns.
 
 **The planted capacitor fault crashed the model bench.** With 18 fingers a side (tests/faults/bigcap_dropped_digit.patch) the CMFB's feature in the differential admittance moved down to about 4 MHz, the capacitance read from 1 to 5 MHz moved by 6 % at ss_hot, and the bench stopped on its own consistency check, which a fault run counts as a crash, not a catch (full CI run). Fix: C is read from 0.2 to 2 MHz, below the feature for both capacitors.
 

@@ -3,17 +3,25 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := refbuf pfd pump bigcap delay_line interpolator outbuf sampler div16
 
-.PHONY: all build unit signoff test run cv tuning crossings plots pending clean
+.PHONY: all build gds layout-plot unit signoff test run cv tuning crossings plots pending clean
 
 all: build
 
 # every block netlists and reaches an operating point on its own
-build:
+build: gds
 	$(PYTHON) -m compileall -q kedrin benches logic
 	$(PYTHON) benches/parse_check.py $(CELLS)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/kedrin_ctrl.vvp rtl/kedrin_ctrl.sv rtl/kedrin_ctrl_cosim.sv
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang rtl/kedrin_ctrl.sv; synth -top kedrin_ctrl; check -assert"
+
+# the drawn delay line, read by the delay_line configuration
+PYTHON_EXE ?= python3
+gds:
+	$(PYTHON_EXE) layout/delay_line.py
+
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-"""Buffer bench: interpolators k and k+4 with output buffers k and k+4, under code steps, gating and a stopped reference."""
+"""Buffer bench: interpolators k and k+4 with output buffers k and k+4, fed with the taps of the locked line."""
 
 import re
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kedrin import oppoint, pulses, spice, waveform  # noqa: E402
+from kedrin import line, oppoint, pulses, spice, taps, waveform  # noqa: E402
 
 FREQUENCIES = (250e6, 300e6)
 HOLD = 2
@@ -16,6 +16,13 @@ CLAMP = 6
 UNIFORM = 8
 FINE = 6
 GATE_OFFSETS = 20
+CELLS = ["buf_1", "inv_1", "inv_2", "clkbuf_2", "dfxtp_1"]
+USED = (1, 2, 4, 5, 6, 8)
+SWEEP_STEPS = 5
+LOCK_CYCLES = 6
+LOCK_TRIES = 5
+LOCK_TOLERANCE = 2e-12
+TABLE_TOLERANCE = 2e-3
 
 
 class Schedule:
@@ -47,16 +54,156 @@ def supply(header):
     return float(found[1])
 
 
-def phase_pwl(index, period, cycles, stop, vdd, edge):
-    """Tap index (1 to 8) from the second cycle to stop, 50 % duty, held at its level after stop."""
-    points = [(0.0, 0.0)]
-    for cycle in range(1, cycles + 1):
-        rise = cycle * period + (index - 1) * period / 8
-        for start, level in ((rise, vdd), (rise + period / 2, 0.0)):
-            if start + edge > stop:
-                break
-            points += [(start, points[-1][1]), (start + edge, level)]
-    return " ".join(f"{when:.6e} {level:g}" for when, level in points)
+def tap_loads():
+    """The loop core's loads on ph0 to ph8, with kit cells standing in for the interpolator inputs."""
+    text = ["* ph0: the detector's buffer, the sampler's clock buffer and the dummy interpolator inputs",
+            "Xbf0 ph0 0 0 vdd vdd yd0 sky130_fd_sc_hd__buf_1",
+            "Cyd0 yd0 0 6f $ two dfrtp_1 clock pins and 2 fF of wire",
+            "Xclk0 ph0 0 0 vdd vdd clk0 sky130_fd_sc_hd__clkbuf_2",
+            "Cclk0 clk0 0 6f $ wire estimate, the sampler's 60 um clock spine",
+            "Xia0 ph0 0 0 vdd vdd ya0 sky130_fd_sc_hd__inv_2",
+            "Xib0 ph0 0 0 vdd vdd yb0 sky130_fd_sc_hd__inv_2",
+            "Xic0 ph0 0 0 vdd vdd yc0 sky130_fd_sc_hd__inv_1",
+            "Cya0 ya0 0 5f", "Cyb0 yb0 0 5f", "Cyc0 yc0 0 3f",
+            "Cwt0 ph0 0 10f $ wire estimate, 100 um of tap route to the detector and sampler",
+            "", "* ph1 to ph8: two interpolator inputs, a code-latch clock, a sampler or dummy flip-flop and a buffer"]
+    for k in range(1, 9):
+        clock = "clk0" if k in (1, 3, 5, 7, 8) else "0"
+        buffered = "6f $ two dfrtp_1 clock pins and 2 fF of wire" if k == 8 else "3f"
+        text += [f"Xia{k} ph{k} 0 0 vdd vdd ya{k} sky130_fd_sc_hd__inv_2",
+                 f"Xib{k} ph{k} 0 0 vdd vdd yb{k} sky130_fd_sc_hd__inv_2",
+                 f"Xic{k} ph{k} 0 0 vdd vdd yc{k} sky130_fd_sc_hd__inv_1",
+                 f"Xff{k} {clock} ph{k} 0 0 vdd vdd q{k} sky130_fd_sc_hd__dfxtp_1",
+                 f"Xbf{k} ph{k} 0 0 vdd vdd yd{k} sky130_fd_sc_hd__buf_1",
+                 f"Cya{k} ya{k} 0 5f", f"Cyb{k} yb{k} 0 5f", f"Cyc{k} yc{k} 0 3f", f"Cq{k} q{k} 0 3f", f"Cyd{k} yd{k} 0 {buffered}",
+                 f"Cwt{k} ph{k} 0 10f $ wire estimate, 100 um of tap route to the interpolators"]
+    return "\n".join(text)
+
+
+def line_deck(header, netlist, params, control):
+    setting = " ".join(f"{name}={value:.9g}" for name, value in params.items())
+    return f"""* buffer bench, line at a lock point
+{spice.head(header, netlist)}
+.include "../kit_cells.spice"
+.param {setting}
+.param vcmv={{vcm*vdd/1.8}}
+
+Vdd vdd 0 {{vdd}}
+Vline vline 0 {{vdd}}
+Vcnt vcnt 0 {{vcmv+vd/2}}
+Vcntb vcntb 0 {{vcmv-vd/2}}
+
+* band bits from the controller's cells
+Vb0 b0s 0 {{vdd*(1-bit0)}}
+Vb1 b1s 0 {{vdd*(1-bit1)}}
+Rb0 b0s b0n {{rsource}}
+Rb1 b1s b1n {{rsource}}
+Xb0 b0n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+Xb1 b1n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+
+* reference through its source impedance
+Vsrc src 0 pulse(0 {{vdd}} 0.5n {{tedge}} {{tedge}} {{period/2-tedge}} {{period}})
+Rin src in {{rsource}}
+
+Xline in vcnt vcntb band0 band1 {" ".join(taps.LINE)} vline 0 delay_line
+
+{tap_loads()}
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{control}
+.endc
+.end
+"""
+
+
+def sweep(header, netlist, folder, vdd, values):
+    """ph0 to ph8 delay of every band at a few vd points across the window, from one isolated rising edge each."""
+    vds = np.linspace(-values["vwin"], values["vwin"], SWEEP_STEPS)
+    middle = values["vcm"] * vdd / 1.8
+    run = Path(folder) / "line_sweep"
+    run.mkdir(parents=True, exist_ok=True)
+
+    # Sources are altered in place because alterparam and reset parse the whole deck again, which took
+    # longer than the transients. Each run stops once ph8 is past mid-rail. Band 3 at -vwin took 13 ns at ss_hot
+    # on the extracted line, and a run that reaches 24 ns without ph8 fails the bench.
+    steps, names = [], {}
+    for band in range(4):
+        for index, vd in enumerate(vds):
+            names[band, index] = run / f"sweep_b{band}_v{index}.txt"
+            names[band, index].unlink(missing_ok=True)
+            steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.6g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.6g}",
+                      f"alter vcnt dc = {middle + vd / 2:.6f}", f"alter vcntb dc = {middle - vd / 2:.6f}",
+                      f"stop when v(ph8) > {0.7 * vdd:.4f}", "tran 2p 24n 0 40p",
+                      f"wrdata {names[band, index].name} v(ph0) v(ph8)", "destroy all", "delete all"]
+
+    # A one-second period leaves a single rising edge in the run.
+    params = dict(bit0=0, bit1=0, vd=0, period=1)
+    spice.run(line_deck(header, netlist, params, "\n".join(steps)), run, "line_sweep")
+    delays = {}
+    for band in range(4):
+        row = []
+        for index in range(vds.size):
+            time, waves = waveform.load(names[band, index])
+            row.append(taps.rise_delay(time, waves, vdd / 2))
+        delays[band] = np.array(row)
+    return vds, delays
+
+
+def locked(header, netlist, folder, vdd, period, band, vd, gain):
+    """Periodic runs of the line at the reference period, vd corrected until ph0 to ph8 is within LOCK_TOLERANCE of it.
+
+    Returns the last run's vd, its waveforms and the rising edges of ph0 to ph8 in its last whole cycle.
+    """
+    run = Path(folder) / f"line_{1e-6 / period:.0f}"
+    run.mkdir(parents=True, exist_ok=True)
+    level = vdd / 2
+    history = []
+    for attempt in range(LOCK_TRIES):
+        name = f"lock{attempt}"
+        (run / f"{name}.txt").unlink(missing_ok=True)
+        control = "\n".join([f"tran 2p {LOCK_CYCLES * period + 0.5e-9:.6e} 0 {period / 100:.4e}",
+                             f"wrdata {name}.txt {' '.join(f'v({tap})' for tap in taps.LINE)}"])
+        params = dict(bit0=band & 1, bit1=band >> 1, vd=vd, period=period)
+        spice.run(line_deck(header, netlist, params, control), run, name)
+        time, waves = waveform.load(run / f"{name}.txt")
+        edges = taps.lock_edges(time, waves, level, period)
+        delay = edges[-1] - edges[0]
+        if abs(delay - period) <= LOCK_TOLERANCE:
+            return vd, time, waves, edges
+        history.append((vd, delay))
+        vd = taps.next_vd(history, period, gain)
+    raise ValueError(f"the line missed ph0 to ph8 = T by {(delay - period) * 1e12:.2f} ps after {LOCK_TRIES} tries "
+                     f"at {1e-6 / period:.0f} MHz")
+
+
+def tap_sources(time, waves, edges, period, vdd, stop):
+    """B sources that replay one settled period of the used taps, ph1 rising at every whole period of the bench.
+
+    The period is cut where the used taps stand farthest from mid-rail, and each tap holds its level there until the
+    first whole replay. From the stop on, each tap holds the rail on its side of mid-rail, so no tap crosses mid-rail
+    after the stop: an edge that has passed mid-rail finishes, and one that has not is taken back to where it began.
+    """
+    names = [f"v(ph{k})" for k in USED]
+    start = taps.quiet_time(time, waves, names, edges[0] - period, period, vdd / 2, 0.01 * vdd)
+    origin = edges[1]
+    lines = []
+    for k, name in zip(USED, names):
+        x, y = taps.one_period(time, waves[name], start, period)
+        keep = taps.simplify(x, y, TABLE_TOLERANCE)
+        x, y = x[keep] - origin, y[keep]
+        first = x[0] + period * np.ceil((period - x[0]) / period)
+        hold = taps.settled_near(x, y, stop, vdd, 0.05 * vdd)
+        clamped = f"min(max(time,{first:.12e}),{hold:.12e})"
+        table = ", ".join(f"{when:.9e},{level:.5f}" for when, level in zip(x, y))
+        # A pwl voltage source sets a breakpoint at every point and nearly tripled the run time. The B source's pwl
+        # of time sets none, and against a run at an eighth of the time step both gave the steps within 0.7 ps.
+        lines.append(f"Bph{k} ph{k} 0 V=pwl({clamped}-{period:.12e}*floor(({clamped}{-x[0]:+.12e})/{period:.12e}),\n+ {table})")
+    return lines
 
 
 def plan(period, vdd, edge):
@@ -123,17 +270,15 @@ def plan(period, vdd, edge):
     windows["stop"] = stop
     schedule.set("gate", stop + 1e-9, 0)
     windows["end"] = stop + 30e-9
-    return schedule, windows, cycle + 1
+    return schedule, windows
 
 
-def deck(header, netlist, period, vdd, edge, schedule, cycles, stop, end):
+def deck(header, netlist, period, schedule, sources, end):
     lines = [f"* buffer bench at {1e-6 / period:.0f} MHz", spice.head(header, netlist), '.include "../kit_cells.spice"', ""]
     lines += ["* supplies, one for each block under test", "Vdd vdd 0 {vdd}", "Vsi1 vdd_i1 0 {vdd}", "Vsi5 vdd_i5 0 {vdd}",
               "Vso1 vdd_o1 0 {vdd}", "Vso5 vdd_o5 0 {vdd}", ""]
-    lines.append("* the six taps that the two interpolators use, through the source impedance")
-    for index in (1, 2, 4, 5, 6, 8):
-        lines.append(f"Vph{index} src{index} 0 pwl({phase_pwl(index, period, cycles, stop, vdd, edge)})")
-        lines.append(f"Rph{index} src{index} ph{index} {{rsource}}")
+    lines.append("* the six taps that the two interpolators use, replayed from the line's lock run")
+    lines += sources
     lines += ["", "* codes and gate through kit buffers"]
     for prefix in ("ga", "gb"):
         for bit in range(5):
@@ -167,11 +312,11 @@ def measure(time, wave, period, vdd, windows):
     figures = {}
 
     # interpolator k: delay from its tap a against code
-    taps = waveform.crossings(time, wave["v(ph1)"], half, "rise")
+    starts = waveform.crossings(time, wave["v(ph1)"], half, "rise")
     edges = waveform.crossings(time, wave["v(int1)"], half, "rise")
     delays = []
     for cycle in windows["sweep"]:
-        tap = taps[np.argmin(np.abs(taps - cycle * period))]
+        tap = starts[np.argmin(np.abs(starts - cycle * period))]
         if abs(tap - cycle * period) > period / 4:
             raise ValueError(f"no tap edge near cycle {cycle}")
         delays.append(waveform.following([tap], edges)[0])
@@ -235,21 +380,40 @@ def measure(time, wave, period, vdd, windows):
 
 def main():
     header, netlist, folder = spice.setting()
-    spice.kit_cells(netlist, folder, ["buf_1"])
+    spice.kit_cells(netlist, folder, CELLS)
     vdd = supply(header)
-    edge = oppoint.read()["tedge"]
-    results = {}
+    values = oppoint.read()
+    view = spice.line_view(netlist)
+
+    # lock point of each frequency, found as the line bench finds it
+    vds, delays = sweep(header, netlist, folder, vdd, values)
+    results, locks = {}, {}
     for frequency in FREQUENCIES:
         period = 1 / frequency
-        schedule, windows, cycles = plan(period, vdd, 100e-12)
+        band, vd = line.lock_point(vds, delays, period, values["vlock"])
+        gain = float(np.interp(vd, vds, line.delay_gain(vds, delays[band], values["vwin"])))
+        vd, time, waves, edges = locked(header, netlist, folder, vdd, period, band, vd, gain)
+        locks[frequency] = dict(band=band, vd=vd, edges=edges)
+
+        schedule, windows = plan(period, vdd, 100e-12)
+        sources = tap_sources(time, waves, edges, period, vdd, windows["stop"])
         name = f"buffer_{frequency / 1e6:.0f}"
         run = Path(folder) / name
         run.mkdir(parents=True, exist_ok=True)
-        text = deck(header, netlist, period, vdd, edge, schedule, cycles, windows["stop"], windows["end"])
-        spice.run(text, run, name)
+        spice.run(deck(header, netlist, period, schedule, sources, windows["end"]), run, name)
         time, wave = waveform.load(run / "wave.txt")
         results[frequency] = measure(time, wave, period, vdd, windows)
 
+    delay_errors, spacing_errors = [], []
+    for frequency, lock in locks.items():
+        edges = lock["edges"]
+        spacings = np.diff(edges)
+        delay_errors.append(abs(edges[-1] - edges[0] - 1 / frequency))
+        spacing_errors.append(np.max(np.abs(spacings - 1 / frequency / 8)))
+        print(f"{view} at {frequency / 1e6:.0f} MHz: band {lock['band']}, vd {lock['vd']:.4f} V, "
+              f"ph0 to ph8 {(edges[-1] - edges[0]) * 1e12:.1f} ps, spacings {' '.join(f'{s * 1e12:.1f}' for s in spacings)} ps")
+    print(f"tap_delay_error_ps = {max(delay_errors) * 1e12:.2f}")
+    print(f"tap_spacing_error_ps = {max(spacing_errors) * 1e12:.2f}")
     typical = results[250e6]
     print(f"min_pulse_pct = {min(result['min_pulse'] for result in results.values()):.3f}")
     print(f"step_ps_min = {typical['step'].min() * 1e12:.2f}")

@@ -12,20 +12,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kedrin import line, oppoint, spice, waveform  # noqa: E402
 
-CELLS = ["inv_1", "inv_2", "dfxtp_1", "buf_1"]
+CELLS = ["inv_1", "inv_2", "dfxtp_1", "buf_1", "clkbuf_2"]
+REFERENCE = "v(ph0)"
 BANDS = range(4)
 STEPS = 11
 TAPS = line.TAPS
 
 
 def loads():
-    """Stand-in loads of every tap: two interpolator inputs, a code-latch clock, a sampler D and the ph8 buffer."""
+    """Stand-in loads of every tap: two interpolator inputs, a code-latch clock, a sampler D and the ph8 buffer.
+
+    ph0 carries the same, with the sampler's clock buffer in place of a sampler D.
+    """
     text = []
-    for k, tap in enumerate(TAPS, 1):
+    for k, tap in enumerate(["ph0"] + TAPS):
+        sampler = (f"Xff{k} {tap} 0 0 vdd vdd q{k} sky130_fd_sc_hd__clkbuf_2" if k == 0 else
+                   f"Xff{k} refclk {tap} 0 0 vdd vdd q{k} sky130_fd_sc_hd__dfxtp_1")
         text += [f"Xia{k} {tap} 0 0 vdd vdd ya{k} sky130_fd_sc_hd__inv_2",
                  f"Xib{k} {tap} 0 0 vdd vdd yb{k} sky130_fd_sc_hd__inv_2",
                  f"Xic{k} {tap} 0 0 vdd vdd yc{k} sky130_fd_sc_hd__inv_1",
-                 f"Xff{k} refclk {tap} 0 0 vdd vdd q{k} sky130_fd_sc_hd__dfxtp_1",
+                 sampler,
                  f"Xbf{k} {tap} 0 0 vdd vdd yd{k} sky130_fd_sc_hd__buf_1",
                  f"Cya{k} ya{k} 0 5f", f"Cyb{k} yb{k} 0 5f", f"Cyc{k} yc{k} 0 3f", f"Cq{k} q{k} 0 3f", f"Cyd{k} yd{k} 0 5f",
                  f"Cwt{k} {tap} 0 10f $ wire estimate, 100 um of tap route to the interpolators"]
@@ -59,7 +65,7 @@ vsrc src 0 {source}
 rin src in {{rsource}}
 rclk src refclk {{rsource}}
 
-Xline in vcnt vcntb band0 band1 {" ".join(TAPS)} vline 0 delay_line
+Xline in vcnt vcntb band0 band1 ph0 {" ".join(TAPS)} vline 0 delay_line
 {loads()}
 
 .option method=trap
@@ -76,7 +82,7 @@ option numdgt=7
 
 def sweep(header, netlist, folder, values, vds=None):
     """One run over every band and vd point with an isolated rising and falling edge each."""
-    width = 13e-9
+    width = 20e-9
     source = f"pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {width:g} {4 * width:g})"
     vds = np.linspace(-values["vwin"], values["vwin"], STEPS) if vds is None else np.asarray(vds, float)
     steps, names = [], {}
@@ -85,7 +91,7 @@ def sweep(header, netlist, folder, values, vds=None):
             name = f"sweep_b{band}_v{index}.txt"
             names[band, index] = Path(folder) / name
             steps += [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}", f"alterparam vd={vd:.6f}", "reset",
-                      f"tran 2p {2 * width + 1e-9:g} 0 20p", f"wrdata {name} v(in) {' '.join(f'v({tap})' for tap in TAPS)}",
+                      f"tran 2p {2 * width + 1e-9:g} 0 20p", f"wrdata {name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in TAPS)}",
                       "destroy all"]
     for path in names.values():
         path.unlink(missing_ok=True)
@@ -94,7 +100,8 @@ def sweep(header, netlist, folder, values, vds=None):
     for band in BANDS:
         for index in range(vds.size):
             time, waves = waveform.load(names[band, index])
-            table[band, index] = line.edge_delays(time, waves, values["vdd"] / 2)
+            table[band, index] = line.edge_delays(time, waves, values["vdd"] / 2, REFERENCE)
+            table[band, index]["duty"] = line.edge_delays(time, waves, values["vdd"] / 2)
     return vds, table
 
 
@@ -107,10 +114,10 @@ def locked(header, netlist, folder, values, band, vd, gain, tries=3):
         name = f"lock{attempt}.txt"
         (Path(folder) / name).unlink(missing_ok=True)
         control = "\n".join([f"tran 2p {cycles * period + 0.5e-9:g} 0 {period / 80:g}",
-                             f"wrdata {name} v(in) {' '.join(f'v({tap})' for tap in TAPS)} i(vline)"])
+                             f"wrdata {name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in TAPS)} i(vline)"])
         spice.run(deck(header, netlist, source, dict(bit0=band & 1, bit1=band >> 1, vd=vd), control), folder, f"lock{attempt}")
         time, waves = waveform.load(Path(folder) / name)
-        error, delay, spacings = line.spacing_error(time, waves, values["vdd"] / 2, period)
+        error, delay, spacings = line.spacing_error(time, waves, values["vdd"] / 2, period, REFERENCE)
         stop = time[-1]
         power = -values["vdd"] * waveform.average(time, waves["i(vline)"], stop - 4 * period, stop)
         yield dict(vd=vd, delay=delay, error=error, power=power, spacings=spacings)
@@ -132,7 +139,9 @@ def main():
     overlaps = [line.overlap_pct(ranges[band], ranges[band + 1]) for band in list(BANDS)[:-1]]
     ratios = [line.band_ratio(vds, rise[band], values["vwin"]) for band in BANDS]
     gains = {band: line.delay_gain(vds, rise[band], values["vwin"]) for band in BANDS}
-    duties = [line.duty_pct(rise[band][i], fall[band][i], rise[band][i]) for band in BANDS for i in (0, STEPS - 1)]
+    # ph8's duty from the 50 % input, over the replica stage and the eight
+    duties = [line.duty_pct(table[band, i]["duty"]["rise"][-1], table[band, i]["duty"]["fall"][-1], rise[band][i])
+              for band in BANDS for i in (0, STEPS - 1)]
     stages = [d / 8 for band in BANDS for d in rise[band]]
 
     with open(Path(folder) / "line_table.csv", "w", newline="") as handle:

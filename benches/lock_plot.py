@@ -28,7 +28,7 @@ def main(run=RUN, plot=PLOT):
     time, vectors = waveform.load(run / "loop.txt")
     changes = events.load(run / "loop.vcd")
     level = float(np.max(vectors["v(ref_in)"])) / 2
-    reference = waveform.crossings(time, vectors["v(xdut.ref_pfd)"], level, "rise")
+    reference = waveform.crossings(time, vectors["v(xdut.ph0)"], level, "rise")
     feedback = waveform.crossings(time, vectors["v(xdut.ph8)"], level, "rise")
     times, errors = lock.phase_errors(reference, feedback)
     release = events.edges(changes, "d_pfd_en", "1")[0]
@@ -38,7 +38,7 @@ def main(run=RUN, plot=PLOT):
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7, 4.8), dpi=90,
                                                  gridspec_kw={"height_ratios": [3, 2, 1]})
     top.plot(times * 1e9, errors * 1e12, ".-", markersize=2, linewidth=0.6)
-    top.set_ylabel("ph8 - ref (ps)")
+    top.set_ylabel("ph8 - ph0 (ps)")
     top.set_title("Loop bench, tt, 250 MHz, schematic, controller co-simulated", fontsize=10)
     middle.plot(time * 1e9, (vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"]) * 1e3, linewidth=0.8)
     middle.set_ylabel("vd (mV)")

@@ -14,7 +14,7 @@ import line as line_bench  # noqa: E402
 from kedrin import events, line, lock, netlist, oppoint, spice, waveform  # noqa: E402
 from kedrin.oppoint import ROOT  # noqa: E402
 
-KIT_CELLS = ["conb_1", "dfxtp_1", "buf_1"]
+KIT_CELLS = ["conb_1", "dfxtp_1", "buf_1", "inv_1", "inv_2", "clkbuf_2"]
 RTL = [ROOT / "rtl" / "kedrin_ctrl_cosim.sv", ROOT / "rtl" / "kedrin_ctrl.sv"]
 
 # timeline
@@ -134,7 +134,7 @@ def deck(header, cells, band, values, image):
                 "samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core")
     lines += [instance] + [f"cadc{k} clk_adc{k} vss {{cadc}}" for k in range(1, 9)]
 
-    probes = ("v(ref_in) v(xdut.ref_pfd) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
+    probes = ("v(ref_in) v(xdut.ph0) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
               " i(vsupply) v(clk_adc1) v(clk_adc5) v(vd_fast) v(vd_slow) v(ref_div16) v(lock_flag)")
     lines += [".control", "set num_threads=1",
               "* ngspice cuts trtol from 7 to 1 whenever an XSPICE event-driven instance is in the deck, which more",
@@ -224,7 +224,7 @@ def measure(path, trace, values, band):
     changes = events.load(trace)
     level, half = values["vdd"] / 2, values["vwin"] * values["vdd"] / 1.8
     figures = {}
-    for suffix, reference, feedback in (("", "v(xdut.ref_pfd)", "v(xdut.ph8)"), ("_clk", "v(xdut.xpfd.ref_clk)", "v(xdut.xpfd.ph8_clk)")):
+    for suffix, reference, feedback in (("", "v(xdut.ph0)", "v(xdut.ph8)"), ("_clk", "v(xdut.xpfd.ref_clk)", "v(xdut.xpfd.ph8_clk)")):
         edges, errors = lock.phase_errors(waveform.crossings(time, vectors[reference], level, "rise"),
                                           waveform.crossings(time, vectors[feedback], level, "rise"))
         held = errors[edges < times["step"]][-WINDOW:]

@@ -39,7 +39,7 @@ def scaled(values):
 def line_sweep(header, netlist, folder, values, vds, bands, name):
     """Rising and falling delays to every tap at each band and vd, from one edge pair per run.
 
-    Each band's slowest point runs first with isolated edges (13 ns apart, as in the line bench). The band's other
+    Each band's slowest point runs first with isolated edges (20 ns apart, as in the line bench). The band's other
     runs space the pair by half that point's delay, and at least 2.5 ns, so the edges meet the line about as they do
     in a loop locked in that band, and they stop once the falling edge could have reached ph8 with a quarter to
     spare, because the quiet tail at the 20 ps step limit is most of a run's time."""
@@ -51,23 +51,23 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
             files[band, index].unlink(missing_ok=True)
             steps += [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}", f"alterparam vd={vds[index]:.6f}",
                       f"alterparam width={width:.6g}", "reset", f"tran 2p {stop:.4g} 0 20p",
-                      f"wrdata {files[band, index].name} v(in) {' '.join(f'v({tap})' for tap in line.TAPS)}", "destroy all"]
+                      f"wrdata {files[band, index].name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in line.TAPS)}", "destroy all"]
         source = "pulse(0 {vdd} 1n {tedge} {tedge} {width} 1)"
         spice.run(line_bench.deck(header, netlist, source, dict(bit0=0, bit1=0, vd=0, width=1e-9), "\n".join(steps)),
                   folder, label)
         found = {}
         for key, path in files.items():
             time, waves = waveform.load(path)
-            delays = line.edge_delays(time, waves, values["vdd"] / 2)
+            delays = line.edge_delays(time, waves, values["vdd"] / 2, line_bench.REFERENCE)
             found[key] = (delays["rise"], delays["fall"])
         return found
 
-    delays = run([(band, 0, 13e-9, 40e-9) for band in bands], f"{name}_slow")
+    delays = run([(band, 0, 20e-9, 52e-9) for band in bands], f"{name}_slow")
     points = []
     for band in bands:
         rise, fall = delays[band, 0][0][-1], delays[band, 0][1][-1]
         width = max(2.5e-9, rise / 2)
-        points += [(band, index, width, 1e-9 + width + 1.25 * max(rise, fall)) for index in range(1, len(vds))]
+        points += [(band, index, width, 1e-9 + width + 1.4 * max(rise, fall)) for index in range(1, len(vds))]
     delays |= run(points, name)
     return {band: ([delays[band, index][0] for index in range(len(vds))], [delays[band, index][1] for index in range(len(vds))])
             for band in bands}
@@ -103,7 +103,7 @@ def comparator_trips(header, netlist, folder, values):
 
 def control_deck(header, netlist, values, vds):
     vwin, _ = scaled(values)
-    line_loads = "\n".join(f"Cw{side}{k} p{side}{k} vss 10f" for side in "ab" for k in range(1, 9))
+    line_loads = "\n".join(f"Cw{side}{k} p{side}{k} vss 10f" for side in "ab" for k in range(9))
     vcm = values["vcm"] * values["vdd"] / 1.8
     points = " ".join(f"{vd:.6f}" for vd in vds)
     return f"""* model bench, capacitance at the loop's control nodes and the preset from W's slow edge
@@ -128,12 +128,12 @@ Xpr pr_r vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
 Vvd vcnta vcntba dc {{vdpoint}} ac 1
 Xpumpa idle idle idle vcnta vcntba fasta slowa vdd vss pump
 Xcapa vcnta vcntba vdd vss bigcap
-Xlinea idle vcnta vcntba idle idle pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 vdd vss delay_line
+Xlinea idle vcnta vcntba idle idle pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 vdd vss delay_line
 
 * B: the same blocks with free lines, preset from W's slow edge
 Xpumpb idle idle preset vcntb vcntbb fastb slowb vdd vss pump
 Xcapb vcntb vcntbb vdd vss bigcap
-Xlineb idle vcntb vcntbb idle idle pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss delay_line
+Xlineb idle vcntb vcntbb idle idle pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss delay_line
 .ic v(vcntb)={vcm - vwin / 2:.6f} v(vcntbb)={vcm + vwin / 2:.6f}
 
 * tap routes, wire estimates as in the core
@@ -235,7 +235,7 @@ def measure(header, netlist, folder, values, bands=None):
     fall = [table[band][1] if band in table else None for band in range(model.BANDS)]
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     return model.Parameters(
-        source=f"model bench, {corner}, schematic", vdd=values["vdd"], vwin=vwin, vlock=vlock, vd=vds.tolist(), rise=rise,
+        source=f"model bench, {corner}, {spice.line_view(netlist)}", vdd=values["vdd"], vwin=vwin, vlock=vlock, vd=vds.tolist(), rise=rise,
         fall=fall, pump_vd=pump_vd.tolist(), i_up=i_up.tolist(), i_down=i_down.tolist(), leak=leak.tolist(),
         offsets=offsets.tolist(), charge=charges.tolist(), cap_vd=cap_vd, cap=caps, fast_on=trip["fast"][0],
         fast_off=trip["fast"][1], slow_on=trip["slow"][0], slow_off=trip["slow"][1], preset=preset, preset_tau=preset_tau)

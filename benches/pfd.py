@@ -104,13 +104,17 @@ Rterm line_out 0 50
 * detector's own asymmetry and not a difference of input slopes.
 Xrestore line_out 0 0 vdd vdd ph8 sky130_fd_sc_hd__buf_2
 Cw_ph8 ph8 0 4f $ wire estimate, tap route to the detector
+* ph0, the line's replica tap, through the same restoring buffer with no delay
+Ereplica replica_in 0 ref_line 0 1
+Xrestore0 replica_in 0 0 vdd vdd ph0 sky130_fd_sc_hd__buf_2
+Cw_ph0 ph0 0 4f $ wire estimate, tap route to the detector
 
 * pfd_en from the controller through a kit buffer
 Ven en_src 0 pwl(0 0 {{release}} 0 {{release+tedge}} {{vdd}} {{stop}} {{vdd}} {{stop+tedge}} 0)
 Ren en_src en_in {{rsource}}
 Xen en_in 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_1
 
-Xpfd ref_pfd ph8 pfd_en up dn line_en vdd_pfd 0 pfd
+Xpfd ref_pfd ph0 ph8 pfd_en up dn line_en vdd_pfd 0 pfd
 
 * pump inputs
 Xup_load up 0 0 vdd vdd up_b sky130_fd_sc_hd__inv_1
@@ -124,8 +128,9 @@ SKEW = """
 Vskew skew_src 0 pulse(0 {vdd} {per/4} {tedge} {tedge} {per/2-tedge} {per})
 Rskew_ref skew_src skew_ref {rsource}
 Rskew_ph8 skew_src skew_ph8 {rsource}
+Rskew_gate skew_src skew_gate {rsource}
 Xskew_en en_in 0 0 vdd vdd skew_en sky130_fd_sc_hd__buf_1
-Xskew skew_ref skew_ph8 skew_en skew_up skew_dn skew_line_en vdd 0 pfd
+Xskew skew_gate skew_ref skew_ph8 skew_en skew_up skew_dn skew_line_en vdd 0 pfd
 Xskew_up skew_up 0 0 vdd vdd skew_up_b sky130_fd_sc_hd__inv_1
 Xskew_dn skew_dn 0 0 vdd vdd skew_dn_b sky130_fd_sc_hd__inv_1
 """
@@ -156,11 +161,11 @@ def mean_delay(time, values, start_node, end_node, edge, level, after):
 def calibrate(header, netlist, folder, period, vdd):
     """Fixed delay of the stand-in beyond td (restoring buffer, branch skew), and the clock-buffer skew."""
     runs = [("pfd_calibrate", period, period / 2, 0.37 * period, 1, 8)]
-    vectors = ["v(ref_pfd)", "v(ph8)", "v(skew_ref)", "v(skew_ph8)", "v(xskew.ref_clk)", "v(xskew.ph8_clk)"]
+    vectors = ["v(ph0)", "v(ph8)", "v(skew_ref)", "v(skew_ph8)", "v(xskew.ref_clk)", "v(xskew.ph8_clk)"]
     spice.run(circuit(header, netlist, period, period / 2, 0.37 * period, SKEW) + control(runs, vectors), folder, "pfd_calibrate")
     time, values = waveform.load(Path(folder) / "pfd_calibrate.txt")
     after = 3 * period
-    fixed = mean_delay(time, values, "v(ref_pfd)", "v(ph8)", "rise", vdd / 2, after) - period / 2
+    fixed = mean_delay(time, values, "v(ph0)", "v(ph8)", "rise", vdd / 2, after) - period / 2
     skew = (mean_delay(time, values, "v(skew_ref)", "v(xskew.ref_clk)", "rise", vdd / 2, after)
             - mean_delay(time, values, "v(skew_ph8)", "v(xskew.ph8_clk)", "rise", vdd / 2, after))
     return fixed, skew
@@ -176,10 +181,10 @@ def release_pairing(time, values, period, vdd, delay):
     launched = launched[launched > release[0]]
     if launched.size == 0:
         raise ValueError("no reference edge entered the line after release")
-    references = waveform.crossings(time, values["v(ref_pfd)"], level, "rise")
+    references = waveform.crossings(time, values["v(ph0)"], level, "rise")
     partner = references[np.argmin(np.abs(references - launched[0]))]
     if abs(partner - launched[0]) > period / 4:
-        raise ValueError("no ref_pfd edge beside the first edge into the line")
+        raise ValueError("no ph0 edge beside the first edge into the line")
     copies = waveform.crossings(time, values["v(ph8)"], level, "rise")
     copies = copies[copies > release[0]]
     if copies.size == 0:
@@ -276,7 +281,8 @@ Ven en_src 0 pwl(0 0 {{release}} 0 {{release+tedge}} {{vdd}})
 Ren en_src en_in {{rsource}}
 Xen en_in 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_1
 
-Xpfd ref_pfd ph8 pfd_en up dn line_en vdd_pfd 0 pfd
+* The detector's reference port takes ref_pfd itself here, and the offsets are read between the two ports.
+Xpfd ref_pfd ref_pfd ph8 pfd_en up dn line_en vdd_pfd 0 pfd
 
 * pump with vd held by a floating source and its common mode left to the CMFB
 Vpump vdd_pump 0 {{vdd}}
@@ -451,7 +457,7 @@ def main():
         runs.append((name, cycle, factor * cycle - fixed, (HOLD + phase) * cycle, 1, CYCLES))
         factor_of[name] = factor
     lock = ("pfd_lock", period, period - fixed, 1.37 * period, STOP * period, LOCK_CYCLES)
-    vectors = ["v(ref_in)", "v(pfd_en)", "v(line_en)", "v(ref_line)", "v(ph8)", "v(up)", "v(dn)",
+    vectors = ["v(ref_in)", "v(pfd_en)", "v(line_en)", "v(ref_line)", "v(ph0)", "v(ph8)", "v(up)", "v(dn)",
                "v(ref_pfd)", "v(ref_samp)", "v(ref_div)", "i(vrefbuf)", "i(vpfd)"]
     spice.run(circuit(header, netlist, period, period - fixed, 1.37 * period) + control(runs + [lock], vectors),
               folder, "pfd_sweep", minutes=30)

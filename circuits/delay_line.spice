@@ -1,23 +1,21 @@
 * Delay line: eight current-starved stages with a 2-bit band bank
-.subckt delay_line in vcnt vcntb band0 band1 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vss
 
 * first half of each stage, driving the stage's inner node
 .subckt delay_inner in out vcnt vcntb band0 band1 vdd vss
 * starving pair
-Xps sp vcntb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ lvt, as vcntb leaves only vdd/2 of drive, at the lvt's shortest length (over twice minimum) for flicker
-Xns sn vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.3 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ lvt for overdrive at vdd/2, twice minimum length for flicker
+Xps sp vcntb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.05 l=0.35 ad=1.754 as=1.754 pd=12.68 ps=12.68 $ lvt, as vcntb leaves only vdd/2 of drive; the width sets band 0's top on the extracted line at ss_hot
+Xns sn vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=0.3 ad=0.5771 as=0.5771 pd=4.56 ps=4.56 $ lvt for overdrive at vdd/2, twice minimum length for flicker, a third of the pMOS width
 * fixed current beside each starving device
-Xpl sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a tenth of the starved pMOS current at vd = 0
-Xnl sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 40 % of the starved nMOS current at vd = 0, which also holds down the gain at the slow edge
+Xpl sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small floor current that keeps edges moving at any control voltage
+Xnl sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ floor current, long so that the band's span over the window stays wide
 * switching pair
-Xp out in sp vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 $ wide enough that the starving device sets the edge
-Xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ half the pMOS width, as in a plain inverter
+Xp out in sp vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.6554 as=0.6554 pd=5.1 ps=5.1 $ wide enough that the starving device sets the edge
+Xn out in sn vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84 $ half the pMOS width, as in a plain inverter
 * band bank, pMOS gate capacitors behind nfet switches
 Xs0 out band0 c0 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch of the small unit
-Xc0 vdd c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1.0 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ small unit, sets the band 0 to band 1 step
+Xc0 vdd c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.0 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small unit, sets the band 0 to band 1 step
 Xs1 out band1 c1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch of the large unit
-Xc1 vdd c1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.06 l=1.0 ad=0.8874 as=0.8874 pd=6.7 ps=6.7 $ large unit, weight chosen for even band steps
-Cw out vss 2f $ wire estimate, short local net
+Xc1 vdd c1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.73 l=1.0 ad=1.082 as=1.082 pd=8.04 ps=8.04 $ large unit, weight chosen for even band steps
 .ends delay_inner
 
 * second half, 1.8 times the first, drives the tap
@@ -25,24 +23,28 @@ Cw out vss 2f $ wire estimate, short local net
 * Otherwise the two edges through a stage differ and the taps' duty drifts along the line.
 .subckt delay_outer in out vcnt vcntb band0 band1 vdd vss
 * starving pair
-Xps sp vcntb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.92 l=0.35 ad=2.297 as=2.297 pd=16.42 ps=16.42 $ lvt, as vcntb leaves only vdd/2 of drive, at the lvt's shortest length (over twice minimum) for flicker
-Xns sn vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=2.61 l=0.3 ad=0.7569 as=0.7569 pd=5.8 ps=5.8 $ lvt for overdrive at vdd/2, twice minimum length for flicker
+Xps sp vcntb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.89 l=0.35 ad=3.158 as=3.158 pd=22.36 ps=22.36 $ lvt, as vcntb leaves only vdd/2 of drive; the width sets band 0's top on the extracted line at ss_hot
+Xns sn vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=3.59 l=0.3 ad=1.041 as=1.041 pd=7.76 ps=7.76 $ lvt for overdrive at vdd/2, twice minimum length for flicker, a third of the pMOS width
 * fixed current beside each starving device
-Xpl sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.756 l=1.0 ad=0.2192 as=0.2192 pd=2.092 ps=2.092 $ about a tenth of the starved pMOS current at vd = 0
-Xnl sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.756 l=1.0 ad=0.2192 as=0.2192 pd=2.092 ps=2.092 $ about 40 % of the starved nMOS current at vd = 0, which also holds down the gain at the slow edge
+Xpl sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.756 l=1.2 ad=0.2192 as=0.2192 pd=2.092 ps=2.092 $ small floor current that keeps edges moving at any control voltage
+Xnl sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.756 l=1.2 ad=0.2192 as=0.2192 pd=2.092 ps=2.092 $ floor current, long so that the band's span over the window stays wide
 * switching pair
-Xp out in sp vdd sky130_fd_pr__pfet_01v8 w=3.46 l=0.15 ad=1.003 as=1.003 pd=7.5 ps=7.5 $ wide enough that the starving device sets the edge
-Xn out in sn vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 ad=0.5017 as=0.5017 pd=4.04 ps=4.04 $ half the pMOS width, as in a plain inverter
+Xp out in sp vdd sky130_fd_pr__pfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72 $ wide enough that the starving device sets the edge
+Xn out in sn vss sky130_fd_pr__nfet_01v8 w=2.03 l=0.15 ad=0.5887 as=0.5887 pd=4.64 ps=4.64 $ half the pMOS width, as in a plain inverter
 * band bank, pMOS gate capacitors behind nfet switches
 Xs0 out band0 c0 vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ switch of the small unit
-Xc0 vdd c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.98 l=1.0 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 $ small unit, sets the band 0 to band 1 step
+Xc0 vdd c0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.28 l=1.0 ad=0.6612 as=0.6612 pd=5.14 ps=5.14 $ small unit, sets the band 0 to band 1 step
 Xs1 out band1 c1 vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ switch of the large unit
-Xc1 vdd c1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=1.0 ad=1.598 as=1.598 pd=11.6 ps=11.6 $ large unit, weight chosen for even band steps
-Cw out vss 2f $ wire estimate, short local net
+Xc1 vdd c1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=1.0 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ large unit, weight chosen for even band steps
 .ends delay_outer
 
+.subckt delay_line in vcnt vcntb band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vss
+
+* replica stage: stage 1 is driven by a stage like every other, and ph0 is the detector's reference
+Xa0 in m0 vcnt vcntb band0 band1 vdd vss delay_inner
+Xb0 m0 ph0 vcnt vcntb band0 band1 vdd vss delay_outer
 * stage 1
-Xa1 in m1 vcnt vcntb band0 band1 vdd vss delay_inner
+Xa1 ph0 m1 vcnt vcntb band0 band1 vdd vss delay_inner
 Xb1 m1 ph1 vcnt vcntb band0 band1 vdd vss delay_outer
 * stage 2
 Xa2 ph1 m2 vcnt vcntb band0 band1 vdd vss delay_inner
@@ -69,9 +71,4 @@ Xb8 m8 ph8 vcnt vcntb band0 band1 vdd vss delay_outer
 * ph8 drives no further stage, so a dummy first half gives it the same load as the other taps
 Xd ph8 md vcnt vcntb band0 band1 vdd vss delay_inner
 
-* wire estimates, control and band lines along the eight stages, about 200 um each
-Cwn vcnt vss 20f
-Cwp vcntb vss 20f
-Cw0 band0 vss 20f
-Cw1 band1 vss 20f
 .ends delay_line

@@ -5,15 +5,16 @@
 
 * reference and detector
 Xrefbuf ref_in line_en ref_pfd ref_line ref_samp ref_div vdd vss refbuf
-Xpfd ref_pfd ph8 pfd_en up dn line_en vdd vss pfd
+Xpfd ref_pfd ph0 ph8 pfd_en up dn line_en vdd vss pfd
 
 * pumps and filter
 Xpump up dn preset vcnt vcntb vd_fast vd_slow vdd vss pump
 Xcap vcnt vcntb vdd vss bigcap
 
 * line
-Xline ref_line vcnt vcntb band0 band1 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vss delay_line
+Xline ref_line vcnt vcntb band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vss delay_line
 * tap routes to the interpolators, sampler and buffers, about 100 um each (wire estimates, as in the line bench)
+Cwt0 ph0 vss 10f
 Cwt1 ph1 vss 10f
 Cwt2 ph2 vss 10f
 Cwt3 ph3 vss 10f
@@ -23,8 +24,21 @@ Cwt6 ph6 vss 10f
 Cwt7 ph7 vss 10f
 Cwt8 ph8 vss 10f
 
+* ph0 drives the detector and the sampler's clock. It carries the other taps' interpolator inputs as dummies, so
+* that its edge into the detector's buffer is as slow as ph8's.
+Xidummy0a ph0 vss vss vdd vdd idummy0a sky130_fd_sc_hd__inv_2
+Xidummy0b ph0 vss vss vdd vdd idummy0b sky130_fd_sc_hd__inv_2
+Xidummy0c ph0 vss vss vdd vdd idummy0c sky130_fd_sc_hd__inv_1
+Cidummy0a idummy0a vss 5f $ as an interpolator's tap buffer output
+Cidummy0b idummy0b vss 5f $ as an interpolator's tap buffer output
+Cidummy0c idummy0c vss 3f $ as a code latch's pulse input
+
+* The sampler reads the taps on ph0, which leads ph1 by one stage as the reference did before the replica stage.
+* ref_samp keeps its clock buffer as a dummy, so that the reference buffer's branches stay matched.
+Xsdummy0 ref_samp vss vss vdd vdd sdummy0 sky130_fd_sc_hd__clkbuf_2
+
 * harmonic-lock sampler, with dummies on the even taps
-Xsampler ref_samp ph1 ph3 ph5 ph7 ph8 samp0 samp1 samp2 samp3 samp4 vdd vss sampler
+Xsampler ph0 ph1 ph3 ph5 ph7 ph8 samp0 samp1 samp2 samp3 samp4 vdd vss sampler
 Xsdummy2 vss ph2 vss vss vdd vdd sdummy2 sky130_fd_sc_hd__dfxtp_1
 Xsdummy4 vss ph4 vss vss vdd vdd sdummy4 sky130_fd_sc_hd__dfxtp_1
 Xsdummy6 vss ph6 vss vss vdd vdd sdummy6 sky130_fd_sc_hd__dfxtp_1

@@ -71,21 +71,18 @@ Xl0g s0 pulse fp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 Xl0h s0 pulseb fn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xl0f0 fn0 sb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* thermometer units from the Gray bits: t1 = g4 | g3, t2 = g4, t3 = g4 & !g3
+* thermometer bits from the Gray bits: t1 = g4 | g3, t2 = g4, t3 = g4 & !g3
 Xt1a t1 sb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static between latch edges
 Xt1b t1 sb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xt1c t1 sb4 t1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xt1d t1m sb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xt1i t1n t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xt1i0 t1n t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xt3a t3m sb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NOR
 Xt3b t3 s3 t3m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xt3c t3 sb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xt3d t3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xt3i t3n t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xt3i0 t3n t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Gray to binary for the low bits: x = g4 ^ g3, b2 = x ^ g2, b1 = b2 ^ g1, b0 = b1 ^ g0
+* Each mux passes restored levels, so no bit sits behind more than two pass gates.
 Xx1 x sb3 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ transmission gate mux, minimum
 Xx2 x s3 s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xx3 x s3 sb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -96,20 +93,43 @@ Xy1 b2 sb2 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42
 Xy2 b2 s2 x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xy3 b2 s2 xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xy4 b2 sb2 xn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xyi b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xyi0 b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xz1 b1 sb1 b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xz2 b1 s1 b2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xz3 b1 s1 b2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xz4 b1 sb1 b2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xzi b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xzi0 b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xw1 b0 sb0 b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xw2 b0 s0 b1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xw3 b0 s0 b1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xw4 b0 sb0 b1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xwi b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xwi0 b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xz1 b1 sb1 r4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xz2 b1 s1 r4b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xz3 b1 s1 r4a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xz4 b1 sb1 r4a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xw1 b0 sb0 r5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xw2 b0 s0 r5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xw3 b0 s0 r5a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xw4 b0 sb0 r5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* steering drivers, k unit inverters for a leg of k units
+* Each side's swing couples into the steering gates. With drivers of one size the 8-unit gates
+* bounced 100 to 120 mV and the 1-unit gates 10 mV, so the carries came out 1 to 4 ps long. Drivers
+* that grow with the weight give every gate the same 10 mV and the carries match.
+Xr1a r1a t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter, minimum
+Xr1a0 r1a t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr1b r1b r1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr1b0 r1b r1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr2b r2b sb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr2b0 r2b sb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr2a r2a r2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr2a0 r2a r2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr3a r3a t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr3a0 r3a t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr3b r3b r3a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr3b0 r3b r3a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr4a r4a b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr4a0 r4a b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr4b r4b r4a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr4b0 r4b r4a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr5a r5a b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr5a0 r5a b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr5b r5b r5a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr5b0 r5b r5a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr6a r6a b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr6a0 r6a b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xr6b r6b r6a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xr6b0 r6b r6a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bias, about 2 units of current into a diode of two unit devices
 Xrb vdd vbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=28 $ sets the unit current and so the ramp time
@@ -122,33 +142,33 @@ Xrl vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=51
 Xcr vss vref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitor, holds vref through the tap edges
 
 * unit legs, 2 um by 5 um for a 3-sigma carry error under 0.1 LSB
-* A leg of weight k is k unit devices (m and mult both k, so the kit draws its mismatch for the
-* whole area), steered to the a side (sa) or the b side (sb). Wider single devices fall in other
-* model bins and lose the unit ratio.
+* A leg of weight k is k unit cells, each a unit device and its two unit steering switches (m and
+* mult both k, so the kit draws each device's mismatch for the whole area). Every switch is 0.5 um
+* wide per unit, so the 8-unit legs take the same model bin as the 1-unit leg. A single wide
+* switch left the 23 to 24 carry 1.3 ps long, and a minimum one dropped enough under 8 units to push
+* the leg out of saturation at ss_hot.
 * Half a unit sits fixed on each side, so that a = 32 - c and b = c hold to a common offset and the
 * b side never idles at no current (which cost half an LSB on the first step).
 Xu0a sa vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit on a
 Xu0b sb vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit on b
-Xu1 d1 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thermometer unit t1
-* A minimum steering switch drops enough under 8 units to push the leg out of saturation at ss_hot,
-* which made the 7 to 8 carry 1.8 LSB.
-Xs1a sa t1n d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steering, width follows the weight
-Xs1b sb t1 d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xu2 d2 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thermometer unit t2 = g4
-Xs2a sa sb4 d2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs2b sb s4 d2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xu3 d3 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thermometer unit t3
-Xs3a sa t3n d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs3b sb t3 d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xu1 d1 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thermometer leg t1
+Xs1a sa r1a d1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs1b sb r1b d1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xu2 d2 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thermometer leg t2 = g4
+Xs2a sa r2a d2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs2b sb r2b d2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xu3 d3 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thermometer leg t3
+Xs3a sa r3a d3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs3b sb r3b d3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xu4 d4 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ binary weight 4
-Xs4a sa b2n d4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xs4b sb b2 d4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xs4a sa r4a d4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs4b sb r4b d4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xu5 d5 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ binary weight 2
-Xs5a sa b1n d5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xs5b sb b1 d5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs5a sa r5a d5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs5b sb r5b d5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xu6 d6 vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ binary weight 1
-Xs6a sa b0n d6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xs6b sb b0 d6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs6a sa r6a d6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xs6b sb r6b d6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cwsa sa vss 3f $ wire estimate
 Cwsb sb vss 3f $ wire estimate
 

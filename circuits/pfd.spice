@@ -1,12 +1,15 @@
 * Phase-frequency detector with its start gate
-.subckt pfd ref_pfd ph8 pfd_en up dn line_en vdd vss
+.subckt pfd ref_pfd ref_det ph8 pfd_en up dn line_en vdd vss
 
 * matched clock buffers
-* The reference passes through the same buffer and load as ph8. Without it the loop locks ph8 early by one buffer delay.
-Xbuf_ref ref_pfd vss vss vdd vdd ref_clk sky130_fd_sc_hd__buf_1
+* The detector compares the line's replica tap (ref_det, ph0 in the core) with ph8, each through the same buffer
+* and load, so both buffers see a starved stage's edge.
+Xbuf_ref ref_det vss vss vdd vdd ref_clk sky130_fd_sc_hd__buf_1
 Xbuf_ph8 ph8 vss vss vdd vdd ph8_clk sky130_fd_sc_hd__buf_1
 Cw_ref_clk ref_clk vss 2f $ wire estimate, 20 um
 Cw_ph8_clk ph8_clk vss 2f $ wire estimate, 20 um
+* ref_clk also clocks the enable flip-flop, so ph8_clk gets the same clock pin as a dummy
+Xff_dummy ph8_clk vss vdd vss vss vdd vdd dummy_q sky130_fd_sc_hd__dfrtp_1
 
 * detector flip-flops
 Xff_up ref_clk vdd reset_b vss vss vdd vdd up_q sky130_fd_sc_hd__dfrtp_1
@@ -31,10 +34,10 @@ Cw_dn dn vss 3f $ wire estimate, 30 um to the pump
 
 * start gate
 * line_en is retimed on the reference's falling edge, so the line gate opens and closes half a period clear of any
-* rising edge. enable follows line_en one rising edge later, so the edge that opens the line is never compared,
-* and it clears at once when line_en falls.
+* rising edge. enable follows line_en on the first edge out of the replica stage, which therefore is never compared
+* (its own copy reaches ph8 a line delay later), and it clears at once when line_en falls.
 Xff_line ref_pfd pfd_en vdd vss vss vdd vdd line_en sky130_fd_sc_hd__dfrtn_1
-Xff_enable ref_pfd line_en line_en vss vss vdd vdd enable sky130_fd_sc_hd__dfrtp_1
+Xff_enable ref_clk line_en line_en vss vss vdd vdd enable sky130_fd_sc_hd__dfrtp_1
 Cw_line_en line_en vss 4f $ wire estimate, 40 um to the reference buffer
 Xni enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the timing path
 Xpi enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1

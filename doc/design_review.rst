@@ -20,7 +20,7 @@ The plan was reviewed before any design work by readers who had only the require
    * - R2
      - A start gate clocked by ph8 compares a reference edge with its own delayed copy, so every band reads too short.
      - serious
-     - The start gate is clocked by the reference. The edge that enables the detector is not compared, so the first comparison is that edge's own copy at ph8.
+     - The start gate is clocked by the reference. The edge that enables the detector is not compared, so the first comparison is that edge's own copy at ph8. Since the replica stage (L5), the enable flip-flop is clocked by the detector's buffered ph0, the first edge out of the line, so that edge is never compared whatever the replica's delay.
      - Detector bench: release at D from 0.3T to 1.7T, first three comparisons each, sign_errors = 0 at tt, ss_hot and ff_cold (own row detector_start_sign).
    * - R3
      - A preset to the rail starts every band below T and lets the loop settle far above W, where the pumps lose headroom and match.
@@ -60,13 +60,13 @@ The plan was reviewed before any design work by readers who had only the require
    * - R10
      - A 7 to 8 carry with mismatch breaks the spacing budget.
      - moderate
-     - Unit legs sized for a 3 sigma step error under 0.1 LSB; trim picks codes from measured steps.
-     - Not covered yet: the interp bench with ten mismatch samples is not built.
+     - Unit legs sized for a 3 sigma step error under 0.1 LSB; the trim picks, for each sample, the eight codes that minimise the worst adjacent spacing from the measured steps, under the controller's clamp of 6 LSB between outputs k and k+4.
+     - Interp bench with ten fixed-seed mismatch samples at tt on the extracted line: spacing_after_trim 5.13 to 14.28 ps (row met, limit 20), spacing_before_trim 56.49 to 149.45 ps. The interpolators' own offset (about 55 ps one sigma) is most of the untrimmed error, and the clamp binds in the worst sample.
    * - R11
      - ph8 also drives the detector, so stage 8 is slower and the ph7 to ph8 spacing comes out long.
      - moderate
-     - ph8 reaches the detector through one kit buffer, every other tap carries the same buffer as a dummy, and ph8 carries a dummy line half.
-     - Line bench (untrimmed_spacing_ps). Spacings 1 to 7 agree within 1 ps at tt, but stage 1 runs fast (see the note below).
+     - ph8 reaches the detector through one kit buffer, every other tap carries the same buffer as a dummy, and ph8 carries a dummy line half. The replica stage (L5) gives stage 1 a starved input like the others.
+     - Line bench untrimmed_spacing_ps on the extracted line (0.72 ps at tt); interp bench untrimmed_error_ps over ten mismatch samples.
    * - S1
      - At 300 MHz with D = 1.3T an edge launched a period earlier is still in the line at release and is compared first, so the search goes the wrong way.
      - serious
@@ -85,8 +85,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - S4
      - The kit buffer between ph8 and the detector, unmatched on the reference, locks the line short by the buffer delay.
      - serious
-     - An identical buffer with the same load on ref_pfd inside the detector.
-     - Detector bench buffer_skew_ps (under 0.05 ps). The loop bench measures the phase error at the detector's ports and after its buffers.
+     - An identical buffer with the same load on the detector's reference input. Since the replica stage (L5), that input is ph0, a starved tap loaded like ph8, so both buffers see the same kind of edge.
+     - Detector bench buffer_skew_ps (under 0.05 ps, equal edges). The loop bench measures the phase error at the detector's ports and after its buffers (7.5 and 8.3 ps at tt, extracted line). The interp bench aligns the two buffered inputs in every sample.
    * - S5
      - The preset level equals the vd_fast threshold, so a comparator offset holds vd_fast from the start and rejects a good band.
      - serious
@@ -106,18 +106,18 @@ The plan was reviewed before any design work by readers who had only the require
    * - L3
      - The detector buffer skew is measured with equal edges, but ph8's starved edge is slower than ref_pfd's.
      - moderate
-     - None yet.
-     - Not covered yet. It comes with the jitter and detector repairs.
+     - Since the replica stage (L5), the detector compares ph0 with ph8, two starved taps with the same loads, in place of the reference buffer's sharp edge against ph8.
+     - Loop bench on the extracted line: 7.5, 14.4 and 7.2 ps at the ports against 8.3, 14.1 and 6.8 ps after the buffers at tt, ss_hot and ff_cold, where the first loop had 28, 45 and 12 ps between them. The signed skew with the line's own edges at every corner in the detector bench is still to come.
    * - L4
      - The interpolator's nominal code sits on its largest carry.
      - moderate
-     - None yet.
-     - Not covered yet. It comes with the drawn line and the interp bench.
+     - Every leg is k identical unit cells (unit device and unit steering switches), each steering gate driven by inverters sized with its leg, and the Gray-to-binary muxes fed restored levels. The carries now match their neighbours within 0.16 ps at tt. The trim works from each sample's measured steps, with its window centred on a target code from the untrimmed run.
+     - Interp bench: DNL per interpolator printed in every run, -0.27 to +0.06 LSB at tt and -0.44 to +0.25 LSB over the ten mismatch samples (extracted line). A step deck of the interpolator alone gave 12.20 to 16.07 ps at tt (12.17 to 18.38 before).
    * - L5
      - Stage 1 runs fast, and the buffer bench feeds ideal taps.
      - moderate
-     - None yet.
-     - Not covered yet. It comes with the drawn line.
+     - A replica stage ahead of stage 1, so every stage is driven by a stage. Its output ph0 is the detector's reference and the sampler's clock, with the other taps' loads as dummies. The buffer bench drives its interpolators with the taps of the line's own lock run.
+     - Line bench untrimmed_spacing_ps on the extracted line: 0.72, 1.45 and 2.32 ps at tt, ss_hot and ff_cold (52.4, 65.2 and 39.7 ps before). Buffer bench with the line's taps.
    * - L6
      - The capacitor's p-well junctions are ideal capacitors, one constant over corners.
      - moderate
@@ -136,8 +136,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - L9
      - The bands have little margin at ss_hot's top and ff_cold's bottom before extraction.
      - moderate
-     - None yet.
-     - Not covered yet. It comes with the drawn line.
+     - The bands re-centred on the extracted line: starving devices 1.375 times wider, switching pairs 1.175 times, fixed-current devices at l = 1.2 µm, band capacitors 1.15 and 1.22 times larger.
+     - Line bench on the extracted line at tt, ss_hot and ff_cold: fmax 325.0 MHz at ss_hot, fmin 185.0 MHz at ff_cold, overlap at least 15.6 %, band ratio at most 1.755 (rows band_high_edge, band_low_edge, band_overlap, band_one_period, and drawn_band_high_edge in the delay_line configuration).
    * - L10
      - No bench showed the detector and pumps near zero error, and small errors got 1.4 times the pump current.
      - moderate

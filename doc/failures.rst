@@ -53,8 +53,32 @@ Delay line
 
 **Spacing measurement took the wrong cycle.** At lock ph8's edge lands on the next input edge, and a search from the input picked the previous cycle's ph8. A unit test caught it. Fix: each tap's edge is taken as the first after the previous tap's.
 
+**Stage 1 ran fast.** Driven by the reference buffer's sharp edge, stage 1 was 52 to 65 ps faster than the others (untrimmed spacing 52.4 ps at tt, schematic). A replica stage ahead of it, with only the detector buffer and the sampler's clock buffer on its output ph0, still left stage 1 short by 15.6, 22.7 and 8.4 ps at tt, ss_hot and ff_cold (buffer bench's line lock at 250 MHz), because ph0 was lighter than the other taps. Fix: ph0 also carries the other taps' interpolator inputs as dummies (0.72, 1.45 and 2.32 ps, line bench, extracted).
+
+**The drawn line missed 300 MHz at ss_hot.** The extracted line runs slower than its schematic, and with the schematic's sizes band 0 reached only part of the way (drawn_band_high_edge, line bench on the extracted line at ss_hot, against 346.6 MHz on the schematic):
+
+1. All eight spines in the channel between the rows (13.2 µm tall): 7.5 fF on each inner node and 8.9 fF on each tap, the fastest stage at 0.67 of the schematic's speed. The bench stopped because ph8 showed no falling edge inside its 13 ns sweep window.
+2. Control spines moved over the device rows, only the two stage links left in the channel (9.1 µm tall): 4.5 fF and 6.1 fF, 262.5 MHz.
+3. Met1 only at the channel end of each drain strip and narrower band columns: 4.0 fF and 5.0 fF, 271.4 MHz, still 10 % short, and no layout change left promised that much.
+
+Fix: the bands were re-centred on the extracted line. Starving devices 1.375 times wider, switching pairs 1.175 times, fixed-current devices at l = 1.2 µm and band capacitors 1.15 and 1.22 times larger give 325.0 MHz at ss_hot and 185.0 MHz at ff_cold's bottom, overlap 15.6 % or more (line bench, extracted). Scaling every current device alike (1.25 and 1.4 times) narrowed each band's span until bands 0 and 1 no longer overlapped at ff_cold, because the switching pair and the fixed-current devices then limit the slow edge.
+
+**Contacts off the grid after a resize.** Finger widths that are no multiple of the grid put the contact columns' first centre off grid, and snapping each contact alone left 0.165 µm between two of them (licon.2, Magic). Fix: the column's first centre is snapped and the pitch is on the grid.
+
+**The line bench's sweep window was too short.** With the replica stage and the extraction, band 3 at −vwin at ss_hot took about 12 ns to ph8, which left no room inside the 13 ns pulse. Fix: 20 ns pulses in the line bench and the model bench's slowest point.
+
 Interpolator and output buffer
 ------------------------------
+
+**Long carries from gate bounce.** A swinging side node coupled into the steering switches' gates, and with one driver size for every leg the 8-unit gates bounced 100 to 120 mV against about 10 mV on the 1-unit gates. The binary bits also sat behind chains of pass gates. The carries came out 0.7 to 3.9 ps long. Restoring only the weak bits fixed 27 to 28 but left 7 to 8 at +1.0 ps; drivers sized by weight left bit 0 behind four pass gates, and code 15 came out 2.6 ps early. Fix: every leg from identical unit cells, drivers sized with their leg, muxes fed restored levels (carries within 0.16 ps at tt).
+
+**Mismatch of a wide switch overstated.** An 8-unit switch written as m = 8 without mult = 8 draws its mismatch for one device, which overstates it by the square root of 8. Fix: m and mult both k.
+
+**A latch left half way at the operating point.** The interp bench started with a code latch between its states, and its late resolution kicked the interpolator's bias, which settles over about 40 ns, moving edges by up to 30 ps. Fix: nodesets on the latches.
+
+**Trim window at the nominal code.** With each interpolator swept four codes either side of 16, two of ten mismatch samples missed spacing_after_trim (23.25 and 33.84 ps), because the untrimmed errors reach 150 ps and the chosen codes sat at the window's edge. Fix: the window is centred on a target code for each interpolator, worked out from the untrimmed run (5.13 to 14.28 ps over the ten samples).
+
+**An output rose again after the reference stopped.** When the buffer bench first replayed the line's taps, each tap finished the edge it was in when the reference stopped. The line's edges last about 0.5 ns against the ideal taps' 60 ps, so ph5's rise crossed mid-rail 0.2 ns after the stop, fired interpolator 5 and set output 5 while its gate was still open (tt, 250 MHz, extracted line). This was a testbench error. Fix: from the stop on, each replayed tap holds the rail on its side of mid-rail.
 
 **Idle legs dumped their charge on the mixing node.** Each side switch sat above the long unit legs, so an idle leg collapsed to 0 V and its channel charge landed on the mixing node when its side turned on. The edge came at 283 ps whatever the code. Fix: idle current flows to vdd through a dump device, so every leg conducts all the time.
 
@@ -125,6 +149,8 @@ The reset pulse is now 262 ps at tt, 360 ps at ss_hot and 199 ps at ff_cold, lon
 **Gates opening at lock moved the error.** The output gates open as lock rises and move the error by up to 9 ps for about three cycles, so with the step at 620 ns the 20 locked cycles before it showed 9.5 ps of ripple. Fix: the step comes at 650 ns.
 
 **The planted capacitor fault crashed the model bench.** With 18 fingers a side (tests/faults/bigcap_dropped_digit.patch) the CMFB's feature in the differential admittance moved down to about 4 MHz, the capacitance read from 1 to 5 MHz moved by 6 % at ss_hot, and the bench stopped on its own consistency check, which a fault run counts as a crash, not a catch (full CI run). Fix: C is read from 0.2 to 2 MHz, below the feature for both capacitors.
+
+**model_agreement missed on the extracted line.** With the drawn line in the loop, the transistors' per-cycle decay after the T/16 step is 0.865, 0.898 and 0.853 at tt, ss_hot and ff_cold against the model's 0.904, 0.919 and 0.888 (43.0, 27.0 and 34.0 % in tau). Read cycle by cycle at tt, the pumps move vd by 55 to 60 uA for each picosecond-cycle of error after the step, against the 38.5 uA of the detector bench's transfer, while the line's gain at the locked vd and the capacitance agree with the model within 4 %. Two runs narrowed it down without a fix: the loop with the interpolator as committed before this change gave 0.871 against 0.904 (so the interpolator is not the cause), and the loop on the re-centred schematic line gave 0.950 against 0.922, slower than its model. The row stands on the pending list with these figures.
 
 Loop model
 ----------

@@ -34,7 +34,13 @@ monotonic by construction) and three binary bits (legs of 4, 2 and 1). Half a un
 each side, so a carries 31.5 - c units and b carries c + 0.5. Every leg is built from the same
 2 um by 5 um device, repeated with ``m`` and ``mult``, so that the kit draws its mismatch for the
 whole area and all legs fall in the same model bin. Single wide devices do not keep the unit ratio
-because they land in other bins. Each leg's steering switch is sized with its weight.
+because they land in other bins. Each leg's steering switches are k unit switches (w = 0.5 um) in
+the same way, and each steering gate is driven by a pair of inverters sized k units for a k-unit
+leg. With one driver size for every leg, a swinging side node bounced the 8-unit gates by 100 to
+120 mV and the 1-unit gates by about 10 mV, which made the carries 0.7 to 3.9 ps long. With the
+scaled drivers every carry lies within 0.16 ps of its neighbours at tt (a step deck of the
+interpolator alone, ideal taps, 10 ps time step, 250 MHz): the steps run 12.20 to 16.07 ps, and
+13.38 to 14.43 ps over codes 12 to 20.
 
 The code arrives in Gray code (g4 most significant) from the controller's registers. A short
 pulse made on the rising edge of clk (ph(k+3)) opens five transmission-gate latches, so all five
@@ -43,8 +49,8 @@ Each latch's feedback inverter is cut off during the pulse and is full strength 
 first used an always-on weak feedback, which let the slow kit buffer write the bit, but a bit
 caught at the end of the pulse then took about 3 ns to resolve and the half-decoded code cut one
 pulse to 39.7 %. Gray to binary decoding comes after the latch: t1 = g4 | g3, t2 = g4,
-t3 = g4 & !g3 drive the thermometer legs, and a chain of transmission-gate XORs gives the three
-binary bits. A one-LSB step changes one latched bit, and the new code reaches the legs about 3T/8
+t3 = g4 & !g3 drive the thermometer legs, and transmission-gate XORs fed with restored levels give the
+three binary bits, so that no bit sits behind more than two pass gates. A one-LSB step changes one latched bit, and the new code reaches the legs about 3T/8
 after tap a, which is after the rising ramp and well before the next one.
 
 Unit sizing
@@ -127,18 +133,21 @@ forces the slave shut.
 Device count
 ------------
 
-The interpolator has 132 kit devices (128 transistors, three resistors and one MIM) against
+The interpolator has 146 kit devices against
 about 100 in the loop budget. The five latches, their pulse generator and the decoder take 86 of
 them. A latch that writes reliably from a kit buffer and resolves within the cycle needs its
 clocked feedback, and the decoder needs both polarities of every bit for the steering pairs.
-The output buffer has 51. Eight of each come to 1,464 devices.
+The output buffer has 51. Eight of each come to 1,576 devices.
 
 Buffer bench
 ------------
 
-The ``buffer`` bench drives interpolators 1 and 5 and output buffers 1 and 5 from six taps with
-real edges (``rsource``, ``tedge``), at 250 MHz and 300 MHz, with the codes and the gate coming
-through sky130_fd_sc_hd__buf_1 cells. Each run has four parts:
+The ``buffer`` bench drives interpolators 1 and 5 and output buffers 1 and 5 from the line's own
+taps, at 250 MHz and 300 MHz, with the codes and the gate coming through sky130_fd_sc_hd__buf_1
+cells. It first locks the line (extracted, with the core's tap loads) at each frequency, with ph0
+to ph8 within 2 ps of T, and replays one settled period of the taps into the interpolators. After
+the reference stops, each replayed tap holds the rail on its side of mid-rail. Each run then has
+four parts:
 
 #. a code sweep of interpolator 1 from 0 to 31 with the gate shut, which gives the step figures;
 #. Gray steps 7 to 8, 15 to 16 and 23 to 24 in each interpolator, up and down, at offsets swept
@@ -151,7 +160,7 @@ Every pulse of both outputs from the first gate opening to the stop is measured 
 excursion that crosses 20 % of vdd without reaching 80 % counts as a 0 % pulse, and so does any
 pulse while the gate is shut.
 
-.. list-table:: Buffer bench results (schematic)
+.. list-table:: Buffer bench results (line's taps from the extracted line, interpolator before its last driver change)
    :header-rows: 1
 
    * - Figure
@@ -159,39 +168,70 @@ pulse while the gate is shut.
      - ss_hot
      - ff_cold
    * - min_pulse_pct
-     - 47.0
-     - not run
-     - not run
-   * - step_ps_min, step_ps_max (250 MHz)
-     - 11.2, 17.8
-     - not run
-     - not run
+     - 47.24
+     - 47.55
+     - 46.86
+   * - step_ps_min, step_ps_max
+     - 11.2, 17.3
+     - 11.1, 16.8
+     - 11.9, 23.3
    * - nonmonotonic_steps
      - 0
-     - not run
-     - not run
+     - 0
+     - 0
    * - latch_margin_ps
-     - 152 (300 MHz)
-     - not run
-     - not run
+     - 100.5
+     - 111.1
+     - 179.4
    * - close_ns
-     - 3.2
-     - not run
-     - not run
+     - 3.17
+     - 5.19
+     - 1.63
    * - rise_ps (10 to 90 %, 100 fF)
-     - 107
-     - not run
-     - not run
+     - 113
+     - 136
+     - 96
+   * - tap_spacing_error_ps (the replayed taps)
+     - 0.85
+     - 0.90
+     - 1.11
    * - interp_power_uw, outbuf_power_uw (250 MHz)
-     - 238, 181
-     - not run
-     - not run
+     - 239, 181
+     - 200, 167
+     - 297, 198
 
-The bench has been run at tt only on the final netlists. The ss_hot and ff_cold columns are
-still to be filled, and no mismatch run has been made. A scratch deck of the interpolator alone
-(ideal code sources, 10 fF load) gave steps of 9.2 to 14.8 ps at ss_hot and 10.1 to 16.7 ps at
-ff_cold, both at 300 MHz where one LSB is 13.0 ps, and 14.3 to 31.9 ps at ff_cold and 200 MHz,
-where the ramp is shorter than T/8. All were monotonic.
+The bench's 31 ps time step carries about 1.5 ps of numerical noise in each step, so its step
+table reads coarser than the step deck above. The line's slow edges shorten ``latch_margin_ps`` by
+47 to 79 ps against ideal taps; it stays positive.
 
 ``latch_margin_ps`` is the time from interpolator 1's edge at code 31 to the rising edge of its
 clk tap, so a positive value means the ramp has finished before the code can change.
+
+Interp bench
+------------
+
+The ``interp`` bench holds the line, the detector's two buffers (each driving two dfrtp_1 clock
+pins, as in the detector), the eight interpolators and the eight output buffers, wired and loaded
+as in ``dll_core``, at 250 MHz with the gates open. Each sample runs as one ngspice transient,
+stopped and resumed between its parts, so the mismatch draw is kept. The line's vd is set so that
+the buffered ph0 and ph8 align (within 1 ps). The eight outputs are read at the nominal code
+(untrimmed_error_ps, the worst adjacent spacing against T/8), each interpolator's target code is
+worked out from that run, every interpolator is swept four codes either side of its target (one
+code a cycle, changed 0.7 T after its own tap), and ``kedrin.trim.choose`` picks the eight codes that
+minimise the worst adjacent spacing under the clamp of 6 LSB between outputs k and k+4. The chosen
+codes are then applied and spacing_error_ps is measured two cycles later.
+
+==================================  =========  =========  =========  =======================
+Figure (extracted line)             tt         ss_hot     ff_cold    ten samples at tt
+==================================  =========  =========  =========  =======================
+untrimmed_error_ps                  4.37       25.59      1.78       56.49 to 149.45
+spacing_error_ps (limit 20)         2.76       7.67       1.30       5.13 to 14.28
+DNL (LSB)                           -0.27 to   -0.35 to   -0.17 to   -0.44 to +0.25
+                                    +0.06      -0.06      +0.08
+cpu_s                               281        238        335        244 to 258
+==================================  =========  =========  =========  =======================
+
+Under mismatch most of the untrimmed error is the interpolators' own offset, about 55 ps one
+sigma at code 16 (taps about 6 ps, output buffers about 3.6 ps). The small devices of the first
+restoring inverter on the mixing node (Xo1, Xo10) dominate it. The trim takes it out, but the clamp
+binds in the worst sample, so that inverter is the first place to spend area if the margin must grow.

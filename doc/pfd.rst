@@ -1,7 +1,7 @@
 Reference buffer and phase-frequency detector
 =============================================
 
-The reference buffer squares the incoming 200 to 300 MHz clock and hands it to four blocks over separate branches, so that a load on one branch does not move the others. The detector compares the reference with ph8, the last tap of the delay line, and its start gate decides which edges it compares after the loop is released.
+The reference buffer squares the incoming 200 to 300 MHz clock and hands it to four blocks over separate branches, so that a load on one branch does not move the others. The detector compares ph0, the delay line's replica tap, with ph8, its last tap, and its start gate decides which edges it compares after the loop is released.
 
 Reference buffer
 ----------------
@@ -74,16 +74,16 @@ Phase-frequency detector
 
 Two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) with D tied high are clocked by the reference and by ph8. up rises when the reference edge comes first, which means the line is too slow and vd must rise. dn rises when ph8 comes first. Once both are high, a reset gate pulls reset_b low and clears both.
 
-Each input reaches its flip-flop through a kit buf_1 with the same wire load. ph8 needs its buffer to keep the detector's load off the last tap. If the reference went straight to its flip-flop, the loop would lock ph8 early by the buffer delay (about 75 ps at tt, 100 ps at ss_hot), so the reference gets an identical buffer. With equal edges at both inputs the two paths differ by under 0.05 ps.
+Each input reaches its flip-flop through a kit buf_1 with the same wire load. ph8 needs its buffer to keep the detector's load off the last tap. If the reference went straight to its flip-flop, the loop would lock ph8 early by the buffer delay (about 75 ps at tt, 100 ps at ss_hot), so the reference gets an identical buffer. With equal edges at both inputs the two paths differ by under 0.05 ps. The reference input (ref_det) is ph0, the output of the line's replica stage, so both buffers see a starved edge with the same tap loads. The buffered reference also clocks the enable flip-flop, and ph8's buffer carries a dummy flip-flop clock to match.
 
 The reset gate is a single AOI21, reset_b = NOT(up AND dn OR NOT enable). We add no delay to it. Each flip-flop's Q drives two small inverters, and the pump and the reset gate see their output (up, dn). The flip-flop's reset-to-Q, the two inverters and the gate give a 262 ps reset pulse at tt, which is wide enough to avoid a dead zone. A 20 ps phase error either side of lock gives a correction of the right sign at every corner.
 
 Start gate
 ~~~~~~~~~~
 
-pfd_en comes from the controller and is asynchronous to the reference. It is retimed by a falling-edge flip-flop (dfrtn_1) into line_en, and line_en feeds a rising-edge flip-flop (dfrtp_1) whose output, enable, releases the reset gate. line_en also drives that flip-flop's asynchronous reset.
+pfd_en comes from the controller and is asynchronous to the reference. It is retimed by a falling-edge flip-flop on ref_pfd (dfrtn_1) into line_en, and line_en feeds a rising-edge flip-flop (dfrtp_1) clocked by the buffered ph0, whose output, enable, releases the reset gate. line_en also drives that flip-flop's asynchronous reset.
 
-Take a release at 250 MHz as an example. While pfd_en is low, line_en is low, ref_line is held low, the line empties, and both detector flip-flops are held in reset. Some time after pfd_en rises, the reference falls and line_en rises about 250 to 300 ps later. The reference is low at that moment, so no partial pulse enters the line. The next rising edge, E0, is the first to enter the line. It also clocks the enable flip-flop, but enable rises only about 200 ps after E0, and the reference-side flip-flop has already seen E0 while still held in reset. E0 is therefore never compared. The first pair compared is E0's copy at ph8 against the next reference edge E1, which gives the right sign for any line delay D between about 0.1T and 2T.
+Take a release at 250 MHz as an example. While pfd_en is low, line_en is low, ref_line is held low, the line empties, and both detector flip-flops are held in reset. Some time after pfd_en rises, the reference falls and line_en rises about 250 to 300 ps later. The reference is low at that moment, so no partial pulse enters the line. The next rising edge, E0, is the first to enter the line. Its copy at ph0 clocks the enable flip-flop and the reference-side flip-flop together, and the latter is still held in reset, so E0 is never compared whatever the replica stage's delay. The first pair compared is E0's copy at ph8 against E1's copy at ph0, which gives the right sign for any line delay D from ph0 to ph8 between about 0.1T and 2T.
 
 We used a falling-edge flip-flop rather than a latch that is transparent on the low phase. Such a latch would pass a pfd_en edge that arrives just before a rising edge straight to the line gate and cut that pulse short. The flip-flop moves line_en only just after a falling edge, half a period away from the next rising edge.
 
@@ -99,7 +99,10 @@ When pfd_en falls, line_en falls just after the next falling edge of the referen
      - Description
    * - ref_pfd
      - input
-     - reference from the reference buffer
+     - reference from the reference buffer, clocks the start gate's line_en flip-flop
+   * - ref_det
+     - input
+     - the detector's reference, ph0 of the delay line
    * - ph8
      - input
      - last tap of the delay line
@@ -122,7 +125,7 @@ When pfd_en falls, line_en falls just after the next falling edge of the referen
 Testbench
 ---------
 
-The pfd bench (cells refbuf, pfd and pump) drives ref_in from a source through rsource with tedge edges and loads each branch as in the table above. An ideal lossless transmission line (a T element, terminated) stands in for the delay line between ref_line and ph8, followed by a kit buf_2 that restores the edges. It is in the testbench only. The real line is measured by the line bench. The stand-in's fixed delay beyond its td is measured first, so that D is set at the detector's own inputs.
+The pfd bench (cells refbuf, pfd and pump) drives ref_in from a source through rsource with tedge edges and loads each branch as in the table above. An ideal lossless transmission line (a T element, terminated) stands in for the delay line between ref_line and ph8, followed by a kit buf_2 that restores the edges, and ph0 is ref_line through the same buf_2 with no delay. It is in the testbench only. The real line is measured by the line bench. The stand-in's fixed delay beyond its td is measured first, so that D is set at the detector's own inputs. The transfer run feeds ref_pfd to both reference inputs.
 
 For each of twelve delays from 0.3T to 1.7T at 250 MHz, and for D = 1.3T at 300 MHz, pfd_en is held low for five reference cycles and then raised through a kit buffer at a fixed pseudo-random phase. The sign of (up width - dn width) in the first three comparisons must say "raise vd" when D > T and "lower vd" when D < T. At D = T the bench measures the up and dn widths and the reference buffer's edges, skew and power, then drops pfd_en and checks that line_en falls while the reference is low, that every ref_line pulse is whole, and that the detector stays quiet afterwards. A second detector with equal edges on both inputs gives the clock-buffer skew.
 

@@ -7,16 +7,16 @@ from . import waveform
 TAPS = [f"ph{k}" for k in range(1, 9)]
 
 
-def edge_delays(time, waves, level):
-    """Delay from the first rising and the first falling edge of v(in) to the same edge of every tap.
+def edge_delays(time, waves, level, reference="v(in)"):
+    """Delay from the first rising and the first falling edge of the reference to the same edge of every tap.
 
     Returns {"rise": [8 delays], "fall": [8 delays]} in seconds. A tap that never follows raises.
     """
     delays = {}
     for edge in ("rise", "fall"):
-        starts = waveform.crossings(time, waves["v(in)"], level, edge)
+        starts = waveform.crossings(time, waves[reference], level, edge)
         if starts.size < 1:
-            raise ValueError(f"input has no {edge} edge")
+            raise ValueError(f"{reference} has no {edge} edge")
         row = []
         for tap in TAPS:
             ends = waveform.crossings(time, waves[f"v({tap})"], level, edge)
@@ -86,13 +86,13 @@ def duty_pct(rise, fall, period):
     return 50.0 + 100.0 * (fall - rise) / period
 
 
-def spacing_error(time, waves, level, period):
+def spacing_error(time, waves, level, period, reference="v(in)"):
     """Worst |spacing - T/8| over the eight tap spacings of the last whole cycle, the line delay and the spacings, in seconds.
 
-    Each tap's edge is the first after the previous tap's, because at lock ph8 lands on the next input edge.
-    The eighth spacing runs from ph8 to the next ph1 edge, and the line delay runs from in to ph8.
+    Each tap's edge is the first after the previous tap's, because at lock ph8 lands on the next reference edge.
+    The eighth spacing runs from ph8 to the next ph1 edge, and the line delay runs from the reference to ph8.
     """
-    starts = waveform.crossings(time, waves["v(in)"], level, "rise")
+    starts = waveform.crossings(time, waves[reference], level, "rise")
     if starts.size < 3:
         raise ValueError("the periodic run needs three input edges or more")
     start = starts[-3]

@@ -80,3 +80,11 @@ def cpu_seconds():
         usage = resource.getrusage(who)
         total += usage.ru_utime + usage.ru_stime
     return total
+
+
+def line_view(netlist):
+    """'extracted line' where signoff gave the delay line's extraction in the cells netlist, else 'schematic'."""
+    text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\.subckt\s+delay_line\s", text):
+        raise SimulationError(f"{netlist} holds no delay_line")
+    return "extracted line" if re.search(r"(?im)^\*\s*delay_line, extracted", text) else "schematic"

@@ -128,3 +128,23 @@ def test_lock_point_outside_every_band_fails():
     vd = np.linspace(-0.25, 0.25, 11)
     with pytest.raises(ValueError):
         line.lock_point(vd, {0: 3e-9 * np.exp(-vd)}, 5e-9, 0.2)
+
+
+def test_edge_delays_from_another_reference():
+    rise = [0.5e-9 * (k + 1) for k in range(8)]
+    time, waves = ramp_waves(rise, rise)
+    shift = 200
+    waves["v(ph0)"] = np.concatenate([np.zeros(shift), waves["v(in)"][:-shift]])
+    delays = line.edge_delays(time, waves, 0.9, reference="v(ph0)")
+    assert delays["rise"] == pytest.approx(np.array(rise) - 0.2e-9, abs=2e-12)
+    with pytest.raises(KeyError):
+        line.edge_delays(time, waves, 0.9, reference="v(ph9)")
+
+
+def test_spacing_error_from_another_reference():
+    ideal = [0.5e-9 * (k + 1) for k in range(8)]
+    time, waves = periodic(ideal)
+    waves["v(ph0)"] = waves["v(ph8)"]
+    error, delay, spacings = line.spacing_error(time, waves, 0.9, 4e-9, reference="v(ph0)")
+    assert error == pytest.approx(0, abs=2e-12)
+    assert delay == pytest.approx(4e-9, abs=2e-12)

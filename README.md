@@ -21,7 +21,7 @@ ph(k), ph(k+1) ─ INTERPOLATOR k (Gray code latched on ph(k+3)) ─┐
 
 ## Results
 
-The delay line is drawn (`layout/delay_line.py`, 275.6 µm by 9.4 µm, 2,597 µm²) and passes DRC, LVS and PEX in `signoff run signoff/delay_line.toml`. Every bench that holds the line (line, model, loop, buffer, interp) simulates its Magic extraction; the other blocks are schematics. Each figure below names its view in the Line column: extracted (the bench ran on the extracted line), schematic (the bench holds no line, so every block in it is a schematic), or model (the loop model on block parameters that the model bench measured on the extracted line at the same corner). The figures come from single-bench runs (`signoff sim signoff/kedrin.toml BENCH`) of this tree, one corner at a time, on 8 cores shared with other simulations, except the cap and pump rows, whose blocks did not change since the last full CI run and whose figures are from that run (tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). CI recomputes all of them. A dash means the row has no figure yet.
+The delay line is drawn (`layout/delay_line.py`, 275.6 µm by 9.4 µm, 2,597 µm²) and passes DRC, LVS and PEX in `signoff run signoff/delay_line.toml`. Every bench that holds the line (line, model, loop, buffer, interp) simulates its Magic extraction; the other blocks are schematics. Each figure below names its view in the Line column: extracted (the bench ran on the extracted line), schematic (the bench holds no line, so every block in it is a schematic), or model (the loop model on block parameters that the model bench measured on the extracted line at the same corner). The figures come from single-bench runs (`signoff sim signoff/kedrin.toml BENCH`) of this tree, one corner at a time, on 8 cores shared with other simulations, except the cap and pump rows, whose blocks did not change since the last full CI run and whose figures are from that run (tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). CI recomputes all of them: the full run of `bash .ci/run` on this design (a fresh clone beside shared/, HOME unset, 56 minutes and 295 CPU minutes on 8 cores) gave the same figures for every bench listed, SIGNOFF PASS for the delay line's configuration and SIGNOFF OPEN for kedrin's, whose failed items are all on `signoff/pending`. A dash means the row has no figure yet.
 
 Specification rows:
 

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := refbuf pfd pump bigcap delay_line interpolator outbuf sampler div16
 
-.PHONY: all build gds layout-plot unit signoff test run cv tuning steps crossings core-transfer plots pending clean
+.PHONY: all build gds layout-plot unit signoff test run cv tuning steps crossings core-transfer jitter-plot jitter-check plots pending clean
 
 all: build
 
@@ -22,6 +22,14 @@ gds:
 
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py
+
+# the controller through the stock OpenROAD flow into build/flow/kedrin_ctrl, and its routed layout
+.PHONY: flow flow-plot
+flow:
+	flow/run.sh
+
+flow-plot: flow
+	$(PYTHON_EXE) flow/plot.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -57,11 +65,20 @@ steps:
 crossings:
 	$(PYTHON) benches/crossings.py
 
+# phase noise of ph8 by source, from the jitter bench at tt
+jitter-plot:
+	signoff sim signoff/kedrin.toml jitter --corner tt
+	$(PYTHON) benches/jitter_plot.py
+
+# the jitter bench's sensitivity and a seeded trrandom transient at one node, outside CI
+jitter-check:
+	signoff sim benches/jitter_check.toml jitter_check --corner tt
+
 # the core's transfer with vd held, at the loop deck's chgtol and at 1e-17, tt, outside CI
 core-transfer:
 	signoff sim benches/core_transfer.toml core_transfer --corner tt -j 2
 
-plots: cv tuning steps run
+plots: cv tuning steps run jitter-plot flow-plot
 
 pending:
 	@echo "== signoff/pending: open items"

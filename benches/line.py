@@ -121,20 +121,27 @@ def edge_delays(header, netlist, folder, values):
 
 
 def band_edges(header, netlist, folder, values):
-    """The band table's frequency range alone, from edge_delays, and no lock run."""
-    vds, delays = edge_delays(header, netlist, folder, values)
-    ranges = {band: line.band_range(vds, delays[band], values["vlock"]) for band in BANDS}
+    """The four range figures from each band's rising delay at W's edges and the inner window's, and no lock run."""
+    vds = np.array([-values["vwin"], -values["vlock"], values["vlock"], values["vwin"]])
+    vds, table = sweep(header, netlist, folder, values, vds)
+    rise = {band: np.array([table[band, i]["rise"][-1] for i in range(vds.size)]) for band in BANDS}
+    ranges = {band: line.band_range(vds, rise[band], values["vlock"]) for band in BANDS}
+    overlaps = [line.overlap_pct(ranges[band], ranges[band + 1]) for band in list(BANDS)[:-1]]
+    ratios = [line.band_ratio(vds, rise[band], values["vwin"]) for band in BANDS]
     for band in BANDS:
-        print(f"band {band}: {ranges[band][0] / 1e6:.1f} to {ranges[band][1] / 1e6:.1f} MHz over +-vlock")
+        print(f"band {band}: {ranges[band][0] / 1e6:.1f} to {ranges[band][1] / 1e6:.1f} MHz over +-vlock, "
+              f"ratio over W {ratios[band]:.3f}")
     print(f"fmin_mhz = {min(r[0] for r in ranges.values()) / 1e6:.2f}")
     print(f"fmax_mhz = {max(r[1] for r in ranges.values()) / 1e6:.2f}")
+    print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"band_ratio_max = {max(ratios):.4f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band-edges", action="store_true",
-                        help="the band table's range alone, from three vd points a band (the delay_line configuration)")
+                        help="the four range figures alone, from four vd points a band (the delay_line configuration)")
     arguments = parser.parse_args()
     header, netlist, folder = spice.setting()
     values = oppoint.read()

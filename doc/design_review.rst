@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and each finding came with a failing case worked through by reading and arithmetic. A second reading of the plan added five cases (S1 to S5), and a review of the first transistor loop, made by reading its netlists, benches, measurement code and CI waveforms, added eleven (L1 to L11). Each row below says how the design as built answers the finding. The table gives the case in a line, its severity, the fix taken, and the bench or run that covers it, or says plainly that none covers it yet. Figures are from the schematic view.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and each finding came with a failing case worked through by reading and arithmetic. A second reading of the plan added five cases (S1 to S5), a review of the first transistor loop, made by reading its netlists, benches, measurement code and CI waveforms, added eleven (L1 to L11), and a review of the calibrated loop with its controller, model and drawn line added nine more (L12 to L20). Each row below says how the design as built answers the finding. The table gives the case in a line, its severity, the fix taken, and the bench or run that covers it, or says plainly that none covers it yet. Figures are from the schematic view.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,52 @@ The plan was reviewed before any design work by readers who had only the require
      - A two-cycle ripple follows the divider's first stage through the reference buffer.
      - moderate
      - None yet.
-     - Loop bench's step run on the extracted line at chgtol = 3e-16: ripple 0.66, 2.60 and 0.70 ps at tt, ss_hot and ff_cold over 16 held cycles (row ripple_jitter), the ss_hot figure including the end of its settling. The divider's branch is not isolated yet; that comes with the jitter estimate.
+     - Loop bench's step run on the extracted line at chgtol = 3e-16: ripple 0.66, 2.60 and 0.70 ps at tt, ss_hot and ff_cold over 16 held cycles (row ripple_jitter), the ss_hot figure including the end of its settling. That is under the 4 ps stretch row, so the divider's branch is left as it is and the row stays printed. The jitter bench loads ref_div with the divider's first flip-flop with its data held, so its sensitivities see a periodic line and leave this ripple out.
+   * - L12
+     - When the reference stops, line_en keeps its last value, outputs 1 to 4 end with their latch cleared and their gates open, and on the reference's return they pass pulses of 0.385 to 0.391 T and a full pulse through a closed gate.
+     - serious
+     - None yet.
+     - None yet (signoff/pending, L12_reference_return).
+   * - L13
+     - The model takes its capacitance, detector transfer and line delays where the loop never runs, underrates the loop's gain by about 24 % at ss_hot and places its lock point 8 to 19 mV from the transistors'.
+     - serious
+     - None yet.
+     - Loop bench's step run against the model (row model_agreement, missed at ss_hot, on signoff/pending with model_lock_point).
+   * - L14
+     - At ss_cold (ss, 1.71 V, -40 C) the extracted line's band 0 tops out under 300 MHz and its band ratio over W passes 2.
+     - serious
+     - The delay line's configuration judges its four range rows at ss_cold as well as the three loop corners, and its line bench prints all four figures from each band's delay at W's edges and at the inner window's. The line itself is not yet redesigned.
+     - signoff/delay_line.toml at tt, ss_hot, ff_cold and ss_cold on the extracted line. At ss_cold fmax is 287.97 MHz and the band ratio 2.8502 (rows drawn_band_high_edge and drawn_band_one_period, on signoff/pending), fmin 59.65 MHz and the overlap 71.26 % (met).
+   * - L15
+     - The whole CI run costs 327 to 378 CPU minutes, three times what a two-core machine finishes inside CI's time.
+     - serious
+     - None yet.
+     - CPU time of each bench printed in every run (signoff/pending, ci_cpu and loop_cpu).
+   * - L16
+     - The ph8 duty rows take 37.5 and 62.5 % as the sampler's limits and leave out its clock buffer, setup and hold.
+     - moderate
+     - None yet.
+     - None yet (signoff/pending, L16_sampler_window).
+   * - L17
+     - Figures typed by hand in the README and this table have drifted from the runs that made them.
+     - moderate
+     - None yet.
+     - None yet (signoff/pending, datasheet).
+   * - L18
+     - The loop bench hands d_cosim the controller's image by absolute path, which ngspice lowercases, so a checkout under a folder with a capital letter cannot run the loop.
+     - moderate
+     - None yet.
+     - None yet (signoff/pending, L18_cosim_path).
+   * - L19
+     - The loop bench judges lock over the 20 cycles before a fixed stop at 650 ns, so a lock flag that rises after 570 ns fails the lock rows.
+     - moderate
+     - None yet.
+     - None yet (signoff/pending, L19_lock_window).
+   * - L20
+     - make run fails in a fresh clone because it does not build the drawn line's GDS.
+     - moderate
+     - None yet.
+     - None yet (signoff/pending, L20_make_run).
 
 Notes
 -----

@@ -14,6 +14,8 @@ Floating capacitor
 
 **The kit's p-well to deep n-well diode model misbehaves.** With sky130_fd_pr__model__parasitic__diode_pw2dn at 396 um2 on each line, the operating point put both control lines near 0.15 V, and a single such diode reverse-biased at 0.8 V reported 61 uA through its source with no return current (ngspice 45, tt). The pump bench then failed with a time step too small at ss_hot. Fix: the two p-well junctions stand as capacitance estimates (135 fF each at 0.9 V reverse bias, from the kit's pw2dn parameters). The deep n-well diode to the substrate is simulated as the kit's device.
 
+**Three wiring slips passed the capacitor bench.** Looking for a planted circuit fault on the shortest bench, three slips in circuits/bigcap.spice were run through the capacitor bench at tt, ss_hot and ff_cold (schematic): the second gate capacitor pasted from the first instead of reversed (linearity 2.98, 2.94 and 4.02 %), both p-wells tied to vss (1.04, 2.59 and 0.39 %), and both p-wells tied to the gate's line (2.67, 3.38 and 1.70 %, with the capacitance doubled). All three stayed under the 10 % row, because the pair sits in depletion over W in every connection and the overlap share keeps it flat. The capacitor bench has no row on the capacitance itself, so it cannot see such a slip. The fault planted instead is on the detector (tests/faults/pfd_reset_from_flip_flops.patch, row detector_gain, 51.6, 53.6 and 54.3 % against 20 % at tt, ss_hot and ff_cold).
+
 Charge pumps
 ------------
 
@@ -158,6 +160,13 @@ The reset pulse is now 262 ps at tt, 360 ps at ss_hot and 199 ps at ff_cold, lon
 
 **CI stopped the loop bench at ff_cold.** The CI run of the design as committed (co-simulated run only) failed after 93 minutes: at ff_cold the loop bench had not finished within the configuration's 60 minutes, where it had taken 46 CPU minutes on 8 cores. Fix: the loop bench runs first in the configuration with 100 minutes, the two configurations run side by side, the delay line's configuration runs only the band table's edges of the line bench (its row reads fmax_mhz alone: the same 324.98 MHz at ss_hot from 3 vd points a band), the co-simulated run stops the reference at 650 ns instead of 24 cycles after a step, and the benches' runs have no wall-time limit of their own, so that only signoff's time-out stops a run that hangs. The full CI run after the fix took 50 minutes on 8 cores, the loop bench at ff_cold about 41 of them.
 
+
+Jitter estimate
+---------------
+
+**Kicks read on a 20 ps grid.** The first kick runs took the 20 ps step of the other benches. The reference buffer's edges take about 80 ps, so they span four steps, and where a kick's breakpoints moved the time grid nearby, an unkicked edge's crossing at ref_line moved by up to 2 ps (and the unkicked edges wandered by 3.1 ps over one run), against shifts of 1 to 2 ps from a kick at the reference buffer. A run with reltol = 1e-4 left 0.48 ps and one with trtol = 1 left 0.59 ps of wander. Fix: the kick runs take a 10 ps step, which leaves 0.34 ps at the worst node (jitter bench, tt, extracted line).
+
+**The slew check read a grouped kick.** The check of a kick against q / (C slew) first took ph4's kick from a group slot, where the nodes kicked upstream of it had already moved its edge, and it read a 1.0 mV step, a node capacitance of 489 fF and 8.6 times the predicted shift. Fix: each group has one kick on a single node near the middle of the path at its crossing, which serves the slew check and the check that a shift carries on to ph8 (0.84, and 0.98 to 1.01).
 
 Loop model
 ----------

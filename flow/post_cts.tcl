@@ -1,0 +1,8 @@
+# port budgets against the built tree, then repair
+set ::clock_tree_built 1
+read_sdc $::env(KEDRIN_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

@@ -103,7 +103,10 @@ def main():
     run_folder = Path(folder) / "random"
     run_folder.mkdir(exist_ok=True)
     stop = crossings0[nodes[-1]][1] + (CYCLES + bench.WARMUP) * period
-    deck = bench.transient_deck(header, cells, flat, params, values, stop, probes=["v(pfd_ph8_clk)"], step=bench.KICK_STEP,
+    # Only the output is saved: with every node kept, the run's 200 cycles at a 10 ps sample filled 7.5 GB.
+    control = [f"save v({nodes[-1]})", f"tran {bench.KICK_STEP:g} {stop:.6g} 0 {bench.KICK_STEP:g}", "rusage all",
+               f"wrdata run.txt v({nodes[-1]})"]
+    deck = bench.transient_deck(header, cells, flat, params, values, stop, control=control,
                                 kicks=f"inoise vss {NODE} dc 0 trrandom(2 {SAMPLE:g} 0 {sigma:.6e} 0)")
     spice.run(deck, run_folder, "random")
     time, waves = waveform.load(run_folder / "run.txt")

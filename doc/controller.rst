@@ -172,7 +172,20 @@ rtl/kedrin_ctrl_cosim.sv puts the controller behind vector ports for ngspice's d
 Synthesis
 ---------
 
-``yosys -p "read_slang rtl/kedrin_ctrl.sv; synth -top kedrin_ctrl; stat"`` gives 1,333 generic cells, 193 of them flip-flops with asynchronous reset, and no latches. The kit's OpenROAD flow (the logic_slack and logic_routing rows) is a separate step and is not covered here.
+``yosys -p "read_slang rtl/kedrin_ctrl.sv; synth -top kedrin_ctrl; stat"`` gives 1,333 generic cells, 193 of them flip-flops with asynchronous reset, and no latches.
+
+Place and route
+---------------
+
+``flow/run.sh`` (``make flow``) takes the RTL through the stock OpenROAD-flow-scripts flow in $FLOW_HOME for sky130hd, from the design config ``flow/config.mk`` and the constraints ``flow/constraint.sdc``, into ``build/flow/kedrin_ctrl``. Yosys reads the SystemVerilog with read_slang. The flow times and repairs two corners. The kit has no 125 C or 1.71 V view, so the slow corner is sky130_fd_sc_hd__ss_100C_1v60 (the hottest ss view, below 1.71 V) and the fast one sky130_fd_sc_hd__ff_n40C_1v95 (the nearest ff above 1.89 V).
+
+The constraints set the 20 ns hk_clk with 0.2 ns of setup and 0.05 ns of hold uncertainty and a 5 % derate (0.95 early, 1.05 late). The inputs from the ADC's register block (skew_*, band_force*, out_en) take 10 ns of the period for their clock to output and wiring. The asynchronous inputs and rst_n land only on a synchroniser's first flip-flop, so any arrival is taken. Their 16 ns late budget leaves 4 ns for the wire, which keeps those flip-flops by their pins, and they keep their hold checks, so the flow places its hold buffers there. The outputs drive kit cells in the analog core and leave half the period for the wires. Port delays count from the registers' mean clock arrival, which is known only once the clock tree is built, so the flow's own repair after the tree is replaced by ``flow/post_cts.tcl``, which reads the constraints again before it repairs. ``flow/final_report.tcl`` writes the worst setup and hold slack at each corner.
+
+The flow bench (``benches/flow.py``, ``signoff sim signoff/kedrin.toml flow``) runs the script and reads the flow's reports. worst_slack_ns is the worst of setup and hold at both corners, checked against the flow's own metrics, and violations counts detailed routing's DRC markers and the antenna checker's violating nets. A report that is missing or cannot be read fails the bench. The routed controller has 1,690 cells without taps and fills (14,094 µm² of cells in a 30,910 µm² core), worst slack 0.087 ns (hold at the fast corner; setup 1.81 ns at the slow corner), and no routing or antenna violation (flow bench in the CI run of commit 3dd664c, on 2 cores, 296 CPU s). ``make flow-plot`` draws the routed block (``doc/plots/controller_layout.png``).
+
+.. image:: plots/controller_layout.png
+
+The synchroniser of samp[4] (ph8) is removed by synthesis, because the pattern check reads samp[3:0] only, so the routed block leaves that pin unconnected (signoff/pending).
 
 Verification
 ------------

@@ -36,7 +36,7 @@ The plan was reviewed before any design work by readers who had only the require
      - Outputs set on tap k and cleared on tap k+4 are runts while D < 0.9T, and on a lost reference no edge is left to close a retimed gate.
      - serious
      - Gate retimed inside the output buffer on the output's falling edge, plus an asynchronous close once the clocks stop.
-     - Buffer bench: gate changes at 20 offsets and a stopped-reference case, shortest pulse 47.1, 47.8 and 46.8 % at tt, ss_hot and ff_cold (row min_output_pulse). Logic bench: gates open only in lock at every cycle of every case; a false lock closes the gates on the edge that drops lock, waits 4 cycles and skips the failed band; a stopped reference drops lock and closes the gates 100 to 139 ns after the last reference edge, and the search restarts only after 16 cycles of returned edges (cases false_lock, reference_stop). Loop bench: lock_fall_ns with the controller co-simulated.
+     - Buffer bench: gate changes at 20 offsets and a stopped-reference case, shortest pulse 47.2, 47.6 and 46.9 % at tt, ss_hot and ff_cold (row min_output_pulse, CI run of commit 3dd664c). Logic bench: gates open only in lock at every cycle of every case; a false lock closes the gates on the edge that drops lock, waits 4 cycles and skips the failed band; a stopped reference drops lock and closes the gates 100 to 139 ns after the last reference edge, and the search restarts only after 16 cycles of returned edges (cases false_lock, reference_stop). Loop bench: lock_fall_ns with the controller co-simulated.
    * - R6
      - An output pulse is T/2 plus the code difference of k and k+4; codes 31 and 0 give 35.5 %.
      - serious

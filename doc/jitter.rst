@@ -43,13 +43,16 @@ The pumps and the CMFB are simulated with the capacitor and the idle line on the
 Checks
 ------
 
-Two checks come with every bench run. The single kick at ph4's crossing moved ph4's own edge by 0.84 times the q / (C slew) that its voltage step and the unkicked edge's slope predict (at most 20 % apart, or the bench fails), and the single kicks carried on to pfd_ph8_clk within 0.98 to 1.01 of their reading two nodes down (at most 10 %). The unkicked edges moved by up to 0.34 ps with what the edge before them carried, against shifts of 1 to 8 ps a kick. These figures are from the bench's run at tt on the extracted line (``signoff sim signoff/kedrin.toml jitter --corner tt``).
+Two checks come with every bench run. The single kick at ph4's crossing moved ph4's own edge by 0.84 times the q / (C slew) that its voltage step and the unkicked edge's slope predict (at most 20 % apart, or the bench fails), and the single kicks carried on to pfd_ph8_clk within 0.98 to 1.01 of their reading two nodes down (at most 10 %). The unkicked edges moved by up to 0.34 ps with what the edge before them carried, against shifts of 1 to 8 ps a kick. These figures, and those below, are from the jitter bench at tt on the extracted line in the CI run of commit 3dd664c, which gave the same figures as the bench run alone (``signoff sim signoff/kedrin.toml jitter --corner tt``).
 
-``make jitter-check`` (``benches/jitter_check.py``, outside CI) checks the sensitivity and the integral end to end at ph4. It kicks ph4 alone and reads each kick at pfd_ph8_clk, which needs no carrying-on, against the group kicks, and it runs a seeded transient of 200 cycles with a trrandom current into ph4, sized from ph4's thermal noise at its crossing (ten times the ``.noise`` figure, so that the jitter stands well above the run's numerical floor), against the prediction of the same integral.
+``make jitter-check`` (``benches/jitter_check.py``, outside CI) checks the sensitivity and the integral end to end at ph4. It kicks ph4 alone and reads each kick at pfd_ph8_clk, which needs no carrying-on, against the group kicks, and it runs a seeded transient of 200 cycles with a trrandom current into ph4, sized from ph4's thermal noise at its crossing (ten times the ``.noise`` figure, so that the jitter stands well above the run's numerical floor), against the prediction of the same integral. Its run (tt, extracted line, 2,336 CPU s) gave:
+
+* ph4's sensitivity read directly peaks at 4.91 ps/fC. The group kicks follow it within 9.7 % of that peak at every offset, and the integral of the sensitivity squared, which sets the thermal part, agrees within 0.3 % (ratio 0.997).
+* ph4's thermal noise current at its crossing is 2.53 pA/rtHz. Ten times that current into ph4 gave 1.60 ps rms at pfd_ph8_clk over 200 cycles against 1.73 ps predicted, a ratio of 0.93. The ratio's own uncertainty from 200 cycles is about 5 %, so the estimate sits at most about 10 % above what the seeded transient shows, which errs on the side of the row.
 
 Results
 -------
 
-The bench at tt on the extracted line gives 1.18 ps rms at ph8 from 10 kHz to 125 MHz, against the 4 ps row, 1.11 ps of it thermal and 0.38 ps flicker. The line's stages carry 80 % of the variance, the CMFB 10 %, the detector's ph8 buffer 4 %, the pumps 4 %, the reference buffer 1 % and the detector's reference-side buffer under 1 %. ``make jitter-plot`` draws the phase noise by source (``doc/plots/phase_noise.png``).
+The bench gives 1.18 ps rms at ph8 from 10 kHz to 125 MHz, against the 4 ps row, 1.11 ps of it thermal and 0.38 ps flicker. The line's stages carry 80 % of the variance, the CMFB 10 %, the detector's ph8 buffer 4 %, the pumps 4 %, the reference buffer 1 % and the detector's reference-side buffer under 1 %. ``make jitter-plot`` draws the phase noise by source (``doc/plots/phase_noise.png``).
 
 .. image:: plots/phase_noise.png

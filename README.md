@@ -2,7 +2,7 @@
 
 Kedrin is an eight-phase delay-locked loop that clocks a time-interleaved SAR ADC on SKY130 at 1.8 V. A 200 to 300 MHz reference runs down a replica stage and a line of eight current-starved stages, and the loop holds the delay from the replica's tap ph0 to ph8 at one reference period, so the eight taps sit T/8 apart. Each pair of adjacent taps feeds a 32-step phase interpolator, and a gated buffer turns interpolators k and k+4 into the ADC's sampling phase k. The loop filter is one floating gate capacitor between the two differential control lines. Every block is a hand-written ngspice subcircuit on the kit's devices in `circuits/`, and a SystemVerilog controller (`rtl/kedrin_ctrl.sv`) on the chip's 50 MHz housekeeping clock starts the loop, searches its band, flags lock and loss of reference, and walks the interpolator codes.
 
-The loop now calibrates itself. From reset the controller presets the loop, searches the four bands and raises lock, and a sampled z-domain model (`kedrin/model.py`), fed with block parameters that its bench measures at each corner, runs the controller's RTL from every preset start. The transistor loop runs with the controller co-simulated in ngspice. The delay line is drawn by a short KLayout script, extracted with Magic and checked by netgen LVS, and every bench that holds the line simulates the extraction. The jitter bench and the controller's OpenROAD flow are not built yet; `signoff/pending` lists them with every row they hold open.
+The loop now calibrates itself. From reset the controller presets the loop, searches the four bands and raises lock, and a sampled z-domain model (`kedrin/model.py`), fed with block parameters that its bench measures at each corner, runs the controller's RTL from every preset start. The transistor loop runs with the controller co-simulated in ngspice. The delay line is drawn by a short KLayout script, extracted with Magic and checked by netgen LVS, and every bench that holds the line simulates the extraction. The jitter bench estimates the random jitter at ph8 from kick sensitivities along the ph8 path and `.noise` at the cycle's bias points (doc/jitter.rst), and the controller goes through the kit's stock OpenROAD flow (doc/controller.rst), so every binding row of the specification is judged in CI.
 
 ## Block diagram
 
@@ -21,7 +21,7 @@ ph(k), ph(k+1) ─ INTERPOLATOR k (Gray code latched on ph(k+3)) ─┐
 
 ## Results
 
-The delay line is drawn (`layout/delay_line.py`, 275.6 µm by 9.4 µm, 2,597 µm²) and passes DRC, LVS and PEX in `signoff run signoff/delay_line.toml`. Every bench that holds the line (line, model, loop, buffer, interp) simulates its Magic extraction; the other blocks are schematics. Each figure below names its view in the Line column: extracted (the bench ran on the extracted line), schematic (the bench holds no line, so every block in it is a schematic), or model (the loop model on block parameters that the model bench measured on the extracted line at the same corner). The figures come from single-bench runs (`signoff sim signoff/kedrin.toml BENCH`) of this tree, one or two corners at a time, on 8 cores shared with other simulations, except the cap and pump rows, whose blocks did not change since the last full CI run and whose figures are from that run (tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). CI recomputes all of them: the full run of `bash .ci/run` on this tree (a fresh clone beside shared/, HOME unset, 50 minutes and 327 CPU minutes on 8 cores) gave the same figures for every bench listed, SIGNOFF PASS for the delay line's configuration and SIGNOFF OPEN for kedrin's, whose failed items (model_agreement at ss_hot, random_jitter, logic_slack and logic_routing) are all on `signoff/pending`. A dash means the row has no figure yet.
+The delay line is drawn (`layout/delay_line.py`, 275.6 µm by 9.4 µm, 2,597 µm²) and passes DRC, LVS and PEX in `signoff run signoff/delay_line.toml`. Every bench that holds the line (line, model, loop, buffer, interp, jitter) simulates its Magic extraction; the other blocks are schematics. Each figure below names its view in the Line column: extracted (the bench ran on the extracted line), schematic (the bench holds no line, so every block in it is a schematic), or model (the loop model on block parameters that the model bench measured on the extracted line at the same corner). The figures are those of one full run of `bash .ci/run` on commit 3dd664c, in a fresh clone beside a copy of shared/ with HOME unset (53 minutes and 323 CPU minutes on 8 cores; tt: 1.8 V, 27 C; ss_hot: ss, 1.71 V, 125 C; ff_cold: ff, 1.89 V, -40 C). It ended SIGNOFF OPEN for both configurations, and every failed item is on `signoff/pending`: model_agreement at ss_hot in kedrin's, and drawn_band_high_edge and drawn_band_one_period at ss_cold in the delay line's. All three planted faults in kedrin's configuration and the layout fault in the delay line's were caught.
 
 Specification rows:
 
@@ -37,7 +37,7 @@ Specification rows:
 | lock_typical | transistor loop locked at 250 MHz, lock flag high | 1 at tt | 1 |  |  | loop | extracted | met |
 | lock_every_corner | the same at every corner | 1 | 1 | 1 | 1 | loop | extracted | met |
 | static_phase_error | ph0 against ph8 at the detector ports (ps) | ≤ 150 | 8.8 | 11.3 | 8.0 | loop (step run) | extracted | met |
-| lock_flag_fall | lock flag after the reference stops (ns) | ≤ 200 | 111.5 | 111.5 | 111.5 | loop | extracted | met |
+| lock_flag_fall | lock flag after the reference stops (ns) | ≤ 200 | 111.5 | 131.5 | 111.5 | loop | extracted | met |
 | power | supply power, locked, gates open (mW) | ≤ 12 at tt | 5.01 |  |  | loop | extracted | met |
 | model_agreement | model's step decay against the transistors' (%) | ≤ 20 | 0.2 | 23.8 | 14.8 | loop (step run) | extracted | missed at ss_hot, pending |
 | ripple_jitter | ph8 error peak to peak over 16 locked cycles (ps) | stretch ≤ 4 | 0.66 | 2.60 | 0.70 | loop (step run) | extracted | printed, met |
@@ -49,10 +49,20 @@ Specification rows:
 | spacing_before_trim | the same before trim, ten samples at tt (ps) | stretch | 149.45 |  |  | interp | extracted | printed |
 | logic_bench | failed checks of the logic bench around the model | 0 | 0 |  |  | logic | model | met |
 | logic_reset | outputs unknown after reset in Icarus | 0 | 0 |  |  | logic | — | met |
-| random_jitter | added random jitter at ph8 (ps rms) | ≤ 4 at tt | — | — | — | jitter | | pending: bench not built |
-| logic_slack, logic_routing | routed logic slack (ns), routing violations | ≥ 0, 0 | — |  |  | flow | | pending: flow not built |
+| random_jitter | added random jitter at ph8, 10 kHz to 125 MHz (ps rms, estimate) | ≤ 4 at tt | 1.18 |  |  | jitter | extracted | met |
+| logic_slack | worst setup or hold slack of the routed controller at the slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.087 |  |  | flow | — | met |
+| logic_routing | routing DRC and antenna violations of the routed controller | 0 | 0 |  |  | flow | — | met |
 
-The delay line's own configuration, `signoff/delay_line.toml`, judges drawn_band_high_edge (line.fmax_mhz at least 300 MHz on the extracted block alone) with the same bench in its band-edge mode (`benches/line.py --band-edges`: each band at three vd points, which gave the same fmax as the full bench, 324.98 MHz at ss_hot and 607.29 MHz at ff_cold), and ended SIGNOFF PASS in a run of that configuration alone (DRC, LVS, PEX, the row at the three corners and the layout fault).
+The delay line's own configuration, `signoff/delay_line.toml`, judges its four range rows on the extracted block alone at the three loop corners and at ss_cold (ss, 1.71 V, -40 C), the slowest point of the specification's ranges for this line, with the line bench in its band-edge mode (`benches/line.py --band-edges`: each band at W's edges and at the inner window's, which gives the full bench's figures at the three loop corners). At ss_cold band 0 tops out at 287.97 MHz and the band ratio over W is 2.8502, so drawn_band_high_edge and drawn_band_one_period miss there (on `signoff/pending` until the line is redesigned for that corner); fmin is 59.65 MHz and the overlap 71.26 %.
+
+| Row (delay line configuration) | Limit | tt | ss_hot | ff_cold | ss_cold | Status |
+|---|---|---|---|---|---|---|
+| drawn_band_high_edge (MHz) | ≥ 300 | 439.39 | 324.98 | 607.29 | 287.97 | missed at ss_cold, pending |
+| drawn_band_low_edge (MHz) | ≤ 200 | 130.8 | 98.81 | 185.01 | 59.65 | met |
+| drawn_band_overlap (%) | ≥ 10 | 30.65 | 38.4 | 15.63 | 71.26 | met |
+| drawn_band_one_period | < 2 | 1.7265 | 1.7552 | 1.6261 | 2.8502 | missed at ss_cold, pending |
+
+The jitter bench gives 1.11 ps of thermal and 0.38 ps of flicker jitter, 80 % of the variance from the line's stages, 10 % from the CMFB, 4 % each from the detector's ph8 buffer and the pumps and 1 % from the reference buffer (doc/jitter.rst, `doc/plots/phase_noise.png`). The routed controller has 1,690 cells without taps and fills, 14,094 µm² of cells in a 30,910 µm² core, its worst slack is the fast corner's hold (setup 1.81 ns at the slow corner), and it has no routing or antenna violation (flow bench; `doc/plots/controller_layout.png`). The slow corner is the kit's ss 100 C 1.60 V Liberty and the fast one its ff -40 C 1.95 V Liberty, the nearest views outside the specification's range.
 
 The project's own rows, from the design reviews:
 
@@ -67,11 +77,11 @@ The project's own rows, from the design reviews:
 | pump_leak | leak between the lines, ten mismatch samples at tt (nA) | ≤ 350 | 105.9 |  |  | pump | schematic | met |
 | pump_match_mismatch | up/down mismatch, ten samples (%) | ≤ 5 | 1.82 |  |  | pump | schematic | met |
 | pump_release_margin | preset margin after release, ten samples (mV) | ≥ 30 | 44.9 |  |  | pump | schematic | met |
-| pump_mismatch_error | standing error from leak and mismatch at 200 MHz over the widest reset pulse, ten samples (ps) | ≤ 100 | 19.7 |  |  | pump | schematic | met |
+| pump_mismatch_error | standing error from leak and mismatch at 200 MHz over the widest reset pulse, ten samples (ps) | ≤ 100 | 20.67 |  |  | pump | schematic | met |
 | line_ph8_duty_low | ph8 duty, lowest over bands and W edges (%) | ≥ 40 | 42.19 | 41.82 | 42.84 | line | extracted | met |
 | line_ph8_duty_high | ph8 duty, highest over bands and W edges (%) | ≤ 60 | 51.38 | 53.69 | 49.65 | line | extracted | met |
 
-The ten-sample rows give the worst of ten fixed-seed mismatch samples at tt. The interp bench's ten samples ranged from 5.13 to 14.28 ps after trim and 56.49 to 149.45 ps before it. Most of the untrimmed error is the interpolators' own offset under mismatch (about 55 ps one sigma at code 16, against about 6 ps for the taps), which the trim takes out. At the nominal corners the interp bench gives 2.76, 7.67 and 1.30 ps after trim (4.37, 25.59 and 1.78 before) at tt, ss_hot and ff_cold. In the run behind the pump rows, pump_mismatch_error took a 303 ps reset pulse; the bench now takes the repaired detector's 360 ps at ss_hot, which gives 20.7 ps on the same samples (pump bench, run outside CI).
+The ten-sample rows give the worst of ten fixed-seed mismatch samples at tt. The interp bench's ten samples ranged from 5.13 to 14.28 ps after trim and 56.49 to 149.45 ps before it. Most of the untrimmed error is the interpolators' own offset under mismatch (about 55 ps one sigma at code 16, against about 6 ps for the taps), which the trim takes out. At the nominal corners the interp bench gives 2.76, 7.67 and 1.30 ps after trim (4.37, 25.59 and 1.78 before) at tt, ss_hot and ff_cold. pump_mismatch_error takes the detector's 360 ps reset pulse at ss_hot.
 
 model_agreement is met at tt and ff_cold and missed at ss_hot (23.8 %). The loop bench reads it from a step run of the core at chgtol = 3e-16, because at ngspice's default tolerance, which the co-simulated run keeps, the charge per comparison in the whole core bends near lock (make core-transfer, doc/pfd.rst). At ss_hot the transistors' loop gain is about 24 % above the model's, although the core's own detector slope and running line gain, measured with vd held (core-transfer deck at ss_hot, band 0, run outside CI), lie within 8 and 2 % of the model's; the three attempts and what is left to measure are in doc/failures.rst, and the row is on `signoff/pending`.
 
@@ -105,21 +115,25 @@ The model bench measures the blocks at each corner (line delay against vd in eve
 | first departure after the step (ps) | 21.8 | 18.3 | 17.6 |
 | preset starts, and starts with a failed controller check | 144, 0 | 108, 0 | 180, 0 |
 
-CPU time of each bench in those runs, on 8 cores shared with other simulations (cpu_s, seconds a corner or a sample):
+CPU time of each bench in that CI run, on 8 cores (cpu_s, seconds a corner or a sample), and each bench's total over its corners and samples:
 
-| Bench | tt | ss_hot | ff_cold | ten samples at tt |
-|---|---|---|---|---|
-| line (extracted) | 550 | 545 | 581 | |
-| cap (last full run) | 0.6 | 0.6 | 0.6 | |
-| pfd | 236 | 232 | 246 | |
-| pump (last full run) | 174 | 193 | 196 | 143 to 267 each |
-| buffer (extracted line's taps) | 586 | 563 | 586 | |
-| model (extracted) | 573 | 611 | 554 | |
-| loop (extracted; co-simulated run, step run) | 2,616 (1,205, 1,105) | 2,277 (1,102, 890) | 3,438 (1,827, 1,325) | |
-| interp (extracted) | 281 | 238 | 335 | 244 to 258 each |
-| logic | 8 (no corners) | | | |
+| Bench | tt | ss_hot | ff_cold | ten samples at tt | CPU minutes in all |
+|---|---|---|---|---|---|
+| loop (extracted; co-simulated run, step run) | 2,422 (1,696, 1,528) | 2,111 (1,532, 1,211) | 3,353 (2,294, 1,692) | | 131.4 |
+| interp (extracted) | | | | 193 to 219 each | 35.0 |
+| line (extracted) | 486 | 476 | 532 | | 24.9 |
+| buffer (extracted line's taps) | 475 | 451 | 537 | | 24.4 |
+| model (extracted) | 444 | 467 | 393 | | 21.7 |
+| pump | 59 | 60 | 64 | 63 to 70 each | 13.9 |
+| line, band edges (delay line configuration, four corners) | 182 | 183 | 192 | | 12.3 (ss_cold 180) |
+| pfd | 210 | 199 | 220 | | 10.5 |
+| jitter (extracted, new) | 566 | | | | 9.4 |
+| flow (no corners, new) | 296 | | | | 4.9 |
+| logic (no corners) | 8 | | | | 0.1 |
+| cap | 0.4 | 0.4 | 0.5 | | 0.0 |
+| planted faults (capacitor on the model bench, detector on the pfd bench, logic) | | | | | 21.4, 11.7, 0.1 |
 
-The line bench runs in both configurations; in the delay line's it measures only the band table's edges (139 to 147 CPU seconds a corner in the CI run). In the CI run the benches took, in CPU minutes over all their corners and samples: loop 150 (2,833, 2,445 and 3,704 s at tt, ss_hot and ff_cold), interp 43, buffer 28, line 26 and 7, model 23, pump 15, pfd 12, and the planted faults 22. The whole of CI is over the 200 CPU minutes that a two-core machine allows, and the loop bench is over its 30 minutes at every corner (both on `signoff/pending`).
+The two new benches, jitter and flow, add 14.4 CPU minutes. The whole run is over the 180 CPU minutes that a two-core machine allows within CI's time, and the loop bench is over its 30 minutes at every corner (both on `signoff/pending`).
 
 ## Departures from the plan
 
@@ -151,6 +165,10 @@ On a fresh machine with the kit, ngspice and `signoff` installed:
 | `make tuning` | Delay against vd for the four bands at three corners, extracted line and schematic, into `doc/plots/tuning.png`. |
 | `make steps` | The interpolator alone between ideal taps, every code at tt, into `doc/interpolator_steps.csv` (outside CI). |
 | `make crossings` | Each block's shortest bench at the crossings of `benches/crossings.toml` (slow and cold, fast and hot at low supply, passives against transistors), into `doc/crossings.rst` and `doc/crossings.csv`. |
+| `make flow` | The controller through the stock OpenROAD flow (`flow/run.sh`), into `build/flow/kedrin_ctrl`; about 5 CPU minutes. |
+| `make flow-plot` | The flow, then the routed controller's picture, `doc/plots/controller_layout.png`. |
+| `make jitter-plot` | The jitter bench at tt, then the phase noise by source, `doc/plots/phase_noise.png`. |
+| `make jitter-check` | The jitter bench's sensitivity at ph4 read directly, and a seeded trrandom transient at that node against the estimate (outside CI, doc/jitter.rst). |
 | `make core-transfer` | The whole core with vd held and the reference period stepped, at tt on the extracted line, at ngspice's default chgtol and at 1e-17, into `doc/core_transfer.csv` (`benches/core_transfer.py --chgtol` takes other tolerances). |
 | `python3 benches/model_cases.py` | The model's parameter sets at tt, ss_hot and ff_cold, into `tests/cases/`, where the logic bench reads them. |
 
@@ -163,6 +181,7 @@ On a fresh machine with the kit, ngspice and `signoff` installed:
 | `circuits/` | One subcircuit per block, and `dll_core.spice`, which wires them into the loop. |
 | `layout/` | The delay line's layout script (klayout.db) and its plot. |
 | `rtl/` | The controller, and the wrapper that ngspice's d_cosim runs in the loop bench. |
+| `flow/` | The controller's OpenROAD flow script, its design config and constraints, and the routed layout's plot. |
 | `logic/` | The cocotb harness that runs the controller around the loop model, the logic bench's cases and the reset test. |
 | `benches/` | The operating point, the command benches that signoff runs, and the plot generators. |
 | `kedrin/` | The loop model and the measurement code in Python (edges, phase error and step decay, band table, capacitance, pump and detector figures). |

@@ -168,6 +168,8 @@ Jitter estimate
 
 **The slew check read a grouped kick.** The check of a kick against q / (C slew) first took ph4's kick from a group slot, where the nodes kicked upstream of it had already moved its edge, and it read a 1.0 mV step, a node capacitance of 489 fF and 8.6 times the predicted shift. Fix: each group has one kick on a single node near the middle of the path at its crossing, which serves the slew check and the check that a shift carries on to ph8 (0.84, and 0.98 to 1.01).
 
+**The jitter check ran out of memory.** The seeded trrandom transient of ``make jitter-check`` kept every node of 200 cycles at a 10 ps sample and was stopped by the kernel at 7.5 GB while the CI run shared the machine. Fix: that run saves pfd_ph8_clk alone.
+
 Loop model
 ----------
 

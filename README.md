@@ -81,7 +81,7 @@ The project's own rows, from the design reviews:
 | line_ph8_duty_low | ph8 duty, lowest over bands and W edges (%) | ≥ 40 | 42.19 | 41.82 | 42.84 | line | extracted | met |
 | line_ph8_duty_high | ph8 duty, highest over bands and W edges (%) | ≤ 60 | 51.38 | 53.69 | 49.65 | line | extracted | met |
 
-The ten-sample rows give the worst of ten fixed-seed mismatch samples at tt. The interp bench's ten samples ranged from 5.13 to 14.28 ps after trim and 56.49 to 149.45 ps before it. Most of the untrimmed error is the interpolators' own offset under mismatch (about 55 ps one sigma at code 16, against about 6 ps for the taps), which the trim takes out. At the nominal corners the interp bench gives 2.76, 7.67 and 1.30 ps after trim (4.37, 25.59 and 1.78 before) at tt, ss_hot and ff_cold. pump_mismatch_error takes the detector's 360 ps reset pulse at ss_hot.
+The ten-sample rows give the worst of ten fixed-seed mismatch samples at tt. The interp bench's ten samples ranged from 5.13 to 14.28 ps after trim and 56.49 to 149.45 ps before it. Most of the untrimmed error is the interpolators' own offset under mismatch (about 55 ps one sigma at code 16, against about 6 ps for the taps), which the trim takes out. At the nominal corners, in an interp bench run alone on the extracted line before this change (not part of the CI run above, which runs the ten samples only), it gave 2.76, 7.67 and 1.30 ps after trim (4.37, 25.59 and 1.78 before) at tt, ss_hot and ff_cold. pump_mismatch_error takes the detector's 360 ps reset pulse at ss_hot.
 
 model_agreement is met at tt and ff_cold and missed at ss_hot (23.8 %). The loop bench reads it from a step run of the core at chgtol = 3e-16, because at ngspice's default tolerance, which the co-simulated run keeps, the charge per comparison in the whole core bends near lock (make core-transfer, doc/pfd.rst). At ss_hot the transistors' loop gain is about 24 % above the model's, although the core's own detector slope and running line gain, measured with vd held (core-transfer deck at ss_hot, band 0, run outside CI), lie within 8 and 2 % of the model's; the three attempts and what is left to measure are in doc/failures.rst, and the row is on `signoff/pending`.
 

@@ -46,8 +46,8 @@ signoff: build
 
 test: build unit signoff pending
 
-# closed loop at typical, 250 MHz, with the lock-transient plot
-run:
+# closed loop at typical, 250 MHz, with the lock-transient plot; the loop simulates the drawn line's extraction
+run: gds
 	signoff sim signoff/kedrin.toml loop --corner tt
 	$(PYTHON) benches/lock_plot.py
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -71,3 +73,36 @@ def test_load_reads_named_vectors(tmp_path):
     time, vectors = waveform.load(path)
     assert time.tolist() == [0, 1e-9, 2e-9]
     assert vectors["v(b)"].tolist() == [1.8, 0.9, 0]
+
+
+# rawfile reader
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_rawfile_of_resistor_divider_noise():
+    frequency, vectors = waveform.load_raw(CASES / "divider_noise.raw")
+    assert frequency == pytest.approx([1e3, 1e4, 1e5])
+    boltzmann, kelvin = 1.380649e-23, 300.15
+    assert vectors["onoise_spectrum"] == pytest.approx(np.sqrt(4 * boltzmann * kelvin * 500), rel=1e-4)
+    assert vectors["inoise_spectrum"] == pytest.approx(2 * vectors["onoise_spectrum"])
+    assert "frequency" not in vectors
+
+
+def garbled(tmp_path, old, new):
+    text = (CASES / "divider_noise.raw").read_text().replace(old, new, 1)
+    path = tmp_path / "garbled.raw"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("old, new", [("No. Points: 3", "No. Points: 4"), ("No. Variables: 3", "No. Variables: 2"),
+                                      ("Flags: real", "Flags: complex"), ("Values:", "Numbers:"),
+                                      ("2.878894417230337e-09", "2.87889x417230337e-09"), (" 1\t1.0", " 2\t1.0")])
+def test_garbled_rawfile_fails(tmp_path, old, new):
+    with pytest.raises(ValueError):
+        waveform.load_raw(garbled(tmp_path, old, new))
+
+
+def test_missing_rawfile_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        waveform.load_raw(tmp_path / "none.raw")

@@ -44,13 +44,21 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
     in a loop locked in that band, and they stop once the falling edge could have reached ph8 with a quarter to
     spare, because the quiet tail at the 20 ps step limit is most of a run's time."""
 
+    # The runs alter the line's sources rather than its .param values, because a reset after alterparam rebuilds the
+    # PDK's models and costs about a second a run.
+    vdd, edge = values["vdd"], values["tedge"]
+    common = values["vcm"] * vdd / 1.8
+
     def run(points, label):
         steps, files = [], {}
         for band, index, width, stop in points:
             files[band, index] = Path(folder) / f"{label}_b{band}_v{index}.txt"
             files[band, index].unlink(missing_ok=True)
-            steps += [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}", f"alterparam vd={vds[index]:.6f}",
-                      f"alterparam width={width:.6g}", "reset", f"tran 2p {stop:.4g} 0 20p",
+            vd = float(f"{vds[index]:.6f}")
+            steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.6g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.6g}",
+                      f"alter vcnt dc = {common + vd / 2:.9g}", f"alter vcntb dc = {common - vd / 2:.9g}",
+                      f"alter @vsrc[pulse] = [ 0 {vdd:.6g} 1n {edge:.6g} {edge:.6g} {width:.6g} 1 ]",
+                      f"tran 2p {stop:.4g} 0 20p",
                       f"wrdata {files[band, index].name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in line.TAPS)}", "destroy all"]
         source = "pulse(0 {vdd} 1n {tedge} {tedge} {width} 1)"
         spice.run(line_bench.deck(header, netlist, source, dict(bit0=0, bit1=0, vd=0, width=1e-9), "\n".join(steps)),

@@ -137,17 +137,22 @@ def static_rows(log):
 
 # the model bench measures the pump at the corner with dc_deck and trip_deck
 
-ROW = ("let line = i(vla)\n  let lineb = i(vlb)\n  let vd = v(bvcnt) - v(bvcntb)\n"
-       "  let common = (v(bvcnt) + v(bvcntb))/2 - v(vddb)/2\n"
-       "  echo row $point {state} $&line $&lineb $&vd $&common")
+ROW = ("let line = i(vla)\nlet lineb = i(vlb)\nlet vd = v(bvcnt) - v(bvcntb)\n"
+       "let common = (v(bvcnt) + v(bvcntb))/2 - v(vddb)/2\n"
+       "echo row {point} {state} $&line $&lineb $&vd $&common")
 
 
 def dc_deck(header, netlist):
     """Deck A holds both lines, deck B holds only vd and lets the CMFB set the common mode."""
-    points = " ".join(f"{value:.6f}" for value in np.linspace(-1, 1, POINTS))
+    steps = []
+    for point in np.linspace(-1, 1, POINTS):
+        steps.append(f"alter vpoint dc = {point:.6f}")
+        for state, (up, down) in enumerate(((0, 0), (1, 0), (0, 1))):
+            steps += [f"alter vupon dc = {up}", f"alter vdownon dc = {down}", "op",
+                      ROW.format(point=f"{point:.6f}", state=state)]
+    steps = "\n".join(steps)
     return f"""* Pump bench, currents and common mode over the control window
 {spice.head(header, netlist)}
-.param vdpoint=0 upon=0 downon=0
 
 * supplies
 Vdrv vdrv 0 {{vdd}}
@@ -155,42 +160,34 @@ Vdda vdda 0 {{vdd}}
 Vddb vddb 0 {{vdd}}
 Vss vss 0 0
 
+* The bias point and the switch states are plain sources that the control block alters. With .param values each
+* point needs a reset, which rebuilds the PDK's models and costs more than the operating point itself.
+Vpoint point 0 dc 0
+Vupon upon 0 dc 0
+Vdownon downon 0 dc 0
+
 * switch drives through kit inverters
-Vup up_src 0 {{vdd*(1-upon)}}
-Vdn dn_src 0 {{vdd*(1-downon)}}
+Eup up_src vdrv upon 0 {{-vdd}}
+Edn dn_src vdrv downon 0 {{-vdd}}
 Vpr pr_src 0 {{vdd}}
 {driver("up")}{driver("dn")}{driver("pr")}
 * A: both lines held
-Vla vcnta vss {{vcm*vdd/1.8 + vdpoint*vwin/2}}
-Vlb vcntba vss {{vcm*vdd/1.8 - vdpoint*vwin/2}}
+Vla vcnta hold_a dc 0
+Ela hold_a mid_a point 0 {{vwin/2}}
+Vlb vcntba hold_b dc 0
+Elb hold_b mid_a point 0 {{-vwin/2}}
+Vcm mid_a vss {{vcm*vdd/1.8}}
 Xa up dn pr vcnta vcntba fasta slowa vdda vss pump
 
 * B: vd held, common mode free
-Vvd bvcnt bvcntb {{vdpoint*vwin}}
+Evd bvcnt bvcntb point 0 {{vwin}}
 Xb up dn pr bvcnt bvcntb fastb slowb vddb vss pump
 Xcab bvcnt vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 Xcbb bvcntb vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 .control
 set num_threads=1
-foreach point {points}
-  alterparam vdpoint = $point
-  alterparam upon = 0
-  alterparam downon = 0
-  reset
-  op
-  {ROW.format(state=0)}
-  alterparam upon = 1
-  reset
-  op
-  {ROW.format(state=1)}
-  alterparam upon = 0
-  alterparam downon = 1
-  reset
-  op
-  {ROW.format(state=2)}
-end
-
+{steps}
 .endc
 """
 

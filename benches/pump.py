@@ -108,7 +108,7 @@ set supply = "$&supply"
 alter rcm = {OPEN:g}
 alter rfa = {OPEN:g}
 alter rfb = {OPEN:g}
-tran 10p 200n
+tran 50p 200n
 let vd = v(vcnt) - v(vcntb)
 wrdata preset.txt vd
 

@@ -125,17 +125,19 @@ def band_edges(header, netlist, folder, values):
     vds = np.array([-values["vwin"], -values["vlock"], values["vlock"], values["vwin"]])
     vds, table = sweep(header, netlist, folder, values, vds)
     rise = {band: np.array([table[band, i]["rise"][-1] for i in range(vds.size)]) for band in BANDS}
-    ranges = {band: line.band_range(vds, rise[band], values["vlock"]) for band in BANDS}
-    overlaps = [line.overlap_pct(ranges[band], ranges[band + 1]) for band in list(BANDS)[:-1]]
-    ratios = [line.band_ratio(vds, rise[band], values["vwin"]) for band in BANDS]
+    figures = line.range_figures(vds, rise, values["vlock"], values["vwin"])
     for band in BANDS:
-        print(f"band {band}: {ranges[band][0] / 1e6:.1f} to {ranges[band][1] / 1e6:.1f} MHz over +-vlock, "
-              f"ratio over W {ratios[band]:.3f}")
-    print(f"fmin_mhz = {min(r[0] for r in ranges.values()) / 1e6:.2f}")
-    print(f"fmax_mhz = {max(r[1] for r in ranges.values()) / 1e6:.2f}")
-    print(f"overlap_min_pct = {min(overlaps):.2f}")
-    print(f"band_ratio_max = {max(ratios):.4f}")
+        low, high = figures["ranges"][band]
+        print(f"band {band}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz over +-vlock, ratio over W {figures['ratios'][band]:.3f}")
+    print_ranges(figures)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+def print_ranges(figures):
+    print(f"fmin_mhz = {figures['fmin'] / 1e6:.2f}")
+    print(f"fmax_mhz = {figures['fmax'] / 1e6:.2f}")
+    print(f"overlap_min_pct = {figures['overlap_min']:.2f}")
+    print(f"band_ratio_max = {figures['ratio_max']:.4f}")
 
 
 def main():
@@ -154,9 +156,8 @@ def main():
 
     rise = {band: np.array([table[band, i]["rise"][-1] for i in range(STEPS)]) for band in BANDS}
     fall = {band: np.array([table[band, i]["fall"][-1] for i in range(STEPS)]) for band in BANDS}
-    ranges = {band: line.band_range(vds, rise[band], values["vlock"]) for band in BANDS}
-    overlaps = [line.overlap_pct(ranges[band], ranges[band + 1]) for band in list(BANDS)[:-1]]
-    ratios = [line.band_ratio(vds, rise[band], values["vwin"]) for band in BANDS]
+    figures = line.range_figures(vds, rise, values["vlock"], values["vwin"])
+    ranges, ratios = figures["ranges"], figures["ratios"]
     gains = {band: line.delay_gain(vds, rise[band], values["vwin"]) for band in BANDS}
     # ph8's duty from the 50 % input, over the replica stage and the eight
     duties = [line.duty_pct(table[band, i]["duty"]["rise"][-1], table[band, i]["duty"]["fall"][-1], rise[band][i])
@@ -181,10 +182,7 @@ def main():
               f"k {gains[band].min():.2f} to {gains[band].max():.2f} /V, D {rise[band].min() * 1e9:.3f} to {rise[band].max() * 1e9:.3f} ns")
     print(f"lock point: band {lock_band}, vd {lock['vd']:.4f} V, D {lock['delay'] * 1e9:.4f} ns, "
           f"spacings {' '.join(f'{s * 1e12:.1f}' for s in lock['spacings'])} ps")
-    print(f"fmin_mhz = {min(r[0] for r in ranges.values()) / 1e6:.2f}")
-    print(f"fmax_mhz = {max(r[1] for r in ranges.values()) / 1e6:.2f}")
-    print(f"overlap_min_pct = {min(overlaps):.2f}")
-    print(f"band_ratio_max = {max(ratios):.4f}")
+    print_ranges(figures)
     print(f"k_min = {min(g.min() for g in gains.values()):.3f}")
     print(f"k_max = {max(g.max() for g in gains.values()):.3f}")
     for band in BANDS:

@@ -67,6 +67,23 @@ def band_ratio(vd, delay, vwin):
     return span.max() / span.min()
 
 
+def range_figures(vd, delays, vlock, vwin):
+    """The four bands' range figures from each band's rising line delay against vd. delays is {band: D(vd)}.
+
+    Returns ranges {band: (fmin, fmax)} over +-vlock, the overlap of each band with the next in percent, each band's
+    ratio over +-vwin, and the worst of them as fmin, fmax, overlap_min and ratio_max.
+    """
+    bands = list(range(len(delays)))
+    if set(delays) != set(bands) or len(bands) < 2:
+        raise ValueError(f"need bands 0, 1, ... with none missing, got {list(delays)}")
+    ranges = {band: band_range(vd, delays[band], vlock) for band in bands}
+    overlaps = [overlap_pct(ranges[band], ranges[band + 1]) for band in bands[:-1]]
+    ratios = [band_ratio(vd, delays[band], vwin) for band in bands]
+    return dict(ranges=ranges, overlaps=overlaps, ratios=ratios,
+                fmin=min(low for low, _ in ranges.values()), fmax=max(high for _, high in ranges.values()),
+                overlap_min=min(overlaps), ratio_max=max(ratios))
+
+
 def delay_gain(vd, delay, vwin):
     """Relative delay gain -(1/D) dD/dvd in 1/V at each sample inside the window, by centred differences.
 

@@ -72,6 +72,43 @@ def test_garbled_inputs_fail():
         line.overlap_pct((300e6, 200e6), (200e6, 250e6))
 
 
+def band_edge_delays():
+    """Straight lines through known delays at +-0.2 V, sampled at the band-edge mode's four points."""
+    vd = np.array([-0.25, -0.2, 0.2, 0.25])
+    ends = {0: (3.0e-9, 2.0e-9), 1: (4.0e-9, 2.5e-9), 2: (5.0e-9, 3.5e-9), 3: (6.0e-9, 4.0e-9)}
+    return vd, {band: (slow + fast) / 2 + (fast - slow) / 0.4 * vd for band, (slow, fast) in ends.items()}
+
+
+def test_range_figures_known():
+    vd, delays = band_edge_delays()
+    found = line.range_figures(vd, delays, 0.2, 0.25)
+    assert found["ranges"][0] == pytest.approx((1 / 3.0e-9, 1 / 2.0e-9))
+    assert found["ranges"][3] == pytest.approx((1 / 6.0e-9, 1 / 4.0e-9))
+    assert found["fmin"] == pytest.approx(1 / 6.0e-9)
+    assert found["fmax"] == pytest.approx(1 / 2.0e-9)
+    assert found["overlaps"] == pytest.approx([400 / 9, 125 / 3, 60.0])
+    assert found["overlap_min"] == pytest.approx(125 / 3)
+    assert found["ratios"][1] == pytest.approx(4.1875 / 2.3125)
+    assert found["ratio_max"] == pytest.approx(4.1875 / 2.3125)
+
+    # the same figures from bands handed over in any order
+    assert line.range_figures(vd, dict(reversed(list(delays.items()))), 0.2, 0.25)["overlaps"] == found["overlaps"]
+
+
+def test_range_figures_garbled():
+    vd, delays = band_edge_delays()
+    with pytest.raises(ValueError):
+        line.range_figures(vd, {band: delays[band] for band in (0, 1, 3)}, 0.2, 0.25)
+    with pytest.raises(ValueError):
+        line.range_figures(vd, {0: delays[0]}, 0.2, 0.25)
+    with pytest.raises(ValueError):
+        line.range_figures(vd, {**delays, "2": delays[2]}, 0.2, 0.25)
+    with pytest.raises(ValueError):
+        line.range_figures(vd, {**delays, 2: np.array([5e-9, np.nan, 3.5e-9, 3.3e-9])}, 0.2, 0.25)
+    with pytest.raises(ValueError):
+        line.range_figures(vd, delays, 0.2, 0.3)
+
+
 def test_duty():
     assert line.duty_pct(4e-9, 3.8e-9, 4e-9) == pytest.approx(45.0)
     assert line.duty_pct(3.8e-9, 4e-9, 4e-9) == pytest.approx(55.0)

@@ -73,13 +73,14 @@ def sweep(header, netlist, folder, values, vds=None):
     width = 20e-9
     source = f"pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {width:g} {4 * width:g})"
     vds = np.linspace(-values["vwin"], values["vwin"], STEPS) if vds is None else np.asarray(vds, float)
+    # The 30 ps step cap leaves the fastest band's delay 4 ps slower than a 20 ps cap at tt, and 50 ps made it 14 ps.
     steps, names = [], {}
     for band in BANDS:
         for index, vd in enumerate(vds):
             name = f"sweep_b{band}_v{index}.txt"
             names[band, index] = Path(folder) / name
             steps += [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}", f"alterparam vd={vd:.6f}", "reset",
-                      f"tran 2p {2 * width + 1e-9:g} 0 20p", f"wrdata {name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in TAPS)}",
+                      f"tran 2p {2 * width + 1e-9:g} 0 30p", f"wrdata {name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in TAPS)}",
                       "destroy all"]
     for path in names.values():
         path.unlink(missing_ok=True)

@@ -1,5 +1,6 @@
 """Buffer bench: interpolators k and k+4 with output buffers k and k+4, fed with the taps of the locked line."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -7,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import return_case  # noqa: E402
 from kedrin import line, oppoint, pulses, spice, taps, waveform  # noqa: E402
 
 FREQUENCIES = (250e6, 300e6)
@@ -24,6 +27,8 @@ LOCK_TRIES = 5
 LOCK_TOLERANCE = 2e-12
 TABLE_TOLERANCE = 2e-3
 LINE_DECK = Path(__file__).resolve().parent / "line.spice"
+# the return case runs at tt and at ff_cold, where the line is fastest at the preset level
+RETURN_CORNERS = ("tt", "ff_cold")
 
 
 class Schedule:
@@ -282,7 +287,8 @@ def deck(header, netlist, period, schedule, sources, end):
               "Cadc1 out1 0 {cadc}", "Cadc5 out5 0 {cadc}", ""]
     # At ss_hot the operating point otherwise settled with the close timer near 7 kV and q at -0.9 V,
     # a solution of no physical meaning from which the latch never recovered.
-    lines += [".nodeset v(xo1.q)=0 v(xo1.qb)={vdd} v(xo1.held)=0 v(xo5.q)=0 v(xo5.qb)={vdd} v(xo5.held)=0", ""]
+    lines += [".nodeset v(xo1.q)=0 v(xo1.qb)={vdd} v(xo1.held)=0 v(xo5.q)=0 v(xo5.qb)={vdd} v(xo5.held)=0",
+              ".nodeset v(xo1.lowheld)={vdd} v(xo5.lowheld)={vdd}", ""]
     step = period / 128
     # A code bit caught at the latch edge stopped plain trap with a time step too small at ss_hot;
     # xmu under 0.5 damps trap's ringing on the latches' regenerative nodes.
@@ -390,6 +396,14 @@ def main():
         time, wave = waveform.load(run / "wave.txt")
         results[frequency] = measure(time, wave, period, vdd, windows)
 
+    # reference stopped with a real line draining, and back low-first and high-first
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    returns = {}
+    if corner.split("_sample")[0] in RETURN_CORNERS:
+        lock = locks[values["fref"]]
+        for high_first in (False, True):
+            returns[high_first] = return_case.run(header, netlist, folder, values, vdd, lock["band"], lock["vd"], high_first)
+
     delay_errors, spacing_errors = [], []
     for frequency, lock in locks.items():
         edges = lock["edges"]
@@ -401,7 +415,13 @@ def main():
     print(f"tap_delay_error_ps = {max(delay_errors) * 1e12:.2f}")
     print(f"tap_spacing_error_ps = {max(spacing_errors) * 1e12:.2f}")
     typical = results[250e6]
-    print(f"min_pulse_pct = {min(result['min_pulse'] for result in results.values()):.3f}")
+    for high_first, (case, details) in returns.items():
+        shortest = "none" if details["shortest"] is None else f"{details['shortest']:.3f} %"
+        print(f"return case, {'high' if high_first else 'low'}-first: shortest pulse {shortest}, "
+              f"{details['closed']} through a closed gate, {details['runts']} runts, "
+              f"line_en {details['line_en']:.3f} V before the return")
+    shortest = min([result["min_pulse"] for result in results.values()] + [case for case, _ in returns.values()])
+    print(f"min_pulse_pct = {shortest:.3f}")
     print(f"step_ps_min = {typical['step'].min() * 1e12:.2f}")
     print(f"step_ps_max = {typical['step'].max() * 1e12:.2f}")
     print(f"step_lsb_min = {min(result['step'].min() * 256 * frequency for frequency, result in results.items()):.3f}")

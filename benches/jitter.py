@@ -24,7 +24,7 @@ BANDS = range(4)
 # the blocks on the ph8 path, flattened into the decks under these prefixes
 REFBUF = "xrefbuf ref_in line_en ref_pfd ref_line ref_samp ref_div vdd vss refbuf"
 LINE = "xline ref_line vcnt vcntb band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vss delay_line"
-PFD = "xpfd ref_pfd ph0 ph8 tie_hi up dn line_en vdd vss pfd"
+PFD = "xpfd ref_pfd ph0 ph8 tie_hi tie_lo up dn line_en vdd vss pfd"
 BUFFER = "xpfd_buf_ph8 ph8 vss vss vdd vdd pfd_ph8_clk sky130_fd_sc_hd__buf_1"
 KIT_BUFFER = "sky130_fd_sc_hd__buf_1"
 REFBUF_NODES = ["refbuf_sq", "refbuf_ref", "refbuf_nand_line", "ref_line"]

@@ -5,7 +5,7 @@
 
 * reference and detector
 Xrefbuf ref_in line_en ref_pfd ref_line ref_samp ref_div vdd vss refbuf
-Xpfd ref_pfd ph0 ph8 pfd_en up dn line_en vdd vss pfd
+Xpfd ref_pfd ph0 ph8 pfd_en preset up dn line_en vdd vss pfd
 
 * pumps and filter
 Xpump up dn preset vcnt vcntb vd_fast vd_slow vdd vss pump

@@ -62,6 +62,21 @@ Xhi0 heldn held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 Xcl1 closem gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ overrides the slave's feedback
 Xcl2 slave heldn closem vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with Xcl1, same width
 
+* The clocks can also stop with q low (a line that drains after the reference stops ends with its latch cleared).
+* A second timer, q held low for about 4 ns, then pulls the master shut while the gate is low; the slave follows the
+* master while q is low, and the first pulse after the clocks return is already blocked.
+Xrl qb lowheld vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 $ as Xrs, the same timeout
+Xcll lowheld vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as Xch
+Xld lowheld q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Xhd, empties the timer while q is high
+Xli lowheldn lowheld vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Xhi, mid-supply threshold
+Xli0 lowheldn lowheld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Xhi0
+Xlo lowfired lowheldn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: drives one gate
+Xlo0 lowfired lowheldn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as Xlo
+Xgi gateb gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one more load on the gate line
+Xgi0 gateb gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as Xgi
+Xcm1 master lowfired shutm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice Xm6, overrides the master's feedback
+Xcm2 shutm gateb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series with Xcm1, same width
+
 * output gating and tapered driver for 100 fF
 Xn1 outn q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a fifth of the driver
 Xn2 outn open vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ parallel pMOS of the NAND, as Xn1

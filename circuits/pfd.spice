@@ -1,5 +1,5 @@
 * Phase-frequency detector with its start gate
-.subckt pfd ref_pfd ref_det ph8 pfd_en up dn line_en vdd vss
+.subckt pfd ref_pfd ref_det ph8 pfd_en preset up dn line_en vdd vss
 
 * matched clock buffers
 * The detector compares the line's replica tap (ref_det, ph0 in the core) with ph8, each through the same buffer
@@ -36,7 +36,12 @@ Cw_dn dn vss 3f $ wire estimate, 30 um to the pump
 * line_en is retimed on the reference's falling edge, so the line gate opens and closes half a period clear of any
 * rising edge. enable follows line_en on the first edge out of the replica stage, which therefore is never compared
 * (its own copy reaches ph8 a line delay later), and it clears at once when line_en falls.
-Xff_line ref_pfd pfd_en vdd vss vss vdd vdd line_en sky130_fd_sc_hd__dfrtn_1
+* With the reference stopped its falling edge never comes to retime pfd_en's fall, so preset, which rises one
+* housekeeping cycle after pfd_en falls, clears line_en at once. With the reference running line_en is already low
+* by then and the clear changes nothing, so no edge into the line is ever cut.
+Xff_line ref_pfd pfd_en preset_b vss vss vdd vdd line_en sky130_fd_sc_hd__dfrtn_1
+Xnp preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the timing path
+Xpp preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
 Xff_enable ref_clk line_en line_en vss vss vdd vdd enable sky130_fd_sc_hd__dfrtp_1
 Cw_line_en line_en vss 4f $ wire estimate, 40 um to the reference buffer
 Xni enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the timing path

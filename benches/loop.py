@@ -21,6 +21,7 @@ KIT_CELLS = ["conb_1", "dfxtp_1", "buf_1", "inv_1", "inv_2", "clkbuf_2"]
 # rewrite kit_cells.spice with the line bench's cells
 LOOP_KIT_CELLS = "loop_kit_cells.spice"
 RTL = [ROOT / "rtl" / "kedrin_ctrl_cosim.sv", ROOT / "rtl" / "kedrin_ctrl.sv"]
+IMAGE = "kedrin_ctrl.vvp"
 
 # timeline
 RESET = 0.5e-9
@@ -35,9 +36,11 @@ WINDOW = 20
 CODE = 16
 
 # With the largest step at exactly T/100 the time grid of a quiet stretch landed on a reference breakpoint T/2 later,
-# short of it by 5e-23 s, and ngspice stopped on a time step too small at ss_hot. This step divides none of the
-# sources' breakpoint intervals (T/2, the edges, the hk_clk offsets).
+# short of it by 5e-23 s, and ngspice stopped on a time step too small at ss_hot. Both steps divide none of the
+# sources' breakpoint intervals (T/2, the edges, the hk_clk offsets). The co-simulated run reads only lock, the lock
+# flag's fall and power, so it takes about 50 steps a cycle; the step run keeps about 100 for its edge times.
 MAX_STEP = 39.1e-12
+COSIM_MAX_STEP = 79.3e-12
 
 # The step run: the core alone, started where the line alone has D = T, the detector released at STEP_RELEASE,
 # SETTLE cycles to settle, HELD cycles held, then the T/16 step and AFTER_STEP cycles. HELD spans one whole period of
@@ -168,7 +171,7 @@ def deck(header, cells, band, values, image):
               "set xtrtol=7",
               "* The circuit is quiet once the reference has stopped, so the run ends as soon as the lock flag falls.",
               f"stop when time > {times['stop']:.4e} when v(lock_flag) < {vdd / 2:.4f}",
-              f"save {probes}", f"tran {period / 100:.4e} {times['end']:.4e} 0 {MAX_STEP:.4e}", "rusage all",
+              f"save {probes}", f"tran {period / 50:.4e} {times['end']:.4e} 0 {COSIM_MAX_STEP:.4e}", "rusage all",
               "set wr_singlescale", "set wr_vecnames", f"wrdata loop.txt {probes}",
               f"eprvcd {' '.join('d_' + name for name in TRACED)} > loop.vcd", ".endc"]
     return "\n".join(lines), instance
@@ -199,17 +202,21 @@ def step_deck(header, cells, band, values, vd):
 
 
 def build_controller(folder):
-    """Compile the controller's RTL into an Icarus image for d_cosim, from source in every run."""
+    """Compile the controller's RTL into an Icarus image for d_cosim, from source in every run. Returns the image's
+    name, which the deck gives relative to the run folder.
+
+    ngspice lowercases sim_args in the d_cosim model line, so an absolute path with a capital letter in it never
+    loads. ngspice runs in the run folder, and the image's own name is lowercase."""
     missing = [str(path) for path in RTL if not path.exists()]
     if missing:
         raise BenchError(f"the controller's RTL is missing: {', '.join(missing)}")
-    image = Path(folder).resolve() / "kedrin_ctrl.vvp"
+    image = Path(folder).resolve() / IMAGE
     image.unlink(missing_ok=True)
     done = subprocess.run(["iverilog", "-g2012", "-s", "kedrin_ctrl_cosim", "-o", str(image), *map(str, RTL)],
                           capture_output=True, text=True)
     if done.returncode != 0 or not image.exists():
         raise BenchError(f"iverilog failed on the controller:\n{done.stdout}{done.stderr}")
-    return image
+    return IMAGE
 
 
 def devices(cells, instance):
@@ -298,22 +305,22 @@ def measure(path, trace, values, band):
     figures = controller_figures(changes, band, times, reference_edges, divider_edges)
     check_codes(changes, RESET)
 
-    # lock over the last WINDOW cycles before the reference stops
+    # lock over the WINDOW comparisons after the flag rose
     # This run keeps ngspice's default charge tolerance, at which the core's charge per comparison bends near lock,
     # so its error is read only to see that the loop has settled; the error, ripple and decay come from the step run.
-    before = feedback_times < times["stop"]
-    if np.count_nonzero(before) < WINDOW:
-        raise BenchError(f"fewer than {WINDOW} comparisons before the reference stopped")
-    start, stop = feedback_times[before][-WINDOW], feedback_times[before][-1]
+    # The reference stops at a fixed time, so a flag that rises too late for a whole window fails the bench.
     vd = np.interp(feedback_times, time, vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"])
-    inside = bool(np.all(np.abs(vd[before][-WINDOW:]) < half))
-    flag = events.held(changes, "d_lock", "1", start - period, stop)
-    still = lock.settled(feedback_errors[before], WINDOW, 1e-12)
-    supply = waveform.average(time, -vectors["i(vsupply)"], start, stop)
-    return figures | {"locked": float(still and inside and flag), "settled": float(still), "vd_inside": float(inside),
-                      "lock_held": float(flag), "power_mw": supply * values["vdd"] * 1e3,
-                      "cosim_phase_error_ps": abs(float(np.mean(feedback_errors[before][-WINDOW:]))) * 1e12,
-                      "cosim_vd_locked_mv": float(np.mean(vd[before][-WINDOW:])) * 1e3}
+    rises = events.edges(changes, "d_lock", "1")
+    try:
+        judged, window = lock.judge(feedback_times, feedback_errors, vd, half, rises,
+                                    lambda start, stop: events.held(changes, "d_lock", "1", start, stop),
+                                    times["stop"], WINDOW)
+    except ValueError as error:
+        raise BenchError(f"lock cannot be judged: {error}") from None
+    supply = waveform.average(time, -vectors["i(vsupply)"], feedback_times[window[0]], feedback_times[window[-1]])
+    return figures | judged | {"power_mw": supply * values["vdd"] * 1e3,
+                               "cosim_phase_error_ps": abs(float(np.mean(feedback_errors[window]))) * 1e12,
+                               "cosim_vd_locked_mv": float(np.mean(vd[window])) * 1e3}
 
 
 def step_figures(path, values):
@@ -322,14 +329,21 @@ def step_figures(path, values):
     times = step_timeline(period)
     time, vectors = waveform.load(path)
     level, half = values["vdd"] / 2, values["vwin"] * values["vdd"] / 1.8
-    figures = {}
-    for suffix, (edges, errors) in port_errors(time, vectors, level).items():
+    figures, found = {}, port_errors(time, vectors, level)
+    for suffix, (edges, errors) in found.items():
         held = errors[edges < times["step"]][-HELD:]
         if held.size < HELD:
             raise BenchError(f"the step run has {held.size} comparisons before the step, fewer than {HELD}")
         figures[f"phase_error{suffix}_ps"] = abs(float(np.mean(held))) * 1e12
         if not suffix:
             feedback_times, feedback_errors, locked_errors = edges, errors, held
+    # the detector's own buffers on the line's real edges, over the held comparisons
+    try:
+        skew = lock.buffer_skew(found[""], found["_clk"], times["step"], HELD, period)
+    except ValueError as error:
+        raise BenchError(f"detector buffer skew: {error}") from None
+    figures |= {"detector_buffer_skew_ps": skew * 1e12, "detector_buffer_skew_abs_ps": abs(skew) * 1e12}
+
     before = feedback_times < times["step"]
     vd = np.interp(feedback_times, time, vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"])
     figures |= {"step_run_settled": float(lock.settled(feedback_errors[before], HELD, 1e-12)),

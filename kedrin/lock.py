@@ -136,3 +136,55 @@ def increment_ratio(times, values, step_time, cycles=20):
     ratio, keep = pair_fit(increments, floor, f"increments above three times their ripple before the step ({floor:.3g})",
                            "increment")
     return ratio, float(increments[0]), keep
+
+
+def flag_window(times, rises, stop, count):
+    """Indices of the first `count` comparisons after the lock flag's last rise before `stop`.
+
+    A flag that never rose, or rose too late for `count` comparisons before `stop`, raises: lock cannot be judged
+    then, and the caller must fail."""
+    times = np.asarray(times, float)
+    rises = [when for when in rises if when < stop]
+    if not rises:
+        raise ValueError(f"the lock flag never rose before {stop * 1e9:.1f} ns")
+    inside = np.flatnonzero((times > rises[-1]) & (times < stop))
+    if inside.size < count:
+        raise ValueError(f"the lock flag rose at {rises[-1] * 1e9:.1f} ns, {inside.size} comparisons before "
+                         f"{stop * 1e9:.1f} ns, and lock needs {count}")
+    return inside[:count]
+
+
+def judge(times, errors, vd, half, rises, held, stop, count, tolerance=1e-12):
+    """Lock over the first `count` comparisons after the flag rose: the error settled, vd inside +-half, and the flag
+    high throughout (held(start, stop) gives that from the event trace). Returns (figures, window indices)."""
+    times, errors, vd = (np.asarray(value, float) for value in (times, errors, vd))
+    if not times.size == errors.size == vd.size:
+        raise ValueError("times, errors and vd must be equal arrays")
+    window = flag_window(times, rises, stop, count)
+    still = settled(errors[window], count, tolerance)
+    inside = bool(np.all(np.abs(vd[window]) < half))
+    flag = bool(held(times[window[0]], times[window[-1]]))
+    return {"locked": float(still and inside and flag), "settled": float(still), "vd_inside": float(inside),
+            "lock_held": float(flag), "window_start_ns": float(times[window[0]]) * 1e9}, window
+
+
+def buffer_skew(port, buffered, before, count, period):
+    """Signed skew of the detector's two buffers over the last `count` comparisons before `before`: the error after
+    the buffers minus the error at the ports, comparison by comparison. port and buffered are (edges, errors) of the
+    feedback edges; each buffered edge must follow its port edge by less than half a period."""
+    (port_edges, port_errors), (buffered_edges, buffered_errors) = [(np.asarray(edges, float), np.asarray(errors, float))
+                                                                    for edges, errors in (port, buffered)]
+    kept = port_edges < before
+    port_edges, port_errors = port_edges[kept][-count:], port_errors[kept][-count:]
+    if port_edges.size < count:
+        raise ValueError(f"{port_edges.size} comparisons at the ports before the step, fewer than {count}")
+    index = np.searchsorted(buffered_edges, port_edges)
+    if np.any(index >= buffered_edges.size):
+        raise ValueError("a comparison at the ports has no buffered edge after it")
+    lag = buffered_edges[index] - port_edges
+    if np.any(lag >= period / 2):
+        raise ValueError("a buffered edge lags its port edge by half a period or more")
+    differences = buffered_errors[index] - port_errors
+    if not np.all(np.isfinite(differences)):
+        raise ValueError("phase errors hold nan or inf")
+    return float(np.mean(differences))

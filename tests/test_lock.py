@@ -176,3 +176,95 @@ def test_increment_ratio_needs_a_decay():
     growing[40:] = -0.105 + 1e-3 * 1.1 ** np.arange(40)
     with pytest.raises(ValueError):
         lock.increment_ratio(times, growing, step)
+
+
+# lock judged after the flag
+def judge(rise, count=200, errors=None, vd=None, held=True):
+    times = edges(count, offset=1e-9)
+    errors = np.full(count, 5e-12) if errors is None else errors
+    vd = np.zeros(count) if vd is None else vd
+    return lock.judge(times, errors, vd, 0.1, [] if rise is None else [rise], lambda start, stop: held, 650e-9, 20)
+
+
+def test_late_flag_is_judged_after_it_rises():
+    figures, window = judge(572e-9)
+    assert figures["locked"] == 1
+    assert figures["window_start_ns"] == pytest.approx(573.0)
+    assert window.size == 20
+
+
+def test_flag_too_late_for_the_window_fails():
+    with pytest.raises(ValueError, match="lock needs 20"):
+        judge(580e-9)
+
+
+def test_flag_that_never_rose_fails():
+    with pytest.raises(ValueError, match="never rose"):
+        judge(None)
+
+
+def test_flag_after_the_stop_fails():
+    with pytest.raises(ValueError, match="never rose"):
+        judge(700e-9)
+
+
+def test_window_ignores_settling_before_the_flag():
+    errors = np.where(edges(200, 1e-9) < 540e-9, np.linspace(200e-12, 0, 200), 5e-12)
+    assert judge(541e-9, errors=errors)[0]["locked"] == 1
+
+
+def test_drift_inside_the_window_is_not_locked():
+    errors = np.linspace(400e-12, 0, 200)
+    figures, _ = judge(541e-9, errors=errors)
+    assert figures["settled"] == 0 and figures["locked"] == 0
+
+
+def test_vd_outside_the_window_is_not_locked():
+    vd = np.full(200, 0.2)
+    assert judge(541e-9, vd=vd)[0]["locked"] == 0
+
+
+def test_flag_dropping_inside_the_window_is_not_locked():
+    assert judge(541e-9, held=False)[0]["locked"] == 0
+
+
+# detector buffer skew
+def skewed(port_error, buffered_error, lag=120e-12, count=60):
+    times = edges(count, offset=1e-9)
+    return (times, np.full(count, port_error)), (times + lag, np.full(count, buffered_error))
+
+
+def test_buffer_skew_is_signed():
+    port, buffered = skewed(8.82e-12, 8.68e-12)
+    assert lock.buffer_skew(port, buffered, 150e-9, 16, PERIOD) == pytest.approx(-0.14e-12)
+    port, buffered = skewed(-8.82e-12, -8.68e-12)
+    assert lock.buffer_skew(port, buffered, 150e-9, 16, PERIOD) == pytest.approx(0.14e-12)
+
+
+def test_buffer_skew_uses_the_held_comparisons():
+    port, buffered = skewed(0.0, 0.0)
+    buffered[1][edges(60, 1e-9) + 120e-12 > 150e-9] = 3e-12
+    assert lock.buffer_skew(port, buffered, 150e-9, 16, PERIOD) == pytest.approx(0.0)
+    buffered[1][30:] = 3e-12
+    assert lock.buffer_skew(port, buffered, 150e-9, 16, PERIOD) > 0
+
+
+def test_buffer_skew_needs_enough_comparisons():
+    port, buffered = skewed(0.0, 1e-12)
+    with pytest.raises(ValueError, match="fewer than 16"):
+        lock.buffer_skew(port, buffered, 40e-9, 16, PERIOD)
+
+
+def test_buffer_skew_refuses_unpaired_edges():
+    port, buffered = skewed(0.0, 1e-12, lag=2.5e-9)
+    with pytest.raises(ValueError, match="half a period"):
+        lock.buffer_skew(port, buffered, 150e-9, 16, PERIOD)
+    port, buffered = skewed(0.0, 1e-12)
+    with pytest.raises(ValueError, match="no buffered edge"):
+        lock.buffer_skew(port, (buffered[0][:20], buffered[1][:20]), 150e-9, 16, PERIOD)
+
+
+def test_buffer_skew_refuses_nan():
+    port, buffered = skewed(0.0, np.nan)
+    with pytest.raises(ValueError, match="nan"):
+        lock.buffer_skew(port, buffered, 150e-9, 16, PERIOD)

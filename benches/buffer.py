@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -401,8 +402,10 @@ def main():
     returns = {}
     if corner.split("_sample")[0] in RETURN_CORNERS:
         lock = locks[values["fref"]]
-        for high_first in (False, True):
-            returns[high_first] = return_case.run(header, netlist, folder, values, vdd, lock["band"], lock["vd"], high_first)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            cases = {high_first: pool.submit(return_case.run, header, netlist, folder, values, vdd, lock["band"], lock["vd"],
+                                             high_first) for high_first in (False, True)}
+            returns = {high_first: case.result() for high_first, case in cases.items()}
 
     delay_errors, spacing_errors = [], []
     for frequency, lock in locks.items():

@@ -43,11 +43,10 @@ LOOKAHEAD = 2
 WARMUP = 3
 REFERENCE_EVERY = 8
 MAX_STEP = 20e-12
-# At 20 ps the reference buffer's 80 ps edges moved by up to 2 ps with the time grid that nearby kicks set, so the kick
-# runs take 10 ps.
-KICK_STEP = 10e-12
-# Unkicked edges move by up to about 0.35 ps with what the edge before them carried (the longest kick runs' worst),
-# against shifts of 1 to 8 ps a kick.
+# At 20 ps the reference buffer's 80 ps edges moved by up to 2 ps with the time grid that nearby kicks set. At 10 ps
+# the unkicked edges still wandered by 0.34 to 0.54 ps from one deck to the next, and at 5 ps by 0.10 ps.
+KICK_STEP = 5e-12
+# against shifts of 1 to 8 ps a kick
 SPREAD = 0.5e-12
 
 # noise

@@ -10,7 +10,6 @@ from kedrin import pulses, spice, waveform
 from kedrin.oppoint import ROOT
 
 RTL = ROOT / "rtl" / "kedrin_ctrl.sv"
-BLOCKS = ["refbuf", "pfd", "pump", "bigcap", "sampler", "div16"]
 CELLS = ["conb_1", "buf_1", "clkbuf_2", "dfrtn_1", "dfrtp_1", "dfxbp_1", "dfxtp_1", "inv_1", "inv_2"]
 KIT_CELLS = "return_kit_cells.spice"
 CODE = 16
@@ -27,9 +26,10 @@ AFTER_ENTRY = 8
 OUTPUT_DELAY = 300e-12
 CONTROLS = ["band0", "band1", "preset", "pfd_en", *[f"gate{k}" for k in range(1, 9)]]
 
-# The reference is quiet from the stop to the return and the line from the drain to TRIAL, so the largest step is
-# set by the running stretches only.
-MAX_STEP = 39.1e-12
+# Most of the run is quiet: the reference from the stop to the return and the line from its drain to TRIAL. A largest
+# step of T/16 gave the unrepaired circuit's runts within 0.34 % of T of a run at 39.1 ps (tt, low-first) for less
+# than half its time points, and the repaired circuit no pulse in either.
+STEPS_PER_CYCLE = 16
 
 
 def reference_edges(period, stop, back, end, high_first):
@@ -152,7 +152,6 @@ def deck(header, netlist, values, vdd, band, vd, reference, trace, origin, end):
         if 0 < when - origin < end:
             points += [(when - origin, points[-1][1]), (when - origin + edge, level)]
     lines = [f"* buffer bench, return case, band {band}", spice.head(header, netlist), f'.include "{KIT_CELLS}"']
-    lines += [f'.include "{ROOT / "circuits" / (block + ".spice")}"' for block in BLOCKS]
     lines += [f'.include "{ROOT / "circuits" / "dll_core.spice"}"', "", "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
               "* reference, stopped and brought back", "vref ref_source 0 pwl(" + "\n+ ".join(f"{when:.6e} {level * vdd:g}" for when, level in points) + ")",
               "rsource ref_source ref_in {rsource}", "", "* controller outputs from the RTL's trace, through a kit buffer each"]
@@ -166,8 +165,9 @@ def deck(header, netlist, values, vdd, band, vd, reference, trace, origin, end):
     lines += [f".ic v(xdut.vcnt)={vcm + vd / 2:.6f} v(xdut.vcntb)={vcm - vd / 2:.6f}"]
     probes = " ".join(["v(ref_in)", "v(xdut.ph0)", "v(xdut.ph8)", "v(xdut.line_en)", "v(preset)", "v(pfd_en)",
                        *[f"v(gate{k})" for k in range(1, 9)], *[f"v(clk_adc{k})" for k in range(1, 9)]])
+    step = 1 / values["fref"] / STEPS_PER_CYCLE
     lines += [".option method=trap klu", ".control", "set num_threads=1", f"save {probes}",
-              f"tran {MAX_STEP:.4e} {end:.6e} 0 {MAX_STEP:.4e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4e} {end:.6e} 0 {step:.4e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
               f"wrdata return.txt {probes}", ".endc"]
     return "\n".join(lines) + "\n"
 

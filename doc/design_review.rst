@@ -107,7 +107,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The detector buffer skew is measured with equal edges, but ph8's starved edge is slower than ref_pfd's.
      - moderate
      - Since the replica stage (L5), the detector compares ph0 with ph8, two starved taps with the same loads, in place of the reference buffer's sharp edge against ph8.
-     - Loop bench's step run on the extracted line: 8.82, 11.34 and 7.97 ps at the ports against 8.68, 10.93 and 7.91 ps after the buffers at tt, ss_hot and ff_cold, where the first loop had 28, 45 and 12 ps between them. The signed skew with the line's own edges at every corner in the detector bench is still to come.
+     - Loop bench's step run on the extracted line: the row detector_buffer_skew now takes the buffers' skew on the line's own ph0 and ph8 edges, the error after the buffers less the error at the ports, comparison by comparison over the held cycles, signed (detector_buffer_skew_ps) and as its absolute value against 5 ps. @L3@ Unit tests of kedrin.lock.buffer_skew (known skews of both signs, only the held comparisons read, unpaired edges, too few comparisons).
    * - L4
      - The interpolator's nominal code sits on its largest carry.
      - moderate
@@ -151,8 +151,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - L12
      - When the reference stops, line_en keeps its last value, outputs 1 to 4 end with their latch cleared and their gates open, and on the reference's return they pass pulses of 0.385 to 0.391 T and a full pulse through a closed gate.
      - serious
-     - None yet.
-     - None yet (signoff/pending, L12_reference_return).
+     - preset clears line_en through the start gate's flip-flop reset, one housekeeping cycle after pfd_en falls, when with the reference running line_en has already been retimed low, so no edge into the line is cut. Each output buffer has a second timer that shuts the master when q has been low for about 4.5 ns with the gate low.
+     - Buffer bench's return case (whole core, controller's outputs from an Icarus run of the RTL, reference stopped and back low-first and high-first, at tt and ff_cold, every pulse of the eight outputs after the return, min_pulse_pct takes the worst). Before the repair at tt, low-first: line_en 1.80 V before the return, runts of 0.390, 0.386 and 0.385 T on outputs 1 to 3 and a 0.499 T pulse through output 4's closed gate. @L12@
    * - L13
      - The model takes its capacitance, detector transfer and line delays where the loop never runs, underrates the loop's gain by about 24 % at ss_hot and places its lock point 8 to 19 mV from the transistors'.
      - serious
@@ -166,8 +166,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - L15
      - The whole CI run costs 327 to 378 CPU minutes, three times what a two-core machine finishes inside CI's time.
      - serious
-     - None yet.
-     - CPU time of each bench printed in every run (signoff/pending, ci_cpu and loop_cpu).
+     - The co-simulated run at about 50 steps a cycle, the line bench's sweep at a 30 ps cap, the model and pump benches without a reset per run and with a coarser preset run, the return case at T/16, and the capacitor fault on the capacitor bench (doc/failures.rst, with the figures that moved and the attempts not kept).
+     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. @L15@
    * - L16
      - The ph8 duty rows take 37.5 and 62.5 % as the sampler's limits and leave out its clock buffer, setup and hold.
      - moderate
@@ -181,18 +181,18 @@ The plan was reviewed before any design work by readers who had only the require
    * - L18
      - The loop bench hands d_cosim the controller's image by absolute path, which ngspice lowercases, so a checkout under a folder with a capital letter cannot run the loop.
      - moderate
-     - None yet.
-     - None yet (signoff/pending, L18_cosim_path).
+     - The controller's image is built in the run folder and named by a relative path.
+     - tests/test_cosim_path.py builds the image and runs 30 ns of d_cosim from a folder whose name has capitals, and checks that preset moves.
    * - L19
      - The loop bench judges lock over the 20 cycles before a fixed stop at 650 ns, so a lock flag that rises after 570 ns fails the lock rows.
      - moderate
-     - None yet.
-     - None yet (signoff/pending, L19_lock_window).
+     - Lock is judged over the 20 comparisons after the flag's last rise before the stop, and a flag too late for them fails the bench instead of reading as unlocked.
+     - Unit tests of kedrin.lock.flag_window and kedrin.lock.judge: a flag rising at 572 ns is judged, one at 580 ns, one that never rises and one after the stop raise, and drift, vd outside W or a flag that drops inside the window each give 0.
    * - L20
      - make run fails in a fresh clone because it does not build the drawn line's GDS.
      - moderate
-     - None yet.
-     - None yet (signoff/pending, L20_make_run).
+     - The run target builds the line's GDS first.
+     - @L20@
 
 Notes
 -----

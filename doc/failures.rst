@@ -189,3 +189,29 @@ Controller
 **False loss of reference after reset.** The divider's synchroniser came out of reset at 0, so an edge that fell just before release was never seen, and the first visible edge could come after the four-cycle timeout. At 250 MHz most cases raised lor right after reset. Fix: the timeout counter starts at -4 (logic bench, check "lor only without edges").
 
 **A 55-bit co-simulation vector hung.** Icarus under ngspice passes each port through one 32-bit word, and a wider port fails with no message. Fix: the co-simulation wrapper has one input vector and three output vectors of at most 32 bits. With a descending vector the first d_cosim node is the top bit, so the wrapper's vectors ascend.
+
+Reference return
+----------------
+
+**Runts on the reference's return.** With the reference stopped low after lock and back at 1,000 ns, outputs 1, 2 and 3 passed pulses of 0.390, 0.386 and 0.385 T and output 4 a 0.499 T pulse through a gate that the controller had closed (buffer bench's return case, tt, low-first, extracted line, the circuits before the repair). line_en was still at 1.80 V just before the return, because it is retimed on the reference's falling edge and none came, and outputs 1 to 4 had drained with their latch cleared, where the output's close needs q held high. Fix: preset clears line_en through the flip-flop's asynchronous reset, and a second timer in each output buffer shuts the master when q has been low for about 4.5 ns with the gate low. The same case then gives line_en at 0 V before the return, and no pulse on any output up to eight cycles after edges enter the line again. The second timer adds about 12 uW to each output buffer at 250 MHz (outbuf_power_uw 181.0 in the CI run of commit 3dd664c, 192.7 after, buffer bench, tt).
+
+**A return case at the loop's time step.** The first return case ran at the loop bench's 39.1 ps largest step and took 915 CPU s a case for 25,920 time points at tt, most of them in the quiet stretch from the stop to TRIAL. Fix: T/16 (250 ps), which gave 10,267 points and 489 s, and the unrepaired circuit's runts within 0.34 % of T of the finer run.
+
+Run time
+--------
+
+The whole CI run of commit 3dd664c took 323 CPU minutes, against the 180 that a two-core machine allows within CI's time, and the loop bench 35 to 56 CPU minutes a corner against 30. The attempts, each measured by the bench's own cpu_s at one corner on this machine:
+
+**Co-simulated run at about 50 steps a cycle.** Its largest step went from 39.1 to 79.3 ps, which divides none of the sources' breakpoint intervals. Its time points fell from 24,312 to 19,102 at tt, but about half of them come from switching rather than the step, so the loop bench's cpu_s only went from 2,422 (CI) to 2,139 (one run at tt). Every row figure stayed within its printed rounding. cosim_phase_error_ps, which only shows that the loop has settled, moved from 7.5 to 10.1 ps, because its window now follows the lock flag (545.6 to 626 ns) and the step is larger. The step run's settle and held cycles were left as they are, because at ss_hot its held cycles still carry the end of its settling and fewer cycles after the step leave fewer pairs for model_agreement.
+
+**Line bench sweep capped at 30 ps.** Every sweep run sat on its 20 ps cap, so the cap was the whole cost. At 30 ps the line bench took 297 CPU s at tt instead of 405, and the band-edge mode 99 s at ss_cold instead of 143. The figures moved by a few ps of the fastest delay: fmax 439.39 to 438.69 MHz, fmin 130.8 to 130.77 MHz, overlap 30.65 to 30.63 %, band ratio 1.7265 to 1.726, untrimmed spacing 0.72 to 0.80 ps at tt, and at ss_cold fmax 287.97 to 287.84 MHz and the band ratio 2.8502 to 2.8496. A 50 ps cap (203 CPU s) moved fmax to 436.7 MHz, a 14 ps error on the fastest delay, and was not kept.
+
+**Model bench without a reset per run.** The line sweep and the pump's current table now alter plain sources instead of parameters, which needed a reset of the whole deck before every run. The model bench went from 444 to 381 CPU s at tt with every printed figure unchanged.
+
+**Pump bench's preset run at 50 ps.** The preset run reads 10 ns averages, and at 50 ps instead of 10 ps it took 4.8 CPU s instead of 18.3. pump_release_margin moved by at most 0.02 mV (49.58 to 49.57 mV at tt, 44.87 to 44.85 mV at the first mismatch sample) and preset_settle_ns by at most 0.03 ns.
+
+**Interp bench at 80 points a cycle.** With 80 points a cycle instead of 200, the first mismatch sample failed its alignment check (ph0 and ph8 1.33 ps apart against 1 ps) and the second took only 26 % less time, with step_ps_min going from 8.83 to 2.06 ps and spacing_error_ps from 5.30 to 10.31 ps. Not kept. The interp bench's cost is its 21 cycles at about 9 CPU s a cycle.
+
+**Capacitor fault on the capacitor bench.** The planted fault of a dropped digit in the capacitor's finger count was caught by the model bench's bandwidth, which reran the model bench at three corners (21 CPU minutes). A project row cap_design_value (the capacitor's differential capacitance at vd = 0 within 1.6 to 2.0 pF, 1.768 to 1.789 pF in the CI run of commit 3dd664c) now catches it on the capacitor bench, 0.349 to 0.371 pF with the fault (capacitor bench run by hand on a patched copy, three corners), in under a second a corner.
+
+**Unkicked edges wandering in the jitter bench.** Once the detector's start gate took its reset from preset, the jitter bench's unkicked edges wandered by 0.542 ps over a kick run at the 10 ps step, against the bench's own 0.5 ps bound, and the bench stopped (tt, extracted line). The same bench with the detector before the change gave 0.345 ps, and with the new detector at a 5 ps step 0.098 ps, so the wander was the time grid's and not the circuit's. Fix: the kick runs take 5 ps, for 982 CPU s instead of 731 at tt, and rj_ps went from 1.1776 to 1.1835.

@@ -140,6 +140,15 @@ resistor and a MIM capacitor on q, emptied at the end of each pulse) flags q hel
 4.5 ns, longer than any running pulse (T/2 plus 6 LSB is 2.6 ns at 200 MHz), and a low gate then
 forces the slave shut.
 
+The clocks can also stop with q low. When the reference stops, the line drains, and outputs 1 to 4
+are set and then cleared within the last edge's pass, so their latch ends cleared. The master only
+follows the gate while q is high, so without a second path such an output keeps an open gate that
+the controller has closed, and the first pulse after the reference returns goes through it. A
+second timer of the same size on qb therefore flags q held low for about 4.5 ns, and with the gate
+low it pulls the master shut. The slave follows the master while q is low, so the output is already
+closed when the clocks return. The second timer adds about 12 uW to each output buffer at 250 MHz
+(buffer bench, tt, extracted line's taps), because its capacitor is charged and emptied every cycle.
+
 .. list-table:: Output buffer ports
    :header-rows: 1
 
@@ -191,6 +200,24 @@ four parts:
 Every pulse of both outputs from the first gate opening to the stop is measured at vdd/2, any
 excursion that crosses 20 % of vdd without reaching 80 % counts as a 0 % pulse, and so does any
 pulse while the gate is shut.
+
+At tt and ff_cold the bench adds a return case, with the reference stopped and brought back on
+the whole core rather than replayed taps. The controller's RTL runs alone in Icarus with ideal
+inputs (the divider's edges from the same reference, the locked sampler pattern, both window
+comparators quiet and the band forced to the line's lock band), through reset, lock, a stop at
+650 ns and a return at 1,000 ns. Its band, preset, pfd_en and gate outputs, taken from that trace,
+drive dll_core through kit buffers. The analog run starts five cycles before the stop with vd at
+the line's lock point, so the line, the interpolators and the output buffers drain in their own
+way, and it ends ten cycles after pfd_en rises again, eight cycles after edges enter the line
+once more. The case runs once with the reference stopped low and coming back rising (low-first)
+and once stopped high in the middle of a high half and coming back falling (high-first). Every
+pulse of all eight outputs after the return is measured. Any runt, or any pulse through a gate
+that the controller holds shut, sets the case's figure to 0, and min_pulse_pct takes the worst of
+the gated runs and the return cases. ff_cold is the corner where the line is fastest in every band,
+so its preset delay is the shortest in the band that the controller tries first after a restart
+(band 1, 2.22 ns at W's fast edge against 3.04 ns at tt and 4.06 ns at ss_hot, line bench, CI
+run of commit 3dd664c). The largest time step is T/16. Against a run at 39.1 ps on the circuits
+before the repair (tt, low-first), it gave the same four runts within 0.34 % of T.
 
 .. list-table:: Buffer bench results (line's taps from the extracted line, interpolator before its last driver change)
    :header-rows: 1

@@ -29,7 +29,7 @@ A kick is a triangle of 0.5 fC, 10 ps wide at its base. Each node takes 20 kicks
 
 To keep the kick runs short, every third node of the path is kicked on the same edge. Each kick is read two nodes further down, upstream of the next kicked node, and the shift read there carries on to the path's end unchanged. A node's sensitivity is then its reading less the reading for the kicked node before it. Three kick runs, one for each group, take 28 edges each. A single kick on one node in each group, read both two nodes down and at pfd_ph8_clk, checks that the shift carries on.
 
-The kick runs take a 10 ps step. At 20 ps the reference buffer's 80 ps edges moved by up to 2 ps with the time grid that nearby kicks set, which swamped the kicks there (doc/failures.rst).
+The kick runs take a 5 ps step. At 20 ps the reference buffer's 80 ps edges moved by up to 2 ps with the time grid that nearby kicks set, which swamped the kicks there, and at 10 ps the unkicked edges still wandered by up to 0.54 ps with the deck (doc/failures.rst).
 
 Noise sources
 -------------
@@ -43,7 +43,7 @@ The pumps and the CMFB are simulated with the capacitor and the idle line on the
 Checks
 ------
 
-Two checks come with every bench run. The single kick at ph4's crossing moved ph4's own edge by 0.84 times the q / (C slew) that its voltage step and the unkicked edge's slope predict (at most 20 % apart, or the bench fails), and the single kicks carried on to pfd_ph8_clk within 0.98 to 1.01 of their reading two nodes down (at most 10 %). The unkicked edges moved by up to 0.34 ps with what the edge before them carried, against shifts of 1 to 8 ps a kick. These figures, and those below, are from the jitter bench at tt on the extracted line in the CI run of commit 3dd664c, which gave the same figures as the bench run alone (``signoff sim signoff/kedrin.toml jitter --corner tt``).
+Two checks come with every bench run. The single kick at ph4's crossing moved ph4's own edge by 0.84 times the q / (C slew) that its voltage step and the unkicked edge's slope predict (at most 20 % apart, or the bench fails), and the single kicks carried on to pfd_ph8_clk within 0.98 to 1.01 of their reading two nodes down (at most 10 %). The unkicked edges wandered by up to 0.34 ps at the 10 ps step of that run, against shifts of 1 to 8 ps a kick, and by 0.098 ps at the 5 ps step that the bench now takes (bench run alone at tt, 1.1835 ps rms in all). These figures, and those below, are from the jitter bench at tt on the extracted line in the CI run of commit 3dd664c, before the 5 ps step and the detector's preset input.
 
 ``make jitter-check`` (``benches/jitter_check.py``, outside CI) checks the sensitivity and the integral end to end at ph4. It kicks ph4 alone and reads each kick at pfd_ph8_clk, which needs no carrying-on, against the group kicks, and it runs a seeded transient of 200 cycles with a trrandom current into ph4, sized from ph4's thermal noise at its crossing (ten times the ``.noise`` figure, so that the jitter stands well above the run's numerical floor), against the prediction of the same integral. Its run (tt, extracted line, 2,336 CPU s) gave:
 

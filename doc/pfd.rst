@@ -91,6 +91,8 @@ The line must be empty at release. At 300 MHz with D = 1.3T, an edge launched a 
 
 When pfd_en falls, line_en falls just after the next falling edge of the reference, so the last pulse into the line is whole, and enable is cleared at once, so both flip-flops are held in reset.
 
+When the reference itself stops, no falling edge comes to retime pfd_en's fall, and line_en would keep its last value until the reference returned, so the first edge back would enter the line at once, at the preset delay. The controller raises preset one housekeeping cycle (20 ns) after pfd_en falls, and preset drives the line_en flip-flop's asynchronous reset through an inverter. With the reference running, line_en has already been retimed low by then and the reset changes nothing, so no pulse into the line is ever cut. With the reference stopped, the reset clears line_en, and nothing enters the line until pfd_en rises again and a falling edge retimes it. The buffer bench's return case shows both this and the output buffers' close with q low.
+
 .. list-table::
    :header-rows: 1
 
@@ -109,6 +111,9 @@ When pfd_en falls, line_en falls just after the next falling edge of the referen
    * - pfd_en
      - input
      - from the controller through a kit cell, high to run the loop
+   * - preset
+     - input
+     - from the controller through a kit cell, high clears line_en at once
    * - up
      - output
      - to the pumps, raises vd

@@ -107,7 +107,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The detector buffer skew is measured with equal edges, but ph8's starved edge is slower than ref_pfd's.
      - moderate
      - Since the replica stage (L5), the detector compares ph0 with ph8, two starved taps with the same loads, in place of the reference buffer's sharp edge against ph8.
-     - Loop bench's step run on the extracted line: the row detector_buffer_skew now takes the buffers' skew on the line's own ph0 and ph8 edges, the error after the buffers less the error at the ports, comparison by comparison over the held cycles, signed (detector_buffer_skew_ps) and as its absolute value against 5 ps. The CI run of this change had not ended when this was written. Unit tests of kedrin.lock.buffer_skew (known skews of both signs, only the held comparisons read, unpaired edges, too few comparisons).
+     - Loop bench's step run on the extracted line: the row detector_buffer_skew now takes the buffers' skew on the line's own ph0 and ph8 edges, the error after the buffers less the error at the ports, comparison by comparison over the held cycles, signed (detector_buffer_skew_ps) and as its absolute value against 5 ps. In the CI run of commit 53cbf4f (which lost seven interp samples to memory, doc/failures.rst): +0.074, +0.293 and +0.028 ps at tt, ss_hot and ff_cold. Unit tests of kedrin.lock.buffer_skew (known skews of both signs, only the held comparisons read, unpaired edges, too few comparisons).
    * - L4
      - The interpolator's nominal code sits on its largest carry.
      - moderate
@@ -152,7 +152,7 @@ The plan was reviewed before any design work by readers who had only the require
      - When the reference stops, line_en keeps its last value, outputs 1 to 4 end with their latch cleared and their gates open, and on the reference's return they pass pulses of 0.385 to 0.391 T and a full pulse through a closed gate.
      - serious
      - preset clears line_en through the start gate's flip-flop reset, one housekeeping cycle after pfd_en falls, when with the reference running line_en has already been retimed low, so no edge into the line is cut. Each output buffer has a second timer that shuts the master when q has been low for about 4.5 ns with the gate low.
-     - Buffer bench's return case (whole core, controller's outputs from an Icarus run of the RTL, reference stopped and back low-first and high-first, at tt and ff_cold, every pulse of the eight outputs after the return, min_pulse_pct takes the worst). Before the repair at tt, low-first: line_en 1.80 V before the return, runts of 0.390, 0.386 and 0.385 T on outputs 1 to 3 and a 0.499 T pulse through output 4's closed gate. The CI run of this change had not ended when this was written.
+     - Buffer bench's return case (whole core, controller's outputs from an Icarus run of the RTL, reference stopped and back low-first and high-first, at tt and ff_cold, every pulse of the eight outputs after the return, min_pulse_pct takes the worst). Before the repair at tt, low-first: line_en 1.80 V before the return, runts of 0.390, 0.386 and 0.385 T on outputs 1 to 3 and a 0.499 T pulse through output 4's closed gate. In the CI run of commit 53cbf4f: no pulse on any output after the return, low-first and high-first, at tt and ff_cold, with line_en at 0 V before the return; min_pulse_pct 47.289, 47.621 and 46.891 % at tt, ss_hot and ff_cold.
    * - L13
      - The model takes its capacitance, detector transfer and line delays where the loop never runs, underrates the loop's gain by about 24 % at ss_hot and places its lock point 8 to 19 mV from the transistors'.
      - serious
@@ -167,7 +167,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The whole CI run costs 327 to 378 CPU minutes, three times what a two-core machine finishes inside CI's time.
      - serious
      - The co-simulated run at about 50 steps a cycle, the line bench's sweep at a 30 ps cap, the model and pump benches without a reset per run and with a coarser preset run, the return case at T/16, and the capacitor fault on the capacitor bench (doc/failures.rst, with the figures that moved and the attempts not kept).
-     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of this change had not ended when this was written.
+     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of commit 53cbf4f shared the machine and did not end cleanly, so no whole-run figure exists for this change (signoff/pending, ci_cpu and loop_cpu).
    * - L16
      - The ph8 duty rows take 37.5 and 62.5 % as the sampler's limits and leave out its clock buffer, setup and hold.
      - moderate

@@ -193,7 +193,7 @@ Controller
 Reference return
 ----------------
 
-**Runts on the reference's return.** With the reference stopped low after lock and back at 1,000 ns, outputs 1, 2 and 3 passed pulses of 0.390, 0.386 and 0.385 T and output 4 a 0.499 T pulse through a gate that the controller had closed (buffer bench's return case, tt, low-first, extracted line, the circuits before the repair). line_en was still at 1.80 V just before the return, because it is retimed on the reference's falling edge and none came, and outputs 1 to 4 had drained with their latch cleared, where the output's close needs q held high. Fix: preset clears line_en through the flip-flop's asynchronous reset, and a second timer in each output buffer shuts the master when q has been low for about 4.5 ns with the gate low. The same case then gives line_en at 0 V before the return, and no pulse on any output up to eight cycles after edges enter the line again. The second timer adds about 12 uW to each output buffer at 250 MHz (outbuf_power_uw 181.0 in the CI run of commit 3dd664c, 192.7 after, buffer bench, tt).
+**Runts on the reference's return.** With the reference stopped low after lock and back at 1,000 ns, outputs 1, 2 and 3 passed pulses of 0.390, 0.386 and 0.385 T and output 4 a 0.499 T pulse through a gate that the controller had closed (buffer bench's return case, tt, low-first, extracted line, the circuits before the repair). line_en was still at 1.80 V just before the return, because it is retimed on the reference's falling edge and none came, and outputs 1 to 4 had drained with their latch cleared, where the output's close needs q held high. Fix: preset clears line_en through the flip-flop's asynchronous reset, and a second timer in each output buffer shuts the master when q has been low for about 4.5 ns with the gate low. The same case then gives line_en at 0 V before the return, and no pulse on any output up to eight cycles after edges enter the line again. The second timer adds about 12 uW to each output buffer at 250 MHz (outbuf_power_uw 181.0 in the CI run of commit 3dd664c and 192.7 in that of commit 53cbf4f, buffer bench, tt, extracted line's taps).
 
 **A return case at the loop's time step.** The first return case ran at the loop bench's 39.1 ps largest step and took 915 CPU s a case for 25,920 time points at tt, most of them in the quiet stretch from the stop to TRIAL. Fix: T/16 (250 ps), which gave 10,267 points and 489 s, and the unrepaired circuit's runts within 0.34 % of T of the finer run.
 
@@ -216,4 +216,4 @@ The whole CI run of commit 3dd664c took 323 CPU minutes, against the 180 that a 
 
 **Unkicked edges wandering in the jitter bench.** Once the detector's start gate took its reset from preset, the jitter bench's unkicked edges wandered by 0.542 ps over a kick run at the 10 ps step, against the bench's own 0.5 ps bound, and the bench stopped (tt, extracted line). The same bench with the detector before the change gave 0.345 ps, and with the new detector at a 5 ps step 0.098 ps, so the wander was the time grid's and not the circuit's. Fix: the kick runs take 5 ps, for 982 CPU s instead of 731 at tt, and rj_ps went from 1.1776 to 1.1835.
 
-**A CI run killed for memory.** The CI run of commit 53cbf4f shared the machine with a make run from another clone and with two loop bench runs, about 2.5 times more simulator processes than cores. The kernel killed seven of the interp bench's ten samples for lack of memory (each ngspice of the interp deck holds about 2.1 GB), so that run fails its interp rows, and its CPU figures are inflated by the oversubscription. The benches that ended gave: loop locked at tt, ss_hot and ff_cold with model_error_pct 2.2, 17.5 and 13.8 %, detector_buffer_skew_ps +0.074, +0.293 and +0.028; the buffer bench's return cases at tt and ff_cold no pulse on any output after the return, low-first and high-first, with line_en at 0 V before it, min_pulse_pct 47.289, 47.621 and 46.891 at tt, ss_hot and ff_cold; jitter rj_ps 1.1835 with the unkicked edges within 0.098 ps; pfd detector_gain 8.4 to 9.8 %; interp spacing_error_ps 4.91, 5.12 and 6.23 ps at three samples. Fix: the CI run gets the machine alone, and no bench runs beside it.
+**A CI run killed for memory.** The CI run of commit 53cbf4f (425.4 CPU minutes as it printed, 77.5 minutes of wall time, SIGNOFF FAIL for kedrin's configuration on spacing_after_trim alone, every planted fault caught) shared the machine with a make run from another clone and with two loop bench runs, about 2.5 times more simulator processes than cores. The kernel killed seven of the interp bench's ten samples for lack of memory (each ngspice of the interp deck holds about 2.1 GB), so that run fails its interp rows, and its CPU figures are inflated by the oversubscription. The benches that ended gave: loop locked at tt, ss_hot and ff_cold with model_error_pct 2.2, 17.5 and 13.8 %, detector_buffer_skew_ps +0.074, +0.293 and +0.028; the buffer bench's return cases at tt and ff_cold no pulse on any output after the return, low-first and high-first, with line_en at 0 V before it, min_pulse_pct 47.289, 47.621 and 46.891 at tt, ss_hot and ff_cold; jitter rj_ps 1.1835 with the unkicked edges within 0.098 ps; pfd detector_gain 8.4 to 9.8 %; interp spacing_error_ps 4.91, 5.12 and 6.23 ps at three samples. Fix: the CI run gets the machine alone, and no bench runs beside it.

@@ -147,7 +147,7 @@ the controller has closed, and the first pulse after the reference returns goes 
 second timer of the same size on qb therefore flags q held low for about 4.5 ns, and with the gate
 low it pulls the master shut. The slave follows the master while q is low, so the output is already
 closed when the clocks return. The second timer adds about 12 uW to each output buffer at 250 MHz
-(buffer bench, tt, extracted line's taps), because its capacitor is charged and emptied every cycle.
+(buffer bench, tt, extracted line's taps, 181.0 uW in the CI run of commit 3dd664c against 192.7 uW in that of commit 53cbf4f), because its capacitor is charged and emptied every cycle.
 
 .. list-table:: Output buffer ports
    :header-rows: 1

@@ -16,7 +16,7 @@ from kedrin import line, oppoint, pulses, spice, taps, waveform  # noqa: E402
 FREQUENCIES = (250e6, 300e6)
 HOLD = 2
 PAIRS = ((7, 8), (15, 16), (23, 24))
-CLAMP = 6
+CLAMP = 8
 UNIFORM = 8
 FINE = 6
 GATE_OFFSETS = 20

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line as line_bench  # noqa: E402
 from kedrin import events, line, lock, model, netlist, oppoint, spice, waveform  # noqa: E402
 from kedrin.oppoint import ROOT  # noqa: E402
+from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, STOP  # noqa: E402
 
 KIT_CELLS = ["conb_1", "dfxtp_1", "buf_1", "inv_1", "inv_2", "clkbuf_2"]
 # the loop's decks read their kit cells from a file of their own: the model's measurements, which run beside them,
@@ -23,14 +24,7 @@ LOOP_KIT_CELLS = "loop_kit_cells.spice"
 RTL = [ROOT / "rtl" / "kedrin_ctrl_cosim.sv", ROOT / "rtl" / "kedrin_ctrl.sv"]
 IMAGE = "kedrin_ctrl.vvp"
 
-# timeline
-RESET = 0.5e-9
-HK_PERIOD = 20e-9
-# hk_clk's edges are kept 0.8 ns or more from every breakpoint of the reference source at 250 MHz: an hk_clk edge on a
-# reference breakpoint drove the time step down to 5e-23 s at ss_hot.
-HK_PHASE = 2.12e-9
-# the co-simulated run: the lock flag rises at 542 ns, and the reference stops at STOP
-STOP = 650e-9
+# the co-simulated run's tail after the reference stops at STOP (kedrin.timeline)
 TAIL = 230e-9
 WINDOW = 20
 CODE = 16
@@ -60,8 +54,6 @@ CHARGE_TOLERANCE = 3e-16
 
 # The synchroniser's first flip-flop samples the pin itself, so the input bridges add almost no delay.
 BRIDGE_DELAY = 10e-12
-# clock to output of the controller's registers
-OUTPUT_DELAY = 300e-12
 # controller input pins and their routes
 PIN_LOAD = 2e-15
 

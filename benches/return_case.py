@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from kedrin import pulses, spice, waveform
+from kedrin import events, pulses, spice, waveform
 from kedrin.oppoint import ROOT
+from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, STOP
 
 RTL = ROOT / "rtl" / "kedrin_ctrl.sv"
 CELLS = ["conb_1", "buf_1", "clkbuf_2", "dfrtn_1", "dfrtp_1", "dfxbp_1", "dfxtp_1", "inv_1", "inv_2"]
@@ -15,20 +16,16 @@ KIT_CELLS = "return_kit_cells.spice"
 CODE = 16
 LOCKED_PATTERN = 0b01100
 
-# timeline, as the loop bench's co-simulated run: locked by 542 ns, stopped at STOP, back at BACK
-RESET = 0.5e-9
-HK_PERIOD = 20e-9
-HK_PHASE = 2.12e-9
-STOP = 650e-9
+# the loop bench's timeline (kedrin.timeline): locked by 542 ns, stopped at STOP, back at BACK
 BACK = 1000e-9
 LEAD = 5
 AFTER_ENTRY = 8
-OUTPUT_DELAY = 300e-12
 CONTROLS = ["band0", "band1", "preset", "pfd_en", *[f"gate{k}" for k in range(1, 9)]]
 
 # Most of the run is quiet: the reference from the stop to the return and the line from its drain to TRIAL. A largest
 # step of T/16 gave the unrepaired circuit's runts within 0.34 % of T of a run at 39.1 ps (tt, low-first) for less
-# than half its time points, and the repaired circuit no pulse in either.
+# than half its time points, and the repaired circuit no pulse in either. T/4 saved 13 % of the points at tt but ran
+# past the buffer bench's hour at ff_cold (doc/failures.rst).
 STEPS_PER_CYCLE = 16
 
 
@@ -116,14 +113,7 @@ def parse_trace(text):
 
 
 def level_at(changes, when):
-    level = None
-    for time, value in changes:
-        if time > when:
-            break
-        level = value
-    if level is None:
-        raise ValueError(f"no controller level at {when * 1e9:.1f} ns")
-    return level
+    return events.value_at(changes, when, "controller level")
 
 
 def first_change(changes, value, after):

@@ -53,7 +53,7 @@ Xl7 slave q sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 Xl5 sfn open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, clocked feedback
 
 * asynchronous close: q held high for about 4 ns means the clocks have stopped, and a low gate
-* then forces the slave shut, which no running pulse (at most T/2 + 6 LSB, 2.6 ns) can trigger
+* then forces the slave shut, which no running pulse (at most T/2 + 8 LSB, 2.7 ns) can trigger
 Xrs q held vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 $ with the capacitor, about 4.5 ns at tt
 Xch held vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ linear, so the timeout holds at every corner
 Xhd held qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties the timer as each pulse ends

@@ -157,7 +157,7 @@ Interpolator codes
    * - skew_code[4:0]
      - target code, binary, 0 to 31 (16 out of reset)
 
-Every applied code moves one LSB towards its target every 16 cycles. Codes 1 to 4 step on cycle 0 of a free-running 16-cycle frame and codes 5 to 8 on cycle 8, so the two codes that set and clear one output (k and k+4) never change together, and each output pulse sees at most one of them move. A step is made only if it keeps \|code(k) − code(k+4)\| at 6 or less against the partner's present value. A pair written further apart than that stops at 6 LSB: targets 31 and 0 on code1 and code5 leave them at 19 and 13. Each code leaves a register in Gray form, so a step changes exactly one bit. Out of reset every code is 16, sent as 11000.
+Every applied code moves one LSB towards its target every 16 cycles. Codes 1 to 4 step on cycle 0 of a free-running 16-cycle frame and codes 5 to 8 on cycle 8, so the two codes that set and clear one output (k and k+4) never change together, and each output pulse sees at most one of them move. A step is made only if it keeps \|code(k) − code(k+4)\| at 8 or less against the partner's present value (6 in the plan; doc/failures.rst, "Pair clamp too tight for the line's mismatch"). A pair written further apart than that stops at 8 LSB: targets 31 and 0 on code1 and code5 leave them at 20 and 12. Each code leaves a register in Gray form, so a step changes exactly one bit. Out of reset every code is 16, sent as 11000.
 
 Forced band
 -----------
@@ -223,7 +223,7 @@ logic/test_controller.py closes the controller around the z-domain model (kedrin
    * - skew_writes
      - written targets are reached at one LSB every 320 ns, codes k and k+4 never step together, and a second write to a phase takes over
    * - skew_clamp
-     - targets beyond the clamp stop each pair at exactly 6 LSB and a legal pair reaches its targets (R6, S3)
+     - targets beyond the clamp stop each pair at exactly 8 LSB and a legal pair reaches its targets (R6, S3)
    * - band_force
      - the band that holds 250 MHz nearest its middle, forced: one trial in that band only and lock
    * - band_force_reject

@@ -40,8 +40,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - R6
      - An output pulse is T/2 plus the code difference of k and k+4; codes 31 and 0 give 35.5 %.
      - serious
-     - The controller holds the difference at 6 LSB or less.
-     - Buffer bench with the other code held 6 LSB away and steps in each direction (row min_output_pulse). Logic bench: targets beyond the clamp stop each pair at exactly 6 LSB, checked at every cycle (case skew_clamp).
+     - The controller holds the difference at 8 LSB or less (6 in the plan, which left the trim short under mismatch: doc/failures.rst, "Pair clamp too tight for the line's mismatch").
+     - Buffer bench with the other code held 8 LSB away and steps in each direction (row min_output_pulse: 46.51 and 45.963 % at tt and ff_cold, buffer bench run on the change to 8 LSB outside CI, extracted line's taps). Logic bench: targets beyond the clamp stop each pair at exactly 8 LSB, code1 and code5 at 20 and 12 from targets 31 and 0, checked at every cycle (case skew_clamp).
    * - R7
      - Binary code bits change during a ramp and move an edge by up to 16 LSB for a cycle.
      - serious
@@ -60,8 +60,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - R10
      - A 7 to 8 carry with mismatch breaks the spacing budget.
      - moderate
-     - Unit legs sized for a 3 sigma step error under 0.1 LSB; the trim picks, for each sample, the eight codes that minimise the worst adjacent spacing from the measured steps, under the controller's clamp of 6 LSB between outputs k and k+4.
-     - Interp bench with ten fixed-seed mismatch samples at tt on the extracted line: spacing_after_trim 5.13 to 14.28 ps (row met, limit 20), spacing_before_trim 56.49 to 149.45 ps. The interpolators' own offset (about 55 ps one sigma) is most of the untrimmed error, and the clamp binds in the worst sample.
+     - Unit legs sized for a 3 sigma step error under 0.1 LSB; the trim picks, for each sample, the eight codes that minimise the worst adjacent spacing from the measured steps, under the controller's clamp of 8 LSB between outputs k and k+4.
+     - Interp bench with ten fixed-seed mismatch samples at tt on the extracted line: spacing_after_trim 5.13 to 14.28 ps at a clamp of 6 LSB before the output buffers' second timer; 4.84 to 21.09 ps after it (CI run of commit 2faf71e, sample 8 over the limit with two pairs held at the clamp), and 4.60 to 10.26 ps at 8 LSB (interp bench, ten samples at tt, run on this change outside CI). The interpolators' own offset is most of the untrimmed error (signoff/pending, interp_offset).
    * - R11
      - ph8 also drives the detector, so stage 8 is slower and the ph7 to ph8 spacing comes out long.
      - moderate
@@ -166,7 +166,7 @@ The plan was reviewed before any design work by readers who had only the require
    * - L15
      - The whole CI run costs 327 to 378 CPU minutes, three times what a two-core machine finishes inside CI's time.
      - serious
-     - The co-simulated run at about 50 steps a cycle, the line bench's sweep at a 30 ps cap, the model and pump benches without a reset per run and with a coarser preset run, the return case at T/16, and the capacitor fault on the capacitor bench (doc/failures.rst, with the figures that moved and the attempts not kept).
+     - The co-simulated run at about 50 steps a cycle, the line bench's sweep at a 30 ps cap, the model and pump benches without a reset per run and with a coarser preset run, the return case at T/16 (T/4 tried and not kept), and the capacitor fault on the capacitor bench (doc/failures.rst, with the figures that moved and the attempts not kept).
      - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of commit 53cbf4f printed 425.4 CPU minutes against 180 and ended SIGNOFF FAIL, because it shared the machine and lost seven interp samples to memory (signoff/pending, ci_cpu and loop_cpu; doc/failures.rst).
    * - L16
      - The ph8 duty rows take 37.5 and 62.5 % as the sampler's limits and leave out its clock buffer, setup and hold.

@@ -80,6 +80,10 @@ Interpolator and output buffer
 
 **Trim window at the nominal code.** With each interpolator swept four codes either side of 16, two of ten mismatch samples missed spacing_after_trim (23.25 and 33.84 ps), because the untrimmed errors reach 150 ps and the chosen codes sat at the window's edge. Fix: the window is centred on a target code for each interpolator, worked out from the untrimmed run (5.13 to 14.28 ps over the ten samples).
 
+**Pair clamp too tight for the line's mismatch.** In the CI run of commit 2faf71e, sample 8 of the interp bench's ten missed spacing_after_trim with 21.09 ps against 20 (4.84 to 21.09 ps over the ten). The ten samples had given at most 14.28 ps before the output buffers gained their second timer; the added devices take draws of their own, so every later device's draw moves. Sample 8's untrimmed outputs (162.2 ps worst spacing) needed interpolators 3 and 7 twelve codes apart, and the controller's clamp of 6 LSB between codes k and k+4 held two pairs at 6, so the trim's own prediction was 20.40 ps. Over the ten samples the untrimmed pairs needed up to 12 codes, beyond 6 in two samples. The plan's clamp (R6) guards the pulse width, T/2 plus (code(k+4) - code(k)) LSB, but under mismatch the pair's offset sets the width as much as its codes do, and the trim moves the codes to cancel that offset. Choosing again from the same ten runs' sweep tables (kedrin.trim.choose) gave 16.43 ps for sample 8 at a clamp of 7 and 10.38 ps at 8. Fix: the clamp is 8 LSB (rtl/kedrin_ctrl.sv, the logic bench, the trim and the buffer bench). The buffer bench's pulses at the clamp fall by about 0.46 points an LSB: min_pulse_pct 46.51 at tt and 45.963 at ff_cold (250 and 300 MHz runs of the buffer bench on this change outside CI, extracted line's taps), against 47.289 and 46.891 at 6 LSB in the CI run of commit 53cbf4f. Interp bench, ten samples at tt on this change: spacing_after_trim 4.60 to 10.26 ps, the worst at sample 8 (predicted 4.88 to 10.00 ps), with spacing_before_trim unchanged at 68.25 to 162.2 ps.
+
+**Interpolator offset under mismatch (not mended).** The interpolators' offset is what the clamp has to make room for. A scratch deck outside the project (eight interpolators between ideal taps at code 16, each loaded by two output buffers, tt, the kit's mismatch on, seeds 1 and 2) gave 19.4 and 38.7 ps one sigma of the tap-to-output delay. With the same draws, the bias resistor Xrb at four times the area gave 11.5 and 25.3 ps, the first restoring inverter (Xo1, Xo10) at four times the area 9.8 and 28.0 ps, and both with the vref divider at four times the area 7.6 and 13.8 ps. The larger inverter also moved the delay by 515 ps, past the timing that the latch edges are set for, so nothing was resized on these figures; the finding is on signoff/pending (interp_offset).
+
 **An output rose again after the reference stopped.** When the buffer bench first replayed the line's taps, each tap finished the edge it was in when the reference stopped. The line's edges last about 0.5 ns against the ideal taps' 60 ps, so ph5's rise crossed mid-rail 0.2 ns after the stop, fired interpolator 5 and set output 5 while its gate was still open (tt, 250 MHz, extracted line). This was a testbench error. Fix: from the stop on, each replayed tap holds the rail on its side of mid-rail.
 
 **Idle legs dumped their charge on the mixing node.** Each side switch sat above the long unit legs, so an idle leg collapsed to 0 V and its channel charge landed on the mixing node when its side turned on. The edge came at 283 ps whatever the code. Fix: idle current flows to vdd through a dump device, so every leg conducts all the time.
@@ -215,5 +219,7 @@ The whole CI run of commit 3dd664c took 323 CPU minutes, against the 180 that a 
 **Capacitor fault on the capacitor bench.** The planted fault of a dropped digit in the capacitor's finger count was caught by the model bench's bandwidth, which reran the model bench at three corners (21 CPU minutes). A project row cap_design_value (the capacitor's differential capacitance at vd = 0 within 1.6 to 2.0 pF, 1.768 to 1.789 pF in the CI run of commit 3dd664c) now catches it on the capacitor bench, 0.349 to 0.371 pF with the fault (capacitor bench run by hand on a patched copy, three corners), in under a second a corner.
 
 **Unkicked edges wandering in the jitter bench.** Once the detector's start gate took its reset from preset, the jitter bench's unkicked edges wandered by 0.542 ps over a kick run at the 10 ps step, against the bench's own 0.5 ps bound, and the bench stopped (tt, extracted line). The same bench with the detector before the change gave 0.345 ps, and with the new detector at a 5 ps step 0.098 ps, so the wander was the time grid's and not the circuit's. Fix: the kick runs take 5 ps, for 982 CPU s instead of 731 at tt, and rj_ps went from 1.1776 to 1.1835.
+
+**Return case at T/4.** The return case's largest step went from T/16 to T/4. On the circuits before the reference-return repair (tt, low-first, the same lock point, one run each), both steps gave the same four pulses through closed gates, the shortest at 38.436 % of T at T/4 and 38.443 % at T/16, for 9,042 time points and 874 CPU s against 10,382 and 1,026 s. On the repaired circuit at tt the two cases took 8,934 and 9,075 points (10,267 at T/16) and showed no pulse, but at ff_cold the buffer bench passed its 60 minutes with both return cases still running after 29 CPU minutes each (run beside the interp bench's samples), so the step went back to T/16. The points follow the circuit's edges more than the cap, so the cap is not where the return case's time goes.
 
 **A CI run killed for memory.** The CI run of commit 53cbf4f (425.4 CPU minutes as it printed, 77.5 minutes of wall time, SIGNOFF FAIL for kedrin's configuration on spacing_after_trim alone, every planted fault caught) shared the machine with a make run from another clone and with two loop bench runs, about 2.5 times more simulator processes than cores. The kernel killed seven of the interp bench's ten samples for lack of memory (each ngspice of the interp deck holds about 2.1 GB), so that run fails its interp rows, and its CPU figures are inflated by the oversubscription. The benches that ended gave: loop locked at tt, ss_hot and ff_cold with model_error_pct 2.2, 17.5 and 13.8 %, detector_buffer_skew_ps +0.074, +0.293 and +0.028; the buffer bench's return cases at tt and ff_cold no pulse on any output after the return, low-first and high-first, with line_en at 0 V before it, min_pulse_pct 47.289, 47.621 and 46.891 at tt, ss_hot and ff_cold; jitter rj_ps 1.1835 with the unkicked edges within 0.098 ps; pfd detector_gain 8.4 to 9.8 %; interp spacing_error_ps 4.91, 5.12 and 6.23 ps at three samples. Fix: the CI run gets the machine alone, and no bench runs beside it.

@@ -137,7 +137,7 @@ into the 100 fF ADC load.
 
 When the reference stops with q high, no falling edge is left to retime the gate. A timer (a kit
 resistor and a MIM capacitor on q, emptied at the end of each pulse) flags q held high for about
-4.5 ns, longer than any running pulse (T/2 plus 6 LSB is 2.6 ns at 200 MHz), and a low gate then
+4.5 ns, longer than any running pulse (T/2 plus 8 LSB is 2.7 ns at 200 MHz), and a low gate then
 forces the slave shut.
 
 The clocks can also stop with q low. When the reference stops, the line drains, and outputs 1 to 4
@@ -192,7 +192,7 @@ four parts:
 
 #. a code sweep of interpolator 1 from 0 to 31 with the gate shut, which gives the step figures;
 #. Gray steps 7 to 8, 15 to 16 and 23 to 24 in each interpolator, up and down, at offsets swept
-   over the cycle and in 50 ps steps across the latch edge, with the other code held 6 LSB away
+   over the cycle and in 50 ps steps across the latch edge, with the other code held 8 LSB away
    so that every pulse is at the clamp;
 #. the gate opened and closed at 20 offsets over the cycle;
 #. the taps stopped while output 1 is high, then the gate lowered 1 ns later.
@@ -217,7 +217,8 @@ the gated runs and the return cases. ff_cold is the corner where the line is fas
 so its preset delay is the shortest in the band that the controller tries first after a restart
 (band 1, 2.22 ns at W's fast edge against 3.04 ns at tt and 4.06 ns at ss_hot, line bench, CI
 run of commit 3dd664c). The largest time step is T/16. Against a run at 39.1 ps on the circuits
-before the repair (tt, low-first), it gave the same four runts within 0.34 % of T.
+before the repair (tt, low-first), it gave the same four pulses through closed gates, their widths
+within 0.34 % of T. A step of T/4 was tried and not kept (doc/failures.rst, "Return case at T/4").
 
 .. list-table:: Buffer bench results (line's taps from the extracted line, interpolator before its last driver change)
    :header-rows: 1
@@ -277,7 +278,7 @@ the buffered ph0 and ph8 align (within 1 ps). The eight outputs are read at the 
 (untrimmed_error_ps, the worst adjacent spacing against T/8), each interpolator's target code is
 worked out from that run, every interpolator is swept four codes either side of its target (one
 code a cycle, changed 0.7 T after its own tap), and ``kedrin.trim.choose`` picks the eight codes that
-minimise the worst adjacent spacing under the clamp of 6 LSB between outputs k and k+4. The chosen
+minimise the worst adjacent spacing under the clamp of 8 LSB between outputs k and k+4. The chosen
 codes are then applied and spacing_error_ps is measured two cycles later.
 
 ==================================  =========  =========  =========  =======================

@@ -53,16 +53,21 @@ def trace(changes, node):
     return changes[node.lower()]
 
 
-def level(changes, node, time):
-    """The node's value at `time` (the last change at or before it)."""
+def value_at(pairs, time, name):
+    """The value of (time, value) pairs in time order at `time`: the last at or before it. None before the first."""
     value = None
-    for when, state in trace(changes, node):
+    for when, state in pairs:
         if when > time:
             break
         value = state
     if value is None:
-        raise ValueError(f"{node} has no value at {time:g} s")
+        raise ValueError(f"{name} has no value at {time:g} s")
     return value
+
+
+def level(changes, node, time):
+    """The node's value at `time` (the last change at or before it)."""
+    return value_at(trace(changes, node), time, node)
 
 
 def edges(changes, node, state):

@@ -6,7 +6,7 @@ from . import waveform
 
 PHASES = 8
 STEPS = 32
-CLAMP = 6
+CLAMP = 8
 CARRIES = (8, 16, 24)
 
 

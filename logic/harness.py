@@ -11,7 +11,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge
 
 HK_PERIOD = 20e-9
-CLAMP = 6
+CLAMP = 8
 CODES = [f"code{k}" for k in range(1, 9)]
 OUTPUTS = ["band", "preset", "pfd_en", *CODES, "gate", "lock", "lor", "cal_fail"]
 EVENTS = ["band", "preset", "pfd_en", "gate", "lock", "lor", "cal_fail"]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import cocotb
 
-from harness import HK_PERIOD, Bench, Case, binary, run_start
+from harness import CLAMP, HK_PERIOD, Bench, Case, binary, run_start
 from kedrin.model import Loop, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -492,13 +492,15 @@ async def skew_writes(dut):
 
 @cocotb.test()
 async def skew_clamp(dut):
-    """Targets beyond the clamp stop each pair at six LSB apart."""
-    targets = {0: 31, 4: 0, 1: 0, 5: 31, 2: 28, 6: 20, 3: 5, 7: 11}
+    """Targets beyond the clamp stop each pair at eight LSB apart."""
+    targets = {0: 31, 4: 0, 1: 0, 5: 31, 2: 28, 6: 18, 3: 5, 7: 11}
     with Case("skew_clamp") as case:
         bench, start, final, steps, _ = await code_run(dut, case, targets, 6e-6)
         for k in range(3):
-            case.check("pair_stops_at_clamp", abs(final[k] - final[k + 4]) == 6,
+            case.check("pair_stops_at_clamp", abs(final[k] - final[k + 4]) == CLAMP,
                        f"code{k + 1} = {final[k]}, code{k + 5} = {final[k + 4]}")
+        case.check("first_pair_splits_evenly", (final[0], final[4]) == (16 + CLAMP // 2, 16 - CLAMP // 2),
+                   f"code1 = {final[0]}, code5 = {final[4]}")
         case.check("legal_pair_reaches", (final[3], final[7]) == (5, 11), f"code4 = {final[3]}, code8 = {final[7]}")
         late = [step for step in bench.code_steps if step[0] > bench.now - 1e-6]
         case.check("clamped_codes_hold", not late, f"{len(late)} code steps in the last microsecond")

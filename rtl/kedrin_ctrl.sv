@@ -2,7 +2,7 @@
 // and searches the four bands, accepting a band once the sampler reads 0, 0, 1, 1 with both window comparators quiet,
 // which raises lock and opens the gates asked for. A false lock or a lost reference closes every gate and restarts
 // the search from the preset. Beside this, every interpolator code walks towards its target one Gray step at a time
-// within the six-LSB pair clamp.
+// within the eight-LSB pair clamp.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -47,7 +47,7 @@ module kedrin_ctrl (
   localparam int RETURN_CYCLES = 16;
   localparam int RETRY_CYCLES = 3200;
   localparam int STEP_CYCLES = 16;
-  localparam int CLAMP = 6;
+  localparam int CLAMP = 8;
   localparam logic [3:0] LOCKED_PATTERN = 4'b1100;
   localparam logic [4:0] CODE_RESET = 5'd16;
 

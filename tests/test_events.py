@@ -78,3 +78,14 @@ def test_garbled_dumps_raise(tmp_path):
         events.load(write(tmp_path, DUMP.replace("1!", "1?")))
     with pytest.raises(ValueError):
         events.load(write(tmp_path, DUMP.replace("$var wire 1 \"", "$var wire 2 \"")))
+
+
+def test_value_at_takes_the_last_change_at_or_before():
+    pairs = [(0.0, 0), (2e-9, 1), (5e-9, 0)]
+    assert events.value_at(pairs, 1.9e-9, "gate") == 0
+    assert events.value_at(pairs, 2e-9, "gate") == 1
+    assert events.value_at(pairs, 9e-9, "gate") == 0
+    with pytest.raises(ValueError):
+        events.value_at([(1e-9, 1)], 0.5e-9, "gate")
+    with pytest.raises(ValueError):
+        events.value_at([], 1e-9, "gate")

@@ -150,17 +150,19 @@ def test_choice_is_exact_under_the_clamp():
 
 
 def test_clamp_binds_in_either_direction():
-    # output 1 wants 4 codes up and output 5 wants 4 codes down: 8 apart, so the clamp of 6 must cost something
-    step = 15e-12
+    # output 1 wants CLAMP / 2 + 1 codes up and output 5 as many down: two codes past the clamp, so the clamp must
+    # cost one step, and a clamp two codes wider costs nothing
+    step, want = 15e-12, trim.CLAMP // 2 + 1
     for sign in (1, -1):
         offsets = [0.0] * 8
-        offsets[0], offsets[4] = -4 * sign * step, 4 * sign * step
-        codes = np.tile(np.arange(12, 21), (8, 1))
-        chosen, _, worst = trim.choose(ring(offsets, step), codes, PERIOD)
-        assert abs(chosen[0] - chosen[4]) <= 6
+        offsets[0], offsets[4] = -want * sign * step, want * sign * step
+        codes = np.tile(np.arange(16 - 6, 16 + 7), (8, 1))
+        times = ring(offsets, step, columns=13)
+        chosen, _, worst = trim.choose(times, codes, PERIOD)
+        assert abs(chosen[0] - chosen[4]) <= trim.CLAMP
         assert worst == pytest.approx(step, rel=1e-6)
-        free, _, unclamped = trim.choose(ring(offsets, step), codes, PERIOD, clamp=8)
-        assert unclamped == pytest.approx(0, abs=1e-15) and free[0] - free[4] == 8 * sign
+        free, _, unclamped = trim.choose(times, codes, PERIOD, clamp=trim.CLAMP + 2)
+        assert unclamped == pytest.approx(0, abs=1e-15) and free[0] - free[4] == 2 * want * sign
 
 
 def test_choice_garbled_fails():
@@ -194,11 +196,11 @@ def test_targets_keep_the_clamp_and_the_range_in_either_order():
     step = 14e-12
     for sign in (1, -1):
         late = np.zeros(8)
-        late[1], late[5] = 6 * sign * step, -6 * sign * step
+        late[1], late[5] = (trim.CLAMP + 2) * sign * step, -(trim.CLAMP + 2) * sign * step
         edges = np.append(np.arange(8) * EIGHTH, PERIOD) + 1e-9
         edges[:8] += late
         aims = trim.targets(edges, PERIOD, step, 16, 4)
-        assert abs(aims[1] - aims[5]) <= 6 and aims[1] + aims[5] == 32
+        assert abs(aims[1] - aims[5]) == trim.CLAMP and aims[1] + aims[5] == 32
         assert (aims[1] < aims[5]) == (sign > 0)
         far = edges.copy()
         far[:8] += np.where(np.arange(8) == 2, 20 * sign * step, 0)

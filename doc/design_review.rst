@@ -192,7 +192,7 @@ The plan was reviewed before any design work by readers who had only the require
      - make run fails in a fresh clone because it does not build the drawn line's GDS.
      - moderate
      - The run target builds the line's GDS first.
-     - make run from a fresh clone beside shared/: it built the GDS and started the loop bench, and was stopped after about 21 CPU minutes of the loop's two transistor runs to leave the machine to the CI run, so its end and its time were not seen (signoff/pending, L20_make_run).
+     - make run from a fresh clone of commit 4faa218 with HOME set to an empty folder, alone on the machine: it built the GDS, ran the loop bench at tt (locked, every row of the bench met) and wrote doc/plots/lock_transient.png, in 38 minutes of wall time and 79 CPU minutes (/usr/bin/time: 4,732 s user and 18 s system, 207 % of one core). An earlier try was stopped after about 21 CPU minutes to leave the machine to a CI run.
 
 Notes
 -----

@@ -281,6 +281,11 @@ code a cycle, changed 0.7 T after its own tap), and ``kedrin.trim.choose`` picks
 minimise the worst adjacent spacing under the clamp of 8 LSB between outputs k and k+4. The chosen
 codes are then applied and spacing_error_ps is measured two cycles later.
 
+The table below is from an earlier run, before the output buffers' second timer and at the clamp of
+6 LSB. With the timer and the clamp of 8 LSB the ten samples give spacing_error_ps 4.60 to 10.26 ps
+and untrimmed_error_ps 68.25 to 162.2 ps (interp bench, ten samples at tt, run outside CI on the
+clamp change); the CI run's figures are in the README.
+
 ==================================  =========  =========  =========  =======================
 Figure (extracted line)             tt         ss_hot     ff_cold    ten samples at tt
 ==================================  =========  =========  =========  =======================
@@ -295,3 +300,5 @@ Under mismatch most of the untrimmed error is the interpolators' own offset, abo
 sigma at code 16 (taps about 6 ps, output buffers about 3.6 ps). The small devices of the first
 restoring inverter on the mixing node (Xo1, Xo10) dominate it. The trim takes it out, but the clamp
 binds in the worst sample, so that inverter is the first place to spend area if the margin must grow.
+A scratch deck outside the project puts the bias resistor Xrb beside it (signoff/pending,
+interp_offset, and doc/failures.rst).

@@ -198,7 +198,7 @@ On a fresh machine with the kit, ngspice and `signoff` installed:
 
 | Command | What it does |
 |---|---|
-| `make run` | The closed loop at typical and 250 MHz (loop bench); prints its figures and writes `doc/plots/lock_transient.png`. |
+| `make run` | The closed loop at typical and 250 MHz (loop bench); builds the drawn line's GDS, prints its figures and writes `doc/plots/lock_transient.png`. From a fresh clone of commit 4faa218 it took 38 minutes of wall time and 79 CPU minutes (user and system), with two to three cores busy: the loop bench runs its co-simulated run, its step run and the model's measurements side by side, so more than three cores do not shorten it. |
 | `make test` | What CI runs: builds every block against the kit, runs the unit tests, runs `signoff run` on each configuration in `signoff/` side by side (each into `build/logs/`, printed when it ends), and prints `signoff/pending`. |
 | `make cv` | The capacitor's C-V and x sweeps at five corners, into `doc/cv/` and `doc/plots/`. |
 | `make gds` | The drawn delay line from `layout/delay_line.py`, into `build/gds/delay_line.gds` (`make build` runs it first). |

@@ -167,7 +167,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The whole CI run costs 327 to 378 CPU minutes, three times what a two-core machine finishes inside CI's time.
      - serious
      - The co-simulated run at about 50 steps a cycle, the line bench's sweep at a 30 ps cap, the model and pump benches without a reset per run and with a coarser preset run, the return case at T/16 (T/4 tried and not kept), and the capacitor fault on the capacitor bench (doc/failures.rst, with the figures that moved and the attempts not kept).
-     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of commit 53cbf4f printed 425.4 CPU minutes against 180 and ended SIGNOFF FAIL, because it shared the machine and lost seven interp samples to memory (signoff/pending, ci_cpu and loop_cpu; doc/failures.rst).
+     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of commit 53cbf4f printed 425.4 CPU minutes against 180 and ended SIGNOFF FAIL, because it shared the machine and lost seven interp samples to memory; that of commit 2faf71e printed 445.7 and failed on spacing_after_trim alone. make run on commit 4faa218 gave the loop bench 4,401.5 CPU s at tt with nothing else on the machine. Not met (signoff/pending, ci_cpu and loop_cpu; doc/failures.rst).
    * - L16
      - The ph8 duty rows take 37.5 and 62.5 % as the sampler's limits and leave out its clock buffer, setup and hold.
      - moderate

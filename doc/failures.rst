@@ -222,6 +222,6 @@ The whole CI run of commit 3dd664c took 323 CPU minutes, against the 180 that a 
 
 **Return case at T/4.** The return case's largest step went from T/16 to T/4. On the circuits before the reference-return repair (tt, low-first, the same lock point, one run each), both steps gave the same four pulses through closed gates, the shortest at 38.436 % of T at T/4 and 38.443 % at T/16, for 9,042 time points and 874 CPU s against 10,382 and 1,026 s. On the repaired circuit at tt the two cases took 8,934 and 9,075 points (10,267 at T/16) and showed no pulse, but at ff_cold the buffer bench passed its 60 minutes with both return cases still running after 29 CPU minutes each (run beside the interp bench's samples), so the step went back to T/16. The points follow the circuit's edges more than the cap, so the cap is not where the return case's time goes.
 
-**CPU seconds move with the machine's load and speed.** The same benches print different CPU times on different days and loads, so an attempt is judged by its time points as well as its CPU seconds. The interp bench's samples took 193 to 219 CPU s each in the CI run of commit 3dd664c and 339 to 430 s in a run of the same ten samples on this session's machine, eight at a time as in CI, with the deck changed only by the output buffers' second timer. A return case at T/16 took 489 CPU s for 10,267 points in the earlier session that set its step, and 1,026 s for 10,382 points on the circuits before the repair in this session, with five other simulations running beside it. make run on commit 4faa218, alone on the machine, gave the loop bench 4,401.5 CPU s at tt: 1,893.8 s for the co-simulated run's 19,429 points and 1,928.1 s for the step run's 25,054, against 2,139 s for the whole bench (19,102 co-simulated points) in the run alone before the reference-return repair.
+**CPU seconds move with the machine's load and speed.** The same benches print different CPU times on different days and loads, so an attempt is judged by its time points as well as its CPU seconds. The interp bench's samples took 193 to 219 CPU s each in the CI run of commit 3dd664c and 339 to 430 s in a run of the same ten samples on this session's machine, eight at a time as in CI, with the deck changed only by the output buffers' second timer. A return case at T/16 took 489 CPU s for 10,267 points in the earlier session that set its step, and 1,026 s for 10,382 points on the circuits before the repair in this session, with five other simulations running beside it. make run on commit 4faa218, alone on the machine, gave the loop bench 4,401.5 CPU s at tt: 1,893.8 s for the co-simulated run's 19,429 points and 1,928.1 s for the step run's 25,054, against 2,139 s for the whole bench (19,102 co-simulated points) in the run alone before the reference-return repair. In a CI run of commit 4faa218 on this session's machine, not seen to its end (still running after 89 minutes, past the time that the CI run of commit 2faf71e took in all), the loop bench printed cpu_s 6,231.8 at tt and 5,298.4 at ss_hot, the interp bench 563 to 638 CPU s a sample and the model bench 1,674 and 1,724 s at ff_cold and tt (393 to 467 s in the CI run of commit 3dd664c), with the figures of the rows unchanged: spacing_after_trim 4.60 to 10.26 ps, model_error_pct 2.15 and 17.46 %.
 
 **A CI run killed for memory.** The CI run of commit 53cbf4f (425.4 CPU minutes as it printed, 77.5 minutes of wall time, SIGNOFF FAIL for kedrin's configuration on spacing_after_trim alone, every planted fault caught) shared the machine with a make run from another clone and with two loop bench runs, about 2.5 times more simulator processes than cores. The kernel killed seven of the interp bench's ten samples for lack of memory (each ngspice of the interp deck holds about 2.1 GB), so that run fails its interp rows, and its CPU figures are inflated by the oversubscription. The benches that ended gave: loop locked at tt, ss_hot and ff_cold with model_error_pct 2.2, 17.5 and 13.8 %, detector_buffer_skew_ps +0.074, +0.293 and +0.028; the buffer bench's return cases at tt and ff_cold no pulse on any output after the return, low-first and high-first, with line_en at 0 V before it, min_pulse_pct 47.289, 47.621 and 46.891 at tt, ss_hot and ff_cold; jitter rj_ps 1.1835 with the unkicked edges within 0.098 ps; pfd detector_gain 8.4 to 9.8 %; interp spacing_error_ps 4.91, 5.12 and 6.23 ps at three samples. Fix: the CI run gets the machine alone, and no bench runs beside it.

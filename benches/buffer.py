@@ -11,12 +11,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import return_case  # noqa: E402
-from kedrin import line, oppoint, pulses, spice, taps, waveform  # noqa: E402
+from kedrin import line, oppoint, pulses, spice, taps, trim, waveform  # noqa: E402
 
 FREQUENCIES = (250e6, 300e6)
 HOLD = 2
 PAIRS = ((7, 8), (15, 16), (23, 24))
-CLAMP = 8
+# the controller's pair clamp, held equal to the RTL's by tests/test_trim.py
+CLAMP = trim.CLAMP
 UNIFORM = 8
 FINE = 6
 GATE_OFFSETS = 20

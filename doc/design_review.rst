@@ -41,7 +41,7 @@ The plan was reviewed before any design work by readers who had only the require
      - An output pulse is T/2 plus the code difference of k and k+4; codes 31 and 0 give 35.5 %.
      - serious
      - The controller holds the difference at 8 LSB or less (6 in the plan, which left the trim short under mismatch: doc/failures.rst, "Pair clamp too tight for the line's mismatch").
-     - Buffer bench with the other code held 8 LSB away and steps in each direction (row min_output_pulse: 46.51 and 45.963 % at tt and ff_cold, buffer bench run on the change to 8 LSB outside CI, extracted line's taps). Logic bench: targets beyond the clamp stop each pair at exactly 8 LSB, code1 and code5 at 20 and 12 from targets 31 and 0, checked at every cycle (case skew_clamp).
+     - Buffer bench with the other code held 8 LSB away and steps in each direction (row min_output_pulse: 46.51 and 45.963 % at tt and ff_cold, buffer bench run on the change to 8 LSB outside CI, extracted line's taps (the tt figure as the bench printed it; at ff_cold the bench stopped at its 60 minutes inside the return cases of a tried step of T/4, so 45.963 % is the bench's own measure applied to its finished 250 and 300 MHz runs)). Logic bench: targets beyond the clamp stop each pair at exactly 8 LSB, code1 and code5 at 20 and 12 from targets 31 and 0, checked at every cycle (case skew_clamp).
    * - R7
      - Binary code bits change during a ramp and move an edge by up to 16 LSB for a cycle.
      - serious

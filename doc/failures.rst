@@ -80,7 +80,7 @@ Interpolator and output buffer
 
 **Trim window at the nominal code.** With each interpolator swept four codes either side of 16, two of ten mismatch samples missed spacing_after_trim (23.25 and 33.84 ps), because the untrimmed errors reach 150 ps and the chosen codes sat at the window's edge. Fix: the window is centred on a target code for each interpolator, worked out from the untrimmed run (5.13 to 14.28 ps over the ten samples).
 
-**Pair clamp too tight for the line's mismatch.** In the CI run of commit 2faf71e, sample 8 of the interp bench's ten missed spacing_after_trim with 21.09 ps against 20 (4.84 to 21.09 ps over the ten). The ten samples had given at most 14.28 ps before the output buffers gained their second timer; the added devices take draws of their own, so every later device's draw moves. Sample 8's untrimmed outputs (162.2 ps worst spacing) needed interpolators 3 and 7 twelve codes apart, and the controller's clamp of 6 LSB between codes k and k+4 held two pairs at 6, so the trim's own prediction was 20.40 ps. Over the ten samples the untrimmed pairs needed up to 12 codes, beyond 6 in two samples. The plan's clamp (R6) guards the pulse width, T/2 plus (code(k+4) - code(k)) LSB, but under mismatch the pair's offset sets the width as much as its codes do, and the trim moves the codes to cancel that offset. Choosing again from the same ten runs' sweep tables (kedrin.trim.choose) gave 16.43 ps for sample 8 at a clamp of 7 and 10.38 ps at 8. Fix: the clamp is 8 LSB (rtl/kedrin_ctrl.sv, the logic bench, the trim and the buffer bench). The buffer bench's pulses at the clamp fall by about 0.46 points an LSB: min_pulse_pct 46.51 at tt and 45.963 at ff_cold (250 and 300 MHz runs of the buffer bench on this change outside CI, extracted line's taps), against 47.289 and 46.891 at 6 LSB in the CI run of commit 53cbf4f. Interp bench, ten samples at tt on this change: spacing_after_trim 4.60 to 10.26 ps, the worst at sample 8 (predicted 4.88 to 10.00 ps), with spacing_before_trim unchanged at 68.25 to 162.2 ps.
+**Pair clamp too tight for the line's mismatch.** In the CI run of commit 2faf71e, sample 8 of the interp bench's ten missed spacing_after_trim with 21.09 ps against 20 (4.84 to 21.09 ps over the ten). The ten samples had given at most 14.28 ps before the output buffers gained their second timer; the added devices take draws of their own, so every later device's draw moves. Sample 8's untrimmed outputs (162.2 ps worst spacing) needed interpolators 3 and 7 twelve codes apart, and the controller's clamp of 6 LSB between codes k and k+4 held two pairs at 6, so the trim's own prediction was 20.40 ps. Over the ten samples the untrimmed pairs needed up to 12 codes, beyond 6 in two samples. The plan's clamp (R6) guards the pulse width, T/2 plus (code(k+4) - code(k)) LSB, but under mismatch the pair's offset sets the width as much as its codes do, and the trim moves the codes to cancel that offset. Choosing again from the same ten runs' sweep tables (kedrin.trim.choose) gave 16.43 ps for sample 8 at a clamp of 7 and 10.38 ps at 8. Fix: the clamp is 8 LSB (rtl/kedrin_ctrl.sv, the logic bench, the trim and the buffer bench). The buffer bench's pulses at the clamp fall by about 0.46 points an LSB: min_pulse_pct 46.51 at tt and 45.963 at ff_cold (250 and 300 MHz runs of the buffer bench on this change outside CI, extracted line's taps (the tt figure as the bench printed it; at ff_cold the bench stopped at its 60 minutes inside the return cases of a tried step of T/4, so 45.963 % is the bench's own measure applied to its finished 250 and 300 MHz runs)), against 47.289 and 46.891 at 6 LSB in the CI run of commit 53cbf4f. The clamp is the shallower of the two fixes: it gives the trim room at the cost of about 0.9 points of pulse margin at the clamp, and under mismatch no code clamp alone keeps a pulse over 45 % when the codes written work against the pair's offset; the deeper fix, less offset in the interpolators and the line, is still open (signoff/pending, interp_offset). Interp bench, ten samples at tt on this change: spacing_after_trim 4.60 to 10.26 ps, the worst at sample 8 (predicted 4.88 to 10.00 ps), with spacing_before_trim unchanged at 68.25 to 162.2 ps.
 
 **Interpolator offset under mismatch (not mended).** The interpolators' offset is what the clamp has to make room for. A scratch deck outside the project (eight interpolators between ideal taps at code 16, each loaded by two output buffers, tt, the kit's mismatch on, seeds 1 and 2) gave 19.4 and 38.7 ps one sigma of the tap-to-output delay. With the same draws, the bias resistor Xrb at four times the area gave 11.5 and 25.3 ps, the first restoring inverter (Xo1, Xo10) at four times the area 9.8 and 28.0 ps, and both with the vref divider at four times the area 7.6 and 13.8 ps. The larger inverter also moved the delay by 515 ps, past the timing that the latch edges are set for, so nothing was resized on these figures; the finding is on signoff/pending (interp_offset).
 

@@ -1,4 +1,6 @@
 import itertools
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -260,3 +262,11 @@ def test_last_delays_missing_edges_fail():
         trim.last_delays(time, tap, skipped, 0.9)
     with pytest.raises(ValueError):
         trim.last_delays(time, tap, tap, 0.9, count=4)
+
+
+def test_one_clamp_in_the_controller_the_trim_and_the_logic_harness():
+    root = Path(__file__).resolve().parent.parent
+    rtl = re.search(r"localparam int CLAMP = (\d+);", (root / "rtl" / "kedrin_ctrl.sv").read_text())
+    harness = re.search(r"(?m)^CLAMP = (\d+)$", (root / "logic" / "harness.py").read_text())
+    assert rtl and harness, "the RTL or the logic harness no longer states its clamp"
+    assert int(rtl[1]) == trim.CLAMP == int(harness[1])

@@ -178,7 +178,7 @@ The table above is from the CI run of commit 3dd664c. The CI run of commit 2faf7
 
 The floating capacitor is a reversed pair of nfet_01v8 gate capacitors in isolated p-wells, with no pMOS share (x = 0). The C-V sweep (`make cv`) shows that in this kit both usable pairs sit in depletion over W and bend the same way, so a pMOS share of 15 to 25 % makes the worst corner slightly worse. The x sweep is recorded in doc/cv/x_sweep.csv. The pMOS starving devices of the line and the preset switches of the pump are pfet_01v8_lvt, because a plain pfet_01v8 is below threshold with its gate at half the supply. doc/design_review.rst keeps both as open points for review.
 
-The controller holds each pair of codes k and k+4 within 8 LSB of each other, not the plan's 6. Under mismatch the trim needs up to 12 LSB between a pair to cancel the line's and the interpolators' offsets, and at 6 one sample of ten missed spacing_after_trim (doc/failures.rst, "Pair clamp too tight for the line's mismatch"). The pulses at the clamp are then about 0.9 points shorter, and min_output_pulse still holds: 46.51 and 45.963 % at tt and ff_cold (buffer bench on commit 4faa218's change, run outside CI; the table above is from the run at 6 LSB).
+The controller holds each pair of codes k and k+4 within 8 LSB of each other, not the plan's 6. Under mismatch the trim needs up to 12 LSB between a pair to cancel the line's and the interpolators' offsets, and at 6 one sample of ten missed spacing_after_trim (doc/failures.rst, "Pair clamp too tight for the line's mismatch"). The pulses at the clamp are then about 0.9 points shorter, and min_output_pulse still holds: 46.51 and 45.963 % at tt and ff_cold, and 46.725 % at ss_hot in the unfinished CI run of commit 4faa218 (buffer bench on commit 4faa218's change, run outside CI (the tt figure as the bench printed it; at ff_cold the bench stopped at its 60 minutes inside the return cases of a tried step of T/4, so 45.963 % is the bench's own measure applied to its finished 250 and 300 MHz runs); the table above is from the run at 6 LSB).
 
 The detector's reset pulse is 262 ps at tt, 360 ps at ss_hot and 199 ps at ff_cold (detector bench, schematic), longer than the plan's 150 to 250 ps. Each flip-flop output is buffered so that the pump and the reset see sharp edges, which brought the small-error gain of the detector and pumps from 1.42 times the pump current to within 10 % of it (doc/failures.rst). The longer pulse grows the pump-mismatch term of the static error, which the pump bench's ten-sample row holds.
 

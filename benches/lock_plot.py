@@ -1,4 +1,4 @@
-"""Lock-transient plot from the loop bench's typical run (make run): phase error, vd and the lock flag against time."""
+"""Lock-transient plot from the loop bench's typical settling run (make run): phase error, vd and the lock flag against time."""
 
 import sys
 from pathlib import Path
@@ -39,7 +39,8 @@ def main(run=RUN, plot=PLOT):
                                                  gridspec_kw={"height_ratios": [3, 2, 1]})
     top.plot(times * 1e9, errors * 1e12, ".-", markersize=2, linewidth=0.6)
     top.set_ylabel("ph8 - ph0 (ps)")
-    top.set_title("Loop bench, tt, 250 MHz, extracted line, controller co-simulated", fontsize=10)
+    top.set_title("Loop bench settling run, tt, 250 MHz, line behavioural (fitted to the extracted line), controller co-simulated",
+                  fontsize=8)
     vd = (vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"]) * 1e3
     middle.plot(time * 1e9, vd, linewidth=0.8)
     # once the reference stops the pumps drive vd to a rail; the scale is set by the run before that

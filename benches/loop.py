@@ -1,6 +1,8 @@
-"""Loop bench: the corner's whole transistor loop at 250 MHz. A run with the controller co-simulated takes it from reset
-to lock and through a stopped reference; a step run of the core alone, at a tight charge tolerance, gives the static
-error, the ripple and the decay after a T/16 reference phase step, which the z-domain model is compared with."""
+"""Loop bench: the corner's loop at 250 MHz. A settling run with the controller co-simulated and a behavioural line
+fitted to the line bench at the corner takes it from reset to lock and through a stopped reference; ten reference
+cycles of the whole core on transistors, started on either side of lock, show the count and the correction's sign; a
+step run of the core on transistors, at a tight charge tolerance, gives the static error, the ripple and the decay
+after a T/16 reference phase step, which the z-domain model is compared with."""
 
 import os
 import subprocess
@@ -24,17 +26,39 @@ LOOP_KIT_CELLS = "loop_kit_cells.spice"
 RTL = [ROOT / "rtl" / "kedrin_ctrl_cosim.sv", ROOT / "rtl" / "kedrin_ctrl.sv"]
 IMAGE = "kedrin_ctrl.vvp"
 
-# the co-simulated run's tail after the reference stops at STOP (kedrin.timeline)
+# the settling run's tail after the reference stops at STOP (kedrin.timeline)
 TAIL = 230e-9
 WINDOW = 20
 CODE = 16
 
 # With the largest step at exactly T/100 the time grid of a quiet stretch landed on a reference breakpoint T/2 later,
-# short of it by 5e-23 s, and ngspice stopped on a time step too small at ss_hot. Both steps divide none of the
-# sources' breakpoint intervals (T/2, the edges, the hk_clk offsets). The co-simulated run reads only lock, the lock
-# flag's fall and power, so it takes about 50 steps a cycle; the step run keeps about 100 for its edge times.
+# short of it by 5e-23 s, and ngspice stopped on a time step too small at ss_hot. The steps divide none of the
+# sources' breakpoint intervals (T/2, the edges, the hk_clk offsets). The ten-cycle runs read only counts, the sign
+# and power, so they take about 50 steps a cycle; the step run keeps about 100 for its edge times. The settling run
+# takes 19.7 ps for its behavioural line: three stages came out within 4 ps of their delay there, and 72 ps long on
+# their falling edge at 79.3 ps, where each time point also took about three times the CPU.
 MAX_STEP = 39.1e-12
-COSIM_MAX_STEP = 79.3e-12
+COARSE_STEP = 79.3e-12
+SETTLE_STEP = 19.7e-12
+
+# The settling run's core, its behavioural line, divider and sampler, and the deck that fits the last two
+SETTLE_DECK = ROOT / "benches" / "loop_settle.spice"
+SETTLE_MODELS = [ROOT / "benches" / name for name in ("line_model.spice", "div16_model.spice", "sampler_model.spice")]
+LOGIC_FIT_DECK = ROOT / "benches" / "logic_fit.spice"
+LOGIC_FIT_END = 75e-9
+STAGES = 9
+# The line's delay at 250 MHz differs from its delay to isolated edges: fitted to isolated edges, the settling run
+# locked 36 mV from the transistor loop's vd at tt. The fit runs the line at the reference period instead, as the
+# line bench's lock runs do, long enough for the slowest point to repeat. Five points 200 mV apart put the
+# interpolated delay at the lock point 1.9 % long; nine across W keep it within about half a percent.
+LINE_FIT_CYCLES = 10
+FIT_POINTS = 9
+LINE_FIT_CELLS = "line_fit_cells.spice"
+
+# The ten-cycle runs: the whole core on transistors, gates open, started where the line alone has D = T(1 + x) for
+# x = +-1/64, the detector released at STEP_RELEASE
+CHECK_CYCLES = 10
+CHECK_OFFSET = 1 / 64
 
 # The step run: the core alone, started where the line alone has D = T, the detector released at STEP_RELEASE,
 # SETTLE cycles to settle, HELD cycles held, then the T/16 step and AFTER_STEP cycles. HELD spans one whole period of
@@ -133,29 +157,85 @@ def controller(band, vdd, edge, image):
     return lines
 
 
-def deck(header, cells, band, values, image):
+def line_model_params(vds, table):
+    """The behavioural line's .param lines from the line's runs at the fit points: the logarithm of each stage's rising
+    and falling delay in ns at every vd point. table[i] holds the delays from ph0 to each tap ("rise", "fall") and from
+    the line's input ("duty"), so the replica stage's own delay is the input's delay to ph1 less ph0's."""
+    if len(vds) != FIT_POINTS or len(table) != FIT_POINTS or np.any(np.diff(vds) <= 0):
+        raise BenchError(f"the behavioural line is fitted at {FIT_POINTS} rising vd points")
+    lines = [".param " + " ".join(f"vdfit{index}={vd:.6f}" for index, vd in enumerate(vds))]
+    for edge in ("rise", "fall"):
+        for index, point in enumerate(table):
+            taps = np.asarray(point[edge], float)
+            stages = np.concatenate([[point["duty"][edge][0] - taps[0]], np.diff(np.concatenate([[0.0], taps]))])
+            if stages.size != STAGES or np.any(stages <= 0):
+                raise BenchError(f"the line's {edge} delays at vd = {vds[index]:.3f} V give a stage of no delay")
+            lines.append(".param " + " ".join(f"l{edge[0]}{stage}_{index}={np.log(delay * 1e9):.8f}"
+                                              for stage, delay in enumerate(stages)))
+    return lines
+
+
+def fit_points(values):
+    """vd points of the behavioural line's fit, evenly across W."""
+    half = values["vwin"] * values["vdd"] / 1.8
+    return np.linspace(-half, half, FIT_POINTS)
+
+
+def logic_fit_deck(header, cells, values):
+    period, edge = 1 / values["fref"], values["tedge"]
+    return "\n".join([
+        f"* loop bench, logic fit, {values['fref'] / 1e6:g} MHz", spice.head(header, cells), f'.include "{LOOP_KIT_CELLS}"',
+        f'.include "{LOGIC_FIT_DECK}"', ".option method=trap klu",
+        f"vclock clock_source 0 pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {period / 2 - edge:.6e} {period:.6e})",
+        f"vdata data_source 0 pulse(0 {{vdd}} {1e-9 + period / 2:.6e} {{tedge}} {{tedge}} {period - edge:.6e} {2 * period:.6e})",
+        ".control", "set num_threads=1", f"tran {period / 100:.4e} {LOGIC_FIT_END:.4e} 0 {MAX_STEP:.4e}", "rusage all",
+        "set wr_singlescale", "set wr_vecnames", "wrdata logic_fit.txt v(clock) v(div_out) v(s0)", ".endc"])
+
+
+def after_clock(clock, edges):
+    """Each edge's delay after the clock edge before it, for the edges that have one."""
+    clock, edges = np.asarray(clock, float), np.asarray(edges, float)
+    edges = edges[edges > clock[0]] if clock.size else edges[:0]
+    if edges.size == 0:
+        raise BenchError("the logic fit has no output edge after a clock edge")
+    return edges - clock[np.searchsorted(clock, edges) - 1]
+
+
+def logic_fit(header, cells, folder, values):
+    """.param lines of the behavioural divider and sampler from the transistor divider and sampler at this corner.
+    The divider's output rises once all four stages have risen and falls once three have risen and the last has
+    fallen; the bridges cross half the supply half an edge after their event."""
+    spice.run(logic_fit_deck(header, cells, values), folder, "logic_fit")
+    time, vectors = waveform.load(Path(folder) / "logic_fit.txt")
+    level, edge = values["vdd"] / 2, values["tedge"]
+    clock = waveform.crossings(time, vectors["v(clock)"], level, "rise")
+    delays = {(name, kind): float(np.mean(after_clock(clock, waveform.crossings(time, vectors[f"v({name})"], level, kind))))
+              for name in ("div_out", "s0") for kind in ("rise", "fall")}
+    stage_rise = (delays["div_out", "rise"] - edge / 2) / 4 - 1e-12
+    stage_fall = delays["div_out", "fall"] - edge / 2 - 3 * (stage_rise + 1e-12) - 1e-12
+    fitted = {"div_stage_rise": stage_rise, "div_stage_fall": stage_fall,
+              "samp_rise": delays["s0", "rise"] - edge / 2 - 1e-12, "samp_fall": delays["s0", "fall"] - edge / 2 - 1e-12}
+    if any(value <= 0 for value in fitted.values()):
+        raise BenchError(f"the logic fit gives a delay of zero or less: {fitted}")
+    return [".param " + " ".join(f"{name}={value:.6e}" for name, value in fitted.items())], fitted
+
+
+def settle_deck(header, cells, band, values, image, model):
+    """The settling run: the controller co-simulated around dll_settle with the behavioural line, divider and sampler
+    (model: their .param lines), from reset through lock to the stopped reference."""
     period, edge, vdd = 1 / values["fref"], values["tedge"], values["vdd"]
     times = timeline(period)
-    lines = [f"* loop bench, band {band}, {values['fref'] / 1e6:g} MHz, controller co-simulated", spice.head(header, cells),
-             f'.include "{LOOP_KIT_CELLS}"', f'.include "{ROOT / "circuits" / "dll_core.spice"}"', ".option method=trap klu",
+    lines = [f"* loop bench, settling run, band {band}, {values['fref'] / 1e6:g} MHz, behavioural line, divider and sampler, "
+             "controller co-simulated", spice.head(header, cells), f'.include "{LOOP_KIT_CELLS}"', *model,
+             *(f'.include "{path}"' for path in SETTLE_MODELS), f'.include "{SETTLE_DECK}"', ".option method=trap klu",
              "vsupply vdd 0 {vdd}", "vground vss 0 0",
              "* reference through its source impedance, then stopped",
              reference_pwl(period, times["stop"], times["stop"], 0.0, edge), "rsource ref_source ref_in {rsource}"]
     lines += controller(band, vdd, edge, image)
-
-    # The controller's codes are not wired: the core's code pins are tied to Gray(16) by a kit conb cell. That holds
-    # only while the controller keeps every code at 16, which check_codes confirms from the event trace of each run.
-    code = gray(CODE)
-    lines += ["* interpolator codes tied at Gray(16)", "xtie vss vss vdd vdd code_hi code_lo sky130_fd_sc_hd__conb_1"]
-    tied = " ".join(f"code_{'hi' if code >> bit & 1 else 'lo'}" for bit in range(5))
-    clocks = " ".join(f"clk_adc{k}" for k in range(1, 9))
-    gates = " ".join(f"gate{k}" for k in range(1, 9))
-    instance = (f"xdut ref_in band0 band1 preset pfd_en {' '.join([tied] * 8)} {gates} {clocks} "
-                "samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core")
-    lines += [instance] + [f"cadc{k} clk_adc{k} vss {{cadc}}" for k in range(1, 9)]
+    lines += ["xdut ref_in preset pfd_en samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_settle"]
 
     probes = ("v(ref_in) v(xdut.ph0) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
-              " i(vsupply) v(clk_adc1) v(clk_adc5) v(vd_fast) v(vd_slow) v(ref_div16) v(lock_flag)")
+              " v(vd_fast) v(vd_slow) v(ref_div16) v(lock_flag)")
     lines += [".control", "set num_threads=1",
               "* ngspice cuts trtol from 7 to 1 whenever an XSPICE event-driven instance is in the deck, which more",
               "* than doubled the time points. The controller's outputs reach the core as scheduled events with their",
@@ -163,34 +243,71 @@ def deck(header, cells, band, values, image):
               "set xtrtol=7",
               "* The circuit is quiet once the reference has stopped, so the run ends as soon as the lock flag falls.",
               f"stop when time > {times['stop']:.4e} when v(lock_flag) < {vdd / 2:.4f}",
-              f"save {probes}", f"tran {period / 50:.4e} {times['end']:.4e} 0 {COSIM_MAX_STEP:.4e}", "rusage all",
+              f"save {probes}", f"tran {period / 200:.4e} {times['end']:.4e} 0 {SETTLE_STEP:.4e}", "rusage all",
               "set wr_singlescale", "set wr_vecnames", f"wrdata loop.txt {probes}",
               f"eprvcd {' '.join('d_' + name for name in TRACED)} > loop.vcd", ".endc"]
-    return "\n".join(lines), instance
+    return "\n".join(lines)
 
 
-def step_deck(header, cells, band, values, vd):
-    """The core at CHARGE_TOLERANCE without the controller (benches/loop_step.spice): band, codes and preset tied as
-    the controller holds them in lock, every gate shut, vd started at `vd` with the lines around vcm, the detector
-    released once, and the T/16 reference step."""
-    period, edge = 1 / values["fref"], values["tedge"]
-    times = step_timeline(period)
-    vcm = values["vcm"] * values["vdd"] / 1.8
+def settle_run(header, cells, folder, values, band, image):
+    """The line's and the logic's fits, then the settling run. Returns the run's (CPU seconds, time points) and the
+    fitted delays of the logic."""
+    line_params = line_model_params(*line_fit(header, cells, folder, values, band))
+    logic_params, fitted = logic_fit(header, cells, folder, values)
+    log = spice.run(settle_deck(header, cells, band, values, image, line_params + logic_params), folder, "loop")
+    return spice.run_cost(log), fitted
+
+
+def core_instance(band, gates):
+    """dll_core on the tie cells of benches/loop_step.spice: band, codes at Gray(CODE) and the preset as the controller
+    holds them in lock, every gate at `gates` (tie_hi or tie_lo)."""
     code = gray(CODE)
     tied = " ".join(f"code_{'hi' if code >> bit & 1 else 'lo'}" for bit in range(5))
     bands = " ".join("tie_hi" if band >> bit & 1 else "tie_lo" for bit in range(2))
     clocks = " ".join(f"clk_adc{k}" for k in range(1, 9))
-    lines = [f"* loop bench, step run, band {band}, {values['fref'] / 1e6:g} MHz", spice.head(header, cells),
+    return (f"xdut ref_in {bands} tie_lo pfd_en {' '.join([tied] * 8)} {' '.join([gates] * 8)} {clocks} "
+            "samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core")
+
+
+def core_deck(header, cells, band, values, vd, title, *, gates, step, end, tolerance, max_step, probes, name):
+    """The core on transistors without the controller (benches/loop_step.spice), vd started at `vd` with the lines
+    around vcm, the detector released once at STEP_RELEASE, and the reference moved by `step` at step time (or None)."""
+    period, edge = 1 / values["fref"], values["tedge"]
+    vcm = values["vcm"] * values["vdd"] / 1.8
+    step_time, shift = step if step else (end, 0.0)
+    options = "method=trap klu" + (f" chgtol={tolerance:g}" if tolerance else "")
+    lines = [f"* loop bench, {title}, band {band}, {values['fref'] / 1e6:g} MHz", spice.head(header, cells),
              f'.include "{LOOP_KIT_CELLS}"', f'.include "{ROOT / "circuits" / "dll_core.spice"}"',
-             f".param release={times['release']:.4e}", f'.include "{STEP_DECK}"', f".option method=trap klu chgtol={CHARGE_TOLERANCE:g}",
-             reference_pwl(period, times["end"], times["step"], period / 16, edge),
-             f"xdut ref_in {bands} tie_lo pfd_en {' '.join([tied] * 8)} {' '.join(['tie_lo'] * 8)} {clocks} "
-             "samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core",
+             f".param release={STEP_RELEASE:.4e}", f'.include "{STEP_DECK}"', f".option {options}",
+             reference_pwl(period, end, step_time, shift, edge), core_instance(band, gates),
              f".ic v(xdut.vcnt)={vcm + vd / 2:.6f} v(xdut.vcntb)={vcm - vd / 2:.6f}"]
-    probes = "v(xdut.ph0) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
-    lines += [".control", "set num_threads=1", f"save {probes}", f"tran {period / 100:.4e} {times['end']:.4e} 0 {MAX_STEP:.4e}",
-              "rusage all", "set wr_singlescale", "set wr_vecnames", f"wrdata loop_step.txt {probes}", ".endc"]
+    lines += [".control", "set num_threads=1", f"save {probes}", f"tran {period / 100:.4e} {end:.4e} 0 {max_step:.4e}",
+              "rusage all", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {probes}", ".endc"]
     return "\n".join(lines)
+
+
+def step_deck(header, cells, band, values, vd):
+    """The step run at CHARGE_TOLERANCE: every gate shut, vd started at `vd`, and the T/16 reference step."""
+    period = 1 / values["fref"]
+    times = step_timeline(period)
+    probes = "v(xdut.ph0) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
+    return core_deck(header, cells, band, values, vd, "step run", gates="tie_lo", step=(times["step"], period / 16),
+                     end=times["end"], tolerance=CHARGE_TOLERANCE, max_step=MAX_STEP, probes=probes, name="loop_step")
+
+
+CHECK_PROBES = ("v(xdut.ph0) v(xdut.ph8) v(xdut.vcnt) v(xdut.vcntb) i(vsupply) "
+                + " ".join(f"v(clk_adc{k})" for k in range(1, 9)))
+
+
+def check_end(period):
+    return STEP_RELEASE + (CHECK_CYCLES + 2.5) * period
+
+
+def check_deck(header, cells, band, values, vd, name):
+    """A ten-cycle run: every gate open, vd started at `vd`, at ngspice's default charge tolerance."""
+    return core_deck(header, cells, band, values, vd, f"ten-cycle run {name}", gates="tie_hi", step=None,
+                     end=check_end(1 / values["fref"]), tolerance=None, max_step=COARSE_STEP, probes=CHECK_PROBES,
+                     name=f"loop_{name}")
 
 
 def build_controller(folder):
@@ -227,6 +344,33 @@ def pick_band(header, cells, folder, values):
     vds, delays = line_bench.edge_delays(header, cells, folder, values)
     band, vd = line.lock_point(vds, delays, 1 / values["fref"], values["vlock"])
     return band, vd, float(-np.interp(vd, vds, np.gradient(np.log(delays[band]), vds)))
+
+
+def line_fit(header, cells, folder, values, band):
+    """The band's stage delays at the behavioural line's fit points, from the line bench's deck running at the
+    reference period for LINE_FIT_CYCLES cycles at each point (kedrin.line.periodic_delays)."""
+    period, vds = 1 / values["fref"], fit_points(values)
+    source = f"pulse(0 {{vdd}} 0.5n {{tedge}} {{tedge}} {period / 2 - values['tedge']:g} {period:g})"
+    steps, files = [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}"], []
+    for index, vd in enumerate(vds):
+        files.append(Path(folder) / f"line_fit_v{index}.txt")
+        files[-1].unlink(missing_ok=True)
+        steps += [f"alterparam vd={vd:.6f}", "reset", f"tran 2p {LINE_FIT_CYCLES * period + 0.5e-9:g} 0 {period / 80:g}",
+                  f"wrdata {files[-1].name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in line.TAPS)}", "destroy all"]
+    # The model's measurements beside this run rewrite kit_cells.spice, so the fit reads a copy of its own.
+    spice.kit_cells(cells, folder, line_bench.CELLS, name=LINE_FIT_CELLS)
+    text = line_bench.deck(header, cells, source, dict(bit0=band & 1, bit1=band >> 1, vd=0), "\n".join(steps))
+    if '.include "kit_cells.spice"' not in text:
+        raise BenchError("the line bench's deck no longer includes kit_cells.spice")
+    spice.run(text.replace('.include "kit_cells.spice"', f'.include "{LINE_FIT_CELLS}"'), folder, "line_fit")
+    table = []
+    for path in files:
+        time, waves = waveform.load(path)
+        try:
+            table.append(line.periodic_delays(time, waves, values["vdd"] / 2))
+        except ValueError as error:
+            raise BenchError(f"line fit, {path.name}: {error}") from None
+    return vds, table
 
 
 def line_lock(header, cells, folder, values, band, vd, gain):
@@ -280,7 +424,7 @@ def port_errors(time, vectors, level):
 
 
 def measure(path, trace, values, band):
-    """Acquisition, lock, the lock flag and power from the co-simulated run."""
+    """Acquisition, lock and the lock flag from the settling run."""
     period = 1 / values["fref"]
     times = timeline(period)
     time, vectors = waveform.load(path)
@@ -298,9 +442,9 @@ def measure(path, trace, values, band):
     check_codes(changes, RESET)
 
     # lock over the WINDOW comparisons after the flag rose
-    # This run keeps ngspice's default charge tolerance, at which the core's charge per comparison bends near lock,
-    # so its error is read only to see that the loop has settled; the error, ripple and decay come from the step run.
-    # The reference stops at a fixed time, so a flag that rises too late for a whole window fails the bench.
+    # The behavioural line and ngspice's default charge tolerance make this run's error only a sign that the loop has
+    # settled; the error, ripple and decay come from the step run on transistors. The reference stops at a fixed
+    # time, so a flag that rises too late for a whole window fails the bench.
     vd = np.interp(feedback_times, time, vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"])
     rises = events.edges(changes, "d_lock", "1")
     try:
@@ -309,10 +453,44 @@ def measure(path, trace, values, band):
                                     times["stop"], WINDOW)
     except ValueError as error:
         raise BenchError(f"lock cannot be judged: {error}") from None
-    supply = waveform.average(time, -vectors["i(vsupply)"], feedback_times[window[0]], feedback_times[window[-1]])
-    return figures | judged | {"power_mw": supply * values["vdd"] * 1e3,
-                               "cosim_phase_error_ps": abs(float(np.mean(feedback_errors[window]))) * 1e12,
-                               "cosim_vd_locked_mv": float(np.mean(vd[window])) * 1e3}
+    return figures | {f"settle_{name}": value for name, value in judged.items()} | {
+        "settle_phase_error_ps": abs(float(np.mean(feedback_errors[window]))) * 1e12,
+        "settle_vd_locked_mv": float(np.mean(vd[window])) * 1e3}
+
+
+def check_start(vd, gain, offset):
+    """vd where the line alone has D = T(1 + offset), from the lock point vd and the gain -d ln D / d vd there."""
+    return vd - np.log(1 + offset) / gain
+
+
+def check_figures(path, values, name, late):
+    """Count, correction sign and power of a ten-cycle run. Its first reference period after the release is skipped,
+    while the line's first edge through the opened gate is in flight. Over the CHECK_CYCLES comparisons after it, each
+    reference period must hold one ph8 edge and one pulse at every ADC clock (kedrin.lock.period_counts), and vd
+    (read half a period before the first comparison and after the last, where the pumps are idle) must move the way
+    that shrinks the error: up from a late start (D > T), down from an early one."""
+    period = 1 / values["fref"]
+    time, vectors = waveform.load(path)
+    level = values["vdd"] / 2
+    reference = waveform.crossings(time, vectors["v(xdut.ph0)"], level, "rise")
+    reference = reference[reference > STEP_RELEASE + period][:CHECK_CYCLES + 1]
+    if reference.size < CHECK_CYCLES + 1:
+        raise BenchError(f"the ten-cycle run {name} has {reference.size} ph0 edges after its release, fewer than "
+                         f"{CHECK_CYCLES + 1}")
+    feedback = waveform.crossings(time, vectors["v(xdut.ph8)"], level, "rise")
+    compared = reference[:CHECK_CYCLES]
+    signals = [feedback] + [waveform.crossings(time, vectors[f"v(clk_adc{k})"], level, "rise") for k in range(1, 9)]
+    wrong = sum(int(np.count_nonzero(lock.period_counts(compared, signal, period) != 1)) for signal in signals)
+    # each reference edge against its nearest ph8 edge, positive when ph8 is late
+    errors = -lock.phase_errors(feedback, compared)[1]
+    vd = np.interp([compared[0] - period / 2, compared[-1] + period / 2], time,
+                   vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"])
+    move = float(vd[1] - vd[0])
+    right = (move > 0) == late and abs(errors[-1]) < abs(errors[0])
+    supply = waveform.average(time, -vectors["i(vsupply)"], reference[0], reference[-1])
+    return {f"check_{name}_count_errors": wrong, f"check_{name}_first_error_ps": errors[0] * 1e12,
+            f"check_{name}_last_error_ps": errors[-1] * 1e12, f"check_{name}_vd_move_mv": move * 1e3,
+            f"check_{name}_right": float(right), f"check_{name}_power_mw": supply * values["vdd"] * 1e3}
 
 
 def step_figures(path, values):
@@ -400,26 +578,40 @@ def main():
     vd = line_lock(header, cells, folder, values, band, vd, gain)
     spice.kit_cells(cells, folder, KIT_CELLS, name=LOOP_KIT_CELLS)
     image = build_controller(folder)
-    text, instance = deck(header, cells, band, values, image)
-    for stale in ("loop.txt", "loop.vcd", "loop_step.txt"):
+    checks = {"late": check_start(vd, gain, CHECK_OFFSET), "early": check_start(vd, gain, -CHECK_OFFSET)}
+    for stale in ("loop.txt", "loop.vcd", "loop_step.txt", "logic_fit.txt", *(f"loop_{name}.txt" for name in checks)):
         (folder / stale).unlink(missing_ok=True)
 
-    # Three independent parts run side by side: the co-simulated run, the step run, and the model's measurements of
-    # the blocks.
+    # The runs and the model's measurements of the blocks are independent, so they run side by side, the step run
+    # first as the longest.
     started = spice.cpu_seconds()
     with ThreadPoolExecutor(max_workers=3) as pool:
-        cosimulated = pool.submit(spice.run, text, folder, "loop")
         stepped = pool.submit(step_run, header, cells, folder, values, band, vd)
+        settled = pool.submit(settle_run, header, cells, folder, values, band, image)
+        checked = {name: pool.submit(spice.run, check_deck(header, cells, band, values, start, name), folder, f"loop_{name}")
+                   for name, start in checks.items()}
         measured = pool.submit(model_parameters, header, cells, folder, values, band)
-        cosim_cost = spice.run_cost(cosimulated.result())
-        step_cost = stepped.result()
+        settle_cost, fitted = settled.result()
+        costs = {"step_run": stepped.result(), "settle": settle_cost}
+        costs |= {f"check_{name}": spice.run_cost(run.result()) for name, run in checked.items()}
         parameters = measured.result()
     figures = {"band": band, "step_run_start_vd_mv": vd * 1e3, "loop_cpu_s": spice.cpu_seconds() - started}
-    for name, (cpu, points) in (("cosim", cosim_cost), ("step_run", step_cost)):
+    figures |= {f"{name}_ps": value * 1e12 for name, value in fitted.items()}
+    for name, (cpu, points) in costs.items():
         figures |= {f"{name}_cpu_s": cpu, f"{name}_points": points}
     figures |= measure(folder / "loop.txt", folder / "loop.vcd", values, band)
+    for name, start in checks.items():
+        figures |= {f"check_{name}_start_vd_mv": start * 1e3}
+        figures |= check_figures(folder / f"loop_{name}.txt", values, name, late=name == "late")
     figures |= step_figures(folder / "loop_step.txt", values)
-    count = devices(cells, instance)
+
+    # Lock stands on all three runs: the settling run locked with its flag high, both ten-cycle runs counted right
+    # and corrected the right way, and the step run settled inside W. Power is the larger of the ten-cycle runs'.
+    figures["power_mw"] = max(figures[f"check_{name}_power_mw"] for name in checks)
+    figures["locked"] = float(bool(figures["settle_locked"] and figures["step_run_settled"] and figures["step_run_vd_inside"]
+                                   and all(figures[f"check_{name}_right"] and not figures[f"check_{name}_count_errors"]
+                                           for name in checks)))
+    count = devices(cells, core_instance(band, "tie_hi"))
     figures |= {"devices": count["mos"] + count["passive"], "transistors": count["mos"]}
     report(figures)
     # The step run's error, ripple and decay stand only for a loop that had settled inside W before its step.

@@ -1,12 +1,13 @@
-* loop bench, step run: the fixed part around dll_core (benches/loop.py adds the reference, the
-* core's instance with its band ties, the start, the charge tolerance and the run)
+* loop bench, step run and ten-cycle runs: the fixed part around dll_core (benches/loop.py adds the reference, the
+* core's instance with its band and gate ties, the start, the charge tolerance and the run)
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 rsource ref_source ref_in {rsource}
 
-* codes at Gray(16), the band and the preset from kit tie cells, as the controller holds them in lock; every gate
-* shut: with an ideal supply the gated buffers reach none of the loop's nodes, and the co-simulated run holds them open
+* codes at Gray(16), the band, the preset and the gates from kit tie cells, as the controller holds them in lock. The
+* step run shuts every gate: with an ideal supply the gated buffers reach none of the loop's nodes. The ten-cycle
+* runs hold them open.
 xtie_code vss vss vdd vdd code_hi code_lo sky130_fd_sc_hd__conb_1
 xtie_control vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 

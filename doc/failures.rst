@@ -225,3 +225,13 @@ The whole CI run of commit 3dd664c took 323 CPU minutes, against the 180 that a 
 **CPU seconds move with the machine's load and speed.** The same benches print different CPU times on different days and loads, so an attempt is judged by its time points as well as its CPU seconds. The interp bench's samples took 193 to 219 CPU s each in the CI run of commit 3dd664c and 339 to 430 s in a run of the same ten samples on this session's machine, eight at a time as in CI, with the deck changed only by the output buffers' second timer. A return case at T/16 took 489 CPU s for 10,267 points in the earlier session that set its step, and 1,026 s for 10,382 points on the circuits before the repair in this session, with five other simulations running beside it. make run on commit 4faa218, alone on the machine, gave the loop bench 4,401.5 CPU s at tt: 1,893.8 s for the co-simulated run's 19,429 points and 1,928.1 s for the step run's 25,054, against 2,139 s for the whole bench (19,102 co-simulated points) in the run alone before the reference-return repair. In a CI run of commit 4faa218 on this session's machine, not seen to its end (still running after 89 minutes, past the time that the CI run of commit 2faf71e took in all), the loop bench printed cpu_s 6,231.8 at tt and 5,298.4 at ss_hot, the interp bench 563 to 638 CPU s a sample and the model bench 1,674 and 1,724 s at ff_cold and tt (393 to 467 s in the CI run of commit 3dd664c), with the figures of the rows unchanged: spacing_after_trim 4.60 to 10.26 ps, model_error_pct 2.15 and 17.46 %.
 
 **A CI run killed for memory.** The CI run of commit 53cbf4f (425.4 CPU minutes as it printed, 77.5 minutes of wall time, SIGNOFF FAIL for kedrin's configuration on spacing_after_trim alone, every planted fault caught) shared the machine with a make run from another clone and with two loop bench runs, about 2.5 times more simulator processes than cores. The kernel killed seven of the interp bench's ten samples for lack of memory (each ngspice of the interp deck holds about 2.1 GB), so that run fails its interp rows, and its CPU figures are inflated by the oversubscription. The benches that ended gave: loop locked at tt, ss_hot and ff_cold with model_error_pct 2.2, 17.5 and 13.8 %, detector_buffer_skew_ps +0.074, +0.293 and +0.028; the buffer bench's return cases at tt and ff_cold no pulse on any output after the return, low-first and high-first, with line_en at 0 V before it, min_pulse_pct 47.289, 47.621 and 46.891 at tt, ss_hot and ff_cold; jitter rj_ps 1.1835 with the unkicked edges within 0.098 ps; pfd detector_gain 8.4 to 9.8 %; interp spacing_error_ps 4.91, 5.12 and 6.23 ps at three samples. Fix: the CI run gets the machine alone, and no bench runs beside it.
+
+**The loop bench's co-simulated run replaced by a settling run and two ten-cycle runs.** The co-simulated run of the whole transistor core took 1,894 CPU s at tt alone (make run on commit 4faa218) and printed 3,341 to 3,944 s in the CI run of that commit, so the loop bench now splits as the specification allows for a loop over 30 minutes a corner. A settling run holds the controller around the core's reference buffer, detector, pumps and capacitor on transistors, with a behavioural line, divider and sampler, and two ten-cycle runs hold the whole core on transistors, started on either side of lock. The attempts at the settling run, each at tt unless named:
+
+- A line stage that followed its input through a 2 ps time constant, clamped to the fitted slew, held three stages within 6 ps of their delay at a 79.3 ps step, but each switch cost about 21 time points, and the settling run had passed 1,400 CPU s unfinished against the 1,894 s of the run that it replaced. Not kept.
+- A stage with smooth switching came out 72 ps long over three stages' falling delay at a 79.3 ps step, and within 4 ps at 19.7 ps, where each time point took about a third of the CPU. Over 300 ns of the settling run at 19.7 ps, the divider and the sampler on transistors took 301 CPU s, without the divider 166 s, without the sampler 194 s, and without both 111 s. Fix: the smooth stage at 19.7 ps, and the divider and the sampler as XSPICE flip-flops fitted to a 75 ns transistor run at the corner (the divider's stages 232 and 203 ps, the sampler 288 and 271 ps, rising and falling, at tt).
+- Fitted to the line bench's isolated edges (five vd points), the settling run locked at -69.5 mV with 43.1 ps of error at tt and did not settle at ss_hot, where the step run on transistors settles at -105.5 and -76.9 mV. The line running at 250 MHz is 3.5 % faster than to isolated edges at the same vd (3,860 ps against the 4,000 ps that the isolated edges gave at -77.9 mV). Fix: the fit runs the line bench's deck at the reference period, at nine points across W, interpolated in the delay's logarithm (five points 200 mV apart put the delay at the lock point 1.9 % long).
+
+With that, the settling run locked at tt, ss_hot and ff_cold with 8.69, 16.06 and 8.02 ps of error at the ports and vd at -102.9, -77.4 and -123.4 mV, against 8.82, 11.34 and 7.97 ps and -105.5, -76.9 and -127.9 mV from the step run on transistors in the CI run of commit 3dd664c, in 426, 441 and 432 CPU s for 42,161, 42,159 and 42,645 time points (a copy of the bench outside the project that ran the fits and the settling run alone, the three corners side by side with other simulations).
+
+The whole loop bench at tt then took 3,400.3 CPU s against 4,401.5 s in make run on commit 4faa218, with every row met: locked 1, static_phase_error 9.18 ps, lock_flag_fall 131.45 ns (131.44 before), power 5.125 mW over the late-start ten-cycle run's periods (5.106 mW over the co-simulated run's lock window before), model_error_pct 2.15 %, ripple 0.93 ps and detector_buffer_skew 0.074 ps, the last three from the step run, which did not change. The lock flag rose at 562.5 ns in the settling run against 542.5 ns in the co-simulated run, one housekeeping cycle later, which leaves two cycles between the end of the lock window and the reference's stop. The ten-cycle runs counted one ph8 edge and one pulse at every output in each of their ten periods, and moved vd by +9.9 mV from the late start (error 100.3 to 23.2 ps) and by -25.8 mV from the early one (-193.4 to -108.4 ps).

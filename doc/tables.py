@@ -68,10 +68,14 @@ LABELS = {
 # the loop bench's run figures: label, figures joined by ', '
 LOOP = [
     ("band forced", ["band"]),
-    ("co-simulated: release, lock flag rise (ns)", ["release_ns", "lock_rise_ns"]),
-    ("co-simulated: lock flag fall from the last divider edge (ns)", ["lock_fall_from_divider_ns"]),
-    ("co-simulated: phase error at the ports (ps), vd in lock (mV)", ["cosim_phase_error_ps", "cosim_vd_locked_mv"]),
-    ("co-simulated: power, gates open (mW)", ["power_mw"]),
+    ("settling run, behavioural line: release, lock flag rise (ns)", ["release_ns", "lock_rise_ns"]),
+    ("settling run: lock flag fall from the last divider edge (ns)", ["lock_fall_from_divider_ns"]),
+    ("settling run: phase error at the ports (ps), vd in lock (mV)", ["settle_phase_error_ps", "settle_vd_locked_mv"]),
+    ("ten-cycle runs, late and early start: count errors", ["check_late_count_errors", "check_early_count_errors"]),
+    ("ten-cycle runs: first and last error, late start (ps)", ["check_late_first_error_ps", "check_late_last_error_ps"]),
+    ("ten-cycle runs: first and last error, early start (ps)", ["check_early_first_error_ps", "check_early_last_error_ps"]),
+    ("ten-cycle runs: vd moved, late and early start (mV)", ["check_late_vd_move_mv", "check_early_vd_move_mv"]),
+    ("ten-cycle runs: power, gates open, late and early start (mW)", ["check_late_power_mw", "check_early_power_mw"]),
     ("step run: phase error at the ports and after the detector's buffers (ps)", ["phase_error_ps", "phase_error_clk_ps"]),
     ("step run: vd at its start and in lock (mV)", ["step_run_start_vd_mv", "vd_locked_mv"]),
     ("per-cycle decay after the step, transistors and model", ["ratio_transistor", "ratio_model"]),
@@ -79,7 +83,7 @@ LOOP = [
     ("first increment of vd after the step, transistors and model (mV)", ["first_increment_vd_mv", "first_increment_model_vd_mv"]),
     ("first departure after the step, transistors and model (ps)", ["first_departure_transistor_ps", "first_departure_model_ps"]),
     ("the model's own lock point (mV)", ["model_lock_vd_mv"]),
-    ("co-simulated run and step run: time points", ["cosim_points", "step_run_points"]),
+    ("settling, ten-cycle (late) and step runs: time points", ["settle_points", "check_late_points", "step_run_points"]),
     ("devices in the core (MOS and kit passives)", ["devices"]),
 ]
 

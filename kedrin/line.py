@@ -129,6 +129,27 @@ def spacing_error(time, waves, level, period, reference="v(in)"):
     return float(np.max(np.abs(spacings - period / 8))), edges[-1] - start, spacings
 
 
+def periodic_delays(time, waves, level):
+    """Rising and falling stage delays of a line running at its input's period, from the third input edge before the
+    run's end: {"rise": [ph0 to ph1 .. ph8], "fall": [...], "duty": {"rise": [input to ph1], "fall": [...]}}, as
+    edge_delays gives them for isolated edges. Each tap's edge is the first after the previous tap's, so a delay of
+    more than a period is followed through the next input edge."""
+    delays, duty = {}, {}
+    for edge in ("rise", "fall"):
+        starts = waveform.crossings(time, waves["v(in)"], level, edge)
+        if starts.size < 3:
+            raise ValueError(f"the periodic run needs three {edge} input edges or more")
+        chain = [starts[-3]]
+        for tap in ["ph0"] + TAPS:
+            found = waveform.following(chain[-1:], waveform.crossings(time, waves[f"v({tap})"], level, edge))[0]
+            if not np.isfinite(found):
+                raise ValueError(f"{tap} has no {edge} edge in the last cycles")
+            chain.append(chain[-1] + found)
+        delays[edge] = [when - chain[1] for when in chain[2:]]
+        duty[edge] = [when - chain[0] for when in chain[2:]]
+    return delays | {"duty": duty}
+
+
 def lock_point(vd, delays, period, vlock):
     """(band, vd) of the band whose inner window holds the period nearest its middle. delays is {band: D(vd)}."""
     inner = np.linspace(-vlock, vlock, 41)

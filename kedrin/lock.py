@@ -188,3 +188,19 @@ def buffer_skew(port, buffered, before, count, period):
     if not np.all(np.isfinite(differences)):
         raise ValueError("phase errors hold nan or inf")
     return float(np.mean(differences))
+
+
+def period_counts(reference, edges, period):
+    """Edges in each reference period, counted in windows of one period centred on the edges' own mean phase against
+    the reference, so that an output whose edges sit next to a reference edge is not counted twice in one period and
+    none in the next. Returns one count for each reference edge."""
+    reference, edges = np.asarray(reference, float), np.sort(np.asarray(edges, float))
+    if reference.size < 1 or period <= 0 or not (np.all(np.isfinite(reference)) and np.all(np.isfinite(edges))):
+        raise ValueError("counting needs reference edges, finite edge times and a period")
+    near = edges[(edges > reference[0] - period / 2) & (edges < reference[-1] + period / 2)]
+    if near.size == 0:
+        return np.zeros(reference.size, int)
+    angle = 2 * np.pi * (near - reference[0]) / period
+    centre = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) * period / (2 * np.pi)
+    bounds = np.concatenate([reference + centre - period / 2, reference[-1:] + centre + period / 2])
+    return np.diff(np.searchsorted(edges, bounds))

@@ -1,4 +1,4 @@
-"""The core's timeline, shared by the loop bench's co-simulated run and the buffer bench's return case, which replays
+"""The core's timeline, shared by the loop bench's settling run and the buffer bench's return case, which replays
 the controller's outputs on the same clock."""
 
 # reset released, then the housekeeping clock
@@ -7,7 +7,9 @@ HK_PERIOD = 20e-9
 # hk_clk's edges are kept 0.8 ns or more from every breakpoint of the reference source at 250 MHz: an hk_clk edge on a
 # reference breakpoint drove the time step down to 5e-23 s at ss_hot.
 HK_PHASE = 2.12e-9
-# the lock flag rises at 542 ns in the co-simulated run, and the reference stops at STOP
+# The lock flag rises at 542 to 562 ns in the settling run, and the reference stops at STOP. Lock is judged over the 20
+# cycles after the flag's rise, so a flag one housekeeping cycle later than 562 ns would leave too few before STOP
+# and fail the bench.
 STOP = 650e-9
 # clock to output of the controller's registers
 OUTPUT_DELAY = 300e-12

@@ -185,3 +185,43 @@ def test_spacing_error_from_another_reference():
     error, delay, spacings = line.spacing_error(time, waves, 0.9, 4e-9, reference="v(ph0)")
     assert error == pytest.approx(0, abs=2e-12)
     assert delay == pytest.approx(4e-9, abs=2e-12)
+
+
+def periodic_waves(stage_rise, stage_fall, period=4e-9, cycles=8, edge=50e-12):
+    """A periodic input and nine stages (ph0 first) with their own rising and falling delays."""
+    time = np.arange(0, cycles * period, 1e-12)
+    starts = 0.5e-9 + period * np.arange(cycles + 2)
+
+    def wave(rise_shift, fall_shift):
+        level = np.zeros_like(time)
+        for start in starts:
+            up = np.clip((time - start - rise_shift) / edge + 0.5, 0, 1)
+            down = np.clip((time - start - period / 2 - fall_shift) / edge + 0.5, 0, 1)
+            level = np.maximum(level, up - down)
+        return 1.8 * level
+
+    waves = {"v(in)": wave(0, 0)}
+    for k, tap in enumerate(["ph0"] + line.TAPS):
+        waves[f"v({tap})"] = wave(sum(stage_rise[:k + 1]), sum(stage_fall[:k + 1]))
+    return time, waves
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.0, 1.25])
+def test_periodic_delays_follow_a_line_longer_or_shorter_than_the_period(scale):
+    rise = [0.3e-9] + [0.5e-9 * scale] * 8
+    fall = [0.25e-9] + [0.47e-9 * scale] * 8
+    delays = line.periodic_delays(*periodic_waves(rise, fall), 0.9)
+    assert delays["rise"] == pytest.approx(np.cumsum(rise[1:]), abs=2e-12)
+    assert delays["fall"] == pytest.approx(np.cumsum(fall[1:]), abs=2e-12)
+    assert delays["duty"]["rise"][0] == pytest.approx(rise[0] + rise[1], abs=2e-12)
+    assert delays["duty"]["fall"][-1] == pytest.approx(sum(fall), abs=2e-12)
+
+
+def test_periodic_delays_need_running_taps():
+    time, waves = periodic_waves([0.3e-9] + [0.5e-9] * 8, [0.3e-9] + [0.5e-9] * 8)
+    waves["v(ph4)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        line.periodic_delays(time, waves, 0.9)
+    short = time < 9e-9
+    with pytest.raises(ValueError):
+        line.periodic_delays(time[short], {name: value[short] for name, value in waves.items()}, 0.9)

@@ -268,3 +268,30 @@ def test_buffer_skew_refuses_nan():
     port, buffered = skewed(0.0, np.nan)
     with pytest.raises(ValueError, match="nan"):
         lock.buffer_skew(port, buffered, 150e-9, 16, PERIOD)
+
+
+def test_period_counts_one_edge_a_period_at_any_phase():
+    reference = edges(11)
+    for phase in (0.0, 1e-12, -1e-12, PERIOD / 2 - 1e-12, 0.3 * PERIOD):
+        assert list(lock.period_counts(reference, edges(13, phase - PERIOD), PERIOD)) == [1] * 11
+
+
+def test_period_counts_catch_a_double_and_a_missing_pulse():
+    reference = edges(11)
+    double = np.sort(np.append(edges(11, 5e-12), 5 * PERIOD + 1.5e-9))
+    missing = np.delete(edges(11, 5e-12), 7)
+    assert list(lock.period_counts(reference, double, PERIOD)) == [1] * 5 + [2] + [1] * 5
+    assert list(lock.period_counts(reference, missing, PERIOD)) == [1] * 7 + [0] + [1] * 3
+
+
+def test_period_counts_of_a_silent_output_are_zero():
+    assert list(lock.period_counts(edges(4), [], PERIOD)) == [0] * 4
+
+
+def test_period_counts_garbled_inputs_fail():
+    with pytest.raises(ValueError):
+        lock.period_counts([], edges(4), PERIOD)
+    with pytest.raises(ValueError):
+        lock.period_counts(edges(4), [np.nan], PERIOD)
+    with pytest.raises(ValueError):
+        lock.period_counts(edges(4), edges(4), 0.0)

@@ -2,7 +2,7 @@
 
 Kedrin is an eight-phase delay-locked loop that clocks a time-interleaved SAR ADC on SKY130 at 1.8 V. A 200 to 300 MHz reference runs down a replica stage and a line of eight current-starved stages, and the loop holds the delay from the replica's tap ph0 to ph8 at one reference period, so the eight taps sit T/8 apart. Each pair of adjacent taps feeds a 32-step phase interpolator, and a gated buffer turns interpolators k and k+4 into the ADC's sampling phase k. The loop filter is one floating gate capacitor between the two differential control lines. Every block is a hand-written ngspice subcircuit on the kit's devices in `circuits/`, and a SystemVerilog controller (`rtl/kedrin_ctrl.sv`) on the chip's 50 MHz housekeeping clock starts the loop, searches its band, flags lock and loss of reference, and walks the interpolator codes.
 
-The loop now calibrates itself. From reset the controller presets the loop, searches the four bands and raises lock, and a sampled z-domain model (`kedrin/model.py`), fed with block parameters that its bench measures at each corner, runs the controller's RTL from every preset start. The transistor loop runs with the controller co-simulated in ngspice. The delay line is drawn by a short KLayout script, extracted with Magic and checked by netgen LVS, and every bench that holds the line simulates the extraction. The jitter bench estimates the random jitter at ph8 from kick sensitivities along the ph8 path and `.noise` at the cycle's bias points (doc/jitter.rst), and the controller goes through the kit's stock OpenROAD flow (doc/controller.rst), so every binding row of the specification is judged in CI.
+The loop now calibrates itself. From reset the controller presets the loop, searches the four bands and raises lock, and a sampled z-domain model (`kedrin/model.py`), fed with block parameters that its bench measures at each corner, runs the controller's RTL from every preset start. The loop settles with the controller co-simulated in ngspice around a behavioural line fitted to the line bench, and the whole core runs on transistors in a step run and in two ten-cycle runs started on either side of lock. The delay line is drawn by a short KLayout script, extracted with Magic and checked by netgen LVS, and every bench that holds the line simulates the extraction. The jitter bench estimates the random jitter at ph8 from kick sensitivities along the ph8 path and `.noise` at the cycle's bias points (doc/jitter.rst), and the controller goes through the kit's stock OpenROAD flow (doc/controller.rst), so every binding row of the specification is judged in CI.
 
 ## Block diagram
 
@@ -95,7 +95,7 @@ The ten-sample rows give the worst of ten fixed-seed mismatch samples at tt. The
 
 model_agreement is met at tt and ff_cold and missed at ss_hot (23.8 %). The loop bench reads it from a step run of the core at chgtol = 3e-16, because at ngspice's default tolerance, which the co-simulated run keeps, the charge per comparison in the whole core bends near lock (make core-transfer, doc/pfd.rst). At ss_hot the transistors' loop gain is about 24 % above the model's, although the core's own detector slope and running line gain, measured with vd held (core-transfer deck at ss_hot, band 0, run outside CI), lie within 8 and 2 % of the model's; the three attempts and what is left to measure are in doc/failures.rst, and the row is on `signoff/pending`.
 
-The loop bench runs the whole transistor core (dll_core) at 250 MHz in two runs side by side, with the model's measurements at the corner beside them. In the co-simulated run the controller's RTL runs in ngspice through d_cosim and Icarus: the bench forces the band that the line's band table picks at the corner (band_force), releases reset at 0.5 ns, and lets the controller preset the loop, release it and raise lock; the reference stops at 650 ns, after which the lock flag must fall. The band, preset, pfd_en and gates reach the core through kit cells, and the eight outputs drive 100 fF each. Lock is judged over the 20 comparisons after the lock flag's last rise before the reference stops (kedrin.lock.judge): the error drifts by less than 1 ps per cycle (slope of a fitted line), vd lies inside W, and the flag stays high. A flag that rises too late for 20 comparisons fails the bench rather than reading as unlocked. Power is read over the same comparisons with the gates open. The co-simulated run reads only lock, the flag's fall and power, so its largest time step is 79.3 ps, about 50 steps a cycle, while the step run keeps 39.1 ps and its tight charge tolerance. The controller's image is built in the run folder and named there by a relative path, because ngspice lowercases the path in the d_cosim model line (tests/test_cosim_path.py runs a short d_cosim deck from a folder whose name has capitals). The step run holds the core without the controller at chgtol = 3e-16, with the band, the codes and the preset tied as the controller holds them in lock and the gates shut. It starts with vd at the line's own lock point, releases the detector at 10 ns, settles for 28 cycles, holds 16 (one period of the divider), steps the reference by T/16 and runs 14 cycles more. The static error, the ripple and the detector buffers' skew on the line's own ph0 and ph8 edges (the error after the buffers less the error at the ports, comparison by comparison, row detector_buffer_skew) are read over the held cycles, and the decay is the ratio of vd's increments from one cycle to the next after the step (kedrin.lock.increment_ratio), read halfway between comparisons, where the pumps are idle. The model's vd after the same step is read with the same estimator over the same span.
+The loop bench runs three kinds of run at 250 MHz side by side, with the model's measurements at the corner beside them, because the whole transistor core with the controller co-simulated took 1,894 to 3,944 CPU seconds a corner for that run alone. The settling run holds the controller's RTL in ngspice through d_cosim and Icarus, around the core's reference buffer, detector, pumps and capacitor on transistors and a behavioural line, divider and sampler (`benches/loop_settle.spice`). Each of the line's nine stages (`benches/line_model.spice`) charges a ramp over its own rising or falling delay, interpolated in the delay's logarithm between nine points evenly across W. The delays come from the line bench's deck on the extracted line running at the reference period at each point, for the forced band at the same corner, because the line's delay to isolated edges is about 4 % longer: fitted to those, the settling run locked 36 mV from the transistors' vd at tt. At the run's largest step of 19.7 ps, a test line of nine such stages with a curved delay came out 0.45 % longer than the delay it was given. The divider and the sampler are XSPICE flip-flops whose delays after their clock are fitted to the transistor divider and sampler in a 75 ns run at the same corner (`benches/logic_fit.spice`), because on transistors they took about two thirds of the settling run's time. The bench forces the band that the line's band table picks at the corner (band_force), releases reset at 0.5 ns, and lets the controller preset the loop, release it and raise lock; the reference stops at 650 ns, after which the lock flag must fall. Lock is judged over the 20 comparisons after the lock flag's last rise before the reference stops (kedrin.lock.judge): the error drifts by less than 1 ps per cycle (slope of a fitted line), vd lies inside W, and the flag stays high. A flag that rises too late for 20 comparisons fails the bench rather than reading as unlocked. Two ten-cycle runs hold the whole core on transistors (dll_core, every gate open, 100 fF on each output) without the controller, with the band, the codes and the preset tied as the controller holds them in lock. They start where the line alone has D = T(1 + 1/64) and T(1 - 1/64) and release the detector at 10 ns. Over the ten comparisons after the first period, each reference edge must meet one ph8 edge and each period one pulse at every ADC clock, and vd must move the way that shrinks the error (up from the late start, down from the early one) while the error shrinks. Power is read over the same ten periods, and the row takes the larger of the two runs. The lock rows' figure stands on all three kinds of run: the settling run locked, both ten-cycle runs counted right and corrected the right way, and the step run settled inside W. The controller's image is built in the run folder and named there by a relative path, because ngspice lowercases the path in the d_cosim model line (tests/test_cosim_path.py runs a short d_cosim deck from a folder whose name has capitals). The step run holds the core without the controller at chgtol = 3e-16, with the band, the codes and the preset tied as the controller holds them in lock and the gates shut. It starts with vd at the line's own lock point, releases the detector at 10 ns, settles for 28 cycles, holds 16 (one period of the divider), steps the reference by T/16 and runs 14 cycles more. The static error, the ripple and the detector buffers' skew on the line's own ph0 and ph8 edges (the error after the buffers less the error at the ports, comparison by comparison, row detector_buffer_skew) are read over the held cycles, and the decay is the ratio of vd's increments from one cycle to the next after the step (kedrin.lock.increment_ratio), read halfway between comparisons, where the pumps are idle. The model's vd after the same step is read with the same estimator over the same span.
 
 <!-- table:loop -->
 | Loop run (extracted line) | tt | ss_hot | ff_cold |
@@ -198,7 +198,7 @@ On a fresh machine with the kit, ngspice and `signoff` installed:
 
 | Command | What it does |
 |---|---|
-| `make run` | The closed loop at typical and 250 MHz (loop bench); builds the drawn line's GDS, prints its figures and writes `doc/plots/lock_transient.png`. From a fresh clone of commit 4faa218 it took 38 minutes of wall time and 79 CPU minutes (user and system), with two to three cores busy: the loop bench runs its co-simulated run, its step run and the model's measurements side by side, so more than three cores do not shorten it. |
+| `make run` | The closed loop at typical and 250 MHz (loop bench); builds the drawn line's GDS, prints its figures and writes `doc/plots/lock_transient.png` from the settling run. From a fresh clone of commit 4faa218, before the loop bench's split, it took 38 minutes of wall time and 79 CPU minutes (user and system), with two to three cores busy, and the committed plot is that run's co-simulated run of the whole transistor core. The loop bench runs three simulations at a time, so more than three cores do not shorten it. |
 | `make test` | What CI runs: builds every block against the kit, runs the unit tests, runs `signoff run` on each configuration in `signoff/` side by side (each into `build/logs/`, printed when it ends), and prints `signoff/pending`. |
 | `make cv` | The capacitor's C-V and x sweeps at five corners, into `doc/cv/` and `doc/plots/`. |
 | `make gds` | The drawn delay line from `layout/delay_line.py`, into `build/gds/delay_line.gds` (`make build` runs it first). |

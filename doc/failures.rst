@@ -235,3 +235,5 @@ The whole CI run of commit 3dd664c took 323 CPU minutes, against the 180 that a 
 With that, the settling run locked at tt, ss_hot and ff_cold with 8.69, 16.06 and 8.02 ps of error at the ports and vd at -102.9, -77.4 and -123.4 mV, against 8.82, 11.34 and 7.97 ps and -105.5, -76.9 and -127.9 mV from the step run on transistors in the CI run of commit 3dd664c, in 426, 441 and 432 CPU s for 42,161, 42,159 and 42,645 time points (a copy of the bench outside the project that ran the fits and the settling run alone, the three corners side by side with other simulations).
 
 The whole loop bench at tt then took 3,400.3 CPU s against 4,401.5 s in make run on commit 4faa218, with every row met: locked 1, static_phase_error 9.18 ps, lock_flag_fall 131.45 ns (131.44 before), power 5.125 mW over the late-start ten-cycle run's periods (5.106 mW over the co-simulated run's lock window before), model_error_pct 2.15 %, ripple 0.93 ps and detector_buffer_skew 0.074 ps, the last three from the step run, which did not change. The lock flag rose at 562.5 ns in the settling run against 542.5 ns in the co-simulated run, one housekeeping cycle later, which leaves two cycles between the end of the lock window and the reference's stop. The ten-cycle runs counted one ph8 edge and one pulse at every output in each of their ten periods, and moved vd by +9.9 mV from the late start (error 100.3 to 23.2 ps) and by -25.8 mV from the early one (-193.4 to -108.4 ps).
+
+**Benches stopped at their 30 minutes under CI load.** In the CI runs of commits 4faa218 and 32bdcf6 on this session's 8-core machine, the line bench ran past its 30 minutes at all three corners and was stopped (its sweep had reached band 3 of 4), and the model bench took 29.6 minutes at tt in the first. Each of these benches takes 8 to 15 minutes alone, but the CI run holds more simulations than cores (load average about 16), because the loop and model benches run several simulations side by side in one core's slot. The CI run of commit 32bdcf6 was stopped once the line bench had failed. Fix: the line, pfd, interp, jitter and model benches get 60 minutes in signoff/kedrin.toml, as the buffer bench had already.

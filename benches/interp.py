@@ -18,8 +18,9 @@ NOMINAL = 16
 REACH = 4
 OFFSETS = list(range(-REACH, REACH + 1))
 ALIGN_EDGES = (2, 4)
-START = 7
-FINAL = START + len(OFFSETS) + 3
+UNTRIMMED = ALIGN_EDGES[-1] + 1
+SWEEP = UNTRIMMED + 2
+FINAL = SWEEP + len(OFFSETS) + 2
 POINTS = 200
 CODE_EDGE = 100e-12
 STEP_GUESS = 0.85
@@ -173,7 +174,7 @@ def deck(header, netlist, period, vdd, band, vd):
         f"* interp bench at {1e-6 / period:.0f} MHz", spice.head(header, netlist), '.include "kit_cells.spice"',
         f".param vd={vd:.7f} bit0={band & 1} bit1={band >> 1}", f'.include "{DECK}"', "",
         "* codes, Gray, through the controller's cells", *code_sources(vdd), "", *nodesets, "",
-        ".option method=trap klu", ".end", ""])
+        f".save {' '.join(VECTORS)}", ".option method=trap klu", ".end", ""])
 
 
 def edge_time(index, period):
@@ -245,17 +246,18 @@ def align(run, vd, slope):
     """Steps on vd, each two cycles after the last, towards buffered ph0 and ph8 edges that meet.
 
     The slope is the band table's, which has the line's relative gain within a few percent, so two steps from the
-    table's first guess leave well under a picosecond.
+    table's first guess leave well under a picosecond. The last stop comes late in its cycle, once the outputs of
+    the edge before it are in, and its waveform is returned with vd and the steps.
     """
     tried = []
     for index in ALIGN_EDGES:
-        time, wave = run.until(index, 0.5, first=not tried)
+        time, wave = run.until(index, 0.85 if index == ALIGN_EDGES[-1] else 0.5, first=not tried)
         offset = run.offset(time, wave, index)
         tried.append((vd, offset))
         if abs(offset) > ALIGN_TOLERANCE:
             vd = vd - offset / slope(vd)
             run.set_vd(vd)
-    return vd, tried
+    return vd, tried, time, wave
 
 
 def main():
@@ -271,32 +273,34 @@ def main():
     session = Session(deck(header, netlist, period, vdd, band, vd), folder, "interp")
     run = Run(session, period, vdd, values["vcm"])
     try:
-        vd, tried = align(run, vd, slope)
+        vd, tried, time, wave = align(run, vd, slope)
 
-        # untrimmed outputs on edge START - 2, and each output's target code from them
-        time, wave = run.until(START - 1, 0.85)
-        residual = run.offset(time, wave, START - 1)
+        # targets from the outputs on the edge before the last vd step
+        # That step is a fraction of a picosecond, and taking the targets here lets the sweep start two edges after
+        # the untrimmed outputs instead of three.
+        frames = reference_edges(time, wave, vdd, period)
+        early = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[ALIGN_EDGES[-1] - 1] + period / PHASES / 2)
+        aims = trim.targets(early, period, STEP_GUESS * lsb, NOMINAL, REACH)
+        codes = aims[:, None] + np.array(OFFSETS)[None, :]
+        sweep = [[NOMINAL] + list(row) for row in codes]
+        run.set_codes(sweep, UNTRIMMED)
+
+        # untrimmed outputs on edge UNTRIMMED, then each interpolator through the codes around its target, one a cycle
+        time, wave = run.until(SWEEP + len(OFFSETS), 0.75)
+        residual = run.offset(time, wave, UNTRIMMED + 1)
         if abs(residual) > ALIGN_LIMIT:
             raise ValueError(f"ph0 and ph8 are {residual * 1e12:.2f} ps apart after {len(ALIGN_EDGES)} steps on vd")
         frames = reference_edges(time, wave, vdd, period)
-        untrimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[START - 2] + period / PHASES / 2)
+        untrimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[UNTRIMMED] + period / PHASES / 2)
         untrimmed, _ = trim.worst(trim.spacing_errors(untrimmed_edges, period))
-        aims = trim.targets(untrimmed_edges, period, STEP_GUESS * lsb, NOMINAL, REACH)
-        codes = aims[:, None] + np.array(OFFSETS)[None, :]
-        sweep = [[NOMINAL] + list(row) for row in codes]
-        run.set_codes(sweep, START - 1)
-
-        # each interpolator through the codes around its target, one a cycle
-        time, wave = run.until(START + len(OFFSETS) + 1, 0.75)
-        frames = reference_edges(time, wave, vdd, period)
-        table = np.array([output_times(time, wave, vdd, period, frames[START + index])
-                          for index in range(1, len(OFFSETS) + 1)]).T
+        table = np.array([output_times(time, wave, vdd, period, frames[SWEEP + index])
+                          for index in range(len(OFFSETS))]).T
         dnl = np.array([trim.dnl(row, lsb) for row in table])
         chosen, _, predicted = trim.choose(table, codes, period)
 
         # the chosen codes, set once the run has stopped after the sweep, and checked on edge FINAL
-        hold = FINAL - START - len(OFFSETS) - 1
-        run.set_codes([levels + [levels[-1]] * hold + [code] for levels, code in zip(sweep, chosen)], START - 1)
+        hold = FINAL - UNTRIMMED - len(OFFSETS) - 2
+        run.set_codes([levels + [levels[-1]] * hold + [code] for levels, code in zip(sweep, chosen)], UNTRIMMED)
         time, wave = run.finish()
         frames = reference_edges(time, wave, vdd, period)
         trimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[FINAL] + period / PHASES / 2)

@@ -18,9 +18,12 @@ NOMINAL = 16
 REACH = 4
 OFFSETS = list(range(-REACH, REACH + 1))
 ALIGN_EDGES = (2, 4)
+ALIGN_STOPS = (0.5, 0.85)
 UNTRIMMED = ALIGN_EDGES[-1] + 1
 SWEEP = UNTRIMMED + 2
+SWEEP_STOP = 0.75
 FINAL = SWEEP + len(OFFSETS) + 2
+HOLD = FINAL - SWEEP - len(OFFSETS)
 POINTS = 200
 CODE_EDGE = 100e-12
 STEP_GUESS = 0.85
@@ -110,9 +113,11 @@ def band_point(header, netlist, folder, values, vdd, period):
             row = []
             for index, vd in enumerate(vds):
                 name = f"band{band}_{index}.txt"
+                # each run stops once ph8 has risen, the end of what it measures
                 session.send(f"alter vb0 dc={vdd * (1 - (band & 1)):g}", f"alter vb1 dc={vdd * (1 - (band >> 1)):g}",
                              f"alter vcnt dc={middle + vd / 2:.7f}", f"alter vcntb dc={middle - vd / 2:.7f}",
-                             "tran 50p 12n 0 50p", f"wrdata {name} v(ph0) v(ph8)", "destroy all")
+                             "delete all", f"stop when v(ph8) > {0.75 * vdd:g}", "tran 50p 12n 0 50p",
+                             f"wrdata {name} v(ph0) v(ph8)", "destroy all")
                 time, wave = waveform.load(Path(folder) / name)
                 start = waveform.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
                 end = waveform.crossings(time, wave["v(ph8)"], vdd / 2, "rise")
@@ -250,8 +255,8 @@ def align(run, vd, slope):
     the edge before it are in, and its waveform is returned with vd and the steps.
     """
     tried = []
-    for index in ALIGN_EDGES:
-        time, wave = run.until(index, 0.85 if index == ALIGN_EDGES[-1] else 0.5, first=not tried)
+    for index, fraction in zip(ALIGN_EDGES, ALIGN_STOPS):
+        time, wave = run.until(index, fraction, first=not tried)
         offset = run.offset(time, wave, index)
         tried.append((vd, offset))
         if abs(offset) > ALIGN_TOLERANCE:
@@ -286,7 +291,7 @@ def main():
         run.set_codes(sweep, UNTRIMMED)
 
         # untrimmed outputs on edge UNTRIMMED, then each interpolator through the codes around its target, one a cycle
-        time, wave = run.until(SWEEP + len(OFFSETS), 0.75)
+        time, wave = run.until(SWEEP + len(OFFSETS), SWEEP_STOP)
         residual = run.offset(time, wave, UNTRIMMED + 1)
         if abs(residual) > ALIGN_LIMIT:
             raise ValueError(f"ph0 and ph8 are {residual * 1e12:.2f} ps apart after {len(ALIGN_EDGES)} steps on vd")
@@ -299,8 +304,7 @@ def main():
         chosen, _, predicted = trim.choose(table, codes, period)
 
         # the chosen codes, set once the run has stopped after the sweep, and checked on edge FINAL
-        hold = FINAL - UNTRIMMED - len(OFFSETS) - 2
-        run.set_codes([levels + [levels[-1]] * hold + [code] for levels, code in zip(sweep, chosen)], UNTRIMMED)
+        run.set_codes([levels + [levels[-1]] * HOLD + [code] for levels, code in zip(sweep, chosen)], UNTRIMMED)
         time, wave = run.finish()
         frames = reference_edges(time, wave, vdd, period)
         trimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[FINAL] + period / PHASES / 2)

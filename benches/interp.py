@@ -281,8 +281,8 @@ def main():
         vd, tried, time, wave = align(run, vd, slope)
 
         # targets from the outputs on the edge before the last vd step
-        # That step is a fraction of a picosecond, and taking the targets here lets the sweep start two edges after
-        # the untrimmed outputs instead of three.
+        # After the band table's slope that step is a fraction of a picosecond against a code's 13 ps, so taking the
+        # targets here lets the sweep start two edges after the untrimmed outputs instead of three.
         frames = reference_edges(time, wave, vdd, period)
         early = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[ALIGN_EDGES[-1] - 1] + period / PHASES / 2)
         aims = trim.targets(early, period, STEP_GUESS * lsb, NOMINAL, REACH)

@@ -68,20 +68,30 @@ option numdgt=7
 """
 
 
-def sweep(header, netlist, folder, values, vds=None):
-    """One run over every band and vd point with an isolated rising and falling edge each."""
+def sweep(header, netlist, folder, values, vds=None, falls=True):
+    """One run over every band and vd point with an isolated rising and falling edge each, or the rising edge alone."""
     width = 20e-9
     source = f"pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {width:g} {4 * width:g})"
     vds = np.linspace(-values["vwin"], values["vwin"], STEPS) if vds is None else np.asarray(vds, float)
+    vdd, common = values["vdd"], values["vcm"] * values["vdd"] / 1.8
+    # Each point is set by altering the sources, because a reset after alterparam reloads the kit's models, about
+    # 4 CPU s a point. The run stops once ph8 has fallen (or risen, without falls), and the time condition sits on
+    # the input's own fall breakpoint, so every time point before the stop is the one a run to the end takes.
+    fall = 1e-9 + values["tedge"] + width
+    stop = (f"stop when time > {fall!r} when v(ph8) < {0.25 * vdd:.6g}" if falls else
+            f"stop when v(ph8) > {0.75 * vdd:.6g}")
     # The 30 ps step cap leaves the fastest band's delay 4 ps slower than a 20 ps cap at tt, and 50 ps made it 14 ps.
     steps, names = [], {}
     for band in BANDS:
         for index, vd in enumerate(vds):
             name = f"sweep_b{band}_v{index}.txt"
             names[band, index] = Path(folder) / name
-            steps += [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}", f"alterparam vd={vd:.6f}", "reset",
+            vd = float(f"{vd:.6f}")
+            steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.9g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.9g}",
+                      f"alter vcnt dc = {common + vd / 2:.9g}", f"alter vcntb dc = {common - vd / 2:.9g}",
+                      stop,
                       f"tran 2p {2 * width + 1e-9:g} 0 30p", f"wrdata {name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in TAPS)}",
-                      "destroy all"]
+                      "destroy all", "delete all"]
     for path in names.values():
         path.unlink(missing_ok=True)
     spice.run(deck(header, netlist, source, dict(bit0=0, bit1=0, vd=0), "\n".join(steps)), folder, "sweep")
@@ -89,6 +99,9 @@ def sweep(header, netlist, folder, values, vds=None):
     for band in BANDS:
         for index in range(vds.size):
             time, waves = waveform.load(names[band, index])
+            if not falls:
+                table[band, index] = line.rise_delays(time, waves, values["vdd"] / 2, REFERENCE)
+                continue
             table[band, index] = line.edge_delays(time, waves, values["vdd"] / 2, REFERENCE)
             table[band, index]["duty"] = line.edge_delays(time, waves, values["vdd"] / 2)
     return vds, table
@@ -117,14 +130,14 @@ def locked(header, netlist, folder, values, band, vd, gain, tries=3):
 
 def edge_delays(header, netlist, folder, values):
     """Each band's rising delay at -vlock, 0 and +vlock, the inner window's edges and middle: (vds, {band: delays})."""
-    vds, table = sweep(header, netlist, folder, values, np.linspace(-values["vlock"], values["vlock"], 3))
+    vds, table = sweep(header, netlist, folder, values, np.linspace(-values["vlock"], values["vlock"], 3), falls=False)
     return vds, {band: np.array([table[band, i]["rise"][-1] for i in range(vds.size)]) for band in BANDS}
 
 
 def band_edges(header, netlist, folder, values):
     """The four range figures from each band's rising delay at W's edges and the inner window's, and no lock run."""
     vds = np.array([-values["vwin"], -values["vlock"], values["vlock"], values["vwin"]])
-    vds, table = sweep(header, netlist, folder, values, vds)
+    vds, table = sweep(header, netlist, folder, values, vds, falls=False)
     rise = {band: np.array([table[band, i]["rise"][-1] for i in range(vds.size)]) for band in BANDS}
     figures = line.range_figures(vds, rise, values["vlock"], values["vwin"])
     for band in BANDS:

@@ -12,22 +12,29 @@ def edge_delays(time, waves, level, reference="v(in)"):
 
     Returns {"rise": [8 delays], "fall": [8 delays]} in seconds. A tap that never follows raises.
     """
-    delays = {}
-    for edge in ("rise", "fall"):
-        starts = waveform.crossings(time, waves[reference], level, edge)
-        if starts.size < 1:
-            raise ValueError(f"{reference} has no {edge} edge")
-        row = []
-        for tap in TAPS:
-            ends = waveform.crossings(time, waves[f"v({tap})"], level, edge)
-            delay = waveform.following(starts[:1], ends)[0]
-            if not np.isfinite(delay):
-                raise ValueError(f"{tap} has no {edge} edge after the input's")
-            row.append(delay)
-        if np.any(np.diff(row) <= 0):
-            raise ValueError(f"tap {edge} edges are out of order: {np.array(row) * 1e12} ps")
-        delays[edge] = row
-    return delays
+    return {edge: tap_delays(time, waves, level, reference, edge) for edge in ("rise", "fall")}
+
+
+def rise_delays(time, waves, level, reference="v(in)"):
+    """edge_delays for the rising edge alone, {"rise": [8 delays]}, from a run that may end before the input falls."""
+    return {"rise": tap_delays(time, waves, level, reference, "rise")}
+
+
+def tap_delays(time, waves, level, reference, edge):
+    """Delay from the first edge of the reference to the first like edge of every tap after it, in seconds."""
+    starts = waveform.crossings(time, waves[reference], level, edge)
+    if starts.size < 1:
+        raise ValueError(f"{reference} has no {edge} edge")
+    row = []
+    for tap in TAPS:
+        ends = waveform.crossings(time, waves[f"v({tap})"], level, edge)
+        delay = waveform.following(starts[:1], ends)[0]
+        if not np.isfinite(delay):
+            raise ValueError(f"{tap} has no {edge} edge after the input's")
+        row.append(delay)
+    if np.any(np.diff(row) <= 0):
+        raise ValueError(f"tap {edge} edges are out of order: {np.array(row) * 1e12} ps")
+    return row
 
 
 def window_values(vd, values, low, high):

@@ -39,6 +39,48 @@ def test_edge_delays_missing_tap():
         line.edge_delays(time, waves, 0.9)
 
 
+def rising_run(rise_delays, stop):
+    """ramp_waves cut at stop, as a run that ends once ph8 has risen: the input has not fallen yet."""
+    time, waves = ramp_waves(rise_delays, rise_delays)
+    kept = time <= stop
+    return time[kept], {name: wave[kept] for name, wave in waves.items()}
+
+
+def test_rise_delays_known():
+    rise = [0.3e-9 * (k + 1) + 0.02e-9 * k * k for k in range(8)]
+    time, waves = rising_run(rise, 1e-9 + rise[-1] + 0.1e-9)
+    delays = line.rise_delays(time, waves, 0.9)
+    assert list(delays) == ["rise"]
+    assert delays["rise"] == pytest.approx(rise, abs=2e-12)
+    full = line.edge_delays(*ramp_waves(rise, rise), 0.9)
+    assert delays["rise"] == pytest.approx(full["rise"], abs=1e-15)
+    with pytest.raises(ValueError):
+        line.edge_delays(time, waves, 0.9)
+
+
+def test_rise_delays_from_another_reference():
+    rise = [0.5e-9 * (k + 1) for k in range(8)]
+    time, waves = rising_run(rise, 5e-9)
+    shift = 200
+    waves["v(ph0)"] = np.concatenate([np.zeros(shift), waves["v(in)"][:-shift]])
+    assert line.rise_delays(time, waves, 0.9, "v(ph0)")["rise"] == pytest.approx(np.array(rise) - 0.2e-9, abs=2e-12)
+
+
+def test_rise_delays_fail_on_a_cut_or_broken_run():
+    rise = [0.5e-9 * (k + 1) for k in range(8)]
+    with pytest.raises(ValueError, match="ph8 has no rise"):
+        line.rise_delays(*rising_run(rise, 1e-9 + rise[6] + 0.1e-9), 0.9)
+    with pytest.raises(ValueError, match=r"v\(in\) has no rise"):
+        line.rise_delays(*rising_run(rise, 0.9e-9), 0.9)
+    swapped = rise[:3] + [rise[4], rise[3]] + rise[5:]
+    with pytest.raises(ValueError, match="out of order"):
+        line.rise_delays(*rising_run(swapped, 5e-9), 0.9)
+    time, waves = rising_run(rise, 5e-9)
+    del waves["v(ph2)"]
+    with pytest.raises(KeyError):
+        line.rise_delays(time, waves, 0.9)
+
+
 def test_band_range_uses_inner_window():
     delay = 4e-9 * np.exp(-0.9 * VD)
     low, high = line.band_range(VD, delay, 0.2)

@@ -136,14 +136,17 @@ Xskew_dn skew_dn 0 0 vdd vdd skew_dn_b sky130_fd_sc_hd__inv_1
 """
 
 
-def control(runs, vectors):
+def control(runs, vectors, vdd, edge):
     """One .control block: a tran and a wrdata file for each (name, period, td, release, stop, cycles)."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # Each run sets its sources by alter, because a reset after alterparam reloads the kit's models, about 4 CPU s a run.
     for name, period, delay, release, stop, cycles in runs:
         step = period / STEPS
-        lines += [f"alterparam per={period:.6g}", f"alterparam td={delay:.6g}", f"alterparam release={release:.6g}",
-                  f"alterparam stop={stop:.6g}",
-                  "reset", f"tran {step:.4g} {cycles * period:.6g} 0 {step:.4g}",
+        period, delay, release, stop = (float(f"{value:.6g}") for value in (period, delay, release, stop))
+        lines += [f"alter @vref[pulse] = [ 0 {vdd!r} 0 {edge!r} {edge!r} {period / 2 - edge!r} {period!r} ]",
+                  f"alter @tline[td] = {delay!r}",
+                  f"alter @ven[pwl] = [ 0 0 {release!r} 0 {release + edge!r} {vdd!r} {stop!r} {vdd!r} {stop + edge!r} 0 ]",
+                  f"tran {step:.4g} {cycles * period:.6g} 0 {step:.4g}",
                   f"wrdata {name}.txt {' '.join(vectors)}"]
     return "\n".join(lines + [".endc", ".end"])
 
@@ -158,11 +161,12 @@ def mean_delay(time, values, start_node, end_node, edge, level, after):
     return float(np.mean(delays))
 
 
-def calibrate(header, netlist, folder, period, vdd):
+def calibrate(header, netlist, folder, period, vdd, edge):
     """Fixed delay of the stand-in beyond td (restoring buffer, branch skew), and the clock-buffer skew."""
     runs = [("pfd_calibrate", period, period / 2, 0.37 * period, 1, 8)]
     vectors = ["v(ph0)", "v(ph8)", "v(skew_ref)", "v(skew_ph8)", "v(xskew.ref_clk)", "v(xskew.ph8_clk)"]
-    spice.run(circuit(header, netlist, period, period / 2, 0.37 * period, SKEW) + control(runs, vectors), folder, "pfd_calibrate")
+    spice.run(circuit(header, netlist, period, period / 2, 0.37 * period, SKEW) + control(runs, vectors, vdd, edge), folder,
+              "pfd_calibrate")
     time, values = waveform.load(Path(folder) / "pfd_calibrate.txt")
     after = 3 * period
     fixed = mean_delay(time, values, "v(ph0)", "v(ph8)", "rise", vdd / 2, after) - period / 2
@@ -446,7 +450,7 @@ def main():
     period, period_max = 1 / point["fref"], 1 / point["fref_max"]
     kit_cells(netlist, folder)
 
-    fixed, buffer_skew = calibrate(header, netlist, folder, period, vdd)
+    fixed, buffer_skew = calibrate(header, netlist, folder, period, vdd, point["tedge"])
     print(f"stand-in delay beyond td {fixed * 1e12:.1f} ps")
 
     # release phases, random but fixed
@@ -459,7 +463,7 @@ def main():
     lock = ("pfd_lock", period, period - fixed, 1.37 * period, STOP * period, LOCK_CYCLES)
     vectors = ["v(ref_in)", "v(pfd_en)", "v(line_en)", "v(ref_line)", "v(ph0)", "v(ph8)", "v(up)", "v(dn)",
                "v(ref_pfd)", "v(ref_samp)", "v(ref_div)", "i(vrefbuf)", "i(vpfd)"]
-    spice.run(circuit(header, netlist, period, period - fixed, 1.37 * period) + control(runs + [lock], vectors),
+    spice.run(circuit(header, netlist, period, period - fixed, 1.37 * period) + control(runs + [lock], vectors, vdd, point["tedge"]),
               folder, "pfd_sweep", minutes=30)
 
     errors = sweep(folder, runs, factor_of, vdd)

@@ -20,8 +20,7 @@ BRANCHES = ["ref_pfd", "ref_line", "ref_samp", "ref_div"]
 # where an edge left in the line from before release would be compared first
 FACTORS = [0.3, 0.5, 0.7, 0.85, 0.95, 0.995, 1.005, 1.05, 1.15, 1.3, 1.5, 1.7]
 FMAX_FACTOR = 1.3
-HOLD = 5
-CYCLES = 13
+HOLD = 2
 LOCK_CYCLES = 18
 STOP = 14.4
 COUNT = 3
@@ -142,12 +141,12 @@ def control(runs, vectors, vdd, edge):
     # Each run sets its sources by alter, because a reset after alterparam reloads the kit's models, about 4 CPU s a run.
     for name, period, delay, release, stop, cycles in runs:
         step = period / STEPS
+        tran = f"tran {step:.4g} {cycles * period:.6g} 0 {step:.4g}"
         period, delay, release, stop = (float(f"{value:.6g}") for value in (period, delay, release, stop))
         lines += [f"alter @vref[pulse] = [ 0 {vdd!r} 0 {edge!r} {edge!r} {period / 2 - edge!r} {period!r} ]",
                   f"alter @tline[td] = {delay!r}",
                   f"alter @ven[pwl] = [ 0 0 {release!r} 0 {release + edge!r} {vdd!r} {stop!r} {vdd!r} {stop + edge!r} 0 ]",
-                  f"tran {step:.4g} {cycles * period:.6g} 0 {step:.4g}",
-                  f"wrdata {name}.txt {' '.join(vectors)}"]
+                  tran, f"wrdata {name}.txt {' '.join(vectors)}"]
     return "\n".join(lines + [".endc", ".end"])
 
 
@@ -197,6 +196,15 @@ def release_pairing(time, values, period, vdd, delay):
     if abs(copy - partner - delay) > 0.03 * period:
         raise ValueError(f"the copy of the first edge came {(copy - partner) / period:.3f}T late, not {delay / period:.3f}T")
     return release[0], copy - partner, int(np.sum(copies < copy))
+
+
+def run_cycles(release, factor):
+    """Whole cycles of a release run, release and factor (D/T) given in periods: release and then 4T + max(D, T).
+
+    The line gate opens on the first reference fall after release and E0 enters at the rise after it, within 1.5T.
+    The third comparison ends 2T + max(D, T) and a reset pulse after E0, which left 0.77T or more at tt.
+    """
+    return int(np.ceil(release + 4 + max(factor, 1)))
 
 
 def sweep(folder, runs, factor_of, vdd):
@@ -458,7 +466,7 @@ def main():
     cases = [(f"pfd_delay{k}", period, factor) for k, factor in enumerate(FACTORS)] + [("pfd_fmax", period_max, FMAX_FACTOR)]
     runs, factor_of = [], {}
     for (name, cycle, factor), phase in zip(cases, phases):
-        runs.append((name, cycle, factor * cycle - fixed, (HOLD + phase) * cycle, 1, CYCLES))
+        runs.append((name, cycle, factor * cycle - fixed, (HOLD + phase) * cycle, 1, run_cycles(HOLD + phase, factor)))
         factor_of[name] = factor
     lock = ("pfd_lock", period, period - fixed, 1.37 * period, STOP * period, LOCK_CYCLES)
     vectors = ["v(ref_in)", "v(pfd_en)", "v(line_en)", "v(ref_line)", "v(ph0)", "v(ph8)", "v(up)", "v(dn)",

@@ -74,9 +74,10 @@ def sweep(header, netlist, folder, values, vds=None, falls=True):
     source = f"pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {width:g} {4 * width:g})"
     vds = np.linspace(-values["vwin"], values["vwin"], STEPS) if vds is None else np.asarray(vds, float)
     vdd, common = values["vdd"], values["vcm"] * values["vdd"] / 1.8
-    # Each point is set by altering the sources, because a reset after alterparam reloads the kit's models, about
-    # 4 CPU s a point. The run stops once ph8 has fallen (or risen, without falls), and the time condition sits on
-    # the input's own fall breakpoint, so every time point before the stop is the one a run to the end takes.
+    # Each point is set by altering the sources, because a reset after alterparam reloads the deck with the kit's
+    # models, about 3.5 CPU s a point. The run stops once ph8 has fallen (or risen, without falls), and the time
+    # condition sits on the input's own fall breakpoint, so every time point before the stop is the one a run to the
+    # end takes. ngspice warns that this time lies in the past of the stopped run before; the condition still holds.
     fall = 1e-9 + values["tedge"] + width
     stop = (f"stop when time > {fall!r} when v(ph8) < {0.25 * vdd:.6g}" if falls else
             f"stop when v(ph8) > {0.75 * vdd:.6g}")

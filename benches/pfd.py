@@ -138,7 +138,7 @@ Xskew_dn skew_dn 0 0 vdd vdd skew_dn_b sky130_fd_sc_hd__inv_1
 def control(runs, vectors, vdd, edge):
     """One .control block: a tran and a wrdata file for each (name, period, td, release, stop, cycles)."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    # Each run sets its sources by alter, because a reset after alterparam reloads the kit's models, about 4 CPU s a run.
+    # Each run sets its sources by alter, because a reset after alterparam reloads the deck, about 1 CPU s a run.
     for name, period, delay, release, stop, cycles in runs:
         step = period / STEPS
         tran = f"tran {step:.4g} {cycles * period:.6g} 0 {step:.4g}"

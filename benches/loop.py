@@ -67,7 +67,9 @@ CHECK_OFFSET = 1 / 64
 # SETTLE cycles to settle, HELD cycles held, then the T/16 step and AFTER_STEP cycles. HELD spans one whole period of
 # the divider, whose load on the reference buffer is the ripple's known source. A pre-run at the default tolerance
 # was tried for a closer start and settled 2.8 mV away from the tight tolerance's lock point at tt, further than the
-# line's own lock point is (doc/failures.rst).
+# line's own lock point is (doc/failures.rst). A closer start alone would not shorten SETTLE either: from the start
+# to the first comparison after the release vd rises by 1.7 to 2.0 mV at the three corners, and at tt it rose by
+# 1.9 mV from the line's lock point and by 1.8 mV from the vd and common mode where the loop had held.
 STEP_DECK = ROOT / "benches" / "loop_step.spice"
 STEP_RELEASE = 10e-9
 SETTLE = 28

@@ -586,12 +586,13 @@ def first_departure(times, errors, step_time):
 
 
 def model_parameters(header, cells, folder, values, band):
-    """The model's block parameters at this corner, measured in this run for the loop's band."""
+    """The model's block parameters at this corner, measured in this run for the loop's band, one simulation at a time
+    in its own slot of the bench's pool."""
     try:
         import model as model_bench
     except ImportError as error:
         raise BenchError(f"model_error_pct needs the model bench: {error}") from None
-    return model_bench.measure(header, cells, folder, values, bands=[band])
+    return model_bench.measure(header, cells, folder, values, bands=[band], workers=1)
 
 
 def step_run(header, cells, folder, values, band, vd):
@@ -627,8 +628,8 @@ def main():
     for stale in ("loop.txt", "loop.vcd", "loop_step.txt", "logic_fit.txt", *(f"loop_{name}.txt" for name in checks)):
         (folder / stale).unlink(missing_ok=True)
 
-    # The runs and the model's measurements of the blocks are independent, so they run side by side, the step run
-    # first as the longest.
+    # The runs and the model's measurements of the blocks are independent, so they run side by side, three simulations
+    # at a time, the step run first as the longest.
     started = spice.cpu_seconds()
     with ThreadPoolExecutor(max_workers=3) as pool:
         stepped = pool.submit(step_run, header, cells, folder, values, band, vd)

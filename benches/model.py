@@ -216,15 +216,16 @@ def transfer(header, netlist, folder, values, leak):
     return measured, charges + leak / values["fref"]
 
 
-def measure(header, netlist, folder, values, bands=None):
-    """Every block parameter of the model at this corner, simulated here. bands limits the line sweep."""
+def measure(header, netlist, folder, values, bands=None, workers=2):
+    """Every block parameter of the model at this corner, simulated here. bands limits the line sweep, and workers the
+    simulations run at once."""
     bands = list(range(model.BANDS)) if bands is None else sorted(set(bands))
     vwin, vlock = scaled(values)
     vds = vwin * np.linspace(-REACH, REACH, POINTS)
     spice.kit_cells(netlist, folder, line_bench.CELLS)
 
     halves = [bands[:(len(bands) + 1) // 2], bands[(len(bands) + 1) // 2:]]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         sweeps = [pool.submit(line_sweep, header, netlist, folder, values, vds, half, f"model_line{index}")
                   for index, half in enumerate(halves) if half]
         currents = pool.submit(pump_currents, header, netlist, folder, values)

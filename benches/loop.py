@@ -31,9 +31,6 @@ TAIL = 230e-9
 WINDOW = 20
 CODE = 16
 
-# the band sweep's isolated pulse, as in the line bench's sweep
-SWEEP_WIDTH = 20e-9
-
 # With the largest step at exactly T/100 the time grid of a quiet stretch landed on a reference breakpoint T/2 later,
 # short of it by 5e-23 s, and ngspice stopped on a time step too small at ss_hot. The steps divide none of the
 # sources' breakpoint intervals (T/2, the edges, the hk_clk offsets). The ten-cycle runs read only counts, the sign
@@ -342,51 +339,11 @@ def kit_cells():
     return (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
 
 
-def rise_delay(time, waves, level):
-    """Delay from ph0's first rising edge to ph8's next one."""
-    starts = waveform.crossings(time, waves["v(ph0)"], level, "rise")
-    if starts.size < 1:
-        raise BenchError("ph0 has no rising edge")
-    delay = waveform.following(starts[:1], waveform.crossings(time, waves["v(ph8)"], level, "rise"))[0]
-    if not np.isfinite(delay):
-        raise BenchError("ph8 has no rising edge after ph0's")
-    return float(delay)
-
-
-def band_sweep(header, cells, folder, values):
-    """Each band's rising delay at -vlock, 0 and +vlock, the inner window's edges and middle: (vds, {band: delays}).
-
-    The deck, source and time step are the line bench's sweep (benches/line.py), whose rising delays these equal, but
-    each run stops as its input begins to fall, because only the rising edge is read."""
-    width = SWEEP_WIDTH
-    source = f"pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {width:g} {4 * width:g})"
-    vds = np.linspace(-values["vlock"], values["vlock"], 3)
-    steps, names = [], {}
-    for band in line_bench.BANDS:
-        for index, vd in enumerate(vds):
-            names[band, index] = Path(folder) / f"band_b{band}_v{index}.txt"
-            names[band, index].unlink(missing_ok=True)
-            steps += [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}", f"alterparam vd={vd:.6f}", "reset",
-                      f"tran 2p {1e-9 + width:g} 0 30p", f"wrdata {names[band, index].name} v(ph0) v(ph8)", "destroy all"]
-    spice.run(line_bench.deck(header, cells, source, dict(bit0=0, bit1=0, vd=0), "\n".join(steps)), folder, "band_sweep")
-    delays = {}
-    for band in line_bench.BANDS:
-        row = []
-        for index in range(vds.size):
-            time, waves = waveform.load(names[band, index])
-            try:
-                row.append(rise_delay(time, waves, values["vdd"] / 2))
-            except BenchError as error:
-                raise BenchError(f"band sweep, {names[band, index].name}: {error}") from None
-        delays[band] = np.array(row)
-    return vds, delays
-
-
 def pick_band(header, cells, folder, values):
     """The band whose inner window holds the period nearest its middle, from a line run at this corner, with the lock
     point's vd and the line's gain there (-d ln D / d vd)."""
     spice.kit_cells(cells, folder, line_bench.CELLS)
-    vds, delays = band_sweep(header, cells, folder, values)
+    vds, delays = line_bench.edge_delays(header, cells, folder, values)
     band, vd = line.lock_point(vds, delays, 1 / values["fref"], values["vlock"])
     return band, vd, float(-np.interp(vd, vds, np.gradient(np.log(delays[band]), vds)))
 

@@ -132,22 +132,3 @@ def test_line_model_refuses_falling_points_or_a_stage_of_no_delay():
     flat = dict(point, duty={"rise": taps, "fall": taps})
     with pytest.raises(loop.BenchError):
         loop.line_model_params(points, [flat] * loop.FIT_POINTS)
-
-
-def test_rise_delay_reads_ph0_to_the_next_ph8_rise():
-    time = np.arange(0, 12e-9, 5e-12)
-    waves = {"v(ph0)": square(time, [1e-9], width=6e-9), "v(ph8)": square(time, [0.2e-9, 4.5e-9], width=1e-9)}
-    assert loop.rise_delay(time, waves, 0.9) == pytest.approx(3.5e-9, abs=1e-12)
-    # a falling ph8 edge is never taken for the rising one
-    waves["v(ph8)"] = 1.8 - square(time, [4.5e-9], width=6e-9)
-    assert loop.rise_delay(time, waves, 0.9) == pytest.approx(9.5e-9, abs=1e-12)
-
-
-def test_rise_delay_without_an_edge_fails():
-    time = np.arange(0, 12e-9, 5e-12)
-    with pytest.raises(loop.BenchError):
-        loop.rise_delay(time, {"v(ph0)": square(time, [1e-9]), "v(ph8)": np.zeros(time.size)}, 0.9)
-    with pytest.raises(loop.BenchError):
-        loop.rise_delay(time, {"v(ph0)": np.zeros(time.size), "v(ph8)": square(time, [3e-9])}, 0.9)
-    with pytest.raises(KeyError):
-        loop.rise_delay(time, {"v(ph0)": square(time, [1e-9])}, 0.9)

@@ -294,7 +294,7 @@ def deck(header, netlist, period, schedule, sources, end):
     step = period / 128
     # A code bit caught at the latch edge stopped plain trap with a time step too small at ss_hot;
     # xmu under 0.5 damps trap's ringing on the latches' regenerative nodes.
-    lines += [".option method=trap xmu=0.4", ".control", "set num_threads=1", f"tran {step:.4e} {end:.6e} 0 {step:.4e}",
+    lines += [".option method=trap xmu=0.4", ".control", "set num_threads=1", f"tran {step:.4e} {end:.6e} 0 {step:.4e}", "rusage all",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata wave.txt v(ph1) v(ph4) v(ph5) v(int1) v(int5) v(out1) v(out5) v(gate) "
               "i(vsi1) i(vsi5) i(vso1) i(vso5)", ".endc", ".end"]
@@ -381,7 +381,7 @@ def main():
 
     # lock point of each frequency, found as the line bench finds it
     vds, delays = sweep(header, netlist, folder, vdd, values)
-    results, locks = {}, {}
+    results, locks, costs = {}, {}, {}
     for frequency in FREQUENCIES:
         period = 1 / frequency
         band, vd = line.lock_point(vds, delays, period, values["vlock"])
@@ -394,9 +394,10 @@ def main():
         name = f"buffer_{frequency / 1e6:.0f}"
         run = Path(folder) / name
         run.mkdir(parents=True, exist_ok=True)
-        spice.run(deck(header, netlist, period, schedule, sources, windows["end"]), run, name)
+        log = spice.run(deck(header, netlist, period, schedule, sources, windows["end"]), run, name)
         time, wave = waveform.load(run / "wave.txt")
         results[frequency] = measure(time, wave, period, vdd, windows)
+        costs[frequency] = spice.run_cost(log)
 
     # reference stopped with a real line draining, and back low-first and high-first
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -416,6 +417,8 @@ def main():
         spacing_errors.append(np.max(np.abs(spacings - 1 / frequency / 8)))
         print(f"{view} at {frequency / 1e6:.0f} MHz: band {lock['band']}, vd {lock['vd']:.4f} V, "
               f"ph0 to ph8 {(edges[-1] - edges[0]) * 1e12:.1f} ps, spacings {' '.join(f'{s * 1e12:.1f}' for s in spacings)} ps")
+    for frequency, (cpu, points) in costs.items():
+        print(f"gated run at {frequency / 1e6:.0f} MHz: {points} time points, {cpu:.1f} CPU s")
     print(f"tap_delay_error_ps = {max(delay_errors) * 1e12:.2f}")
     print(f"tap_spacing_error_ps = {max(spacing_errors) * 1e12:.2f}")
     typical = results[250e6]
@@ -423,7 +426,11 @@ def main():
         shortest = "none" if details["shortest"] is None else f"{details['shortest']:.3f} %"
         print(f"return case, {'high' if high_first else 'low'}-first: shortest pulse {shortest}, "
               f"{details['closed']} through a closed gate, {details['runts']} runts, "
-              f"line_en {details['line_en']:.3f} V before the return")
+              f"line_en {details['line_en']:.3f} V before the return, {details['simulated'] * 1e9:.1f} ns simulated, "
+              f"{details['points']} time points, {details['cpu']:.1f} CPU s")
+        for node, when, drift, tolerance in details["drift"]:
+            print(f"return case, {'high' if high_first else 'low'}-first: largest drift across a skip {drift * 1e3:.3f} mV "
+                  f"({node}, {tolerance * 1e3:g} mV allowed)")
     shortest = min([result["min_pulse"] for result in results.values()] + [case for case, _ in returns.values()])
     print(f"min_pulse_pct = {shortest:.3f}")
     print(f"step_ps_min = {typical['step'].min() * 1e12:.2f}")

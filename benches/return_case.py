@@ -22,10 +22,25 @@ LEAD = 5
 AFTER_ENTRY = 8
 CONTROLS = ["band0", "band1", "preset", "pfd_en", *[f"gate{k}" for k in range(1, 9)]]
 
-# Most of the run is quiet: the reference from the stop to the return and the line from its drain to TRIAL. A largest
-# step of T/16 gave the unrepaired circuit's runts within 0.34 % of T of a run at 39.1 ps (tt, low-first) for less
-# than half its time points, and the repaired circuit no pulse in either. T/4 saved 13 % of the points at tt but ran
-# past the buffer bench's hour at ff_cold (doc/failures.rst).
+# The analog run follows the core from the last locked cycles through the drain, the controller's reaction, the
+# preset and the return, then skips ahead to a few cycles before preset falls. In the skipped time the line is off,
+# preset holds vd, and the rest of the core repeats each reference cycle, so the skip is a whole number of cycles.
+# The divider may come out of it at another count, which changes nothing, because ref_div16 drives nothing in this
+# deck (the controller is replayed). The skip is checked on the probed nodes (drifts), and a node over its tolerance
+# fails the case. Skipping the quiet stretch before the return as well was dropped, because the preset's bias nodes
+# were still settling there.
+RETURN_SPAN = 8
+RESTART_LEAD = 4
+CONTROL_NODES = ("v(xdut.vcnt)", "v(xdut.vcntb)", "v(xdut.xpump.vcm)", "v(xdut.xpump.dump)")
+# At the preset level 2 mV of vd moves the line's delay by at most about 8 ps (band 3, tt). The slowest logic node is
+# an output buffer's slave holding a degraded high near 1.25 V while its gate is shut, read by an inverter that
+# trips below mid-supply, so 100 mV leaves its level alone.
+DRIFT_CONTROL = 2e-3
+DRIFT_LOGIC = 100e-3
+
+# A largest step of T/16 gave the unrepaired circuit's runts within 0.34 % of T of a run at 39.1 ps (tt, low-first)
+# for less than half its time points, and the repaired circuit no pulse in either. T/4 saved 13 % of the points at tt
+# but ran past the buffer bench's hour at ff_cold (doc/failures.rst).
 STEPS_PER_CYCLE = 16
 
 
@@ -123,43 +138,161 @@ def first_change(changes, value, after):
     return found[0]
 
 
-def pwl(changes, origin, end, vdd, edge):
-    points = [(0.0, level_at(changes, origin))]
+class Spans:
+    """The stretches of the true timeline that the analog run covers, laid end to end from the first one's start."""
+
+    def __init__(self, spans):
+        merged = []
+        for start, end in sorted(spans):
+            if not start < end:
+                raise ValueError(f"empty span at {start * 1e9:.1f} ns")
+            if merged and start <= merged[-1][1]:
+                merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+            else:
+                merged.append((start, end))
+        self.spans = merged
+        self.offsets, skipped = [], merged[0][0]
+        for index, (start, end) in enumerate(merged):
+            if index:
+                skipped += start - merged[index - 1][1]
+            self.offsets.append(skipped)
+
+    def inside(self, when):
+        return any(start <= when <= end for start, end in self.spans)
+
+    def analog(self, when):
+        for (start, end), offset in zip(self.spans, self.offsets):
+            if start <= when <= end:
+                return when - offset
+        raise ValueError(f"{when * 1e9:.3f} ns falls in a skipped stretch")
+
+    def true(self, when):
+        for (start, end), offset in zip(self.spans, self.offsets):
+            if when <= end - offset + 1e-15:
+                return when + offset
+        raise ValueError(f"{when * 1e9:.3f} ns is past the run")
+
+    @property
+    def end(self):
+        return self.analog(self.spans[-1][1])
+
+    def skips(self):
+        """(analog time of the skip, skipped length) of every gap."""
+        return [(self.analog(self.spans[index][1]), self.spans[index + 1][0] - self.spans[index][1])
+                for index in range(len(self.spans) - 1)]
+
+
+def spans(trace, reference, period, origin, end):
+    """From origin through RETURN_SPAN cycles after the return, and from RESTART_LEAD cycles before the controller's
+    first change after the return to end, with the skip between them a whole number of reference cycles."""
+    back = BACK
+    changes = sorted({when + OUTPUT_DELAY for name in CONTROLS for when, _ in trace[name] if origin < when + OUTPUT_DELAY < end})
+    before = [when for when in changes if when < back]
+    after = [when for when in changes if when > back]
+    if not before or not after:
+        raise ValueError("the controller changed no output between the stop and the return, or none after it")
+    restart = after[0] - RESTART_LEAD * period
+    returned = restart - period * max(0, int((restart - back - RETURN_SPAN * period) // period))
+    covered = [(origin, returned), (restart, end)]
+    result = Spans(covered)
+
+    # the drift check compares the last two cycles of a span
+    if any(right - left < 2 * period for left, right in result.spans):
+        raise ValueError("a span is shorter than two reference cycles")
+    for when in changes:
+        if not result.inside(when):
+            raise ValueError(f"a controller change at {when * 1e9:.1f} ns falls in a skipped stretch")
+    running = [when for when, _ in reference]
+    for (_, left), (right, _) in zip(result.spans, result.spans[1:]):
+        inner = [when for when in running if left <= when <= right]
+        if inner and (left < back or abs((right - left) / period - round((right - left) / period)) > 1e-6):
+            raise ValueError(f"the reference moves in the skip from {left * 1e9:.1f} to {right * 1e9:.1f} ns")
+    return result
+
+
+def pwl(changes, spans, vdd, edge, delay=0.0):
+    """A pwl source of a trace on the analog run's time. Changes in skipped stretches are left out, and the level
+    must then be the same on both sides of the skip."""
+    points = [(0.0, events.value_at([(0.0, 0), *changes], spans.spans[0][0] - delay, "level"))]
+    for (_, left), (right, _) in zip(spans.spans, spans.spans[1:]):
+        before = events.value_at([(0.0, 0), *changes], left - delay, "level")
+        if events.value_at([(0.0, 0), *changes], right - delay, "level") != before:
+            raise ValueError(f"a level changes across the skip from {left * 1e9:.1f} to {right * 1e9:.1f} ns")
     for when, level in changes:
-        shifted = when + OUTPUT_DELAY - origin
-        if 0 < shifted < end and level != points[-1][1]:
+        when += delay
+        if not spans.spans[0][0] < when < spans.spans[-1][1] or not spans.inside(when):
+            continue
+        if not spans.inside(when + edge):
+            raise ValueError(f"a change at {when * 1e9:.3f} ns runs into a skipped stretch")
+        shifted = spans.analog(when)
+        if level != points[-1][1]:
             points += [(shifted, points[-1][1]), (shifted + edge, level)]
     return " ".join(f"{when:.6e} {level * vdd:g}" for when, level in points)
 
 
-def deck(header, netlist, values, vdd, band, vd, reference, trace, origin, end):
+def probes():
+    taps = [f"v(xdut.ph{k})" for k in range(9)]
+    outputs = [f"v(clk_adc{k})" for k in range(1, 9)] + [f"v(xdut.mix{k})" for k in range(1, 9)]
+    latches = [f"v(xdut.xout{k}.{node})" for k in range(1, 9) for node in ("q", "master", "slave", "held", "lowheld")]
+    biases = [f"v(xdut.xinterp{k}.vref)" for k in range(1, 9)]
+    return ["v(ref_in)", "v(xdut.line_en)", *CONTROL_NODES, "v(preset)", "v(pfd_en)",
+            *[f"v(gate{k})" for k in range(1, 9)], *taps, *outputs, *latches, *biases]
+
+
+def deck(header, netlist, values, vdd, band, vd, reference, trace, spans):
     edge = values["tedge"]
     vcm = values["vcm"] * vdd / 1.8
     code = CODE ^ (CODE >> 1)
     tied = " ".join(f"code_{'hi' if code >> bit & 1 else 'lo'}" for bit in range(5))
-    points = [(0.0, level_at([(0.0, 0), *reference], origin))]
-    for when, level in reference:
-        if 0 < when - origin < end:
-            points += [(when - origin, points[-1][1]), (when - origin + edge, level)]
+    source = pwl(reference, spans, vdd, edge).split(" ")
+    source = "\n+ ".join(" ".join(source[index:index + 2]) for index in range(0, len(source), 2))
     lines = [f"* buffer bench, return case, band {band}", spice.head(header, netlist), f'.include "{KIT_CELLS}"']
     lines += [f'.include "{ROOT / "circuits" / "dll_core.spice"}"', "", "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
-              "* reference, stopped and brought back", "vref ref_source 0 pwl(" + "\n+ ".join(f"{when:.6e} {level * vdd:g}" for when, level in points) + ")",
+              "* reference, stopped and brought back", f"vref ref_source 0 pwl({source})",
               "rsource ref_source ref_in {rsource}", "", "* controller outputs from the RTL's trace, through a kit buffer each"]
     for name in CONTROLS:
-        lines += [f"v{name} {name}_v vss pwl({pwl(trace[name], origin, end, vdd, edge)})",
+        lines += [f"v{name} {name}_v vss pwl({pwl(trace[name], spans, vdd, edge, OUTPUT_DELAY)})",
                   f"r{name} {name}_v {name}_n {{rsource}}", f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"]
     lines += ["", "* codes held at Gray(16), as the controller holds them", "xtie vss vss vdd vdd code_hi code_lo sky130_fd_sc_hd__conb_1",
               f"xdut ref_in band0 band1 preset pfd_en {' '.join([tied] * 8)} {' '.join(f'gate{k}' for k in range(1, 9))} "
               f"{' '.join(f'clk_adc{k}' for k in range(1, 9))} samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core"]
     lines += [f"cadc{k} clk_adc{k} vss {{cadc}}" for k in range(1, 9)]
     lines += [f".ic v(xdut.vcnt)={vcm + vd / 2:.6f} v(xdut.vcntb)={vcm - vd / 2:.6f}"]
-    probes = " ".join(["v(ref_in)", "v(xdut.ph0)", "v(xdut.ph8)", "v(xdut.line_en)", "v(preset)", "v(pfd_en)",
-                       *[f"v(gate{k})" for k in range(1, 9)], *[f"v(clk_adc{k})" for k in range(1, 9)]])
+    names = " ".join(probes())
     step = 1 / values["fref"] / STEPS_PER_CYCLE
-    lines += [".option method=trap klu", ".control", "set num_threads=1", f"save {probes}",
-              f"tran {step:.4e} {end:.6e} 0 {step:.4e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata return.txt {probes}", ".endc"]
+    lines += [".option method=trap klu", ".control", "set num_threads=1", f"save {names}",
+              f"tran {step:.4e} {spans.end:.6e} 0 {step:.4e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata return.txt {names}", ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def drifts(time, wave, skips, period):
+    """(node, analog time, drift in V) of every probed node at every skip. The drift is the change of the node's mean
+    over the last cycle against the cycle before, carried on across the skipped time, plus its largest change
+    between the two cycles at the same phase. A settled node gives 0, and so does one that repeats with the
+    reference, which the mean leaves out where the second part sees only the time points' scatter on its edges."""
+    found = []
+    for when, length in skips:
+        window = (time >= when - period) & (time <= when)
+        if np.count_nonzero(window) < 2 or time[0] > when - 2 * period:
+            raise ValueError(f"too few time points before the skip at {when * 1e9:.1f} ns")
+        for name, values in wave.items():
+            if name == "v(ref_in)":
+                continue
+            mean = waveform.average(time, values, when - period, when) - waveform.average(time, values, when - 2 * period, when - period)
+            change = np.max(np.abs(values[window] - np.interp(time[window] - period, time, values)))
+            found.append((name, when, abs(mean) * length / period + float(change)))
+    return found
+
+
+def worst_drift(found):
+    """The largest drift of each group of nodes, (node, analog time, drift, tolerance)."""
+    worst = {}
+    for name, when, drift in found:
+        tolerance = DRIFT_CONTROL if name in CONTROL_NODES else DRIFT_LOGIC
+        if tolerance not in worst or drift > worst[tolerance][2]:
+            worst[tolerance] = (name, when, drift, tolerance)
+    return sorted(worst.values(), key=lambda item: item[3])
 
 
 def after_return(time, wave, period, vdd, back, gates):
@@ -184,9 +317,10 @@ def after_return(time, wave, period, vdd, back, gates):
     return shortest, closed, runts
 
 
-def figure(shortest, closed, runts):
-    """The case's part of min_pulse_pct: 0 for any runt or pulse through a closed gate, else its shortest pulse."""
-    if closed or runts:
+def figure(shortest, closed, runts, worst=()):
+    """The case's part of min_pulse_pct: 0 for any runt, pulse through a closed gate or drift over its tolerance
+    across a skip (worst_drift), else its shortest pulse."""
+    if closed or runts or any(drift > tolerance for _, _, drift, tolerance in worst):
         return 0.0
     return 100.0 if shortest is None else shortest
 
@@ -208,16 +342,19 @@ def run(header, netlist, folder, values, vdd, band, vd, high_first):
     if lost > BACK:
         raise ValueError("the controller saw no loss of reference before the return")
     enable = first_change(trace["pfd_en"], 1, BACK)
-    origin = STOP - LEAD * period
-    end = enable + (AFTER_ENTRY + 2) * period - origin
+    covered = spans(trace, reference, period, STOP - LEAD * period, enable + OUTPUT_DELAY + (AFTER_ENTRY + 2) * period)
 
-    spice.run(deck(header, netlist, values, vdd, band, vd, reference, trace, origin, end), place, name)
+    log = spice.run(deck(header, netlist, values, vdd, band, vd, reference, trace, covered), place, name)
+    cpu, points = spice.run_cost(log)
     time, wave = waveform.load(place / "return.txt")
 
     def gates(k, when):
-        return level_at(trace[f"gate{k}"], when + origin - OUTPUT_DELAY)
+        return level_at(trace[f"gate{k}"], covered.true(when) - OUTPUT_DELAY)
 
-    shortest, closed, runts = after_return(time, wave, period, vdd, BACK - origin, gates)
-    line_en = float(np.interp(BACK - origin - period / 8, time, wave["v(xdut.line_en)"]))
-    details = dict(shortest=shortest, closed=closed, runts=runts, line_en=line_en, lost=lost, enable=enable)
-    return figure(shortest, closed, runts), details
+    back = covered.analog(BACK)
+    shortest, closed, runts = after_return(time, wave, period, vdd, back, gates)
+    worst = worst_drift(drifts(time, wave, covered.skips(), period))
+    line_en = float(np.interp(back - period / 8, time, wave["v(xdut.line_en)"]))
+    details = dict(shortest=shortest, closed=closed, runts=runts, line_en=line_en, lost=lost, enable=enable,
+                   drift=worst, simulated=covered.end, cpu=cpu, points=points)
+    return figure(shortest, closed, runts, worst), details

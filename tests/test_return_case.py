@@ -125,3 +125,129 @@ def test_a_missing_output_fails():
     del wave["v(clk_adc7)"]
     with pytest.raises(ValueError):
         case.after_return(time, wave, PERIOD, 1.8, 40e-9, lambda k, when: 0)
+
+
+# skipped stretches
+def test_spans_merge_and_map_both_ways():
+    covered = case.Spans([(10e-9, 20e-9), (50e-9, 60e-9), (15e-9, 25e-9)])
+    assert covered.spans == [(10e-9, 25e-9), (50e-9, 60e-9)]
+    assert covered.analog(12e-9) == pytest.approx(2e-9)
+    assert covered.analog(55e-9) == pytest.approx(20e-9)
+    assert covered.true(20e-9) == pytest.approx(55e-9)
+    assert covered.true(covered.analog(24e-9)) == pytest.approx(24e-9)
+    assert covered.end == pytest.approx(25e-9)
+    assert covered.skips() == [(pytest.approx(15e-9), pytest.approx(25e-9))]
+    with pytest.raises(ValueError):
+        covered.analog(30e-9)
+
+
+def trace_of(changes):
+    """A controller trace locked from 0, with extra (time, name, level) changes."""
+    trace = {name: [(0.0, 1 if name.startswith("gate") or name == "pfd_en" else 0)] for name in case.CONTROLS}
+    for when, name, level in sorted(changes):
+        trace[name].append((when, level))
+    return trace
+
+
+LOSS = [(772e-9, "pfd_en", 0), (772e-9, "gate1", 0), (792e-9, "preset", 1), (1472e-9, "preset", 0),
+        (1492e-9, "pfd_en", 1)]
+
+
+def test_spans_cover_every_change_and_skip_whole_cycles():
+    reference = case.reference_edges(PERIOD, case.STOP, case.BACK, 1600e-9, high_first=False)
+    covered = case.spans(trace_of(LOSS), reference, PERIOD, 630e-9, 1532e-9)
+    for when, _, _ in LOSS:
+        assert covered.inside(when + case.OUTPUT_DELAY)
+    assert covered.inside(case.BACK) and covered.inside(case.STOP)
+    gaps = [(left, right) for (_, left), (right, _) in zip(covered.spans, covered.spans[1:])]
+    assert len(gaps) == 1 and covered.spans[0][0] == 630e-9
+    left, right = gaps[0]
+    assert right == pytest.approx(1472.3e-9 - case.RESTART_LEAD * PERIOD)
+    assert case.BACK + case.RETURN_SPAN * PERIOD <= left < case.BACK + (case.RETURN_SPAN + 1) * PERIOD
+    assert (right - left) / PERIOD == pytest.approx(round((right - left) / PERIOD))
+    assert covered.end == pytest.approx(1532e-9 - 630e-9 - (right - left))
+
+
+def test_an_earlier_controller_change_moves_the_restart():
+    reference = case.reference_edges(PERIOD, case.STOP, case.BACK, 1600e-9, high_first=False)
+    covered = case.spans(trace_of([*LOSS, (1200e-9, "gate3", 1), (1250e-9, "gate3", 0)]), reference, PERIOD, 630e-9, 1532e-9)
+    assert covered.spans[-1][0] == pytest.approx(1200.3e-9 - case.RESTART_LEAD * PERIOD)
+    assert covered.inside(1250.3e-9)
+
+
+def test_no_change_after_the_return_fails():
+    reference = case.reference_edges(PERIOD, case.STOP, case.BACK, 1600e-9, high_first=False)
+    with pytest.raises(ValueError):
+        case.spans(trace_of(LOSS[:3]), reference, PERIOD, 630e-9, 1532e-9)
+
+
+def test_pwl_shifts_changes_past_a_skip():
+    covered = case.Spans([(0.0, 10e-9), (40e-9, 50e-9)])
+    text = case.pwl([(0.0, 0), (5e-9, 1), (45e-9, 0)], covered, 1.8, 0.1e-9)
+    points = [float(word) for word in text.split()]
+    assert points[:2] == [0.0, 0.0]
+    assert points[2:6] == pytest.approx([5e-9, 0, 5.1e-9, 1.8])
+    assert points[6:] == pytest.approx([15e-9, 1.8, 15.1e-9, 0])
+
+
+def test_pwl_change_running_into_a_skip_fails():
+    covered = case.Spans([(0.0, 10e-9), (40e-9, 50e-9)])
+    with pytest.raises(ValueError):
+        case.pwl([(0.0, 0), (9.95e-9, 1)], covered, 1.8, 0.1e-9)
+
+
+def test_pwl_level_changed_across_a_skip_fails():
+    covered = case.Spans([(0.0, 10e-9), (40e-9, 50e-9)])
+    with pytest.raises(ValueError):
+        case.pwl([(0.0, 0), (20e-9, 1)], covered, 1.8, 0.1e-9)
+
+
+def test_pwl_reference_running_in_whole_cycles_through_a_skip():
+    covered = case.Spans([(0.0, 10.5e-9), (42.5e-9, 50e-9)])
+    changes = [(when * 1e-9, level) for start in range(0, 50, 4) for when, level in ((start + 1, 1), (start + 3, 0))]
+    points = [float(word) for word in case.pwl(changes, covered, 1.8, 0.1e-9).split()]
+    assert points[-4:] == pytest.approx([17e-9, 0, 17.1e-9, 1.8])
+
+
+def test_drift_is_carried_across_the_skip():
+    time = np.linspace(0, 20e-9, 2001)
+    ripple = 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    wave = {"v(ref_in)": 1.8 * ripple, "v(q)": 1.8 + ripple, "v(xdut.vcnt)": 0.8 + 1e-3 * time / PERIOD,
+            "v(held)": 1e-3 + 5e-3 * time / PERIOD}
+    drift = {name: value for name, _, value in case.drifts(time, wave, [(20e-9, 100e-9)], PERIOD)}
+    assert set(drift) == {"v(q)", "v(xdut.vcnt)", "v(held)"}
+    assert drift["v(q)"] < 1e-3
+    assert drift["v(xdut.vcnt)"] == pytest.approx(26e-3, rel=1e-3)
+    assert drift["v(held)"] == pytest.approx(130e-3, rel=1e-3)
+
+
+def test_a_pulse_in_the_last_cycle_alone_is_caught():
+    time = np.linspace(0, 20e-9, 2001)
+    wave = {"v(clk_adc1)": np.where((time > 17e-9) & (time < 18e-9), 1.8, 0.0)}
+    [(_, _, drift)] = case.drifts(time, wave, [(20e-9, 4e-9)], PERIOD)
+    assert drift > 1.7
+
+
+def test_a_drift_over_its_tolerance_fails_the_case():
+    quiet = [("v(xdut.vcnt)", 1e-9, 1e-3, case.DRIFT_CONTROL), ("v(q)", 1e-9, 1e-3, case.DRIFT_LOGIC)]
+    moved = [("v(xdut.vcnt)", 1e-9, 3e-3, case.DRIFT_CONTROL), ("v(q)", 1e-9, 1e-3, case.DRIFT_LOGIC)]
+    assert case.figure(None, 0, 0, quiet) == 100.0
+    assert case.figure(47.0, 0, 0, quiet) == 47.0
+    assert case.figure(None, 0, 0, moved) == 0.0
+    assert case.figure(None, 0, 0, moved[::-1]) == 0.0
+
+
+def test_worst_drift_takes_the_largest_of_each_group_in_either_order():
+    found = [("v(xdut.vcnt)", 1e-9, 1e-3), ("v(xdut.vcntb)", 2e-9, 3e-3), ("v(q)", 1e-9, 9e-3), ("v(held)", 2e-9, 4e-3)]
+    for order in (found, found[::-1]):
+        worst = case.worst_drift(order)
+        assert [(name, drift) for name, _, drift, _ in worst] == [("v(xdut.vcntb)", 3e-3), ("v(q)", 9e-3)]
+        assert [tolerance for *_, tolerance in worst] == [case.DRIFT_CONTROL, case.DRIFT_LOGIC]
+
+
+def test_drift_without_a_cycle_before_the_skip_fails():
+    time = np.linspace(0, 20e-9, 201)
+    with pytest.raises(ValueError):
+        case.drifts(time, {"v(q)": np.zeros(time.size)}, [(6e-9, 100e-9)], PERIOD)
+    with pytest.raises(ValueError):
+        case.drifts(np.array([0.0, 20e-9]), {"v(q)": np.zeros(2)}, [(20e-9, 100e-9)], PERIOD)

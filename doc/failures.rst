@@ -237,3 +237,13 @@ With that, the settling run locked at tt, ss_hot and ff_cold with 8.69, 16.06 an
 The whole loop bench at tt then took 3,400.3 CPU s against 4,401.5 s in make run on commit 4faa218, with every row met: locked 1, static_phase_error 9.18 ps, lock_flag_fall 131.45 ns (131.44 before), power 5.125 mW over the late-start ten-cycle run's periods (5.106 mW over the co-simulated run's lock window before), model_error_pct 2.15 %, ripple 0.93 ps and detector_buffer_skew 0.074 ps, the last three from the step run, which did not change. The lock flag rose at 562.5 ns in the settling run against 542.5 ns in the co-simulated run, one housekeeping cycle later, which leaves two cycles between the end of the lock window and the reference's stop. The ten-cycle runs counted one ph8 edge and one pulse at every output in each of their ten periods, and moved vd by +9.9 mV from the late start (error 100.3 to 23.2 ps) and by -25.8 mV from the early one (-193.4 to -108.4 ps).
 
 **Benches stopped at their 30 minutes under CI load.** In the CI runs of commits 4faa218 and 32bdcf6 on this session's 8-core machine, the line bench ran past its 30 minutes at all three corners and was stopped (its sweep had reached band 3 of 4), and the model bench took 29.6 minutes at tt in the first. Each of these benches takes 8 to 15 minutes alone, but the CI run holds more simulations than cores (load average about 16), because the loop and model benches run several simulations side by side in one core's slot. The CI run of commit 32bdcf6 was stopped once the line bench had failed. Fix: the line, pfd, interp, jitter and model benches get 60 minutes in signoff/kedrin.toml, as the buffer bench had already.
+
+**Line and detector sweeps without a reset a point.** The line bench's sweep and the detector bench's sweeps set each point with `alterparam` and `reset`, which reloads the whole deck (about 3.5 CPU s a point on the line deck, about 1 s a run on the detector deck). They now alter the sources themselves, and each line run stops once ph8 has crossed, on the input's own breakpoint, so every time point before the stop is the one of a full run. The runs that read only the rising edge (the band pick of the loop, model and buffer benches, and the band-edge mode) stop after it. At tt the line sweep went from 61,204 to 39,198 time points with every printed figure and `line_table.csv` unchanged, and the band-edge mode from 22,272 to 3,652 points (115.6 to 27.3 CPU s for one pair of corners). The detector bench's release runs hold pfd_en low for two cycles instead of five and end a period after the third comparison, 35,977 to 22,193 points over the 13 runs, with every printed figure unchanged. Whole benches on a shared machine: line 330.3 to 297.7 CPU s and pfd 228.8 to 208.4 s at a load of about 6. The detector's transfer read on the first cycle of each offset would halve its longest run (23,575 to 12,651 points), but detector_gain_error_pct moved from 8.446 to 8.356 % and the slopes by up to 0.07 µA, so it was not kept. A shorter pulse for the line sweep's inner points moved band 3's falling delay by 15 to 24 ps and was not kept either.
+
+**Detector fault at tt alone.** The planted fault of the detector's reset taken from its flip-flops missed detector_gain at every corner (51.0 % against 20 at tt, 53.6 and 54.3 % at ss_hot and ff_cold), so its entry now runs the detector bench at tt alone and reads the row's miss there, in place of the row at three corners.
+
+**Interp bench's edges.** The untrimmed outputs and the targets are read on the edge before the last vd step (edge 3, held to the same 1 ps as the alignment), the sweep starts two edges earlier, the run ends an eighth of a cycle after the last edge it reads, the band-table runs stop once ph8 has risen, and the deck saves only the vectors it reads. Samples 1 and 2 at tt went from 4,598 to 4,116 time points each with every code unchanged; untrimmed_error_ps moved from 115.23 to 114.94 ps and from 150.92 to 150.11 ps only because another edge is read (the old run's own waveform gives those figures at edge 3), and spacing_error_ps from 7.23 to 7.15 and 7.06 to 7.05 ps. Every time point of the interp deck sits on its 20 ps cap, so the sample's cost is its cycles. A 25 ps cap saved 17 % but moved spacing_error_ps by up to 0.8 ps and align_offset_ps from 0.041 to -0.643 ps, `.option bypass=1` moved output edges by up to 3.2 ps, and a sweep of ±3 codes instead of the full one moved step_ps_min from 11.07 to 12.02 ps, so none of them was kept.
+
+**Loop bench, measured once more.** The loop bench's band pick now takes the line bench's rising-edge sweep, and the model's block measurements run one at a time inside the loop bench's pool of three, where they had run two at a time beside its three runs. At tt the whole bench went from 2,374.7 to 2,059.8 CPU s with every printed figure unchanged (the band pick 111.2 to 46.5 s; the rest follows the machine's load, the step run's 25,054 points taking 1,376.7 and 1,249.8 s). Sharing one line run between the band pick, the lock tries, the line fit and the model was looked at and not done, because these runs differ in deck, step and vd points, so sharing would move the step run's start by up to 0.1 mV and model_error_pct. A closer start for the step run was tried at tt: started at exactly the vd and common mode where the tt run had held, vd came out 1.85 mV off after the detector's release and was still 0.32 mV off after 21 cycles, because the release kicks vd by 1.7 to 2.0 mV at every corner and the common mode then relaxes over about ten cycles. So SETTLE stays at 28 cycles.
+
+**Return case's quiet stretch skipped.** The return case already started the whole core five cycles before the reference stops. Most of its points came after the return, in the 384 ns at tt until preset falls, where the line is off, preset holds vd and the core repeats each reference cycle. The run now skips that stretch by a whole number of reference cycles, eight cycles after the return to four before preset's fall. The skip is refused if a replayed controller input changes inside it or differs across it, and each probed node's drift over its last two cycles is extrapolated across it against 2 mV for the control and pump bias nodes (about 8 ps of line delay at the preset level) and 100 mV for logic nodes. At tt the low-first and high-first cases went from 10,243 and 10,389 to 4,312 and 4,471 time points (679.8 and 693.1 to 248.0 and 262.1 CPU s), with no pulse after the return and line_en at 0 V before it, as before, and the buffer bench's printed figures unchanged. The circuit before the reference-return repair, run the same way, still gives four pulses through closed gates, the shortest at 38.438 % of T. A first form with three skips, one of them across the stopped reference, was unsound: the pump kept ramping vd after the stop until pfd_en fell, and the pump's bias nodes were still 3.3 mV from settled 100 ns after preset rose. Skips of whole divider cycles cost 42 % of the old CPU against 37 % for whole reference cycles.

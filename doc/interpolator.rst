@@ -209,7 +209,12 @@ comparators quiet and the band forced to the line's lock band), through reset, l
 drive dll_core through kit buffers. The analog run starts five cycles before the stop with vd at
 the line's lock point, so the line, the interpolators and the output buffers drain in their own
 way, and it ends ten cycles after pfd_en rises again, eight cycles after edges enter the line
-once more. The case runs once with the reference stopped low and coming back rising (low-first)
+once more. Between eight cycles after the return and four cycles before preset falls, the line
+is off, preset holds vd and the core repeats each reference cycle, so the run skips that stretch
+by a whole number of reference cycles. The skip is refused if a replayed input changes inside it
+or differs across it, and each probed node's drift over its last two cycles, extrapolated across
+the skip, must stay within 2 mV on vcnt, vcntb and the pump's bias nodes and within 100 mV on logic
+nodes, or the case's figure is 0. The case runs once with the reference stopped low and coming back rising (low-first)
 and once stopped high in the middle of a high half and coming back falling (high-first). Every
 pulse of all eight outputs after the return is measured. Any runt, or any pulse through a gate
 that the controller holds shut, sets the case's figure to 0, and min_pulse_pct takes the worst of
@@ -274,8 +279,8 @@ The ``interp`` bench holds the line, the detector's two buffers (each driving tw
 pins, as in the detector), the eight interpolators and the eight output buffers, wired and loaded
 as in ``dll_core``, at 250 MHz with the gates open. Each sample runs as one ngspice transient,
 stopped and resumed between its parts, so the mismatch draw is kept. The line's vd is set so that
-the buffered ph0 and ph8 align (within 1 ps). The eight outputs are read at the nominal code
-(untrimmed_error_ps, the worst adjacent spacing against T/8), each interpolator's target code is
+the buffered ph0 and ph8 align (within 1 ps). The eight outputs are read at the nominal code on
+the edge before the last, smaller vd step, which is held to the same 1 ps (untrimmed_error_ps, the worst adjacent spacing against T/8), each interpolator's target code is
 worked out from that run, every interpolator is swept four codes either side of its target (one
 code a cycle, changed 0.7 T after its own tap), and ``kedrin.trim.choose`` picks the eight codes that
 minimise the worst adjacent spacing under the clamp of 8 LSB between outputs k and k+4. The chosen

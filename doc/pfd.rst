@@ -132,7 +132,7 @@ Testbench
 
 The pfd bench (cells refbuf, pfd and pump) drives ref_in from a source through rsource with tedge edges and loads each branch as in the table above. An ideal lossless transmission line (a T element, terminated) stands in for the delay line between ref_line and ph8, followed by a kit buf_2 that restores the edges, and ph0 is ref_line through the same buf_2 with no delay. It is in the testbench only. The real line is measured by the line bench. The stand-in's fixed delay beyond its td is measured first, so that D is set at the detector's own inputs. The transfer run feeds ref_pfd to both reference inputs.
 
-For each of twelve delays from 0.3T to 1.7T at 250 MHz, and for D = 1.3T at 300 MHz, pfd_en is held low for five reference cycles and then raised through a kit buffer at a fixed pseudo-random phase. The sign of (up width - dn width) in the first three comparisons must say "raise vd" when D > T and "lower vd" when D < T. At D = T the bench measures the up and dn widths and the reference buffer's edges, skew and power, then drops pfd_en and checks that line_en falls while the reference is low, that every ref_line pulse is whole, and that the detector stays quiet afterwards. A second detector with equal edges on both inputs gives the clock-buffer skew.
+For each of twelve delays from 0.3T to 1.7T at 250 MHz, and for D = 1.3T at 300 MHz, pfd_en is held low for two reference cycles and then raised through a kit buffer at a fixed pseudo-random phase. The sign of (up width - dn width) in the first three comparisons must say "raise vd" when D > T and "lower vd" when D < T. At D = T the bench measures the up and dn widths and the reference buffer's edges, skew and power, then drops pfd_en and checks that line_en falls while the reference is low, that every ref_line pulse is whole, and that the detector stays quiet afterwards. A second detector with equal edges on both inputs gives the clock-buffer skew.
 
 The figures below are from the schematic, with junction areas and estimated wire loads, from the last full CI run on the repaired detector (see Repair below).
 

@@ -225,9 +225,8 @@ class Run:
         self.session.send("delete all", f"stop when time > {when:.6e}", go, f"wrdata {name} {' '.join(VECTORS)}")
         return waveform.load(self.session.folder / name)
 
-    def finish(self, end):
-        """Run on to end (s), or to the transient's own end if that comes first; return the whole waveform."""
-        self.session.send("delete all", f"stop when time > {end:.6e}", "resume", f"wrdata whole.txt {' '.join(VECTORS)}")
+    def finish(self):
+        self.session.send("delete all", "resume", f"wrdata whole.txt {' '.join(VECTORS)}")
         return waveform.load(self.session.folder / "whole.txt")
 
     def offset(self, time, wave, index):
@@ -304,14 +303,11 @@ def main():
         table = np.array([output_times(time, wave, vdd, period, frames[SWEEP + index])
                           for index in range(len(OFFSETS))]).T
         dnl = np.array([trim.dnl(row, lsb) for row in table])
-        chosen, picks, predicted = trim.choose(table, codes, period)
+        chosen, _, predicted = trim.choose(table, codes, period)
 
         # the chosen codes, set once the run has stopped after the sweep, and checked on edge FINAL
         run.set_codes([levels + [levels[-1]] * HOLD + [code] for levels, code in zip(sweep, chosen)], FIRST_MOVE)
-        # The run ends an eighth of a cycle after output 1's edge of edge FINAL + 1, the last edge read, as the sweep
-        # placed it at its chosen code.
-        wrap = frames[-1] + (FINAL + 1 - (len(frames) - 1)) * period + table[0, picks[0]]
-        time, wave = run.finish(wrap + period / PHASES)
+        time, wave = run.finish()
         frames = reference_edges(time, wave, vdd, period)
         trimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[FINAL] + period / PHASES / 2)
         errors = trim.spacing_errors(trimmed_edges, period)

@@ -19,9 +19,8 @@ REACH = 4
 OFFSETS = list(range(-REACH, REACH + 1))
 ALIGN_EDGES = (2, 4)
 ALIGN_STOPS = (0.5, 0.85)
-UNTRIMMED = ALIGN_EDGES[-1] - 1
-FIRST_MOVE = ALIGN_EDGES[-1]
-SWEEP = FIRST_MOVE + 2
+UNTRIMMED = ALIGN_EDGES[-1] + 1
+SWEEP = UNTRIMMED + 2
 SWEEP_STOP = 0.75
 FINAL = SWEEP + len(OFFSETS) + 2
 HOLD = FINAL - SWEEP - len(OFFSETS)
@@ -281,32 +280,31 @@ def main():
     try:
         vd, tried, time, wave = align(run, vd, slope)
 
-        # untrimmed outputs on the edge before the last vd step, and each output's target code from them
-        # That edge is held to ALIGN_LIMIT like the sweep's, and taking it lets the sweep start two edges after the
-        # last stop instead of four.
-        if abs(tried[-1][1]) > ALIGN_LIMIT:
-            raise ValueError(f"ph0 and ph8 are {tried[-1][1] * 1e12:.2f} ps apart on the untrimmed edge")
+        # targets from the outputs on the edge before the last vd step
+        # After the band table's slope that step is a fraction of a picosecond against a code's 13 ps, so taking the
+        # targets here lets the sweep start two edges after the untrimmed outputs instead of three.
         frames = reference_edges(time, wave, vdd, period)
-        untrimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[UNTRIMMED] + period / PHASES / 2)
-        untrimmed, _ = trim.worst(trim.spacing_errors(untrimmed_edges, period))
-        aims = trim.targets(untrimmed_edges, period, STEP_GUESS * lsb, NOMINAL, REACH)
+        early = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[ALIGN_EDGES[-1] - 1] + period / PHASES / 2)
+        aims = trim.targets(early, period, STEP_GUESS * lsb, NOMINAL, REACH)
         codes = aims[:, None] + np.array(OFFSETS)[None, :]
         sweep = [[NOMINAL] + list(row) for row in codes]
-        run.set_codes(sweep, FIRST_MOVE)
+        run.set_codes(sweep, UNTRIMMED)
 
-        # each interpolator through the codes around its target, one a cycle
+        # untrimmed outputs on edge UNTRIMMED, then each interpolator through the codes around its target, one a cycle
         time, wave = run.until(SWEEP + len(OFFSETS), SWEEP_STOP)
-        residual = run.offset(time, wave, SWEEP)
+        residual = run.offset(time, wave, UNTRIMMED + 1)
         if abs(residual) > ALIGN_LIMIT:
             raise ValueError(f"ph0 and ph8 are {residual * 1e12:.2f} ps apart after {len(ALIGN_EDGES)} steps on vd")
         frames = reference_edges(time, wave, vdd, period)
+        untrimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[UNTRIMMED] + period / PHASES / 2)
+        untrimmed, _ = trim.worst(trim.spacing_errors(untrimmed_edges, period))
         table = np.array([output_times(time, wave, vdd, period, frames[SWEEP + index])
                           for index in range(len(OFFSETS))]).T
         dnl = np.array([trim.dnl(row, lsb) for row in table])
         chosen, _, predicted = trim.choose(table, codes, period)
 
         # the chosen codes, set once the run has stopped after the sweep, and checked on edge FINAL
-        run.set_codes([levels + [levels[-1]] * HOLD + [code] for levels, code in zip(sweep, chosen)], FIRST_MOVE)
+        run.set_codes([levels + [levels[-1]] * HOLD + [code] for levels, code in zip(sweep, chosen)], UNTRIMMED)
         time, wave = run.finish()
         frames = reference_edges(time, wave, vdd, period)
         trimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[FINAL] + period / PHASES / 2)

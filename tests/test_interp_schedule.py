@@ -30,36 +30,32 @@ def trimmed_levels(hold):
 def test_vd_steps_land_before_the_edges_they_set():
     first_step = stop(interp.ALIGN_EDGES[0], interp.ALIGN_STOPS[0])
     last_step = stop(interp.ALIGN_EDGES[-1], interp.ALIGN_STOPS[-1])
-    assert interp.edge_time(interp.UNTRIMMED, PERIOD) > first_step
-    # the last align offset is the untrimmed edge's ph8 against the next ph0
-    assert interp.UNTRIMMED + 1 == interp.ALIGN_EDGES[-1]
-    # the residual is ph8 of the edge before the sweep against the sweep's first ph0
-    assert interp.edge_time(interp.SWEEP - 1, PERIOD) > last_step
+    assert interp.edge_time(interp.ALIGN_EDGES[-1] - 1, PERIOD) > first_step
+    assert interp.edge_time(interp.UNTRIMMED, PERIOD) > last_step
 
 
 def test_untrimmed_edge_and_the_next_hold_the_nominal_code():
-    # level i rules edge first + i + 1, and the sweep is written with first = FIRST_MOVE
-    assert interp.SWEEP == interp.FIRST_MOVE + 2
-    assert interp.UNTRIMMED + 1 < interp.SWEEP
+    # level i rules edge first + i + 1, and the sweep is written with first = UNTRIMMED
+    assert interp.SWEEP == interp.UNTRIMMED + 2
 
 
 def test_sweep_codes_move_after_the_last_align_stop():
     levels = trimmed_levels(interp.HOLD)
     for k in range(1, interp.PHASES + 1):
-        assert moves(k, levels, interp.FIRST_MOVE)[0] > stop(interp.ALIGN_EDGES[-1], interp.ALIGN_STOPS[-1])
+        assert moves(k, levels, interp.UNTRIMMED)[0] > stop(interp.ALIGN_EDGES[-1], interp.ALIGN_STOPS[-1])
 
 
 def test_chosen_codes_move_after_the_sweep_stop_and_rule_the_final_edge():
     levels = trimmed_levels(interp.HOLD)
-    assert interp.FIRST_MOVE + len(levels) == interp.FINAL
+    assert interp.UNTRIMMED + len(levels) == interp.FINAL
     sweep_stop = stop(interp.SWEEP + len(interp.OFFSETS), interp.SWEEP_STOP)
     for k in range(1, interp.PHASES + 1):
-        assert moves(k, levels, interp.FIRST_MOVE)[-1] > sweep_stop
+        assert moves(k, levels, interp.UNTRIMMED)[-1] > sweep_stop
 
 
 def test_one_hold_cycle_fewer_would_move_a_code_before_the_sweep_stop():
     sweep_stop = stop(interp.SWEEP + len(interp.OFFSETS), interp.SWEEP_STOP)
-    early = [moves(k, trimmed_levels(interp.HOLD - 1), interp.FIRST_MOVE)[-1] for k in range(1, interp.PHASES + 1)]
+    early = [moves(k, trimmed_levels(interp.HOLD - 1), interp.UNTRIMMED)[-1] for k in range(1, interp.PHASES + 1)]
     assert min(early) < sweep_stop
 
 

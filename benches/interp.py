@@ -18,12 +18,8 @@ NOMINAL = 16
 REACH = 4
 OFFSETS = list(range(-REACH, REACH + 1))
 ALIGN_EDGES = (2, 4)
-ALIGN_STOPS = (0.5, 0.85)
-UNTRIMMED = ALIGN_EDGES[-1] + 1
-SWEEP = UNTRIMMED + 2
-SWEEP_STOP = 0.75
-FINAL = SWEEP + len(OFFSETS) + 2
-HOLD = FINAL - SWEEP - len(OFFSETS)
+START = 7
+FINAL = START + len(OFFSETS) + 3
 POINTS = 200
 CODE_EDGE = 100e-12
 STEP_GUESS = 0.85
@@ -113,11 +109,9 @@ def band_point(header, netlist, folder, values, vdd, period):
             row = []
             for index, vd in enumerate(vds):
                 name = f"band{band}_{index}.txt"
-                # each run stops once ph8 has risen, the end of what it measures
                 session.send(f"alter vb0 dc={vdd * (1 - (band & 1)):g}", f"alter vb1 dc={vdd * (1 - (band >> 1)):g}",
                              f"alter vcnt dc={middle + vd / 2:.7f}", f"alter vcntb dc={middle - vd / 2:.7f}",
-                             "delete all", f"stop when v(ph8) > {0.75 * vdd:g}", "tran 50p 12n 0 50p",
-                             f"wrdata {name} v(ph0) v(ph8)", "destroy all")
+                             "tran 50p 12n 0 50p", f"wrdata {name} v(ph0) v(ph8)", "destroy all")
                 time, wave = waveform.load(Path(folder) / name)
                 start = waveform.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
                 end = waveform.crossings(time, wave["v(ph8)"], vdd / 2, "rise")
@@ -179,7 +173,7 @@ def deck(header, netlist, period, vdd, band, vd):
         f"* interp bench at {1e-6 / period:.0f} MHz", spice.head(header, netlist), '.include "kit_cells.spice"',
         f".param vd={vd:.7f} bit0={band & 1} bit1={band >> 1}", f'.include "{DECK}"', "",
         "* codes, Gray, through the controller's cells", *code_sources(vdd), "", *nodesets, "",
-        f".save {' '.join(VECTORS)}", ".option method=trap klu", ".end", ""])
+        ".option method=trap klu", ".end", ""])
 
 
 def edge_time(index, period):
@@ -251,18 +245,17 @@ def align(run, vd, slope):
     """Steps on vd, each two cycles after the last, towards buffered ph0 and ph8 edges that meet.
 
     The slope is the band table's, which has the line's relative gain within a few percent, so two steps from the
-    table's first guess leave well under a picosecond. The last stop comes late in its cycle, once the outputs of
-    the edge before it are in, and its waveform is returned with vd and the steps.
+    table's first guess leave well under a picosecond.
     """
     tried = []
-    for index, fraction in zip(ALIGN_EDGES, ALIGN_STOPS):
-        time, wave = run.until(index, fraction, first=not tried)
+    for index in ALIGN_EDGES:
+        time, wave = run.until(index, 0.5, first=not tried)
         offset = run.offset(time, wave, index)
         tried.append((vd, offset))
         if abs(offset) > ALIGN_TOLERANCE:
             vd = vd - offset / slope(vd)
             run.set_vd(vd)
-    return vd, tried, time, wave
+    return vd, tried
 
 
 def main():
@@ -278,33 +271,32 @@ def main():
     session = Session(deck(header, netlist, period, vdd, band, vd), folder, "interp")
     run = Run(session, period, vdd, values["vcm"])
     try:
-        vd, tried, time, wave = align(run, vd, slope)
+        vd, tried = align(run, vd, slope)
 
-        # targets from the outputs on the edge before the last vd step
-        # After the band table's slope that step is a fraction of a picosecond against a code's 13 ps, so taking the
-        # targets here lets the sweep start two edges after the untrimmed outputs instead of three.
-        frames = reference_edges(time, wave, vdd, period)
-        early = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[ALIGN_EDGES[-1] - 1] + period / PHASES / 2)
-        aims = trim.targets(early, period, STEP_GUESS * lsb, NOMINAL, REACH)
-        codes = aims[:, None] + np.array(OFFSETS)[None, :]
-        sweep = [[NOMINAL] + list(row) for row in codes]
-        run.set_codes(sweep, UNTRIMMED)
-
-        # untrimmed outputs on edge UNTRIMMED, then each interpolator through the codes around its target, one a cycle
-        time, wave = run.until(SWEEP + len(OFFSETS), SWEEP_STOP)
-        residual = run.offset(time, wave, UNTRIMMED + 1)
+        # untrimmed outputs on edge START - 2, and each output's target code from them
+        time, wave = run.until(START - 1, 0.85)
+        residual = run.offset(time, wave, START - 1)
         if abs(residual) > ALIGN_LIMIT:
             raise ValueError(f"ph0 and ph8 are {residual * 1e12:.2f} ps apart after {len(ALIGN_EDGES)} steps on vd")
         frames = reference_edges(time, wave, vdd, period)
-        untrimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[UNTRIMMED] + period / PHASES / 2)
+        untrimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[START - 2] + period / PHASES / 2)
         untrimmed, _ = trim.worst(trim.spacing_errors(untrimmed_edges, period))
-        table = np.array([output_times(time, wave, vdd, period, frames[SWEEP + index])
-                          for index in range(len(OFFSETS))]).T
+        aims = trim.targets(untrimmed_edges, period, STEP_GUESS * lsb, NOMINAL, REACH)
+        codes = aims[:, None] + np.array(OFFSETS)[None, :]
+        sweep = [[NOMINAL] + list(row) for row in codes]
+        run.set_codes(sweep, START - 1)
+
+        # each interpolator through the codes around its target, one a cycle
+        time, wave = run.until(START + len(OFFSETS) + 1, 0.75)
+        frames = reference_edges(time, wave, vdd, period)
+        table = np.array([output_times(time, wave, vdd, period, frames[START + index])
+                          for index in range(1, len(OFFSETS) + 1)]).T
         dnl = np.array([trim.dnl(row, lsb) for row in table])
         chosen, _, predicted = trim.choose(table, codes, period)
 
         # the chosen codes, set once the run has stopped after the sweep, and checked on edge FINAL
-        run.set_codes([levels + [levels[-1]] * HOLD + [code] for levels, code in zip(sweep, chosen)], UNTRIMMED)
+        hold = FINAL - START - len(OFFSETS) - 1
+        run.set_codes([levels + [levels[-1]] * hold + [code] for levels, code in zip(sweep, chosen)], START - 1)
         time, wave = run.finish()
         frames = reference_edges(time, wave, vdd, period)
         trimmed_edges = trim.cycle_edges(time, wave, OUTPUTS, vdd / 2, frames[FINAL] + period / PHASES / 2)

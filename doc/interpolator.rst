@@ -279,8 +279,8 @@ The ``interp`` bench holds the line, the detector's two buffers (each driving tw
 pins, as in the detector), the eight interpolators and the eight output buffers, wired and loaded
 as in ``dll_core``, at 250 MHz with the gates open. Each sample runs as one ngspice transient,
 stopped and resumed between its parts, so the mismatch draw is kept. The line's vd is set so that
-the buffered ph0 and ph8 align (within 1 ps). The eight outputs are read at the nominal code on
-the edge before the last, smaller vd step, which is held to the same 1 ps (untrimmed_error_ps, the worst adjacent spacing against T/8), each interpolator's target code is
+the buffered ph0 and ph8 align (within 1 ps). The eight outputs are read at the nominal code
+(untrimmed_error_ps, the worst adjacent spacing against T/8), each interpolator's target code is
 worked out from that run, every interpolator is swept four codes either side of its target (one
 code a cycle, changed 0.7 T after its own tap), and ``kedrin.trim.choose`` picks the eight codes that
 minimise the worst adjacent spacing under the clamp of 8 LSB between outputs k and k+4. The chosen

@@ -232,6 +232,31 @@ def cpu(log):
     return float(found["cpu_s"])
 
 
+def command_cpu(log):
+    """CPU seconds of a fault's command, from the 'cpu_s=' figure that `signoff sim` prints for each bench it ran."""
+    found = re.findall(r"\bcpu_s=([0-9.]+)", log.read_text()) if log.exists() else []
+    if not found:
+        raise TableError(f"{log} has no cpu_s figure")
+    return sum(float(value) for value in found)
+
+
+def fault_cost(folder):
+    """(bench, CPU seconds) of one planted fault: its benches' logs where signoff reran them, or its command's log.
+    A fault that only signoff's own checks catch (LVS, say) runs no bench and gives (None, None)."""
+    logs = list((folder / "run" / "spec").glob("*/*/command.log"))
+    if logs:
+        return logs[0].parent.parent.name, sum(cpu(log) for log in logs)
+    command = folder / "command.log"
+    if not command.exists() and (folder / "run" / "report.json").exists():
+        return None, None
+    if not command.exists():
+        raise TableError(f"fault {folder.name} has neither bench logs nor a command log")
+    bench = re.search(r"(?m)^([a-z][a-z0-9_]*) [a-z_0-9]+: .*\bcpu_s=", command.read_text())
+    if bench is None:
+        raise TableError(f"{command} names no bench with a cpu_s figure")
+    return bench[1], command_cpu(command)
+
+
 def cpu_table(clone):
     """CPU seconds of every bench at every corner or sample it ran at, and minutes in all, faults included."""
     lines = ["| Configuration and bench | tt | ss_hot | ff_cold | ss_cold | ten samples at tt | CPU minutes in all |",
@@ -250,12 +275,17 @@ def cpu_table(clone):
             lines.append(f"| {config}: {bench} | " + " | ".join(columns) + f" | {minutes:.1f} |")
         faults = clone / "build" / "signoff" / config / "faults"
         for fault in sorted(path.name for path in faults.iterdir() if path.is_dir()) if faults.exists() else []:
-            logs = list((faults / fault / "run" / "spec").glob("*/*/command.log"))
-            if not logs:
+            bench, seconds = fault_cost(faults / fault)
+            if bench is None:
+                lines.append(f"| {config}: fault {fault} (signoff's own checks, no bench, not counted) | | | | | | |")
                 continue
-            minutes = sum(cpu(log) for log in logs) / 60
-            total += minutes
-            lines.append(f"| {config}: fault {fault} ({logs[0].parent.parent.name} bench) | | | | | | {minutes:.1f} |")
+            total += seconds / 60
+            lines.append(f"| {config}: fault {fault} ({bench} bench) | | | | | | {seconds / 60:.1f} |")
+        clean = sorted(faults.glob("clean-*.log")) if faults.exists() else []
+        if clean:
+            seconds = sum(command_cpu(log) for log in clean)
+            total += seconds / 60
+            lines.append(f"| {config}: faults' commands run without their patch | | | | | | {seconds / 60:.1f} |")
     lines.append(f"| benches and faults in all | | | | | | {total:.1f} |")
     return lines
 

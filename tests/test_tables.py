@@ -62,3 +62,39 @@ def test_missing_report_or_marker_fails(tmp_path):
 def test_table_replaced_between_its_markers():
     text = "head\n<!-- table:cpu -->\nold\n<!-- end:cpu -->\ntail"
     assert tables.replace(text, "cpu", ["new"]) == "head\n<!-- table:cpu -->\nnew\n<!-- end:cpu -->\ntail"
+
+
+def test_fault_cost_from_its_command_log(tmp_path):
+    fault = tmp_path / "pfd_fault"
+    fault.mkdir()
+    (fault / "command.log").write_text("pfd tt: sign_errors=0, detector_gain_error_pct=51.01, cpu_s=210.5\n"
+                                       "row detector_gain, missed on the schematic: 51.01 % (at most 20) at tt\n")
+    assert tables.fault_cost(fault) == ("pfd", 210.5)
+
+
+def test_fault_cost_from_rerun_benches(tmp_path):
+    for corner, seconds in (("tt", 0.6), ("ff_cold", 1.4)):
+        log = tmp_path / "cap_fault" / "run" / "spec" / "cap" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"cap_pf = 0.35\ncpu_s = {seconds}\n")
+    bench, seconds = tables.fault_cost(tmp_path / "cap_fault")
+    assert bench == "cap" and seconds == pytest.approx(2.0)
+
+
+def test_fault_without_a_cpu_figure_fails(tmp_path):
+    fault = tmp_path / "pfd_fault"
+    fault.mkdir()
+    with pytest.raises(tables.TableError):
+        tables.fault_cost(fault)
+    (fault / "command.log").write_text("pfd tt: sign_errors=0, detector_gain_error_pct=51.01\n")
+    with pytest.raises(tables.TableError):
+        tables.fault_cost(fault)
+    with pytest.raises(tables.TableError):
+        tables.command_cpu(tmp_path / "clean-0.log")
+
+
+def test_fault_of_signoffs_own_checks_runs_no_bench(tmp_path):
+    report = tmp_path / "lvs_fault" / "run" / "report.json"
+    report.parent.mkdir(parents=True)
+    report.write_text("{}")
+    assert tables.fault_cost(tmp_path / "lvs_fault") == (None, None)

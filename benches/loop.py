@@ -5,6 +5,7 @@ step run of the core on transistors, at a tight charge tolerance, gives the stat
 after a T/16 reference phase step, which the z-domain model is compared with."""
 
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -68,6 +69,16 @@ CHECK_OFFSET = 1 / 64
 # to the first comparison after the release vd rises by 1.7 to 2.0 mV at the three corners, and at tt it rose by
 # 1.9 mV from the line's lock point and by 1.8 mV from the vd and common mode where the loop had held.
 STEP_DECK = ROOT / "benches" / "loop_step.spice"
+CORE = ROOT / "circuits" / "dll_core.spice"
+INTERPOLATOR = ROOT / "circuits" / "interpolator.spice"
+# The step run holds each interpolator's tap side alone: the tap buffers and the latch clock's input with the stages
+# they drive, and the devices on ad, bd, pulse and pulseb as gate loads with their channels on the rails. With every
+# gate shut and an ideal supply, the rest of the interpolators and the output buffers reach none of the loop's nodes,
+# but they are 64 % of the core's transistors and switch on every tap edge.
+TAP_SIDE = ("Xain", "Xain0", "Xadr", "Xadr0", "Cwa", "Xbin", "Xbin0", "Xbdr", "Xbdr0", "Cwb",
+            "Xcin", "Xcin0", "Xcdl", "Xcdl0", "Xpls1", "Xpls2", "Xpls3", "Xpls4", "Xpli", "Xpli0", "Cwp", "Cwpb")
+GATE_LOADED = ("ad", "bd", "pulse", "pulseb")
+STEP_CORE = "dll_core_step.spice"
 STEP_RELEASE = 10e-9
 SETTLE = 28
 HELD = 16
@@ -260,7 +271,7 @@ def settle_run(header, cells, folder, values, band, image):
     return spice.run_cost(log), fitted
 
 
-def core_instance(band, gates):
+def core_instance(band, gates, core="dll_core"):
     """dll_core on the tie cells of benches/loop_step.spice: band, codes at Gray(CODE) and the preset as the controller
     holds them in lock, every gate at `gates` (tie_hi or tie_lo)."""
     code = gray(CODE)
@@ -268,33 +279,96 @@ def core_instance(band, gates):
     bands = " ".join("tie_hi" if band >> bit & 1 else "tie_lo" for bit in range(2))
     clocks = " ".join(f"clk_adc{k}" for k in range(1, 9))
     return (f"xdut ref_in {bands} tie_lo pfd_en {' '.join([tied] * 8)} {' '.join([gates] * 8)} {clocks} "
-            "samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core")
+            f"samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss {core}")
 
 
-def core_deck(header, cells, band, values, vd, title, *, gates, step, end, tolerance, max_step, probes, name):
+def core_deck(header, cells, band, values, vd, title, *, gates, step, end, tolerance, max_step, probes, name,
+              core=("dll_core", CORE)):
     """The core on transistors without the controller (benches/loop_step.spice), vd started at `vd` with the lines
-    around vcm, the detector released once at STEP_RELEASE, and the reference moved by `step` at step time (or None)."""
+    around vcm, the detector released once at STEP_RELEASE, and the reference moved by `step` at step time (or None).
+    core is the subcircuit's name and its file, with dll_core's ports."""
     period, edge = 1 / values["fref"], values["tedge"]
     vcm = values["vcm"] * values["vdd"] / 1.8
     step_time, shift = step if step else (end, 0.0)
     options = "method=trap klu" + (f" chgtol={tolerance:g}" if tolerance else "")
     lines = [f"* loop bench, {title}, band {band}, {values['fref'] / 1e6:g} MHz", spice.head(header, cells),
-             f'.include "{LOOP_KIT_CELLS}"', f'.include "{ROOT / "circuits" / "dll_core.spice"}"',
+             f'.include "{LOOP_KIT_CELLS}"', f'.include "{core[1]}"',
              f".param release={STEP_RELEASE:.4e}", f'.include "{STEP_DECK}"', f".option {options}",
-             reference_pwl(period, end, step_time, shift, edge), core_instance(band, gates),
+             reference_pwl(period, end, step_time, shift, edge), core_instance(band, gates, core[0]),
              f".ic v(xdut.vcnt)={vcm + vd / 2:.6f} v(xdut.vcntb)={vcm - vd / 2:.6f}"]
     lines += [".control", "set num_threads=1", f"save {probes}", f"tran {period / 100:.4e} {end:.4e} 0 {max_step:.4e}",
               "rusage all", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {probes}", ".endc"]
     return "\n".join(lines)
 
 
-def step_deck(header, cells, band, values, vd):
-    """The step run at CHARGE_TOLERANCE: every gate shut, vd started at `vd`, and the T/16 reference step."""
+def cards(text, subckt):
+    """The device lines of one subcircuit of `text`, continuation lines joined and comments dropped."""
+    lines, inside, header = [], False, False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        head = line.split()[:2]
+        if head and head[0].lower() == ".subckt":
+            inside = header = head[1] == subckt
+        elif head and head[0].lower() == ".ends":
+            inside = False
+        elif inside and line.startswith("+"):
+            if not header:
+                lines[-1] += " " + line[1:].strip()
+        elif inside and line and not line.startswith("*"):
+            header = False
+            lines.append(line.strip())
+    if not lines:
+        raise BenchError(f"no subcircuit {subckt} with devices")
+    return lines
+
+
+def tap_side(interpolator):
+    """.subckt interp_taps: the interpolator's devices named in TAP_SIDE, and every other device whose gate is on a
+    node of GATE_LOADED, its drain, source and body on the rail of its type."""
+    found, lines = {}, [".subckt interp_taps a b clk vdd vss"]
+    for card in cards(interpolator, "interpolator"):
+        name, fields = card.split()[0], card.split()
+        found[name] = card
+        if name not in TAP_SIDE and name[0].upper() == "X" and len(fields) > 5 and fields[2] in GATE_LOADED:
+            rail = "vdd" if "pfet" in fields[5] else "vss"
+            lines.append(" ".join([f"{name}_load", rail, fields[2], rail, rail, *fields[5:]]))
+    missing = [name for name in TAP_SIDE if name not in found]
+    if missing:
+        raise BenchError(f"the interpolator no longer has {', '.join(missing)}")
+    return lines[:1] + [found[name] for name in TAP_SIDE] + lines[1:] + [".ends interp_taps"]
+
+
+def step_core(folder):
+    """dll_core_step, written to the run folder: dll_core with each interpolator's tap side in its place and no output
+    buffers. Its ports are dll_core's."""
+    core = CORE.read_text()
+    header = re.search(r"(?ms)^\.subckt dll_core\s.*?(?=^[^+])", core)
+    devices = cards(core, "dll_core")
+    interpolators = [card for card in devices if card.split()[-1] == "interpolator"]
+    buffers = [card for card in devices if card.split()[-1] == "outbuf"]
+    if not header or len(interpolators) != 8 or len(buffers) != 8:
+        raise BenchError(f"{CORE} no longer has one dll_core with eight interpolators and eight output buffers")
+    kept = [card for card in devices if card not in interpolators + buffers]
+    taps = [" ".join([*card.split()[:4], "vdd vss interp_taps"]) for card in interpolators]
+    # each shut buffer holds its output low
+    held = [f"Rhold{index} {card.split()[4]} vss 1k" for index, card in enumerate(buffers, 1)]
+    text = [f"* dll_core for the loop bench's step run, written by benches/loop.py from {CORE.name} and {INTERPOLATOR.name}",
+            *tap_side(INTERPOLATOR.read_text()), "",
+            re.sub(r"^\.subckt dll_core\s", ".subckt dll_core_step ", header[0].rstrip()), *kept, *taps, *held, ".ends dll_core_step"]
+    path = Path(folder) / STEP_CORE
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def step_deck(header, cells, band, values, vd, core):
+    """The step run at CHARGE_TOLERANCE on dll_core_step (core: its file), every gate shut, vd started at `vd`, and the
+    T/16 reference step."""
     period = 1 / values["fref"]
     times = step_timeline(period)
     probes = "v(xdut.ph0) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
     return core_deck(header, cells, band, values, vd, "step run", gates="tie_lo", step=(times["step"], period / 16),
-                     end=times["end"], tolerance=CHARGE_TOLERANCE, max_step=MAX_STEP, probes=probes, name="loop_step")
+                     end=times["end"], tolerance=CHARGE_TOLERANCE, max_step=MAX_STEP, probes=probes, name="loop_step",
+                     core=("dll_core_step", core))
 
 
 CHECK_PROBES = ("v(xdut.ph0) v(xdut.ph8) v(xdut.vcnt) v(xdut.vcntb) i(vsupply) "
@@ -554,7 +628,7 @@ def model_parameters(header, cells, folder, values, band):
 
 def step_run(header, cells, folder, values, band, vd):
     """The step run at CHARGE_TOLERANCE from the line's own lock point vd. Returns its (CPU seconds, time points)."""
-    return spice.run_cost(spice.run(step_deck(header, cells, band, values, vd), folder, "loop_step"))
+    return spice.run_cost(spice.run(step_deck(header, cells, band, values, vd, step_core(folder)), folder, "loop_step"))
 
 
 def model_figures(parameters, values, band, transistor):

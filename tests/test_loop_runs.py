@@ -1,5 +1,6 @@
 """Loop bench: the ten-cycle runs' count and sign, the logic fit's delays and the behavioural line's stage delays."""
 
+import itertools
 import sys
 from pathlib import Path
 
@@ -132,3 +133,67 @@ def test_line_model_refuses_falling_points_or_a_stage_of_no_delay():
     flat = dict(point, duty={"rise": taps, "fall": taps})
     with pytest.raises(loop.BenchError):
         loop.line_model_params(points, [flat] * loop.FIT_POINTS)
+
+
+INTERPOLATOR = """* test interpolator
+.subckt interpolator a b clk g0 g1 g2 g3 g4 out vdd vss
+Xain an a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ tap
+Xain0 an a vss vss sky130_fd_pr__nfet_01v8
++ w=1.3 l=0.15
+* a comment
+Xmix mix ad sa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+Xpre prm ad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+Xfar out o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cwa ad vss 3f
+.ends interpolator
+"""
+
+
+def test_cards_join_continuations_and_drop_comments():
+    found = loop.cards(INTERPOLATOR, "interpolator")
+    assert found[1] == "Xain0 an a vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15"
+    assert found[0].endswith("l=0.15") and len(found) == 6
+    with pytest.raises(loop.BenchError):
+        loop.cards(INTERPOLATOR, "outbuf")
+
+
+def test_tap_side_keeps_the_named_devices_and_loads_the_driven_gates(monkeypatch):
+    monkeypatch.setattr(loop, "TAP_SIDE", ("Xain", "Xain0", "Cwa"))
+    text = loop.tap_side(INTERPOLATOR)
+    assert text[0] == ".subckt interp_taps a b clk vdd vss" and text[-1] == ".ends interp_taps"
+    assert "Xain an a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15" in text
+    # gates on ad become loads on the rail of their type; a device off those nodes goes
+    assert "Xmix_load vss ad vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15" in text
+    assert "Xpre_load vdd ad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15" in text
+    assert not any(line.startswith("Xfar") for line in text)
+
+
+def test_tap_side_fails_when_a_named_device_is_gone(monkeypatch):
+    monkeypatch.setattr(loop, "TAP_SIDE", ("Xain", "Xbin"))
+    with pytest.raises(loop.BenchError, match="Xbin"):
+        loop.tap_side(INTERPOLATOR)
+
+
+def test_step_core_swaps_interpolators_and_drops_buffers(tmp_path):
+    text = loop.step_core(tmp_path).read_text()
+    core = text[text.index(".subckt dll_core_step"):]
+    assert core.count(" interp_taps\n") == 8 and " outbuf\n" not in core and " interpolator\n" not in core
+    assert "Xinterp8 ph8 ph1 ph3 vdd vss interp_taps" in core
+    assert "Xline ref_line vcnt vcntb band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vss delay_line" in core
+    # the ports are dll_core's
+    original = (ROOT / "circuits" / "dll_core.spice").read_text()
+    assert ports(core) == ports(original[original.index(".subckt dll_core"):])
+
+
+def ports(body):
+    lines = body.splitlines()
+    header = [lines[0]] + [line[1:] for line in itertools.takewhile(lambda line: line.startswith("+"), lines[1:])]
+    return " ".join(header).split()[2:]
+
+
+def test_step_core_fails_on_a_core_without_its_interpolators(tmp_path, monkeypatch):
+    broken = tmp_path / "dll_core.spice"
+    broken.write_text(".subckt dll_core a b vdd vss\nXline a b vdd vss delay_line\n.ends dll_core\n")
+    monkeypatch.setattr(loop, "CORE", broken)
+    with pytest.raises(loop.BenchError, match="eight interpolators"):
+        loop.step_core(tmp_path)

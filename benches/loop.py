@@ -69,6 +69,17 @@ CHECK_OFFSET = 1 / 64
 # to the first comparison after the release vd rises by 1.7 to 2.0 mV at the three corners, and at tt it rose by
 # 1.9 mV from the line's lock point and by 1.8 mV from the vd and common mode where the loop had held.
 STEP_DECK = ROOT / "benches" / "loop_step.spice"
+STEP_RELEASE = 10e-9
+SETTLE = 28
+HELD = 16
+AFTER_STEP = 14
+# With ngspice's default chgtol of 10 fC the time step grows through the pumps' switching, and in this core the
+# charge per comparison came out up to 0.3 fC off in a way that depends on the error, which steepened the
+# detector's slope near lock by about 1.6 times (make core-transfer). The decay needs a tighter tolerance than the
+# held-vd transfer: at tt the whole core gave a ratio of 0.9015 a cycle at 3e-16 and 0.8939 at 1e-16, and the core
+# below gave 0.8882, 0.8936 and 0.8943 at 3e-16, 1e-16 and 3e-17.
+CHARGE_TOLERANCE = 1e-16
+
 CORE = ROOT / "circuits" / "dll_core.spice"
 INTERPOLATOR = ROOT / "circuits" / "interpolator.spice"
 # The step run holds each interpolator's tap side alone: the tap buffers and the latch clock's input with the stages
@@ -79,15 +90,6 @@ TAP_SIDE = ("Xain", "Xain0", "Xadr", "Xadr0", "Cwa", "Xbin", "Xbin0", "Xbdr", "X
             "Xcin", "Xcin0", "Xcdl", "Xcdl0", "Xpls1", "Xpls2", "Xpls3", "Xpls4", "Xpli", "Xpli0", "Cwp", "Cwpb")
 GATE_LOADED = ("ad", "bd", "pulse", "pulseb")
 STEP_CORE = "dll_core_step.spice"
-STEP_RELEASE = 10e-9
-SETTLE = 28
-HELD = 16
-AFTER_STEP = 14
-# With ngspice's default chgtol of 10 fC the time step grows through the pumps' switching, and in this core the
-# charge per comparison came out up to 0.3 fC off in a way that depends on the error, which steepened the
-# detector's slope near lock by about 1.6 times (make core-transfer). At 3e-16 the held-vd transfer of the whole core
-# is a straight line (38.8 uA fitted, 39.2 uA at 1e-17) for about half the CPU time of 1e-17.
-CHARGE_TOLERANCE = 3e-16
 
 # The synchroniser's first flip-flop samples the pin itself, so the input bridges add almost no delay.
 BRIDGE_DELAY = 10e-12

@@ -101,7 +101,7 @@ The plan was reviewed before any design work by readers who had only the require
    * - L2
      - The settling fit read the step response wrongly and the bandwidth row sat at its limit.
      - serious
-     - The loop bench reads the decay from a step run of the core at chgtol = 3e-16 (the default tolerance bent the core's transfer near lock), as the ratio of vd's successive increments after the step, which does not depend on where the loop settles; the model's vd is read with the same estimator over the same span. The model takes the small-signal detector gain from L10's transfer.
+     - The loop bench reads the decay from a step run of the core at chgtol = 1e-16 (the default tolerance bent the core's transfer near lock, and 3e-16, used first, left the decay unconverged at tt), as the ratio of vd's successive increments after the step, which does not depend on where the loop settles; the model's vd is read with the same estimator over the same span. The model takes the small-signal detector gain from L10's transfer.
      - Unit tests of kedrin.lock.increment_ratio (a known geometric decay with a two-cycle alternation, steps of both signs, a garbled input) and of kedrin.model.step_vd. Model bench bandwidth at every corner, band and frequency (R8). Loop bench model_error_pct on the extracted line: 0.2, 23.8 and 14.8 % at tt, ss_hot and ff_cold (row model_agreement, missed at ss_hot and on signoff/pending with its three attempts).
    * - L3
      - The detector buffer skew is measured with equal edges, but ph8's starved edge is slower than ref_pfd's.

@@ -247,3 +247,51 @@ The whole loop bench at tt then took 3,400.3 CPU s against 4,401.5 s in make run
 **Loop bench, measured once more.** The loop bench's band pick now takes the line bench's rising-edge sweep, and the model's block measurements run one at a time inside the loop bench's pool of three, where they had run two at a time beside its three runs. At tt the whole bench went from 2,374.7 to 2,059.8 CPU s with every printed figure unchanged (the band pick 111.2 to 46.5 s; the rest follows the machine's load, the step run's 25,054 points taking 1,376.7 and 1,249.8 s). Sharing one line run between the band pick, the lock tries, the line fit and the model was looked at and not done, because these runs differ in deck, step and vd points, so sharing would move the step run's start by up to 0.1 mV and model_error_pct. A closer start for the step run was tried at tt: started at exactly the vd and common mode where the tt run had held, vd came out 1.85 mV off after the detector's release and was still 0.32 mV off after 21 cycles, because the release kicks vd by 1.7 to 2.0 mV at every corner and the common mode then relaxes over about ten cycles. So SETTLE stays at 28 cycles.
 
 **Return case's quiet stretch skipped.** The return case already started the whole core five cycles before the reference stops. Most of its points came after the return, in the 384 ns at tt until preset falls, where the line is off, preset holds vd and the core repeats each reference cycle. The run now skips that stretch by a whole number of reference cycles, eight cycles after the return to four before preset's fall. The skip is refused if a replayed controller input changes inside it or differs across it, and each probed node's drift over its last two cycles is extrapolated across it against 2 mV for the control and pump bias nodes (about 8 ps of line delay at the preset level) and 100 mV for logic nodes. At tt the low-first and high-first cases went from 10,243 and 10,389 to 4,312 and 4,471 time points (679.8 and 693.1 to 248.0 and 262.1 CPU s), with no pulse after the return and line_en at 0 V before it, as before, and the buffer bench's printed figures unchanged. The circuit before the reference-return repair, run the same way, still gives four pulses through closed gates, the shortest at 38.438 % of T. A first form with three skips, one of them across the stopped reference, was unsound: the pump kept ramping vd after the stop until pfd_en fell, and the pump's bias nodes were still 3.3 mV from settled 100 ns after preset rose. Skips of whole divider cycles cost 42 % of the old CPU against 37 % for whole reference cycles.
+
+**Step run on the interpolators' tap side, and its tolerance.** The step run held the whole core, whose interpolators and output buffers (1,664 of its 2,584 transistors) switch on every tap edge, although with every gate shut and an ideal supply they reach the loop only through their tap inputs. The step run now holds each interpolator's tap side alone (its tap buffers, its latch clock's input and pulse stage, and the devices these drive as gate loads on the rails) and no output buffers. At the earlier chgtol of 3e-16 this core did not give the whole core's figures at tt: a decay of 0.8882 a cycle against 0.9015, 8.03 ps of static error against 9.18 and 1.61 ps of ripple against 0.93. Tightening the tolerance showed that the whole core's own figure had not converged. The whole core at 1e-16 gave 0.8939, and the tap-side core 0.8936 at 1e-16 and 0.8943 at 3e-17, so the many switching events of the whole core had held its time step down and hidden the tolerance's error in the decay, which the held-vd transfer at 3e-16 did not show (doc/pfd.rst). These runs took the step decks of the CI run of commit 1f4e021, with the core and the tolerance changed, and ran alone outside signoff. Fix: the tap-side core at 1e-16.
+
+.. list-table:: Step run, whole core at 3e-16 (CI run of commit 1f4e021) against the tap-side core at 1e-16 (run alone), and the whole core at 1e-16 at tt (run alone)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - tt, whole core at 1e-16
+   * - decay ratio a cycle
+     - 0.9015 / 0.8936
+     - 0.9050 / 0.9070
+     - 0.8735 / 0.8708
+     - 0.8939
+   * - time constant (ns)
+     - 38.58 / 35.55
+     - 40.06 / 40.96
+     - 29.58 / 28.90
+     - 35.66
+   * - static error at the ports (ps)
+     - 9.18 / 8.73
+     - 11.23 / 11.20
+     - 8.07 / 7.83
+     - 8.55
+   * - ripple (ps)
+     - 0.93 / 0.57
+     - 2.86 / 2.43
+     - 0.51 / 0.48
+     - 1.02
+   * - detector_buffer_skew (ps)
+     - +0.074 / +0.187
+     - +0.293 / +0.321
+     - +0.028 / -0.022
+     - +0.110
+   * - time points
+     - 25,054 / 28,509
+     - 20,264 / 23,353
+     - 28,310 / 28,762
+     - 32,574
+   * - CPU s
+     - 1,973 (in CI) / 688
+     - 1,620 (in CI) / 500
+     - 2,246 (in CI) / 672
+     - 1,752
+
+The ripple and the skew, a picosecond or less, move by 0.2 to 0.45 ps between these runs of converged decay, which is their numerical scatter. At ff_cold the whole core's operating point needed true gmin stepping after dynamic gmin stepping failed, about 130 s of each whole-core run there in CI, and the tap-side core's converged by dynamic gmin stepping.

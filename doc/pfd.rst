@@ -410,7 +410,7 @@ During the first step the port error still grows by about 1.5 ps over its 10 cyc
 
 The default deck took 697 s of CPU time and the 1e-17 deck 2883 s, one thread each, run side by side.
 
-A later run of the same deck at chgtol = 3e-16 (``benches/core_transfer.py --chgtol 3e-16``, tt, extracted line, gates shut, alongside decks at 1e-16 and 3e-17 that were stopped before they ended, so the table above is unchanged) gave port errors of 6.35, -3.22, -13.03, -23.01 and -33.10 ps and charges of 0.595, 0.238, -0.167, -0.540 and -0.929 fC over the five steps. The slopes from step to step are 37.3, 41.3, 37.4 and 38.5 uA and the fitted line 38.8 uA, within 1 % of the 1e-17 fit, and the port errors sit 0.7 to 0.9 ps above the 1e-17 run's. That deck took about 1,450 s of CPU time (read from the process table while it ran three decks on a loaded machine, as the script's own total was lost with the stopped decks), about half of the 1e-17 deck's. The loop bench's step run uses 3e-16 (doc/model.rst).
+A later run of the same deck at chgtol = 3e-16 (``benches/core_transfer.py --chgtol 3e-16``, tt, extracted line, gates shut, alongside decks at 1e-16 and 3e-17 that were stopped before they ended, so the table above is unchanged) gave port errors of 6.35, -3.22, -13.03, -23.01 and -33.10 ps and charges of 0.595, 0.238, -0.167, -0.540 and -0.929 fC over the five steps. The slopes from step to step are 37.3, 41.3, 37.4 and 38.5 uA and the fitted line 38.8 uA, within 1 % of the 1e-17 fit, and the port errors sit 0.7 to 0.9 ps above the 1e-17 run's. That deck took about 1,450 s of CPU time (read from the process table while it ran three decks on a loaded machine, as the script's own total was lost with the stopped decks), about half of the 1e-17 deck's. The loop bench's step run took 3e-16 until its decay after the phase step was found to need 1e-16 (doc/failures.rst, Run time), although this transfer is straight at 3e-16.
 
 Devices
 -------

@@ -288,10 +288,10 @@ The whole loop bench at tt then took 3,400.3 CPU s against 4,401.5 s in make run
      - 20,264 / 23,353
      - 28,310 / 28,762
      - 32,574
-   * - CPU s
-     - 1,973 (in CI) / 688
-     - 1,620 (in CI) / 500
-     - 2,246 (in CI) / 672
+   * - CPU s of the tap-side core, alone
+     - 688
+     - 500
+     - 672
      - 1,752
 
-The ripple and the skew, a picosecond or less, move by 0.2 to 0.45 ps between these runs of converged decay, which is their numerical scatter. At ff_cold the whole core's operating point needed true gmin stepping after dynamic gmin stepping failed, about 130 s of each whole-core run there in CI, and the tap-side core's converged by dynamic gmin stepping.
+The whole core at 3e-16 took 1,250 to 1,377 CPU s at tt alone in earlier runs ("Loop bench, measured once more" above). The ripple and the skew, a picosecond or less, move by 0.2 to 0.45 ps between these runs of converged decay, which is their numerical scatter. At ff_cold the whole core's operating point needed true gmin stepping after dynamic gmin stepping failed, about 130 s of each whole-core run there in CI, and the tap-side core's converged by dynamic gmin stepping.

@@ -29,8 +29,15 @@ LOCK_TRIES = 5
 LOCK_TOLERANCE = 2e-12
 TABLE_TOLERANCE = 2e-3
 LINE_DECK = Path(__file__).resolve().parent / "line.spice"
+# the gated run's vectors, the only ones it keeps
+WAVES = ("v(ph1)", "v(ph4)", "v(ph5)", "v(int1)", "v(int5)", "v(out1)", "v(out5)", "v(gate)",
+         "i(vsi1)", "i(vsi5)", "i(vso1)", "i(vso5)")
 # the return case runs at tt and at ff_cold, where the line is fastest at the preset level
 RETURN_CORNERS = ("tt", "ff_cold")
+# At ff_cold the return case's operating point failed both gmin steppings (about a minute of CPU) before source
+# stepping from zero found it, and source stepping alone gives the same solution. At tt gmin stepping finds another
+# state of the divider, so tt keeps ngspice's usual order.
+SOURCE_STEPPING_CORNERS = ("ff_cold",)
 
 
 class Schedule:
@@ -131,7 +138,7 @@ def sweep(header, netlist, folder, vdd, values):
             names[band, index].unlink(missing_ok=True)
             steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.6g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.6g}",
                       f"alter vcnt dc = {middle + vd / 2:.6f}", f"alter vcntb dc = {middle - vd / 2:.6f}",
-                      f"stop when v(ph8) > {0.7 * vdd:.4f}", "tran 2p 24n 0 40p",
+                      "save v(ph0) v(ph8)", f"stop when v(ph8) > {0.7 * vdd:.4f}", "tran 2p 24n 0 40p",
                       f"wrdata {names[band, index].name} v(ph0) v(ph8)", "destroy all", "delete all"]
 
     # A one-second period leaves a single rising edge in the run.
@@ -159,8 +166,9 @@ def locked(header, netlist, folder, vdd, period, band, vd, gain):
     for attempt in range(LOCK_TRIES):
         name = f"lock{attempt}"
         (run / f"{name}.txt").unlink(missing_ok=True)
-        control = "\n".join([f"tran 2p {LOCK_CYCLES * period + 0.5e-9:.6e} 0 {period / 100:.4e}",
-                             f"wrdata {name}.txt {' '.join(f'v({tap})' for tap in taps.LINE)}"])
+        vectors = " ".join(f"v({tap})" for tap in taps.LINE)
+        control = "\n".join([f"save {vectors}", f"tran 2p {LOCK_CYCLES * period + 0.5e-9:.6e} 0 {period / 100:.4e}",
+                             f"wrdata {name}.txt {vectors}"])
         params = dict(bit0=band & 1, bit1=band >> 1, vd=vd, period=period)
         spice.run(line_deck(header, netlist, params, control), run, name)
         time, waves = waveform.load(run / f"{name}.txt")
@@ -294,10 +302,9 @@ def deck(header, netlist, period, schedule, sources, end):
     step = period / 128
     # A code bit caught at the latch edge stopped plain trap with a time step too small at ss_hot;
     # xmu under 0.5 damps trap's ringing on the latches' regenerative nodes.
-    lines += [".option method=trap xmu=0.4", ".control", "set num_threads=1", f"tran {step:.4e} {end:.6e} 0 {step:.4e}", "rusage all",
-              "set wr_singlescale", "set wr_vecnames",
-              "wrdata wave.txt v(ph1) v(ph4) v(ph5) v(int1) v(int5) v(out1) v(out5) v(gate) "
-              "i(vsi1) i(vsi5) i(vso1) i(vso5)", ".endc", ".end"]
+    lines += [".option method=trap xmu=0.4", ".control", "set num_threads=1", f"save {' '.join(WAVES)}",
+              f"tran {step:.4e} {end:.6e} 0 {step:.4e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata wave.txt {' '.join(WAVES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -372,6 +379,16 @@ def measure(time, wave, period, vdd, windows):
     return figures
 
 
+def gated(folder, frequency, text):
+    """One gated run: (time, waves, (CPU s, time points))."""
+    name = f"buffer_{frequency / 1e6:.0f}"
+    run = Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    log = spice.run(text, run, name)
+    time, wave = waveform.load(run / "wave.txt")
+    return time, wave, spice.run_cost(log)
+
+
 def main():
     header, netlist, folder = spice.setting()
     spice.kit_cells(netlist, folder, CELLS)
@@ -381,33 +398,32 @@ def main():
 
     # lock point of each frequency, found as the line bench finds it
     vds, delays = sweep(header, netlist, folder, vdd, values)
-    results, locks, costs = {}, {}, {}
+    locks, decks = {}, {}
     for frequency in FREQUENCIES:
         period = 1 / frequency
         band, vd = line.lock_point(vds, delays, period, values["vlock"])
         gain = float(np.interp(vd, vds, line.delay_gain(vds, delays[band], values["vwin"])))
         vd, time, waves, edges = locked(header, netlist, folder, vdd, period, band, vd, gain)
         locks[frequency] = dict(band=band, vd=vd, edges=edges)
-
         schedule, windows = plan(period, vdd, 100e-12)
         sources = tap_sources(time, waves, edges, period, vdd, windows["stop"])
-        name = f"buffer_{frequency / 1e6:.0f}"
-        run = Path(folder) / name
-        run.mkdir(parents=True, exist_ok=True)
-        log = spice.run(deck(header, netlist, period, schedule, sources, windows["end"]), run, name)
-        time, wave = waveform.load(run / "wave.txt")
-        results[frequency] = measure(time, wave, period, vdd, windows)
-        costs[frequency] = spice.run_cost(log)
+        decks[frequency] = (deck(header, netlist, period, schedule, sources, windows["end"]), windows)
 
-    # reference stopped with a real line draining, and back low-first and high-first
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    returns = {}
-    if corner.split("_sample")[0] in RETURN_CORNERS:
-        lock = locks[values["fref"]]
-        with ThreadPoolExecutor(max_workers=2) as pool:
+    # the gated runs, then the reference stopped with a real line draining and back low-first and high-first
+    corner = os.environ.get("SIGNOFF_CORNER", "").split("_sample")[0]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {frequency: pool.submit(gated, folder, frequency, text) for frequency, (text, _) in decks.items()}
+        cases = {}
+        if corner in RETURN_CORNERS:
+            lock = locks[values["fref"]]
+            stepping = corner in SOURCE_STEPPING_CORNERS
             cases = {high_first: pool.submit(return_case.run, header, netlist, folder, values, vdd, lock["band"], lock["vd"],
-                                             high_first) for high_first in (False, True)}
-            returns = {high_first: case.result() for high_first, case in cases.items()}
+                                             high_first, stepping) for high_first in (False, True)}
+        results, costs = {}, {}
+        for frequency, run in runs.items():
+            time, wave, costs[frequency] = run.result()
+            results[frequency] = measure(time, wave, 1 / frequency, vdd, decks[frequency][1])
+        returns = {high_first: case.result() for high_first, case in cases.items()}
 
     delay_errors, spacing_errors = [], []
     for frequency, lock in locks.items():

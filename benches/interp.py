@@ -104,6 +104,7 @@ def band_point(header, netlist, folder, values, vdd, period):
     middle = values["vcm"] * vdd / 1.8
     session = Session(band_deck(header, netlist, vdd), folder, "band")
     delays = {}
+    # Each run stops once ph8 is up, so the points before the stop are those of the whole 12 ns run.
     try:
         for band in range(4):
             row = []
@@ -111,7 +112,8 @@ def band_point(header, netlist, folder, values, vdd, period):
                 name = f"band{band}_{index}.txt"
                 session.send(f"alter vb0 dc={vdd * (1 - (band & 1)):g}", f"alter vb1 dc={vdd * (1 - (band >> 1)):g}",
                              f"alter vcnt dc={middle + vd / 2:.7f}", f"alter vcntb dc={middle - vd / 2:.7f}",
-                             "tran 50p 12n 0 50p", f"wrdata {name} v(ph0) v(ph8)", "destroy all")
+                             "save v(ph0) v(ph8)", f"stop when v(ph8) > {0.75 * vdd:.6g}", "tran 50p 12n 0 50p",
+                             f"wrdata {name} v(ph0) v(ph8)", "destroy all", "delete all")
                 time, wave = waveform.load(Path(folder) / name)
                 start = waveform.crossings(time, wave["v(ph0)"], vdd / 2, "rise")
                 end = waveform.crossings(time, wave["v(ph8)"], vdd / 2, "rise")
@@ -212,15 +214,17 @@ class Run:
         """Run on to fraction of a cycle after reference edge index; return the waveform so far."""
         when = edge_time(index, self.period) + fraction * self.period
         step = self.period / POINTS
-        go = f"tran {step:.4e} {edge_time(FINAL + 2, self.period):.6e} 0 {step:.4e}" if first else "resume"
+        go = ["resume"]
+        if first:
+            go = [f"save {' '.join(VECTORS)}", f"tran {step:.4e} {edge_time(FINAL + 2, self.period):.6e} 0 {step:.4e}"]
         self.count += 1
         name = f"part{self.count}.txt"
-        self.session.send("delete all", f"stop when time > {when:.6e}", go, f"wrdata {name} {' '.join(VECTORS)}")
+        self.session.send("delete all", f"stop when time > {when:.6e}", *go, f"wrdata {name} {' '.join(VECTORS)}")
         return waveform.load(self.session.folder / name)
 
     def finish(self):
-        self.session.send("delete all", "resume", f"wrdata whole.txt {' '.join(VECTORS)}")
-        return waveform.load(self.session.folder / "whole.txt")
+        """The run up to output 1's edge after cycle FINAL, the last that the trimmed spacing reads."""
+        return self.until(FINAL + 1, 0.75)
 
     def offset(self, time, wave, index):
         """Buffered ph8 against the buffered ph0 edge that reference edge index launched."""

@@ -242,7 +242,7 @@ The whole loop bench at tt then took 3,400.3 CPU s against 4,401.5 s in make run
 
 **Detector fault at tt alone.** The planted fault of the detector's reset taken from its flip-flops missed detector_gain at every corner (51.0 % against 20 at tt, 53.6 and 54.3 % at ss_hot and ff_cold), so its entry now runs the detector bench at tt alone and reads the row's miss there, in place of the row at three corners.
 
-**Interp bench's untrimmed edge moved earlier, not kept.** The untrimmed outputs and the targets were read on the edge before the last vd step (edge 3), held to the same 1 ps as the alignment, so that the sweep could start two edges earlier, and the run ended an eighth of a cycle after the last edge it read. Samples 1 and 2 at tt went from 4,598 to 4,116 time points each with every code unchanged, the only figure moving beyond a few tenths of a picosecond being untrimmed_error_ps (115.23 to 114.94 and 150.92 to 150.11 ps), because another edge was read. In the CI run of the change (commit 45f109c), five of the ten samples stopped on that edge, ph0 and ph8 1.34 to 3.64 ps apart against 1 ps, so spacing_after_trim had no figure and the run ended SIGNOFF FAIL. The vd step before that edge is too large under mismatch to treat the edge as aligned, so the bench went back to its earlier run, with its band-table runs and saved vectors as they were. Every time point of the interp deck sits on its 20 ps cap, so the sample's cost is its cycles. A 25 ps cap saved 17 % but moved spacing_error_ps by up to 0.8 ps and align_offset_ps from 0.041 to -0.643 ps, `.option bypass=1` moved output edges by up to 3.2 ps, and a sweep of ±3 codes instead of the full one moved step_ps_min from 11.07 to 12.02 ps, so none of them was kept.
+**Interp bench's untrimmed edge moved earlier, not kept.** The untrimmed outputs and the targets were read on the edge before the last vd step (edge 3), held to the same 1 ps as the alignment, so that the sweep could start two edges earlier, and the run ended an eighth of a cycle after the last edge it read. Samples 1 and 2 at tt went from 4,598 to 4,116 time points each with every code unchanged, the only figure moving beyond a few tenths of a picosecond being untrimmed_error_ps (115.23 to 114.94 and 150.92 to 150.11 ps), because another edge was read. In the CI run of the change (commit 45f109c), five of the ten samples stopped on that edge, ph0 and ph8 1.34 to 3.64 ps apart against 1 ps, so spacing_after_trim had no figure and the run ended SIGNOFF FAIL. The vd step before that edge is too large under mismatch to treat the edge as aligned, so the bench went back to its earlier run, with its band-table runs and saved vectors as they were. In sample 1's run 83 % of the time steps sit on the 20 ps cap and the rest are shorter, at edges and source breakpoints, so the sample's cost is its cycles. A 25 ps cap saved 17 % but moved spacing_error_ps by up to 0.8 ps and align_offset_ps from 0.041 to -0.643 ps, `.option bypass=1` moved output edges by up to 3.2 ps, and a sweep of ±3 codes instead of the full one moved step_ps_min from 11.07 to 12.02 ps, so none of them was kept.
 
 **Loop bench, measured once more.** The loop bench's band pick now takes the line bench's rising-edge sweep, and the model's block measurements run one at a time inside the loop bench's pool of three, where they had run two at a time beside its three runs. At tt the whole bench went from 2,374.7 to 2,059.8 CPU s with every printed figure unchanged (the band pick 111.2 to 46.5 s; the rest follows the machine's load, the step run's 25,054 points taking 1,376.7 and 1,249.8 s). Sharing one line run between the band pick, the lock tries, the line fit and the model was looked at and not done, because these runs differ in deck, step and vd points, so sharing would move the step run's start by up to 0.1 mV and model_error_pct. A closer start for the step run was tried at tt: started at exactly the vd and common mode where the tt run had held, vd came out 1.85 mV off after the detector's release and was still 0.32 mV off after 21 cycles, because the release kicks vd by 1.7 to 2.0 mV at every corner and the common mode then relaxes over about ten cycles. So SETTLE stays at 28 cycles.
 

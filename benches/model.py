@@ -41,13 +41,21 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
 
     Each band's slowest point runs first with isolated edges (20 ns apart, as in the line bench). The band's other
     runs space the pair by half that point's delay, and at least 2.5 ns, so the edges meet the line about as they do
-    in a loop locked in that band, and they stop once the falling edge could have reached ph8 with a quarter to
-    spare, because the quiet tail at the 20 ps step limit is most of a run's time."""
+    in a loop locked in that band. Every run stops once ph8 has fallen, because the quiet tail at the 20 ps step
+    limit would otherwise be most of its time."""
 
     # The runs alter the line's sources rather than its .param values, because a reset after alterparam rebuilds the
     # PDK's models and costs about a second a run.
     vdd, edge = values["vdd"], values["tedge"]
     common = values["vcm"] * vdd / 1.8
+
+    # A run stops once every tap is low after the input has begun to fall. ph8 alone would stop the inner runs
+    # before ph8 has risen, but until ph8 falls the pulse in flight keeps some tap high, because it is at least half
+    # the line's delay long, four taps' worth. The time condition sits on the input's own fall breakpoint, so every
+    # time point before the stop is the one that a run to its end takes. ngspice warns that this time lies in the
+    # past of the run before; the condition still holds. The runs' end times remain as a bound.
+    low = " ".join(f"when v({tap}) < {0.25 * vdd:.6g}" for tap in ["ph0", *line.TAPS])
+    vectors = " ".join(f"v({node})" for node in ["in", "ph0", *line.TAPS])
 
     def run(points, label):
         steps, files = [], {}
@@ -55,11 +63,14 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
             files[band, index] = Path(folder) / f"{label}_b{band}_v{index}.txt"
             files[band, index].unlink(missing_ok=True)
             vd = float(f"{vds[index]:.6f}")
+            rise, width = float(f"{edge:.6g}"), float(f"{width:.6g}")
             steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.6g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.6g}",
                       f"alter vcnt dc = {common + vd / 2:.9g}", f"alter vcntb dc = {common - vd / 2:.9g}",
-                      f"alter @vsrc[pulse] = [ 0 {vdd:.6g} 1n {edge:.6g} {edge:.6g} {width:.6g} 1 ]",
+                      f"alter @vsrc[pulse] = [ 0 {vdd:.6g} 1n {rise!r} {rise!r} {width!r} 1 ]",
+                      f"save {vectors}", f"stop when time > {1e-9 + rise + width!r} {low}",
                       f"tran 2p {stop:.4g} 0 20p",
-                      f"wrdata {files[band, index].name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in line.TAPS)}", "destroy all"]
+                      f"wrdata {files[band, index].name} {vectors}",
+                      "destroy all", "delete all"]
         source = "pulse(0 {vdd} 1n {tedge} {tedge} {width} 1)"
         spice.run(line_bench.deck(header, netlist, source, dict(bit0=0, bit1=0, vd=0, width=1e-9), "\n".join(steps)),
                   folder, label)
@@ -110,14 +121,15 @@ def comparator_trips(header, netlist, folder, values):
 # capacitance at the control nodes and the preset
 
 def control_deck(header, netlist, values, vds):
+    """Two decks: the admittance at the control nodes at each vd in vds, and the preset from W's slow edge.
+
+    The circuits share nothing, so each has its own run, and the admittance alters its vd source at each point
+    rather than reloading the deck, which rebuilds the kit's models."""
     vwin, _ = scaled(values)
-    line_loads = "\n".join(f"Cw{side}{k} p{side}{k} vss 10f" for side in "ab" for k in range(9))
     vcm = values["vcm"] * values["vdd"] / 1.8
     points = " ".join(f"{vd:.6f}" for vd in vds)
-    return f"""* model bench, capacitance at the loop's control nodes and the preset from W's slow edge
-{spice.head(header, netlist)}
+    supplies = f"""{spice.head(header, netlist)}
 .include "kit_cells.spice"
-.param vdpoint=0
 .option method=trap
 
 * supplies
@@ -128,32 +140,26 @@ Vss vss 0 0
 Vidle idle_src 0 {{vdd}}
 Ridle idle_src idle_r {{rsource}}
 Xidle idle_r vss vss vdd vdd idle sky130_fd_sc_hd__inv_1
-Vpr pr_src 0 pwl(0 {{vdd}} {PRESET_START:g} {{vdd}} {PRESET_START + 60e-12:g} 0)
-Rpr pr_src pr_r {{rsource}}
-Xpr pr_r vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
+"""
 
-* A: vd forced by a floating source, common mode from the CMFB, for the admittance
-Vvd vcnta vcntba dc {{vdpoint}} ac 1
+    def loads(side):
+        return "\n".join(f"Cw{side}{k} p{side}{k} vss 10f" for k in range(9))
+
+    admittance = f"""* model bench, capacitance at the loop's control nodes
+{supplies}
+* vd forced by a floating source, common mode from the CMFB
+Vvd vcnta vcntba dc 0 ac 1
 Xpumpa idle idle idle vcnta vcntba fasta slowa vdd vss pump
 Xcapa vcnta vcntba vdd vss bigcap
 Xlinea idle vcnta vcntba idle idle pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 vdd vss delay_line
 
-* B: the same blocks with free lines, preset from W's slow edge
-Xpumpb idle idle preset vcntb vcntbb fastb slowb vdd vss pump
-Xcapb vcntb vcntbb vdd vss bigcap
-Xlineb idle vcntb vcntbb idle idle pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss delay_line
-.ic v(vcntb)={vcm - vwin / 2:.6f} v(vcntbb)={vcm + vwin / 2:.6f}
-
 * tap routes, wire estimates as in the core
-{line_loads}
+{loads("a")}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 foreach point {points}
-  alterparam vdpoint = $point
-  reset
+  alter vvd dc = $point
   ac {AC_POINTS}
   let cdiff = imag(-i(vvd)) / (2 * pi * real(frequency))
   let index = 0
@@ -165,19 +171,45 @@ foreach point {points}
   end
   destroy all
 end
+.endc
+.end
+"""
+    preset = f"""* model bench, the preset from W's slow edge
+{supplies}Vpr pr_src 0 pwl(0 {{vdd}} {PRESET_START:g} {{vdd}} {PRESET_START + 60e-12:g} 0)
+Rpr pr_src pr_r {{rsource}}
+Xpr pr_r vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
+
+* free lines, preset from W's slow edge
+Xpumpb idle idle preset vcntb vcntbb fastb slowb vdd vss pump
+Xcapb vcntb vcntbb vdd vss bigcap
+Xlineb idle vcntb vcntbb idle idle pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss delay_line
+.ic v(vcntb)={vcm - vwin / 2:.6f} v(vcntbb)={vcm + vwin / 2:.6f}
+
+* tap routes, wire estimates as in the core
+{loads("b")}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vcntb vcntbb
 tran 20p {PRESET_STOP:g}
 let vd = v(vcntb) - v(vcntbb)
 wrdata model_preset.txt vd
 .endc
 .end
 """
+    return admittance, preset
 
 
 def control_nodes(header, netlist, folder, values):
     """C (F) at vd = -vwin, 0, +vwin from the admittance, and the preset's level (V) and time constant (s)."""
     vwin, _ = scaled(values)
     vds = [-vwin, 0.0, vwin]
-    log = spice.run(control_deck(header, netlist, values, vds), folder, "model_control")
+    admittance, preset = control_deck(header, netlist, values, vds)
+    (Path(folder) / "model_preset.txt").unlink(missing_ok=True)
+    log = spice.run(admittance, folder, "model_admittance")
+    spice.run(preset, folder, "model_preset")
     rows = np.array([[float(word) for word in line.split()[1:]] for line in log.splitlines() if line.startswith("cap ")])
     if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] % len(vds):
         raise spice.SimulationError("the admittance run gave a garbled table")

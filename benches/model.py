@@ -26,6 +26,9 @@ OFFSETS = [-40e-12, -20e-12, -10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12,
 # lower with a smaller one, so C is read below it.
 AC_POINTS = "dec 5 200k 2meg"
 PRESET_START = 1e-9
+# The line runs' pulse starts 0.2 ns in, where the quiet lead-in's last step is as long as at 1 ns, so every time point
+# after it is that of a 1 ns start moved 0.8 ns earlier.
+LINE_START = 0.2e-9
 PRESET_STOP = 40e-9
 
 
@@ -66,12 +69,12 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
             rise, width = float(f"{edge:.6g}"), float(f"{width:.6g}")
             steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.6g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.6g}",
                       f"alter vcnt dc = {common + vd / 2:.9g}", f"alter vcntb dc = {common - vd / 2:.9g}",
-                      f"alter @vsrc[pulse] = [ 0 {vdd:.6g} 1n {rise!r} {rise!r} {width!r} 1 ]",
-                      f"save {vectors}", f"stop when time > {1e-9 + rise + width!r} {low}",
+                      f"alter @vsrc[pulse] = [ 0 {vdd:.6g} {LINE_START!r} {rise!r} {rise!r} {width!r} 1 ]",
+                      f"save {vectors}", f"stop when time > {LINE_START + rise + width!r} {low}",
                       f"tran 2p {stop:.4g} 0 20p",
                       f"wrdata {files[band, index].name} {vectors}",
                       "destroy all", "delete all"]
-        source = "pulse(0 {vdd} 1n {tedge} {tedge} {width} 1)"
+        source = f"pulse(0 {{vdd}} {LINE_START!r} {{tedge}} {{tedge}} {{width}} 1)"
         spice.run(line_bench.deck(header, netlist, source, dict(bit0=0, bit1=0, vd=0, width=1e-9), "\n".join(steps)),
                   folder, label)
         found = {}
@@ -81,12 +84,12 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
             found[key] = (delays["rise"], delays["fall"])
         return found
 
-    delays = run([(band, 0, 20e-9, 52e-9) for band in bands], f"{name}_slow")
+    delays = run([(band, 0, 20e-9, LINE_START + 51e-9) for band in bands], f"{name}_slow")
     points = []
     for band in bands:
         rise, fall = delays[band, 0][0][-1], delays[band, 0][1][-1]
         width = max(2.5e-9, rise / 2)
-        points += [(band, index, width, 1e-9 + width + 1.4 * max(rise, fall)) for index in range(1, len(vds))]
+        points += [(band, index, width, LINE_START + width + 1.4 * max(rise, fall)) for index in range(1, len(vds))]
     delays |= run(points, name)
     return {band: ([delays[band, index][0] for index in range(len(vds))], [delays[band, index][1] for index in range(len(vds))])
             for band in bands}
@@ -94,9 +97,70 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
 
 # pump currents, leak and comparator trips
 
+def pump_deck(header, netlist):
+    """The pump bench's operating points with both lines held, at each of its vd points and switch states.
+
+    The pump bench's own deck also holds a pump whose common mode is free, for its CMFB figures. Its operating points
+    cost about three times those of the held pump, and nothing here reads them, so it is left out."""
+    steps = []
+    for point in np.linspace(-1, 1, pump_bench.POINTS):
+        steps.append(f"alter vpoint dc = {point:.6f}")
+        for state, (up, down) in enumerate(((0, 0), (1, 0), (0, 1))):
+            steps += [f"alter vupon dc = {up}", f"alter vdownon dc = {down}", "op",
+                      "let line = i(vla)", "let lineb = i(vlb)", "let vd = v(vcnta) - v(vcntba)",
+                      f"echo row {point:.6f} {state} $&line $&lineb $&vd"]
+    steps = "\n".join(steps)
+    return f"""* model bench, pump currents over the control window with both lines held
+{spice.head(header, netlist)}
+
+* supplies
+Vdrv vdrv 0 {{vdd}}
+Vdda vdda 0 {{vdd}}
+Vss vss 0 0
+
+* bias point and switch states, altered by the control block
+Vpoint point 0 dc 0
+Vupon upon 0 dc 0
+Vdownon downon 0 dc 0
+
+* switch drives through kit inverters
+Eup up_src vdrv upon 0 {{-vdd}}
+Edn dn_src vdrv downon 0 {{-vdd}}
+Vpr pr_src 0 {{vdd}}
+{pump_bench.driver("up")}{pump_bench.driver("dn")}{pump_bench.driver("pr")}
+* both lines held
+Vla vcnta hold_a dc 0
+Ela hold_a mid_a point 0 {{vwin/2}}
+Vlb vcntba hold_b dc 0
+Elb hold_b mid_a point 0 {{-vwin/2}}
+Vcm mid_a vss {{vcm*vdd/1.8}}
+Xa up dn pr vcnta vcntba fasta slowa vdda vss pump
+
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
+
+def pump_rows(log):
+    """(point, state, line current, lineb current, vd) rows of the pump deck's log."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["row"]:
+            if len(words) != 6:
+                raise spice.SimulationError(f"garbled row in the pump run: {line!r}")
+            rows.append([float(word) for word in words[1:]])
+    if len(rows) != 3 * pump_bench.POINTS:
+        raise spice.SimulationError(f"the pump run gave {len(rows)} rows, not {3 * pump_bench.POINTS}")
+    return np.array(rows)
+
+
 def pump_currents(header, netlist, folder, values):
     """Differential up and down currents and the leak (positive where it lowers vd) over W, lines held at VCM."""
-    rows = pump_bench.dc_rows(spice.run(pump_bench.dc_deck(header, netlist), folder, "pump_dc"))
+    rows = pump_rows(spice.run(pump_deck(header, netlist), folder, "pump_dc"))
     table = {state: rows[rows[:, 1] == state] for state in (0, 1, 2)}
     vd = table[0][:, 4]
     idle, up, down = (table[state][:, 2:4] for state in (0, 1, 2))

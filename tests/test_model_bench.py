@@ -92,15 +92,14 @@ def line_run(runs):
         for line in control.splitlines():
             words = line.split()
             if line.startswith("alter @vsrc[pulse]"):
-                levels["width"] = float(words[-3])
+                levels["start"], levels["edge"], levels["width"] = float(words[6]), float(words[7]), float(words[9])
             elif line.startswith("alter "):
                 levels[words[1]] = float(words[-1])
             elif line.startswith("stop when"):
                 levels["stop"] = line
             elif line.startswith("wrdata"):
                 band = int(levels["vb0"] < 0.9) + 2 * int(levels["vb1"] < 0.9)
-                write_line(Path(folder) / words[1], stage(band, levels["vcnt"] - levels["vcntb"]), levels["width"],
-                           levels["stop"])
+                write_line(Path(folder) / words[1], stage(band, levels["vcnt"] - levels["vcntb"]), levels, levels["stop"])
             elif words[:1] in (["reset"], ["alterparam"]):
                 raise AssertionError(f"the sweep reloads the circuit: {line}")
         return ""
@@ -108,12 +107,13 @@ def line_run(runs):
     return run
 
 
-def write_line(path, delay, width, stop):
+def write_line(path, delay, pulse_source, stop):
     time = np.arange(0, 60e-9, 5e-12)
+    start, edge, width = pulse_source["start"], pulse_source["edge"], pulse_source["width"]
 
     def pulse(shift):
-        rise = np.clip((time - 1e-9 - shift) / 60e-12, 0, 1)
-        fall = np.clip((time - 1.06e-9 - width - shift) / 60e-12, 0, 1)
+        rise = np.clip((time - start - shift) / edge, 0, 1)
+        fall = np.clip((time - start - edge - width - shift) / edge, 0, 1)
         return 1.8 * (rise - fall)
 
     waves = {"v(in)": pulse(0), "v(ph0)": pulse(0.2e-9)}
@@ -147,11 +147,11 @@ def test_line_sweep_stops_each_run_after_ph8_falls(monkeypatch, tmp_path):
     model_bench.line_sweep("header", "netlist", tmp_path, LINE_VALUES, vds, [3], "sweep")
     slow, inner = (control.splitlines() for control in runs)
     for control, count in ((slow, 1), (inner, 14)):
-        widths = [float(line.split()[-3]) for line in control if line.startswith("alter @vsrc[pulse]")]
+        widths = [float(line.split()[9]) for line in control if line.startswith("alter @vsrc[pulse]")]
         stops = [line for line in control if line.startswith("stop when")]
         assert len(widths) == len(stops) == control.count("delete all") == count
         for width, stop in zip(widths, stops):
-            assert float(re.search(r"time > (\S+) ", stop)[1]) == 1e-9 + 60e-12 + width
+            assert float(re.search(r"time > (\S+) ", stop)[1]) == model_bench.LINE_START + 60e-12 + width
             assert all(f"when v(ph{k}) < 0.45" in stop for k in range(9))
     assert widths[0] == pytest.approx(4 * stage(3, -0.35), rel=1e-5)
 
@@ -162,7 +162,7 @@ def test_line_sweep_stops_each_run_after_ph8_falls(monkeypatch, tmp_path):
         index = int(path.stem.split("_v")[1])
         end = float(path.read_text().splitlines()[-1].split()[0])
         width = 20e-9 if index == 0 else 4 * stage(3, -0.35)
-        assert 1.3e-9 < end - width - 8 * stage(3, vds[index]) < 1.32e-9
+        assert 0.3e-9 < end - model_bench.LINE_START - width - 8 * stage(3, vds[index]) < 0.32e-9
 
 
 def test_line_sweep_fails_when_ph8_never_falls(monkeypatch, tmp_path):
@@ -216,3 +216,31 @@ def test_control_nodes_fails_when_the_preset_never_moves(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench.spice, "run", control_run({}, [2.2e-12, 2.0e-12, 2.4e-12], level=-0.25))
     with pytest.raises(model_bench.spice.SimulationError, match="preset run"):
         model_bench.control_nodes("header", "netlist", tmp_path, LINE_VALUES | {"vdd": 1.8})
+
+
+def pump_log(points, skip=0):
+    """A pump run's log: 36 uA up, 30 uA down and a 2 nA leak that lowers vd, at each vd point and switch state."""
+    rows = []
+    for point in np.linspace(-1, 1, points):
+        idle = (-2e-9, 2e-9)
+        for state, (line, lineb) in enumerate((idle, (idle[0] + 36e-6, idle[1] - 36e-6), (idle[0] - 30e-6, idle[1] + 30e-6))):
+            rows.append(f"row {point:.6f} {state} {line:.6e} {lineb:.6e} {0.25 * point:.6e}")
+    return "\n".join(rows[skip:])
+
+
+def test_pump_currents_reads_up_down_and_leak(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(model_bench.spice, "run", lambda text, *args: decks.append(text) or pump_log(model_bench.pump_bench.POINTS))
+    vd, up, down, leak = model_bench.pump_currents("header", "netlist", tmp_path, LINE_VALUES)
+    assert vd == pytest.approx(np.linspace(-0.25, 0.25, model_bench.pump_bench.POINTS))
+    assert up == pytest.approx(36e-6) and down == pytest.approx(30e-6) and leak == pytest.approx(2e-9)
+    assert decks[0].count("\nop\n") == 3 * model_bench.pump_bench.POINTS
+    assert "Xa up dn pr vcnta vcntba" in decks[0] and "Xb " not in decks[0]
+
+
+@pytest.mark.parametrize("log", [pump_log(9, skip=1), pump_log(9).replace(" 0 ", " 0 1 ", 1)])
+def test_pump_currents_fails_on_a_short_or_garbled_table(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(model_bench.pump_bench, "POINTS", 9)
+    monkeypatch.setattr(model_bench.spice, "run", lambda *args: log)
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.pump_currents("header", "netlist", tmp_path, LINE_VALUES)

@@ -58,7 +58,7 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
     # time point before the stop is the one that a run to its end takes. ngspice warns that this time lies in the
     # past of the run before; the condition still holds. The runs' end times remain as a bound.
     low = " ".join(f"when v({tap}) < {0.25 * vdd:.6g}" for tap in ["ph0", *line.TAPS])
-    vectors = " ".join(f"v({node})" for node in ["in", "ph0", *line.TAPS])
+    vectors = " ".join(f"v({node})" for node in ["ph0", *line.TAPS])
 
     def run(points, label):
         steps, files = [], {}

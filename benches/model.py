@@ -100,8 +100,8 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
 def pump_deck(header, netlist):
     """The pump bench's operating points with both lines held, at each of its vd points and switch states.
 
-    The pump bench's own deck also holds a pump whose common mode is free, for its CMFB figures. Its operating points
-    cost about three times those of the held pump, and nothing here reads them, so it is left out."""
+    The pump bench's own deck also holds a pump with a free common mode, for its CMFB figures, whose operating points
+    took about two thirds of that deck's CPU time. Nothing here reads them, so it is left out."""
     steps = []
     for point in np.linspace(-1, 1, pump_bench.POINTS):
         steps.append(f"alter vpoint dc = {point:.6f}")

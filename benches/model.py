@@ -26,6 +26,9 @@ OFFSETS = [-40e-12, -20e-12, -10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12,
 # lower with a smaller one, so C is read below it.
 AC_POINTS = "dec 5 200k 2meg"
 PRESET_START = 1e-9
+# The line runs' pulse starts 0.2 ns in, where the quiet lead-in's last step is as long as at 1 ns, so every time point
+# after it is that of a 1 ns start moved 0.8 ns earlier.
+LINE_START = 0.2e-9
 PRESET_STOP = 40e-9
 
 
@@ -41,13 +44,21 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
 
     Each band's slowest point runs first with isolated edges (20 ns apart, as in the line bench). The band's other
     runs space the pair by half that point's delay, and at least 2.5 ns, so the edges meet the line about as they do
-    in a loop locked in that band, and they stop once the falling edge could have reached ph8 with a quarter to
-    spare, because the quiet tail at the 20 ps step limit is most of a run's time."""
+    in a loop locked in that band. Every run stops once ph8 has fallen, because the quiet tail at the 20 ps step
+    limit would otherwise be most of its time."""
 
     # The runs alter the line's sources rather than its .param values, because a reset after alterparam rebuilds the
     # PDK's models and costs about a second a run.
     vdd, edge = values["vdd"], values["tedge"]
     common = values["vcm"] * vdd / 1.8
+
+    # A run stops once every tap is low after the input has begun to fall. ph8 alone would stop the inner runs
+    # before ph8 has risen, but until ph8 falls the pulse in flight keeps some tap high, because it is at least half
+    # the line's delay long, four taps' worth. The time condition sits on the input's own fall breakpoint, so every
+    # time point before the stop is the one that a run to its end takes. ngspice warns that this time lies in the
+    # past of the run before; the condition still holds. The runs' end times remain as a bound.
+    low = " ".join(f"when v({tap}) < {0.25 * vdd:.6g}" for tap in ["ph0", *line.TAPS])
+    vectors = " ".join(f"v({node})" for node in ["ph0", *line.TAPS])
 
     def run(points, label):
         steps, files = [], {}
@@ -55,12 +66,15 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
             files[band, index] = Path(folder) / f"{label}_b{band}_v{index}.txt"
             files[band, index].unlink(missing_ok=True)
             vd = float(f"{vds[index]:.6f}")
+            rise, width = float(f"{edge:.6g}"), float(f"{width:.6g}")
             steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.6g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.6g}",
                       f"alter vcnt dc = {common + vd / 2:.9g}", f"alter vcntb dc = {common - vd / 2:.9g}",
-                      f"alter @vsrc[pulse] = [ 0 {vdd:.6g} 1n {edge:.6g} {edge:.6g} {width:.6g} 1 ]",
+                      f"alter @vsrc[pulse] = [ 0 {vdd:.6g} {LINE_START!r} {rise!r} {rise!r} {width!r} 1 ]",
+                      f"save {vectors}", f"stop when time > {LINE_START + rise + width!r} {low}",
                       f"tran 2p {stop:.4g} 0 20p",
-                      f"wrdata {files[band, index].name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in line.TAPS)}", "destroy all"]
-        source = "pulse(0 {vdd} 1n {tedge} {tedge} {width} 1)"
+                      f"wrdata {files[band, index].name} {vectors}",
+                      "destroy all", "delete all"]
+        source = f"pulse(0 {{vdd}} {LINE_START!r} {{tedge}} {{tedge}} {{width}} 1)"
         spice.run(line_bench.deck(header, netlist, source, dict(bit0=0, bit1=0, vd=0, width=1e-9), "\n".join(steps)),
                   folder, label)
         found = {}
@@ -70,12 +84,12 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
             found[key] = (delays["rise"], delays["fall"])
         return found
 
-    delays = run([(band, 0, 20e-9, 52e-9) for band in bands], f"{name}_slow")
+    delays = run([(band, 0, 20e-9, LINE_START + 51e-9) for band in bands], f"{name}_slow")
     points = []
     for band in bands:
         rise, fall = delays[band, 0][0][-1], delays[band, 0][1][-1]
         width = max(2.5e-9, rise / 2)
-        points += [(band, index, width, 1e-9 + width + 1.4 * max(rise, fall)) for index in range(1, len(vds))]
+        points += [(band, index, width, LINE_START + width + 1.4 * max(rise, fall)) for index in range(1, len(vds))]
     delays |= run(points, name)
     return {band: ([delays[band, index][0] for index in range(len(vds))], [delays[band, index][1] for index in range(len(vds))])
             for band in bands}
@@ -83,9 +97,70 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
 
 # pump currents, leak and comparator trips
 
+def pump_deck(header, netlist):
+    """The pump bench's operating points with both lines held, at each of its vd points and switch states.
+
+    The pump bench's own deck also holds a pump with a free common mode, for its CMFB figures, whose operating points
+    took about two thirds of that deck's CPU time. Nothing here reads them, so it is left out."""
+    steps = []
+    for point in np.linspace(-1, 1, pump_bench.POINTS):
+        steps.append(f"alter vpoint dc = {point:.6f}")
+        for state, (up, down) in enumerate(((0, 0), (1, 0), (0, 1))):
+            steps += [f"alter vupon dc = {up}", f"alter vdownon dc = {down}", "op",
+                      "let line = i(vla)", "let lineb = i(vlb)", "let vd = v(vcnta) - v(vcntba)",
+                      f"echo row {point:.6f} {state} $&line $&lineb $&vd"]
+    steps = "\n".join(steps)
+    return f"""* model bench, pump currents over the control window with both lines held
+{spice.head(header, netlist)}
+
+* supplies
+Vdrv vdrv 0 {{vdd}}
+Vdda vdda 0 {{vdd}}
+Vss vss 0 0
+
+* bias point and switch states, altered by the control block
+Vpoint point 0 dc 0
+Vupon upon 0 dc 0
+Vdownon downon 0 dc 0
+
+* switch drives through kit inverters
+Eup up_src vdrv upon 0 {{-vdd}}
+Edn dn_src vdrv downon 0 {{-vdd}}
+Vpr pr_src 0 {{vdd}}
+{pump_bench.driver("up")}{pump_bench.driver("dn")}{pump_bench.driver("pr")}
+* both lines held
+Vla vcnta hold_a dc 0
+Ela hold_a mid_a point 0 {{vwin/2}}
+Vlb vcntba hold_b dc 0
+Elb hold_b mid_a point 0 {{-vwin/2}}
+Vcm mid_a vss {{vcm*vdd/1.8}}
+Xa up dn pr vcnta vcntba fasta slowa vdda vss pump
+
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
+
+def pump_rows(log):
+    """(point, state, line current, lineb current, vd) rows of the pump deck's log."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["row"]:
+            if len(words) != 6:
+                raise spice.SimulationError(f"garbled row in the pump run: {line!r}")
+            rows.append([float(word) for word in words[1:]])
+    if len(rows) != 3 * pump_bench.POINTS:
+        raise spice.SimulationError(f"the pump run gave {len(rows)} rows, not {3 * pump_bench.POINTS}")
+    return np.array(rows)
+
+
 def pump_currents(header, netlist, folder, values):
     """Differential up and down currents and the leak (positive where it lowers vd) over W, lines held at VCM."""
-    rows = pump_bench.dc_rows(spice.run(pump_bench.dc_deck(header, netlist), folder, "pump_dc"))
+    rows = pump_rows(spice.run(pump_deck(header, netlist), folder, "pump_dc"))
     table = {state: rows[rows[:, 1] == state] for state in (0, 1, 2)}
     vd = table[0][:, 4]
     idle, up, down = (table[state][:, 2:4] for state in (0, 1, 2))
@@ -110,14 +185,15 @@ def comparator_trips(header, netlist, folder, values):
 # capacitance at the control nodes and the preset
 
 def control_deck(header, netlist, values, vds):
+    """Two decks: the admittance at the control nodes at each vd in vds, and the preset from W's slow edge.
+
+    The circuits share nothing, so each has its own run, and the admittance alters its vd source at each point
+    rather than reloading the deck, which rebuilds the kit's models."""
     vwin, _ = scaled(values)
-    line_loads = "\n".join(f"Cw{side}{k} p{side}{k} vss 10f" for side in "ab" for k in range(9))
     vcm = values["vcm"] * values["vdd"] / 1.8
     points = " ".join(f"{vd:.6f}" for vd in vds)
-    return f"""* model bench, capacitance at the loop's control nodes and the preset from W's slow edge
-{spice.head(header, netlist)}
+    supplies = f"""{spice.head(header, netlist)}
 .include "kit_cells.spice"
-.param vdpoint=0
 .option method=trap
 
 * supplies
@@ -128,32 +204,26 @@ Vss vss 0 0
 Vidle idle_src 0 {{vdd}}
 Ridle idle_src idle_r {{rsource}}
 Xidle idle_r vss vss vdd vdd idle sky130_fd_sc_hd__inv_1
-Vpr pr_src 0 pwl(0 {{vdd}} {PRESET_START:g} {{vdd}} {PRESET_START + 60e-12:g} 0)
-Rpr pr_src pr_r {{rsource}}
-Xpr pr_r vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
+"""
 
-* A: vd forced by a floating source, common mode from the CMFB, for the admittance
-Vvd vcnta vcntba dc {{vdpoint}} ac 1
+    def loads(side):
+        return "\n".join(f"Cw{side}{k} p{side}{k} vss 10f" for k in range(9))
+
+    admittance = f"""* model bench, capacitance at the loop's control nodes
+{supplies}
+* vd forced by a floating source, common mode from the CMFB
+Vvd vcnta vcntba dc 0 ac 1
 Xpumpa idle idle idle vcnta vcntba fasta slowa vdd vss pump
 Xcapa vcnta vcntba vdd vss bigcap
 Xlinea idle vcnta vcntba idle idle pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 vdd vss delay_line
 
-* B: the same blocks with free lines, preset from W's slow edge
-Xpumpb idle idle preset vcntb vcntbb fastb slowb vdd vss pump
-Xcapb vcntb vcntbb vdd vss bigcap
-Xlineb idle vcntb vcntbb idle idle pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss delay_line
-.ic v(vcntb)={vcm - vwin / 2:.6f} v(vcntbb)={vcm + vwin / 2:.6f}
-
 * tap routes, wire estimates as in the core
-{line_loads}
+{loads("a")}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 foreach point {points}
-  alterparam vdpoint = $point
-  reset
+  alter vvd dc = $point
   ac {AC_POINTS}
   let cdiff = imag(-i(vvd)) / (2 * pi * real(frequency))
   let index = 0
@@ -165,19 +235,45 @@ foreach point {points}
   end
   destroy all
 end
+.endc
+.end
+"""
+    preset = f"""* model bench, the preset from W's slow edge
+{supplies}Vpr pr_src 0 pwl(0 {{vdd}} {PRESET_START:g} {{vdd}} {PRESET_START + 60e-12:g} 0)
+Rpr pr_src pr_r {{rsource}}
+Xpr pr_r vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
+
+* free lines, preset from W's slow edge
+Xpumpb idle idle preset vcntb vcntbb fastb slowb vdd vss pump
+Xcapb vcntb vcntbb vdd vss bigcap
+Xlineb idle vcntb vcntbb idle idle pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss delay_line
+.ic v(vcntb)={vcm - vwin / 2:.6f} v(vcntbb)={vcm + vwin / 2:.6f}
+
+* tap routes, wire estimates as in the core
+{loads("b")}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vcntb vcntbb
 tran 20p {PRESET_STOP:g}
 let vd = v(vcntb) - v(vcntbb)
 wrdata model_preset.txt vd
 .endc
 .end
 """
+    return admittance, preset
 
 
 def control_nodes(header, netlist, folder, values):
     """C (F) at vd = -vwin, 0, +vwin from the admittance, and the preset's level (V) and time constant (s)."""
     vwin, _ = scaled(values)
     vds = [-vwin, 0.0, vwin]
-    log = spice.run(control_deck(header, netlist, values, vds), folder, "model_control")
+    admittance, preset = control_deck(header, netlist, values, vds)
+    (Path(folder) / "model_preset.txt").unlink(missing_ok=True)
+    log = spice.run(admittance, folder, "model_admittance")
+    spice.run(preset, folder, "model_preset")
     rows = np.array([[float(word) for word in line.split()[1:]] for line in log.splitlines() if line.startswith("cap ")])
     if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] % len(vds):
         raise spice.SimulationError("the admittance run gave a garbled table")

@@ -97,70 +97,9 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
 
 # pump currents, leak and comparator trips
 
-def pump_deck(header, netlist):
-    """The pump bench's operating points with both lines held, at each of its vd points and switch states.
-
-    The pump bench's own deck also holds a pump with a free common mode, for its CMFB figures, whose operating points
-    took about two thirds of that deck's CPU time. Nothing here reads them, so it is left out."""
-    steps = []
-    for point in np.linspace(-1, 1, pump_bench.POINTS):
-        steps.append(f"alter vpoint dc = {point:.6f}")
-        for state, (up, down) in enumerate(((0, 0), (1, 0), (0, 1))):
-            steps += [f"alter vupon dc = {up}", f"alter vdownon dc = {down}", "op",
-                      "let line = i(vla)", "let lineb = i(vlb)", "let vd = v(vcnta) - v(vcntba)",
-                      f"echo row {point:.6f} {state} $&line $&lineb $&vd"]
-    steps = "\n".join(steps)
-    return f"""* model bench, pump currents over the control window with both lines held
-{spice.head(header, netlist)}
-
-* supplies
-Vdrv vdrv 0 {{vdd}}
-Vdda vdda 0 {{vdd}}
-Vss vss 0 0
-
-* bias point and switch states, altered by the control block
-Vpoint point 0 dc 0
-Vupon upon 0 dc 0
-Vdownon downon 0 dc 0
-
-* switch drives through kit inverters
-Eup up_src vdrv upon 0 {{-vdd}}
-Edn dn_src vdrv downon 0 {{-vdd}}
-Vpr pr_src 0 {{vdd}}
-{pump_bench.driver("up")}{pump_bench.driver("dn")}{pump_bench.driver("pr")}
-* both lines held
-Vla vcnta hold_a dc 0
-Ela hold_a mid_a point 0 {{vwin/2}}
-Vlb vcntba hold_b dc 0
-Elb hold_b mid_a point 0 {{-vwin/2}}
-Vcm mid_a vss {{vcm*vdd/1.8}}
-Xa up dn pr vcnta vcntba fasta slowa vdda vss pump
-
-.control
-set num_threads=1
-{steps}
-.endc
-.end
-"""
-
-
-def pump_rows(log):
-    """(point, state, line current, lineb current, vd) rows of the pump deck's log."""
-    rows = []
-    for line in log.splitlines():
-        words = line.split()
-        if words[:1] == ["row"]:
-            if len(words) != 6:
-                raise spice.SimulationError(f"garbled row in the pump run: {line!r}")
-            rows.append([float(word) for word in words[1:]])
-    if len(rows) != 3 * pump_bench.POINTS:
-        raise spice.SimulationError(f"the pump run gave {len(rows)} rows, not {3 * pump_bench.POINTS}")
-    return np.array(rows)
-
-
 def pump_currents(header, netlist, folder, values):
     """Differential up and down currents and the leak (positive where it lowers vd) over W, lines held at VCM."""
-    rows = pump_rows(spice.run(pump_deck(header, netlist), folder, "pump_dc"))
+    rows = pump_bench.dc_rows(spice.run(pump_bench.dc_deck(header, netlist, free=False), folder, "pump_dc"), free=False)
     table = {state: rows[rows[:, 1] == state] for state in (0, 1, 2)}
     vd = table[0][:, 4]
     idle, up, down = (table[state][:, 2:4] for state in (0, 1, 2))

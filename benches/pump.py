@@ -135,29 +135,40 @@ def static_rows(log):
     return np.array(rows)
 
 
-# the model bench measures the pump at the corner with dc_deck and trip_deck
+# the model bench measures the pump at the corner with dc_deck(free=False) and trip_deck
 
 ROW = ("let line = i(vla)\nlet lineb = i(vlb)\nlet vd = v(bvcnt) - v(bvcntb)\n"
        "let common = (v(bvcnt) + v(bvcntb))/2 - v(vddb)/2\n"
        "echo row {point} {state} $&line $&lineb $&vd $&common")
+HELD_ROW = ("let line = i(vla)\nlet lineb = i(vlb)\nlet vd = v(vcnta) - v(vcntba)\n"
+            "echo row {point} {state} $&line $&lineb $&vd")
+FREE = """
+* B: vd held, common mode free
+Evd bvcnt bvcntb point 0 {vwin}
+Xb up dn pr bvcnt bvcntb fastb slowb vddb vss pump
+Xcab bvcnt vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xcbb bvcntb vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+"""
 
 
-def dc_deck(header, netlist):
-    """Deck A holds both lines, deck B holds only vd and lets the CMFB set the common mode."""
+def dc_deck(header, netlist, free=True):
+    """Deck A holds both lines, deck B holds only vd and lets the CMFB set the common mode. Without `free` the deck
+    holds A alone, whose vd is B's, for the currents alone: B's operating points are about two thirds of the deck."""
     steps = []
+    row = ROW if free else HELD_ROW
     for point in np.linspace(-1, 1, POINTS):
         steps.append(f"alter vpoint dc = {point:.6f}")
         for state, (up, down) in enumerate(((0, 0), (1, 0), (0, 1))):
             steps += [f"alter vupon dc = {up}", f"alter vdownon dc = {down}", "op",
-                      ROW.format(point=f"{point:.6f}", state=state)]
+                      row.format(point=f"{point:.6f}", state=state)]
     steps = "\n".join(steps)
-    return f"""* Pump bench, currents and common mode over the control window
+    return f"""* Pump bench, currents{" and common mode" if free else ""} over the control window
 {spice.head(header, netlist)}
 
 * supplies
 Vdrv vdrv 0 {{vdd}}
 Vdda vdda 0 {{vdd}}
-Vddb vddb 0 {{vdd}}
+{"Vddb vddb 0 {vdd}" if free else ""}
 Vss vss 0 0
 
 * The bias point and the switch states are plain sources that the control block alters. With .param values each
@@ -178,13 +189,7 @@ Vlb vcntba hold_b dc 0
 Elb hold_b mid_a point 0 {{-vwin/2}}
 Vcm mid_a vss {{vcm*vdd/1.8}}
 Xa up dn pr vcnta vcntba fasta slowa vdda vss pump
-
-* B: vd held, common mode free
-Evd bvcnt bvcntb point 0 {{vwin}}
-Xb up dn pr bvcnt bvcntb fastb slowb vddb vss pump
-Xcab bvcnt vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-Xcbb bvcntb vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
+{FREE if free else ""}
 .control
 set num_threads=1
 {steps}
@@ -296,12 +301,12 @@ wrdata trips.txt vd v(fast) v(slow) v(vddc)
 """
 
 
-def dc_rows(log):
+def dc_rows(log, free=True):
     rows = []
     for line in log.splitlines():
         words = line.split()
         if words[:1] == ["row"]:
-            if len(words) != 7:
+            if len(words) != (7 if free else 6):
                 raise spice.SimulationError(f"garbled row in the DC run: {line!r}")
             rows.append([float(word) for word in words[1:]])
     if len(rows) != 3 * POINTS:

@@ -192,7 +192,7 @@ The plan was reviewed before any design work by readers who had only the require
      - make run fails in a fresh clone because it does not build the drawn line's GDS.
      - moderate
      - The run target builds the line's GDS first.
-     - make run from a fresh clone of commit 4faa218 with HOME set to an empty folder, alone on the machine: it built the GDS, ran the loop bench at tt (locked, every row of the bench met) and wrote doc/plots/lock_transient.png, in 38 minutes of wall time and 79 CPU minutes (/usr/bin/time: 4,732 s user and 18 s system, 207 % of one core). An earlier try was stopped after about 21 CPU minutes to leave the machine to a CI run.
+     - make run from a fresh clone of commit 4faa218 with HOME set to an empty folder, alone on the machine: it built the GDS, ran the loop bench at tt (locked, every row of the bench met) and wrote doc/plots/lock_transient.png, in 38 minutes of wall time and 79 CPU minutes (/usr/bin/time: 4,732 s user and 18 s system, 207 % of one core). An earlier try was stopped after about 21 CPU minutes to leave the machine to a CI run. After the loop bench's split and the step run's tap-side core, make run from a fresh clone of commit 6551740 (HOME as usual, with other simulations on the machine) built the GDS, ran the loop bench at tt (locked, every row of the bench met) and wrote the plot in 11.7 minutes of wall time and 25.2 CPU minutes (1,502 s user and 13 s system, 215 % of one core).
 
 Notes
 -----

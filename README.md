@@ -205,7 +205,7 @@ On a fresh machine with the kit, ngspice and `signoff` installed:
 
 | Command | What it does |
 |---|---|
-| `make run` | The closed loop at typical and 250 MHz (loop bench); builds the drawn line's GDS, prints its figures and writes `doc/plots/lock_transient.png` from the settling run. From a fresh clone of commit 4faa218, before the loop bench's split, it took 38 minutes of wall time and 79 CPU minutes (user and system), with two to three cores busy, and the committed plot is that run's co-simulated run of the whole transistor core. The loop bench runs three simulations at a time, so more than three cores do not shorten it. |
+| `make run` | The closed loop at typical and 250 MHz (loop bench); builds the drawn line's GDS, prints its figures and writes `doc/plots/lock_transient.png` from the settling run. From a fresh clone of commit 6551740 it took 11.7 minutes of wall time and 25.2 CPU minutes (user and system), about two cores busy on average, and the committed plot is that run's settling run. The loop bench runs three simulations at a time, so more than three cores do not shorten it. |
 | `make test` | What CI runs: builds every block against the kit, runs the unit tests, runs `signoff run` on each configuration in `signoff/` side by side (each into `build/logs/`, printed when it ends), and prints `signoff/pending`. |
 | `make cv` | The capacitor's C-V and x sweeps at five corners, into `doc/cv/` and `doc/plots/`. |
 | `make gds` | The drawn delay line from `layout/delay_line.py`, into `build/gds/delay_line.gds` (`make build` runs it first). |

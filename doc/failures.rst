@@ -301,3 +301,6 @@ The whole core at 3e-16 took 1,250 to 1,377 CPU s at tt alone in earlier runs ("
 **Interp bench's band runs and last edge.** Each band-table run now stops once ph8 has risen, with every band delay bit-for-bit the same, the main run ends 0.75 T after the last output edge that the trimmed spacing reads, and every run saves only the vectors it reads. The band table went from 20 to 23 CPU s a sample to 9 to 10 s and the main run lost about 50 of its 4,588 to 4,608 points, with every printed line of all ten samples unchanged against the CI run of commit 1f4e021. Tried and not kept, each on sample 1 or 2: `.option noopiter`, which gave sample 2 another operating point (align_offset_ps 0.182 to 0.081 ps, untrimmed_error_ps 150.92 to 149.74 ps); dropping the code buffers, which shifts every later device's mismatch draw (untrimmed_error_ps 115.23 to 138.08 ps), and the same with filler subcircuits that take the same draws (figures moved by up to 0.06 ps, no CPU saving seen on a loaded machine); and the sampler and detector flip-flops cut to their input stages, 14 % faster but with the first alignment offset moved from -101.38 to -98.68 ps and every chosen code of sample 1 moved by 3 to 5 when the master latch was kept. Past the band table, a figure of about 0.1 ps moves with any change to the starting state or the taps' loads, because the bias nodes settle slowly.
 
 **Model bench's line runs, pump deck and control-node runs.** Each line run now stops once every tap has fallen below a quarter of the supply after the input's fall breakpoint (ph8 alone is not enough, because in the runs that share an edge pair the input falls before ph8 has risen), its pulse starts 0.2 ns in instead of 1 ns, which moves every later time point 0.8 ns earlier unchanged, and it saves only ph0 to ph8. The pump's currents come from the held pump alone, in a deck of the model bench's own, because nothing in the model read the free-common-mode pump of the pump bench's deck, whose operating points took about two thirds of it. The admittance and the preset run as two decks, the admittance's three points set by `alter` instead of `alterparam` and a reset, which costs about 10 CPU s on that deck. The line sweep went from 52,422, 63,888 and 42,090 to 31,587, 39,430 and 25,151 time points at tt, ss_hot and ff_cold, the bench from 525.5 to 345.6 CPU s at tt (same session), and every printed figure at the three corners is unchanged, as are the block parameters that the loop bench takes from the same code (rise and fall tables within 4e-18 s, the pump currents within 5e-17 A). Not kept: the slow point's fall read from a DC start with the input held high, which would skip the quiet 20 ns of that run, moved band 3's ph8 delay from 9.459 to 9.783 ns, because the line has not settled about 10 ns after ph8 rises, and a preset run at a 50 or 100 ps cap saved about 3 CPU s and moved its time constant by 1 ps.
+
+**CI run of the run-time cuts.** The CI run of commit 099a141, with the step run's tap-side core and the model, buffer and interp benches' cuts, ended kedrin SIGNOFF PASS and printed 386.4 CPU minutes in 60 minutes of wall time, against 357.3 in 56 minutes for commit 1f4e021. The cuts took effect in time points (the loop's step run 28,509 points at tt at the tighter tolerance, the model bench's line sweep about 40 % fewer), but the whole run was slower for the same work: the jitter bench's kick runs took the same 25,388 points each and 1,591.1 CPU s against 1,004.4, and the pfd, pump and flow benches, whose decks did not change, printed 1.3 to 1.6 times their earlier CPU, as did the buffer bench (79.8 against 54.9 minutes) for the same points. The loop bench still went from 128.6 to 104.5 CPU minutes and the model bench from 38.8 to 28.6. make run from a fresh clone of commit 6551740 took 25.2 CPU minutes for the loop bench at tt, which printed 1,439.7 CPU s there with about two other simulations beside it.
+

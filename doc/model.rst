@@ -173,7 +173,7 @@ The rows and the step response:
      - 382
      - 369
 
-The first post-step departure is the large-signal correction, set by the pump current, and the decay is the small-signal one, set by the detector's gain near zero. The transistor loop in the same CI run gave decays of 0.904, 0.917 and 0.894 and first departures of 20.1, 11.1 and 28.9 ps (loop bench, schematic), so the model's time constant lies within 5.6, 11.0 and 6.9 % of the transistors' (row model_agreement). On the extracted line the loop bench reads the transistors' decay from a step run of the core at chgtol = 3e-16, as the ratio of vd's successive increments, and runs the model on parameters measured in the same run: 0.904, 0.900 and 0.873 a cycle against the model's 0.903, 0.919 and 0.888 at tt, ss_hot and ff_cold, within 0.2, 23.8 and 14.8 % in time constant (loop bench, extracted line; the miss at ss_hot and its attempts are in doc/failures.rst).
+The first post-step departure is the large-signal correction, set by the pump current, and the decay is the small-signal one, set by the detector's gain near zero. The transistor loop in the same CI run gave decays of 0.904, 0.917 and 0.894 and first departures of 20.1, 11.1 and 28.9 ps (loop bench, schematic), so the model's time constant lies within 5.6, 11.0 and 6.9 % of the transistors' (row model_agreement). On the extracted line the loop bench reads the transistors' decay from a step run of the core at chgtol = 1e-16, as the ratio of vd's successive increments, and runs the model on parameters measured in the same run: 0.894, 0.907 and 0.871 a cycle against the model's 0.903, 0.919 and 0.888 at tt, ss_hot and ff_cold, within 10.9, 14.9 and 16.8 % in time constant (loop bench, extracted line, CI run of commit 099a141; the earlier miss at ss_hot, its attempts and the step run's tolerance are in doc/failures.rst).
 
 Before the repair the model bench gave 9.48, 7.67 and 12.03 MHz, missing the row at ff_cold, with the detector gain at 1.40 to 1.48 times the pump current and 1.45 pF at the control nodes. The widest points are all near W's slow edge, where k is largest, at the low end of a band's frequency range. The loop_bandwidth row takes the widest bandwidth wherever a band can settle inside W on a 10 MHz grid from 200 to 300 MHz, because the comparators let a trial pass anywhere inside W and the band search does accept such bands. At 200 MHz at tt it accepts band 1 at vd = -228 mV (binary search from band 1), 22 mV inside the slow trip, where k is 1.45/V. A comparator offset there could turn that lock into a false-lock restart, which then skips band 1 and locks band 2.
 

@@ -5,7 +5,6 @@ step run of the core on transistors, at a tight charge tolerance, gives the stat
 after a T/16 reference phase step, which the z-domain model is compared with."""
 
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -304,24 +303,11 @@ def core_deck(header, cells, band, values, vd, title, *, gates, step, end, toler
 
 
 def cards(text, subckt):
-    """The device lines of one subcircuit of `text`, continuation lines joined and comments dropped."""
-    lines, inside, header = [], False, False
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        head = line.split()[:2]
-        if head and head[0].lower() == ".subckt":
-            inside = header = head[1] == subckt
-        elif head and head[0].lower() == ".ends":
-            inside = False
-        elif inside and line.startswith("+"):
-            if not header:
-                lines[-1] += " " + line[1:].strip()
-        elif inside and line and not line.startswith("*"):
-            header = False
-            lines.append(line.strip())
+    """The device lines of one subcircuit of `text` (kedrin.netlist.subcircuits)."""
+    lines = netlist.subcircuits(text).get(subckt.lower())
     if not lines:
         raise BenchError(f"no subcircuit {subckt} with devices")
-    return lines
+    return [" ".join(line.split()) for line in lines]
 
 
 def tap_side(interpolator):
@@ -344,11 +330,11 @@ def step_core(folder):
     """dll_core_step, written to the run folder: dll_core with each interpolator's tap side in its place and no output
     buffers. Its ports are dll_core's."""
     core = CORE.read_text()
-    header = re.search(r"(?ms)^\.subckt dll_core\s.*?(?=^[^+])", core)
+    ports = netlist.headers(core).get("dll_core")
     devices = cards(core, "dll_core")
     interpolators = [card for card in devices if card.split()[-1] == "interpolator"]
     buffers = [card for card in devices if card.split()[-1] == "outbuf"]
-    if not header or len(interpolators) != 8 or len(buffers) != 8:
+    if not ports or len(interpolators) != 8 or len(buffers) != 8:
         raise BenchError(f"{CORE} no longer has one dll_core with eight interpolators and eight output buffers")
     kept = [card for card in devices if card not in interpolators + buffers]
     taps = [" ".join([*card.split()[:4], "vdd vss interp_taps"]) for card in interpolators]
@@ -356,7 +342,7 @@ def step_core(folder):
     held = [f"Rhold{index} {card.split()[4]} vss 1k" for index, card in enumerate(buffers, 1)]
     text = [f"* dll_core for the loop bench's step run, written by benches/loop.py from {CORE.name} and {INTERPOLATOR.name}",
             *tap_side(INTERPOLATOR.read_text()), "",
-            re.sub(r"^\.subckt dll_core\s", ".subckt dll_core_step ", header[0].rstrip()), *kept, *taps, *held, ".ends dll_core_step"]
+            f".subckt dll_core_step {' '.join(ports)}", *kept, *taps, *held, ".ends dll_core_step"]
     path = Path(folder) / STEP_CORE
     path.write_text("\n".join(text) + "\n")
     return path

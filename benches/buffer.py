@@ -34,10 +34,6 @@ WAVES = ("v(ph1)", "v(ph4)", "v(ph5)", "v(int1)", "v(int5)", "v(out1)", "v(out5)
          "i(vsi1)", "i(vsi5)", "i(vso1)", "i(vso5)")
 # the return case runs at tt and at ff_cold, where the line is fastest at the preset level
 RETURN_CORNERS = ("tt", "ff_cold")
-# At ff_cold the return case's operating point failed both gmin steppings (about a minute of CPU) before source
-# stepping from zero found it, and source stepping alone gives the same solution. At tt gmin stepping finds another
-# state of the divider, so tt keeps ngspice's usual order.
-SOURCE_STEPPING_CORNERS = ("ff_cold",)
 
 
 class Schedule:
@@ -416,9 +412,8 @@ def main():
         cases = {}
         if corner in RETURN_CORNERS:
             lock = locks[values["fref"]]
-            stepping = corner in SOURCE_STEPPING_CORNERS
             cases = {high_first: pool.submit(return_case.run, header, netlist, folder, values, vdd, lock["band"], lock["vd"],
-                                             high_first, stepping) for high_first in (False, True)}
+                                             high_first) for high_first in (False, True)}
         results, costs = {}, {}
         for frequency, run in runs.items():
             time, wave, costs[frequency] = run.result()

@@ -239,7 +239,7 @@ def probes():
             *[f"v(gate{k})" for k in range(1, 9)], *taps, *outputs, *latches, *biases]
 
 
-def deck(header, netlist, values, vdd, band, vd, reference, trace, spans, source_stepping=False):
+def deck(header, netlist, values, vdd, band, vd, reference, trace, spans):
     edge = values["tedge"]
     vcm = values["vcm"] * vdd / 1.8
     code = CODE ^ (CODE >> 1)
@@ -260,8 +260,7 @@ def deck(header, netlist, values, vdd, band, vd, reference, trace, spans, source
     lines += [f".ic v(xdut.vcnt)={vcm + vd / 2:.6f} v(xdut.vcntb)={vcm - vd / 2:.6f}"]
     names = " ".join(probes())
     step = 1 / values["fref"] / STEPS_PER_CYCLE
-    options = "method=trap klu" + (" gminsteps=0" if source_stepping else "")
-    lines += [f".option {options}", ".control", "set num_threads=1", f"save {names}",
+    lines += [".option method=trap klu", ".control", "set num_threads=1", f"save {names}",
               f"tran {step:.4e} {spans.end:.6e} 0 {step:.4e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
               f"wrdata return.txt {names}", ".endc"]
     return "\n".join(lines) + "\n"
@@ -326,9 +325,8 @@ def figure(shortest, closed, runts, worst=()):
     return 100.0 if shortest is None else shortest
 
 
-def run(header, netlist, folder, values, vdd, band, vd, high_first, source_stepping=False):
-    """One return case at 1 / fref. Returns (figure, details). source_stepping takes the operating point by source
-    stepping alone, for a corner where both gmin steppings fail and ngspice ends there anyway."""
+def run(header, netlist, folder, values, vdd, band, vd, high_first):
+    """One return case at 1 / fref. Returns (figure, details)."""
     period = 1 / values["fref"]
     name = f"return_{'high' if high_first else 'low'}"
     place = Path(folder) / name
@@ -346,7 +344,7 @@ def run(header, netlist, folder, values, vdd, band, vd, high_first, source_stepp
     enable = first_change(trace["pfd_en"], 1, BACK)
     covered = spans(trace, reference, period, STOP - LEAD * period, enable + OUTPUT_DELAY + (AFTER_ENTRY + 2) * period)
 
-    log = spice.run(deck(header, netlist, values, vdd, band, vd, reference, trace, covered, source_stepping), place, name)
+    log = spice.run(deck(header, netlist, values, vdd, band, vd, reference, trace, covered), place, name)
     cpu, points = spice.run_cost(log)
     time, wave = waveform.load(place / "return.txt")
 

@@ -296,7 +296,7 @@ The whole loop bench at tt then took 3,400.3 CPU s against 4,401.5 s in make run
 
 The whole core at 3e-16 took 1,250 to 1,377 CPU s at tt alone in earlier runs ("Loop bench, measured once more" above). The ripple and the skew, a picosecond or less, move by 0.2 to 0.45 ps between these runs of converged decay, which is their numerical scatter. At ff_cold the whole core's operating point needed true gmin stepping after dynamic gmin stepping failed, about 130 s of each whole-core run there in CI, and the tap-side core's converged by dynamic gmin stepping.
 
-**Buffer bench's saved vectors and ff_cold operating point.** The gated runs, the line sweep and the lock runs now save only the vectors that they write, which took a gated deck from 929 to 385 MB and 269.9 to 263.3 CPU s side by side at ss_hot, with bit-identical waveforms. At ff_cold the return cases' operating point failed both gmin steppings before source stepping from zero found it, so those cases now go to source stepping at once (`gminsteps=0`). All 1,186 printed node voltages of the operating point came out equal, in 2,030 Newton iterations instead of 5,858 (43.7 against 105.1 s of analysis for the operating point alone). At tt gmin stepping finds another state of the divider than source stepping does, so tt keeps ngspice's usual order. Every printed figure and time point of the bench is unchanged at tt, ss_hot and ff_cold. Tried and not kept: one code a cycle in the code sweep (9,154 to 5,314 points for the sweep stretch at tt, but step_ps_min moved from 11.224 to 11.125 ps and step_ps_max from 17.343 to 16.937 ps, because the interpolator's delay depends on how long a code has been held); a step of T/96 or T/64 in the gated run (step_ps_min 9.43 and 7.29 ps against 11.22, in about the same CPU, each point needing more iterations); KLU for the gated deck (29.4 against 30.8 s user for 160 ns, with edges moved by up to 62 mV); and the return case at T/8 at ff_cold (3 to 5 % fewer Newton iterations, with its drift figures moved by 0.03 mV).
+**Buffer bench's saved vectors and ff_cold operating point.** The gated runs, the line sweep and the lock runs now save only the vectors that they write, which took a gated deck from 929 to 385 MB and 269.9 to 263.3 CPU s side by side at ss_hot, with bit-identical waveforms. At ff_cold the return cases' operating point fails both gmin steppings before source stepping from zero finds it, and going to source stepping at once (`gminsteps=0`) gave the same 1,186 node voltages in 2,030 Newton iterations instead of 5,858. It ran so in the CI run of commit 099a141, but was taken out at review, because a solver path chosen by corner name would silently pick another state of the divider once a circuit change let gmin stepping converge there (as it does at tt), for about 1.5 CPU minutes. Every printed figure and time point of the bench is unchanged at tt, ss_hot and ff_cold. Tried and not kept: one code a cycle in the code sweep (9,154 to 5,314 points for the sweep stretch at tt, but step_ps_min moved from 11.224 to 11.125 ps and step_ps_max from 17.343 to 16.937 ps, because the interpolator's delay depends on how long a code has been held); a step of T/96 or T/64 in the gated run (step_ps_min 9.43 and 7.29 ps against 11.22, in about the same CPU, each point needing more iterations); KLU for the gated deck (29.4 against 30.8 s user for 160 ns, with edges moved by up to 62 mV); and the return case at T/8 at ff_cold (3 to 5 % fewer Newton iterations, with its drift figures moved by 0.03 mV).
 
 **Interp bench's band runs and last edge.** Each band-table run now stops once ph8 has risen, with every band delay bit-for-bit the same, the main run ends 0.75 T after the last output edge that the trimmed spacing reads, and every run saves only the vectors it reads. The band table went from 20 to 23 CPU s a sample to 9 to 10 s and the main run lost about 50 of its 4,588 to 4,608 points, with every printed line of all ten samples unchanged against the CI run of commit 1f4e021. Tried and not kept, each on sample 1 or 2: `.option noopiter`, which gave sample 2 another operating point (align_offset_ps 0.182 to 0.081 ps, untrimmed_error_ps 150.92 to 149.74 ps); dropping the code buffers, which shifts every later device's mismatch draw (untrimmed_error_ps 115.23 to 138.08 ps), and the same with filler subcircuits that take the same draws (figures moved by up to 0.06 ps, no CPU saving seen on a loaded machine); and the sampler and detector flip-flops cut to their input stages, 14 % faster but with the first alignment offset moved from -101.38 to -98.68 ps and every chosen code of sample 1 moved by 3 to 5 when the master latch was kept. Past the band table, a figure of about 0.1 ps moves with any change to the starting state or the taps' loads, because the bias nodes settle slowly.
 

@@ -251,16 +251,3 @@ def test_drift_without_a_cycle_before_the_skip_fails():
         case.drifts(time, {"v(q)": np.zeros(time.size)}, [(6e-9, 100e-9)], PERIOD)
     with pytest.raises(ValueError):
         case.drifts(np.array([0.0, 20e-9]), {"v(q)": np.zeros(2)}, [(20e-9, 100e-9)], PERIOD)
-
-
-# solver options
-def test_source_stepping_only_where_asked():
-    reference = case.reference_edges(PERIOD, case.STOP, case.BACK, 1600e-9, high_first=False)
-    trace = trace_of(LOSS)
-    covered = case.spans(trace, reference, PERIOD, 630e-9, 1532e-9)
-    values = dict(tedge=100e-12, vcm=0.9, fref=1 / PERIOD)
-    for stepping in (False, True):
-        text = case.deck("header.spice", "cells.spice", values, 1.8, 1, -0.1, reference, trace, covered, stepping)
-        [option] = [line for line in text.splitlines() if line.startswith(".option")]
-        assert ("gminsteps=0" in option.split()) == stepping
-        assert "method=trap" in option.split() and "klu" in option.split()

@@ -225,7 +225,7 @@ run of commit 3dd664c). The largest time step is T/16. Against a run at 39.1 ps 
 before the repair (tt, low-first), it gave the same four pulses through closed gates, their widths
 within 0.34 % of T. A step of T/4 was tried and not kept (doc/failures.rst, "Return case at T/4").
 
-.. list-table:: Buffer bench results (line's taps from the extracted line, interpolator before its last driver change)
+.. list-table:: Buffer bench results (line's taps from the extracted line, CI run of commit 099a141)
    :header-rows: 1
 
    * - Figure
@@ -233,13 +233,13 @@ within 0.34 % of T. A step of T/4 was tried and not kept (doc/failures.rst, "Ret
      - ss_hot
      - ff_cold
    * - min_pulse_pct
-     - 47.24
-     - 47.55
-     - 46.86
+     - 46.510
+     - 46.725
+     - 45.963
    * - step_ps_min, step_ps_max
-     - 11.2, 17.3
-     - 11.1, 16.8
-     - 11.9, 23.3
+     - 11.22, 17.34
+     - 11.11, 17.16
+     - 11.86, 23.34
    * - nonmonotonic_steps
      - 0
      - 0
@@ -249,21 +249,21 @@ within 0.34 % of T. A step of T/4 was tried and not kept (doc/failures.rst, "Ret
      - 111.1
      - 179.4
    * - close_ns
-     - 3.17
-     - 5.19
-     - 1.63
+     - 3.162
+     - 5.172
+     - 1.622
    * - rise_ps (10 to 90 %, 100 fF)
-     - 113
-     - 136
-     - 96
+     - 113.3
+     - 136.0
+     - 95.8
    * - tap_spacing_error_ps (the replayed taps)
      - 0.85
      - 0.90
      - 1.11
    * - interp_power_uw, outbuf_power_uw (250 MHz)
-     - 239, 181
-     - 200, 167
-     - 297, 198
+     - 239.0, 192.7
+     - 199.9, 176.6
+     - 297.4, 212.4
 
 The bench's 31 ps time step carries about 1.5 ps of numerical noise in each step, so its step
 table reads coarser than the step deck above. The line's slow edges shorten ``latch_margin_ps`` by

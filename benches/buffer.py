@@ -222,7 +222,6 @@ def plan(period, vdd, edge):
         sweep.append(cycle + HOLD - 1)
         cycle += HOLD - 1
     windows["sweep"] = sweep
-    cycle += 2
     windows["gated_from"] = cycle * period
 
     # steps at the clamp in both interpolators, both directions, offsets swept across the latch edge
@@ -266,7 +265,8 @@ def plan(period, vdd, edge):
     stop = cycle * period + 0.45 * period
     windows["stop"] = stop
     schedule.set("gate", stop + 1e-9, 0)
-    windows["end"] = stop + 30e-9
+    # about twice the latest close after the stop (6.2 ns at ss_hot)
+    windows["end"] = stop + 15e-9
     return schedule, windows
 
 

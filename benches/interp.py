@@ -1,6 +1,5 @@
 """Interp bench: the eight outputs' spacing at 250 MHz before and after trim, one mismatch sample a run."""
 
-import os
 import re
 import subprocess
 import sys
@@ -44,8 +43,7 @@ class Session:
         self.folder = Path(folder).resolve()
         (self.folder / f"{name}.sp").write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment, text=True,
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=spice.environment(), text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
         self.count = 0
         self.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8")
@@ -74,10 +72,10 @@ class Session:
         return output
 
     def close(self):
+        """End the session, with its run time and time points at the end of its log."""
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
+            rest, _ = self.process.communicate("rusage all\nquit\n")
+            self.log.write(rest)
         self.log.close()
 
 
@@ -212,19 +210,31 @@ class Run:
 
     def until(self, index, fraction, first=False):
         """Run on to fraction of a cycle after reference edge index; return the waveform so far."""
-        when = edge_time(index, self.period) + fraction * self.period
+        return self.run_to(edge_time(index, self.period) + fraction * self.period, first)
+
+    def run_to(self, when, first=False, rising=None):
+        """Run on past time when (s), and then on to the first point where the vector rising is above
+        mid-supply if one is given; return the waveform so far."""
         step = self.period / POINTS
         go = ["resume"]
         if first:
             go = [f"save {' '.join(VECTORS)}", f"tran {step:.4e} {edge_time(FINAL + 2, self.period):.6e} 0 {step:.4e}"]
+        stop = f"stop when time > {when:.6e}"
+        if rising:
+            stop += f" when {rising} > {self.vdd / 2:g}"
         self.count += 1
         name = f"part{self.count}.txt"
-        self.session.send("delete all", f"stop when time > {when:.6e}", *go, f"wrdata {name} {' '.join(VECTORS)}")
+        self.session.send("delete all", stop, *go, f"wrdata {name} {' '.join(VECTORS)}")
         return waveform.load(self.session.folder / name)
 
     def finish(self):
-        """The run up to output 1's edge after cycle FINAL, the last that the trimmed spacing reads."""
-        return self.until(FINAL + 1, 0.75)
+        """The run up to output 1's edge after cycle FINAL, the last that the trimmed spacing reads.
+
+        The run goes on past the reference's next falling edge and stops at output 1's first point above mid-supply.
+        A stop at a given time sets a breakpoint of its own there, which would move every later time point, so
+        it is the source's own breakpoint that starts the search.
+        """
+        return self.run_to(edge_time(FINAL + 1, self.period) + self.period / 2, rising=OUTPUTS[0])
 
     def offset(self, time, wave, index):
         """Buffered ph8 against the buffered ph0 edge that reference edge index launched."""

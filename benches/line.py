@@ -87,10 +87,8 @@ def sweep(header, netlist, folder, values, vds=None, falls=True):
         for index, vd in enumerate(vds):
             name = f"sweep_b{band}_v{index}.txt"
             names[band, index] = Path(folder) / name
-            vd = float(f"{vd:.6f}")
             steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.9g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.9g}",
-                      f"alter vcnt dc = {common + vd / 2:.9g}", f"alter vcntb dc = {common - vd / 2:.9g}",
-                      stop,
+                      *line.control_alters(common, vd), stop,
                       f"tran 2p {2 * width + 1e-9:g} 0 30p", f"wrdata {name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in TAPS)}",
                       "destroy all", "delete all"]
     for path in names.values():

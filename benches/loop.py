@@ -4,6 +4,7 @@ cycles of the whole core on transistors, started on either side of lock, show th
 step run of the core on transistors, at a tight charge tolerance, gives the static error, the ripple and the decay
 after a T/16 reference phase step, which the z-domain model is compared with."""
 
+import math
 import os
 import subprocess
 import sys
@@ -202,7 +203,8 @@ def logic_fit_deck(header, cells, values):
         f'.include "{LOGIC_FIT_DECK}"', ".option method=trap klu",
         f"vclock clock_source 0 pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {period / 2 - edge:.6e} {period:.6e})",
         f"vdata data_source 0 pulse(0 {{vdd}} {1e-9 + period / 2:.6e} {{tedge}} {{tedge}} {period - edge:.6e} {2 * period:.6e})",
-        ".control", "set num_threads=1", f"tran {period / 100:.4e} {LOGIC_FIT_END:.4e} 0 {MAX_STEP:.4e}", "rusage all",
+        ".control", "set num_threads=1", "save v(clock) v(div_out) v(s0)",
+        f"tran {period / 100:.4e} {LOGIC_FIT_END:.4e} 0 {MAX_STEP:.4e}", "rusage all",
         "set wr_singlescale", "set wr_vecnames", "wrdata logic_fit.txt v(clock) v(div_out) v(s0)", ".endc"])
 
 
@@ -248,8 +250,8 @@ def settle_deck(header, cells, band, values, image, model):
     lines += controller(band, vdd, edge, image)
     lines += ["xdut ref_in preset pfd_en samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_settle"]
 
-    probes = ("v(ref_in) v(xdut.ph0) v(xdut.ph8) v(xdut.xpfd.ref_clk) v(xdut.xpfd.ph8_clk) v(xdut.vcnt) v(xdut.vcntb)"
-              " v(vd_fast) v(vd_slow) v(ref_div16) v(lock_flag)")
+    # what measure() and the lock plot read, and the flag for the stop condition
+    probes = "v(ref_in) v(xdut.ph0) v(xdut.ph8) v(xdut.vcnt) v(xdut.vcntb) v(ref_div16) v(lock_flag)"
     lines += [".control", "set num_threads=1",
               "* ngspice cuts trtol from 7 to 1 whenever an XSPICE event-driven instance is in the deck, which more",
               "* than doubled the time points. The controller's outputs reach the core as scheduled events with their",
@@ -284,10 +286,11 @@ def core_instance(band, gates, core="dll_core"):
 
 
 def core_deck(header, cells, band, values, vd, title, *, gates, step, end, tolerance, max_step, probes, name,
-              core=("dll_core", CORE)):
+              core=("dll_core", CORE), stop=None):
     """The core on transistors without the controller (benches/loop_step.spice), vd started at `vd` with the lines
     around vcm, the detector released once at STEP_RELEASE, and the reference moved by `step` at step time (or None).
-    core is the subcircuit's name and its file, with dll_core's ports."""
+    core is the subcircuit's name and its file, with dll_core's ports. With `stop`, the run ends once ph0 has risen
+    after that time, and `end` only bounds it."""
     period, edge = 1 / values["fref"], values["tedge"]
     vcm = values["vcm"] * values["vdd"] / 1.8
     step_time, shift = step if step else (end, 0.0)
@@ -297,8 +300,11 @@ def core_deck(header, cells, band, values, vd, title, *, gates, step, end, toler
              f".param release={STEP_RELEASE:.4e}", f'.include "{STEP_DECK}"', f".option {options}",
              reference_pwl(period, end, step_time, shift, edge), core_instance(band, gates, core[0]),
              f".ic v(xdut.vcnt)={vcm + vd / 2:.6f} v(xdut.vcntb)={vcm - vd / 2:.6f}"]
-    lines += [".control", "set num_threads=1", f"save {probes}", f"tran {period / 100:.4e} {end:.4e} 0 {max_step:.4e}",
-              "rusage all", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {probes}", ".endc"]
+    lines += [".control", "set num_threads=1", f"save {probes}"]
+    if stop:
+        lines.append(f"stop when time > {stop:.4e} when v(xdut.ph0) > {0.75 * values['vdd']:.4f}")
+    lines += [f"tran {period / 100:.4e} {end:.4e} 0 {max_step:.4e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.txt {probes}", ".endc"]
     return "\n".join(lines)
 
 
@@ -367,11 +373,21 @@ def check_end(period):
     return STEP_RELEASE + (CHECK_CYCLES + 2.5) * period
 
 
+def check_stop(period):
+    """The reference source's rising edge behind the last ph0 edge that check_figures reads, or behind a later one: the
+    CHECK_CYCLES-th after the first edge at or past STEP_RELEASE + period."""
+    first = period / 4 + math.ceil((STEP_RELEASE + period - period / 4) / period - 1e-9) * period
+    return first + CHECK_CYCLES * period
+
+
 def check_deck(header, cells, band, values, vd, name):
-    """A ten-cycle run: every gate open, vd started at `vd`, at ngspice's default charge tolerance."""
+    """A ten-cycle run: every gate open, vd started at `vd`, at ngspice's default charge tolerance. The run stops once
+    ph0 has risen after check_stop, on that reference edge's own breakpoint, so every time point before the stop is
+    that of a run to check_end."""
+    period = 1 / values["fref"]
     return core_deck(header, cells, band, values, vd, f"ten-cycle run {name}", gates="tie_hi", step=None,
-                     end=check_end(1 / values["fref"]), tolerance=None, max_step=COARSE_STEP, probes=CHECK_PROBES,
-                     name=f"loop_{name}")
+                     end=check_end(period), tolerance=None, max_step=COARSE_STEP, probes=CHECK_PROBES,
+                     name=f"loop_{name}", stop=check_stop(period))
 
 
 def build_controller(folder):
@@ -414,13 +430,18 @@ def line_fit(header, cells, folder, values, band):
     """The band's stage delays at the behavioural line's fit points, from the line bench's deck running at the
     reference period for LINE_FIT_CYCLES cycles at each point (kedrin.line.periodic_delays)."""
     period, vds = 1 / values["fref"], fit_points(values)
+    common = values["vcm"] * values["vdd"] / 1.8
     source = f"pulse(0 {{vdd}} 0.5n {{tedge}} {{tedge}} {period / 2 - values['tedge']:g} {period:g})"
-    steps, files = [f"alterparam bit0={band & 1}", f"alterparam bit1={band >> 1}"], []
+    # Each point alters the control sources themselves, because a reset after alterparam reloads the deck with the
+    # kit's models, about half a CPU second a point.
+    steps, files = [], []
+    vectors = " ".join(f"v({node})" for node in ["in", "ph0", *line.TAPS])
     for index, vd in enumerate(vds):
         files.append(Path(folder) / f"line_fit_v{index}.txt")
         files[-1].unlink(missing_ok=True)
-        steps += [f"alterparam vd={vd:.6f}", "reset", f"tran 2p {LINE_FIT_CYCLES * period + 0.5e-9:g} 0 {period / 80:g}",
-                  f"wrdata {files[-1].name} v(in) v(ph0) {' '.join(f'v({tap})' for tap in line.TAPS)}", "destroy all"]
+        steps += [*line.control_alters(common, vd), f"save {vectors}",
+                  f"tran 2p {LINE_FIT_CYCLES * period + 0.5e-9:g} 0 {period / 80:g}",
+                  f"wrdata {files[-1].name} {vectors}", "destroy all"]
     # The model's measurements beside this run rewrite kit_cells.spice, so the fit reads a copy of its own.
     spice.kit_cells(cells, folder, line_bench.CELLS, name=LINE_FIT_CELLS)
     text = line_bench.deck(header, cells, source, dict(bit0=band & 1, bit1=band >> 1, vd=0), "\n".join(steps))
@@ -478,10 +499,11 @@ def controller_figures(changes, band, times, edge_times, divider_times):
             "cal_fail": float(events.level(changes, "d_cal_fail", times["end"]) == "1")}
 
 
-def port_errors(time, vectors, level):
-    """Rising-edge phase errors at the detector's ports and after its buffers: {suffix: (edges, errors)}."""
+def port_errors(time, vectors, level, buffered=True):
+    """Rising-edge phase errors at the detector's ports and, with buffered, after its buffers: {suffix: (edges, errors)}."""
     found = {}
-    for suffix, reference, feedback in (("", "v(xdut.ph0)", "v(xdut.ph8)"), ("_clk", "v(xdut.xpfd.ref_clk)", "v(xdut.xpfd.ph8_clk)")):
+    pairs = [("", "v(xdut.ph0)", "v(xdut.ph8)"), ("_clk", "v(xdut.xpfd.ref_clk)", "v(xdut.xpfd.ph8_clk)")]
+    for suffix, reference, feedback in pairs[:2 if buffered else 1]:
         found[suffix] = lock.phase_errors(waveform.crossings(time, vectors[reference], level, "rise"),
                                           waveform.crossings(time, vectors[feedback], level, "rise"))
     return found
@@ -494,7 +516,7 @@ def measure(path, trace, values, band):
     time, vectors = waveform.load(path)
     changes = events.load(trace)
     level, half = values["vdd"] / 2, values["vwin"] * values["vdd"] / 1.8
-    feedback_times, feedback_errors = port_errors(time, vectors, level)[""]
+    feedback_times, feedback_errors = port_errors(time, vectors, level, buffered=False)[""]
 
     reference_edges = waveform.crossings(time, vectors["v(ref_in)"], level, "both")
     if reference_edges.size < 2:

@@ -65,10 +65,9 @@ def line_sweep(header, netlist, folder, values, vds, bands, name):
         for band, index, width, stop in points:
             files[band, index] = Path(folder) / f"{label}_b{band}_v{index}.txt"
             files[band, index].unlink(missing_ok=True)
-            vd = float(f"{vds[index]:.6f}")
             rise, width = float(f"{edge:.6g}"), float(f"{width:.6g}")
             steps += [f"alter vb0 dc = {vdd * (1 - (band & 1)):.6g}", f"alter vb1 dc = {vdd * (1 - (band >> 1)):.6g}",
-                      f"alter vcnt dc = {common + vd / 2:.9g}", f"alter vcntb dc = {common - vd / 2:.9g}",
+                      *line.control_alters(common, vds[index]),
                       f"alter @vsrc[pulse] = [ 0 {vdd:.6g} {LINE_START!r} {rise!r} {rise!r} {width!r} 1 ]",
                       f"save {vectors}", f"stop when time > {LINE_START + rise + width!r} {low}",
                       f"tran 2p {stop:.4g} 0 20p",

@@ -55,20 +55,24 @@ def ramp(window, scale=1.0):
 def static_deck(header, netlist, window):
     """One pump for every figure that mismatch moves, so that a sample's figures all come from one circuit.
 
-    Vla and Vlb hold the lines through Rfa and Rfb, each half of vd away from the node mid. Rcm ties mid to vcm,
-    or is opened so that the CMFB sets the common mode. Rfa and Rfb are opened for the preset run."""
+    Vla holds vcnt through Rfa half of vd above the node mid, and Elb mirrors it through Vlb and Rfb onto vcntb. Rcm
+    ties mid to vcm, or is opened so that the CMFB sets the common mode. Rfa and Rfb are opened for the preset run.
+
+    Each state is a dc sweep of Vla across W, because every point of a sweep starts from the one before, where a
+    separate op for each point went through gmin stepping from scratch and took twice as long."""
     steps = []
-    for point in np.linspace(-window, window, POINTS):
-        steps += [f"alter vla dc = {point / 2:.6f}", f"alter vlb dc = {-point / 2:.6f}"]
-        for free, resistance in ((0, 1), (1, OPEN)):
-            steps.append(f"alter rcm = {resistance:g}")
-            for state, source in ((0, None), (1, "vup"), (2, "vdn")):
-                if source:
-                    steps.append(f"alter {source} dc = 0")
-                steps += ["op", "let line = i(vla)", "let lineb = i(vlb)", "let common = (v(vcnt) + v(vcntb))/2 - v(vddp)/2",
-                          f"echo row {point:.6f} {free} {state} $&line $&lineb $&common"]
-                if source:
-                    steps.append(f"alter {source} dc = $supply")
+    for free, resistance in ((0, 1), (1, OPEN)):
+        steps.append(f"alter rcm = {resistance:g}")
+        for state, source in ((0, None), (1, "vup"), (2, "vdn")):
+            if source:
+                steps.append(f"alter {source} dc = 0")
+            steps += [f"dc vla {-window / 2:.6f} {window / 2:.6f} {window / (POINTS - 1):.6f}",
+                      "let line = i(vla)", "let lineb = i(vlb)", "let common = (v(vcnt) + v(vcntb))/2 - v(vddp)/2",
+                      "let point = 2 * (v(hold) - v(mid))", "let k = 0", "while k < length(line)",
+                      "let pk = point[k]", "let lk = line[k]", "let lbk = lineb[k]", "let ck = common[k]",
+                      f"echo row $&pk {free} {state} $&lk $&lbk $&ck", "let k = k + 1", "end"]
+            if source:
+                steps.append(f"alter {source} dc = $supply")
     steps = "\n".join(steps)
     return f"""* Pump bench, one pump: currents, leak and common mode over the window, preset, comparator trips
 {spice.head(header, netlist)}
@@ -88,7 +92,8 @@ Vpr pr_src 0 dc {{vdd}} pwl(0 {{vdd}} 50n {{vdd}} 50.06n 0 150n 0 150.06n {{vdd}
 Vcm cm_src 0 {{vcm*vdd/1.8}}
 Rcm cm_src mid 1
 Vla hold mid dc 0 pwl({ramp(window, 0.5)})
-Vlb holdb mid dc 0 pwl({ramp(window, -0.5)})
+Elb mirror mid hold mid -1
+Vlb holdb mirror dc 0
 Rfa hold vcnt 1
 Rfb holdb vcntb 1
 X1 up dn pr vcnt vcntb fast slow vddp vss pump
@@ -198,7 +203,8 @@ set num_threads=1
 
 
 def tran_deck(header, netlist):
-    """X1 and X4 locked pulses at vd = 0 and +vwin."""
+    """X1 and X4 locked pulses at vd = 0 and +vwin. The run ends a quarter period after the tenth pulse starts, where
+    the charge and power windows of main() end."""
     start = 10e-9
     pulses = []
     for cycle in range(12):
@@ -235,7 +241,7 @@ X4 up4 dn4 pr1 vcnt4 vcntb4 fast4 slow4 vdd4 vss pump
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p {start + 12.5 * PERIOD:.4g}
+tran 10p {start + 10.25 * PERIOD:.4g}
 let p1 = -i(vdd1)*v(vdd1)
 wrdata fast.txt i(vvd1) i(vvd4) v(up1) v(dn1) v(vdd1) p1
 .endc

@@ -7,6 +7,12 @@ from . import waveform
 TAPS = [f"ph{k}" for k in range(1, 9)]
 
 
+def control_alters(common, vd):
+    """ngspice alter commands that set the control lines to vd (rounded to a microvolt) around common (V)."""
+    vd = float(f"{vd:.6f}")
+    return [f"alter vcnt dc = {common + vd / 2:.9g}", f"alter vcntb dc = {common - vd / 2:.9g}"]
+
+
 def edge_delays(time, waves, level, reference="v(in)"):
     """Delay from the first rising and the first falling edge of the reference to the same edge of every tap.
 

@@ -267,3 +267,8 @@ def test_periodic_delays_need_running_taps():
     short = time < 9e-9
     with pytest.raises(ValueError):
         line.periodic_delays(time[short], {name: value[short] for name, value in waves.items()}, 0.9)
+
+
+def test_control_alters_split_vd_about_the_common_mode():
+    assert line.control_alters(0.9, 0.1000004) == ["alter vcnt dc = 0.95", "alter vcntb dc = 0.85"]
+    assert line.control_alters(0.9, -0.2) == ["alter vcnt dc = 0.8", "alter vcntb dc = 1"]

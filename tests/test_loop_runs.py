@@ -197,3 +197,14 @@ def test_step_core_fails_on_a_core_without_its_interpolators(tmp_path, monkeypat
     monkeypatch.setattr(loop, "CORE", broken)
     with pytest.raises(loop.BenchError, match="eight interpolators"):
         loop.step_core(tmp_path)
+
+
+@pytest.mark.parametrize("delay", [0.1e-9, 0.67e-9, 0.99e-9, 1.01e-9, 2.5e-9])
+def test_check_run_stops_after_the_last_edge_read(delay):
+    # ph0 follows each reference source edge (T/4 + n T) by the replica stage's delay
+    edges = PERIOD / 4 + PERIOD * np.arange(20) + delay
+    read = edges[edges > loop.STEP_RELEASE + PERIOD][loop.CHECK_CYCLES]
+    stop = loop.check_stop(PERIOD)
+    after = edges[edges > stop][0]
+    assert after >= read and after < loop.check_end(PERIOD)
+    assert stop == pytest.approx(57e-9)

@@ -43,3 +43,17 @@ def test_run_cost_needs_both_lines():
         spice.run_cost("Total elapsed time (seconds) = 1301.2\nTransient timepoints = 26541\n")
     with pytest.raises(spice.SimulationError):
         spice.run_cost("Total analysis time (seconds) = many\nTransient timepoints = 26541\n")
+
+
+def test_environment_keeps_other_tunables(monkeypatch):
+    monkeypatch.delenv("GLIBC_TUNABLES", raising=False)
+    assert spice.environment()["GLIBC_TUNABLES"] == "glibc.malloc.hugetlb=1"
+    assert spice.environment()["OMP_NUM_THREADS"] == "1"
+    monkeypatch.setenv("GLIBC_TUNABLES", "glibc.malloc.arena_max=2")
+    assert spice.environment()["GLIBC_TUNABLES"] == "glibc.malloc.arena_max=2:glibc.malloc.hugetlb=1"
+
+
+def test_run_fails_on_an_error(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(f'* broken\n.include "{tmp_path / "missing.spice"}"\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n',
+                  tmp_path, "broken")

@@ -304,3 +304,23 @@ The whole core at 3e-16 took 1,250 to 1,377 CPU s at tt alone in earlier runs ("
 
 **CI run of the run-time cuts.** The CI run of commit 099a141, with the step run's tap-side core and the model, buffer and interp benches' cuts, ended kedrin SIGNOFF PASS and printed 386.4 CPU minutes in 60 minutes of wall time, against 357.3 in 56 minutes for commit 1f4e021. The cuts took effect in time points (the loop's step run 28,509 points at tt at the tighter tolerance, the model bench's line sweep about 40 % fewer), but the whole run was slower for the same work: the jitter bench's kick runs took the same 25,388 points each and 1,591.1 CPU s against 1,004.4, and the pfd, pump and flow benches, whose decks did not change, printed 1.3 to 1.6 times their earlier CPU, as did the buffer bench (79.8 against 54.9 minutes) for the same points. The loop bench still went from 128.6 to 104.5 CPU minutes and the model bench from 38.8 to 28.6. make run from a fresh clone of commit 6551740 took 25.2 CPU minutes for the loop bench at tt, which printed 1,439.7 CPU s there with about two other simulations beside it.
 
+
+**Huge pages for ngspice's heap.** Every ngspice run of the benches now has `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` (kedrin.spice.environment), which puts its heap on transparent huge pages where the kernel grants them on request (madvise, as on this machine; elsewhere the setting does nothing). The waveforms are bit for bit the same and the resident size is unchanged. Run side by side with and without it, with signoff's ngspice start-up file, the late-start ten-cycle deck of the loop bench (whole core with the extracted line, 1.9 GB) took 156.2 against 180.7 CPU s at tt for the same 2,169 time points, the interp bench's samples 1 and 2 took 7.4 to 10.9 % less (245.1 against 275.1 and 235.6 against 262.1 CPU s for 4,679 and 4,678 points), and the detector's transfer deck of the model bench (0.45 GB, run without the start-up file) 39.6 against 40.5 s.
+
+**Pump bench's static points as dc sweeps.** Each of the 54 held and free points of the one-pump deck was an op of its own, and every one went through dynamic gmin stepping from scratch. Each switch state is now a dc sweep of Vla across W, with Vlb driven from a source that mirrors Vla (the same -vd/2 as before, in the trip ramps too), so each point starts from the one before. The locked-charge run now ends a quarter period after the tenth pulse, where its charge and power windows end, in place of 12.5 periods. At tt every printed figure is unchanged (signoff, whole bench, schematic), and the 54 rows agree to the fifth digit, the largest change being 2.4 µV of common mode at +W/2 with the CMFB free, against the 3.065 mV that vcm_error_mv takes at W's edge. Rerun back to back by hand, the one-pump deck took 14.9 against 20.1 CPU s and the locked-charge deck 16.2 against 20.0 s.
+
+**Loop bench: ten-cycle runs, line fit and saved vectors.** The ten-cycle runs went on to 60 ns although check_figures reads up to the eleventh ph0 edge after the release and a period (57.7 ns at tt). Each now stops once ph0 has risen past three quarters of the supply after the reference's edge at 57 ns, which is that source's own breakpoint, so every point before the stop is the one of a run to 60 ns (checked bit for bit at tt, both runs, and at ff_cold, the late run), and a unit test holds the stop behind the last edge read for replica delays from 0.1 to 2.5 ns. The line fit set its nine vd points with `alterparam` and a reset, about 0.5 CPU s a reset, and now alters the control sources, with the same time points and stage delays within 7e-18 s. The settling run, the line fit and the logic fit save only what they write. Whole bench at tt before and after (signoff, extracted line, beside the buffer and interp benches' runs): every printed figure the same, the ten-cycle runs 2,082 and 2,049 time points against 2,169 and 2,139, every other run the same points, and cpu_s 1,468.2 against 1,235.6, because the machine was busier (the step run took 616.9 against 496.2 CPU s for the same 28,509 points). At ff_cold the same, with 2,542 and 2,567 points against 2,657 and 2,680 and cpu_s 1,564.8 against 1,587.3. So these save about 4 % of the ten-cycle runs' points and 4.6 CPU s of the line fit a corner, less than the bench's scatter on this machine.
+
+**Loop bench's operating points at ff_cold, not changed.** There each ten-cycle run's operating point fails dynamic gmin stepping and converges by true gmin stepping (36.7 and 74.7 CPU s for 3,456 and 4,558 Newton iterations, against about 5 s at tt). The decks do not share one start state: at tt the late and early decks already differ in the detector's enable and dummy flip-flops, samp4 and the code latches of interpolators 1 to 4, and at ff_cold the late deck differs from tt's in five output buffers' latches. A `.nodeset` of the divider's slave latches at the state every deck reaches made both gmin steppings fail and source stepping reach another state, with output buffer latches near half the supply. A `.nodeset` of 672 state nodes at tt's late-start solution still needed true gmin stepping on the early deck, where three output buffers came out in other states, and failed both gmin steppings on the late deck. The same nodes as `.ic` left the late deck in dynamic gmin stepping after 300 s, and `itl1=1000` did not converge directly on either ff_cold deck or on tt's late deck. Looked at and not done: leaving out the comparator trips and the preset run of the model's measurements inside the loop bench (about 13 CPU s at tt, but the model's parameter set that the model bench shares needs them), a thinner line sweep for the model (about 20 s, but the lock search reads the curve across the inner window), and one period less before the ten-cycle runs' release (vd and the bias nodes would start from another state). The settling run's 6,828 points after the reference stops come from its 19.7 ps cap, which holds for the whole run, and the lock flag's fall there is a row's figure.
+
+**Buffer bench's gated runs without idle cycles.** Each gated run spent two cycles between the code sweep's last read edge and the first clamp block, and ran on for 30 ns after the reference stopped, although the outputs have closed by 6.2 ns after the stop at the slowest corner (close_ns 5.172 at ss_hot, from the gate's fall 1 ns after the stop). The first block now follows the sweep directly, and the run ends 15 ns after the stop. Every code step, clamp step, gate offset and block schedule is as before, and a unit test holds the count of clamp steps with the gate open, the codes within the clamp there, and the 20 gate offsets. The gated runs (extracted line's taps) went from 44,331 and 44,288 to 43,595 and 43,461 time points at tt (whole bench, every printed line but the CPU figures the same), from 45,054 and 44,971 to 44,315 and 44,148 at ff_cold (the gated decks rerun two at a time with signoff's start-up file, every figure the same as in the CI run of commit 099a141), and from 43,822 and 43,717 to 43,085 and 42,885 at ss_hot, where min_pulse_pct went from 46.725 to 46.724 % (0.04 ps, inside the 0.1 % spread of the pulses of one clamp step in the same run), because the later blocks' time grid moved by the two cycles. Tried and not kept: setting each clamp block's codes in the cycle that shuts the gate and dropping each block's spare cycle (about 6 % fewer points), because the shortest pulse at ff_cold, output 1's at 300 MHz as the gate closes after the 23/24 block, went from 45.963 to 46.068 %, interpolator 5 latching its next code while that pulse's clearing edge was still forming. At tt the return cases take 45 % of the bench, a third of their points in the 84 quiet cycles between the drain and the return at the T/16 cap, where coarser caps were tried before.
+
+**Return case's operating point at ff_cold, not changed.** The low-first deck's operating point took 5,888 Newton iterations and 94.9 CPU s at ff_cold (both gmin steppings fail, then source stepping) and 2,060 iterations and 34.4 s by source stepping alone, to the same solution. At tt source stepping alone reaches another state than the usual order (the divider, the sampler's outputs and its dummy flip-flops on the other rail), and the tt and ff_cold solutions differ from each other in 464 node levels, so no one path or set of nodesets gives both corners their present starts. At ff_cold the divider's first flip-flop sits at a metastable point in that solution, its internal nodes at 0.79 to 1.08 V (signoff/pending, return_case_divider_start).
+
+**Interp bench: its last edge, and where its time goes.** The main run now stops at output 1's first point above mid-supply after the reference's falling edge after edge 20, the edge that closes the trimmed ring, in place of 0.75 T after edge 20. A stop at a time of its own sets a breakpoint that moves every later point, and a first try that searched from a time taken from the sweep moved the last two trimmed spacing errors of sample 1 by up to 0.29 ps, so the search starts from the reference's own breakpoint. Each sample's waveform is then the first part of the one before, bit for bit, with 26 to 32 fewer accepted points (45,206 against 45,495 over the ten samples), and every printed line of all ten samples but cpu_s is unchanged (spacing_after_trim 4.60 to 10.26 ps). Of sample 1's main run at tt (extracted line), 89 % is the transient (about 4,700 points at 4.2 to 4.6 Newton iterations each), and the netlist's expansion (13,479 equations, a model of its own for every device under mismatch, 1.78 GB before any analysis), the operating point and the band table take about 3.5 % each. Every cycle of the main run is read or holds the code latches' two-cycle pipeline, the outputs move by 0.1 to 0.9 ps a cycle at a held code, so a read moved by one cycle would move its figure beyond its scatter, and the sweep already sets all eight codes together, one code a cycle.
+
+**Detector transfer at a 49.3 ps cap, not kept.** The detector bench's transfer run (schematic) at a 49.3 ps step cap instead of 19.3 ps took 80.0 against 91.6 CPU s at tt (run by hand without signoff's start-up file, so only the difference means anything), and the gain error moved by 0.33 points (8.295 to 8.621 %) and the offsets at the ports by up to 0.32 ps, so it was not kept.
+
+**CPU seconds and the machine's load.** Six copies of the loop bench's late-start ten-cycle deck run side by side took 154.7 to 162.1 CPU s each, against 154.4 s for one with nothing else running, and seven copies of the detector's transfer deck 65.3 to 70.5 s against 70.0 s for one beside one other simulation (both with huge pages, the first with signoff's start-up file). So the benches sharing the machine's eight cores cost at most about 5 %, and the 1.3 to 1.6 times more CPU that CI runs have printed for unchanged decks is not explained by the benches sharing the cores.
+
+**Decks rerun by hand need signoff's ngspice start-up file.** signoff runs ngspice with a .spiceinit of its own in the run's spice folder (`ngbehavior=hsa`, `numdgt=10` and others). Without it the kit's netlist took about 15 times longer to expand (137.5 against 8.4 CPU s on a ten-cycle deck of the loop bench), and the buffer bench's gated decks at ff_cold gave step_ps_min 12.02 against 11.86 ps and min_pulse_pct 45.977 against 45.963 %. A deck is rerun by hand with SPICE_USERINIT_DIR set to that folder (build/signoff/NAME/spice), and CPU figures or results of decks run without it are not the bench's.

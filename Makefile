@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := refbuf pfd pump bigcap delay_line interpolator outbuf sampler div16
 
-.PHONY: all build gds layout-plot unit signoff test run cv tuning steps crossings core-transfer jitter-plot jitter-check plots pending clean
+.PHONY: all build gds layout-plot unit signoff test run cv tuning steps crossings gaps core-transfer jitter-plot jitter-check plots pending clean
 
 all: build
 
@@ -73,6 +73,12 @@ jitter-plot:
 # the jitter bench's sensitivity and a seeded trrandom transient at one node, outside CI
 jitter-check:
 	signoff sim benches/jitter_check.toml jitter_check --corner tt
+
+# the gap case at every corner: 1, 2, 3 and 7 missing reference pulses at 200, 250 and 300 MHz, outside CI
+gaps: gds
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim benches/gap_sweep.toml gap_sweep --corner $$corner --out build/gaps/$$corner || exit 1; \
+	done
 
 # the core's transfer with vd held, at the loop deck's chgtol and at 1e-17, tt, outside CI
 core-transfer:

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gap_case  # noqa: E402
 import return_case  # noqa: E402
 from kedrin import line, oppoint, pulses, spice, taps, trim, waveform  # noqa: E402
 
@@ -34,6 +35,12 @@ WAVES = ("v(ph1)", "v(ph4)", "v(ph5)", "v(int1)", "v(int5)", "v(out1)", "v(out5)
          "i(vsi1)", "i(vsi5)", "i(vso1)", "i(vso5)")
 # the return case runs at tt and at ff_cold, where the line is fastest at the preset level
 RETURN_CORNERS = ("tt", "ff_cold")
+# The gap case runs where make gaps found the shortest pulses: the fastest corner, whose loop gain is the largest,
+# at the top of the reference range, where a given shift of the taps is the largest part of T. One to seven missing
+# pulses gave the same shortest pulse there, because the guard stops the detector at the first, so the cheapest runs.
+GAP_CORNERS = ("ff_cold",)
+GAP_FREQUENCY = 300e6
+GAP_MISSING = 1
 
 
 class Schedule:
@@ -69,7 +76,7 @@ def tap_loads():
     """The loop core's loads on ph0 to ph8, with kit cells standing in for the interpolator inputs."""
     text = ["* ph0: the detector's buffer, the sampler's clock buffer and the dummy interpolator inputs",
             "Xbf0 ph0 0 0 vdd vdd yd0 sky130_fd_sc_hd__buf_1",
-            "Cyd0 yd0 0 6f $ two dfrtp_1 clock pins and 2 fF of wire",
+            "Cyd0 yd0 0 8f $ three flip-flop clock pins and 2 fF of wire",
             "Xclk0 ph0 0 0 vdd vdd clk0 sky130_fd_sc_hd__clkbuf_2",
             "Cclk0 clk0 0 6f $ wire estimate, the sampler's 60 um clock spine",
             "Xia0 ph0 0 0 vdd vdd ya0 sky130_fd_sc_hd__inv_2",
@@ -80,7 +87,7 @@ def tap_loads():
             "", "* ph1 to ph8: two interpolator inputs, a code-latch clock, a sampler or dummy flip-flop and a buffer"]
     for k in range(1, 9):
         clock = "clk0" if k in (1, 3, 5, 7, 8) else "0"
-        buffered = "6f $ two dfrtp_1 clock pins and 2 fF of wire" if k == 8 else "3f"
+        buffered = {8: "8f $ three flip-flop clock pins and 2 fF of wire", 1: "4f $ the gap guard's window input"}.get(k, "3f")
         text += [f"Xia{k} ph{k} 0 0 vdd vdd ya{k} sky130_fd_sc_hd__inv_2",
                  f"Xib{k} ph{k} 0 0 vdd vdd yb{k} sky130_fd_sc_hd__inv_2",
                  f"Xic{k} ph{k} 0 0 vdd vdd yc{k} sky130_fd_sc_hd__inv_1",
@@ -409,16 +416,21 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "").split("_sample")[0]
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {frequency: pool.submit(gated, folder, frequency, text) for frequency, (text, _) in decks.items()}
-        cases = {}
+        cases, gaps = {}, {}
         if corner in RETURN_CORNERS:
             lock = locks[values["fref"]]
             cases = {high_first: pool.submit(return_case.run, header, netlist, folder, values, vdd, lock["band"], lock["vd"],
                                              high_first) for high_first in (False, True)}
+        if corner in GAP_CORNERS:
+            band, vd = line.lock_point(vds, delays, 1 / GAP_FREQUENCY, values["vlock"])
+            gaps = {GAP_MISSING: pool.submit(gap_case.run, header, netlist, folder, values, vdd, band, vd, GAP_FREQUENCY,
+                                             GAP_MISSING)}
         results, costs = {}, {}
         for frequency, run in runs.items():
             time, wave, costs[frequency] = run.result()
             results[frequency] = measure(time, wave, 1 / frequency, vdd, decks[frequency][1])
         returns = {high_first: case.result() for high_first, case in cases.items()}
+        gaps = {missing: case.result() for missing, case in gaps.items()}
 
     delay_errors, spacing_errors = [], []
     for frequency, lock in locks.items():
@@ -442,7 +454,12 @@ def main():
         for node, when, drift, tolerance in details["drift"]:
             print(f"return case, {'high' if high_first else 'low'}-first: largest drift across a skip {drift * 1e3:.3f} mV "
                   f"({node}, {tolerance * 1e3:g} mV allowed)")
-    shortest = min([result["min_pulse"] for result in results.values()] + [case for case, _ in returns.values()])
+    for missing, (_, details) in gaps.items():
+        print(f"gap case, {missing} missing at {GAP_FREQUENCY / 1e6:.0f} MHz: shortest high {details['high']:.3f} %, "
+              f"low {details['low']:.3f} %, {details['runts']} runts, vd moved {details['vd_moved'] * 1e3:.2f} mV, "
+              f"{details['points']} time points, {details['cpu']:.1f} CPU s")
+    shortest = min([result["min_pulse"] for result in results.values()] + [case for case, _ in returns.values()]
+                   + [case for case, _ in gaps.values()])
     print(f"min_pulse_pct = {shortest:.3f}")
     print(f"step_ps_min = {typical['step'].min() * 1e12:.2f}")
     print(f"step_ps_max = {typical['step'].max() * 1e12:.2f}")

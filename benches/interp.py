@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kedrin import line, oppoint, pulses, spice, trim, waveform  # noqa: E402
 
-CELLS = ["buf_1", "inv_1", "inv_2", "clkbuf_2", "dfxtp_1", "dfrtp_1"]
+CELLS = ["buf_1", "inv_1", "inv_2", "clkbuf_2", "dfxtp_1", "dfrtp_1", "dfstp_1"]
 DECK = Path(__file__).resolve().parent / "interp.spice"
 PHASES = trim.PHASES
 NOMINAL = 16

@@ -44,7 +44,7 @@ Cwt6 ph6 0 10f
 Cwt7 ph7 0 10f
 Cwt8 ph8 0 10f
 
-* detector buffers on ph0 and ph8, each into two flip-flop clock pins as in the detector
+* detector buffers on ph0 and ph8, each into three flip-flop clock pins as in the detector
 Xdet0 ph0 0 0 vdd vdd det0 sky130_fd_sc_hd__buf_1
 Xdet8 ph8 0 0 vdd vdd det8 sky130_fd_sc_hd__buf_1
 Cdet0 det0 0 2f $ wire estimate, 20 um
@@ -53,6 +53,8 @@ Xffup det0 vdd vdd 0 0 vdd vdd upq sky130_fd_sc_hd__dfrtp_1
 Xffen det0 0 vdd 0 0 vdd vdd enq sky130_fd_sc_hd__dfrtp_1
 Xffdn det8 vdd vdd 0 0 vdd vdd dnq sky130_fd_sc_hd__dfrtp_1
 Xffdm det8 0 vdd 0 0 vdd vdd dmq sky130_fd_sc_hd__dfrtp_1
+Xffgd det0 0 vdd 0 0 vdd vdd gdq sky130_fd_sc_hd__dfstp_1
+Xffgp det8 0 vdd 0 0 vdd vdd gpq sky130_fd_sc_hd__dfstp_1
 
 * ph0 carries an interpolator's tap inputs as dummies
 Xid0a ph0 0 0 vdd vdd id0a sky130_fd_sc_hd__inv_2

@@ -17,14 +17,14 @@ import model as model_bench  # noqa: E402
 from kedrin import jitter, line, netlist, oppoint, spice, waveform  # noqa: E402
 from kedrin.oppoint import ROOT  # noqa: E402
 
-CELLS = ["inv_1", "inv_2", "dfxtp_1", "buf_1", "clkbuf_2", "dfrtp_1", "dfrtn_1", "conb_1"]
+CELLS = ["inv_1", "inv_2", "dfxtp_1", "buf_1", "clkbuf_2", "dfrtp_1", "dfrtn_1", "dfstp_1", "conb_1"]
 FIXED = ROOT / "benches" / "jitter.spice"
 BANDS = range(4)
 
 # the blocks on the ph8 path, flattened into the decks under these prefixes
 REFBUF = "xrefbuf ref_in line_en ref_pfd ref_line ref_samp ref_div vdd vss refbuf"
 LINE = "xline ref_line vcnt vcntb band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vss delay_line"
-PFD = "xpfd ref_pfd ph0 ph8 tie_hi tie_lo up dn line_en vdd vss pfd"
+PFD = "xpfd ref_pfd ph0 ph8 tie_lo tie_hi tie_lo tie_lo up dn line_en vdd vss pfd"
 BUFFER = "xpfd_buf_ph8 ph8 vss vss vdd vdd pfd_ph8_clk sky130_fd_sc_hd__buf_1"
 KIT_BUFFER = "sky130_fd_sc_hd__buf_1"
 REFBUF_NODES = ["refbuf_sq", "refbuf_ref", "refbuf_nand_line", "ref_line"]

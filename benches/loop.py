@@ -20,7 +20,7 @@ from kedrin import events, line, lock, model, netlist, oppoint, spice, waveform 
 from kedrin.oppoint import ROOT  # noqa: E402
 from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, STOP  # noqa: E402
 
-KIT_CELLS = ["conb_1", "dfxtp_1", "buf_1", "inv_1", "inv_2", "clkbuf_2"]
+KIT_CELLS = ["conb_1", "dfxtp_1", "buf_1", "inv_1", "inv_2", "clkbuf_2", "nor4_1", "nand2_1"]
 # the loop's decks read their kit cells from a file of their own: the model's measurements, which run beside them,
 # rewrite kit_cells.spice with the line bench's cells
 LOOP_KIT_CELLS = "loop_kit_cells.spice"
@@ -129,13 +129,17 @@ def step_timeline(period):
     return {"release": STEP_RELEASE, "step": step, "end": step + (AFTER_STEP + 0.5) * period}
 
 
-def reference_pwl(period, stop, step_time, step, edge):
-    points, start = ["0 0"], period / 4
+def reference_pwl(period, stop, step_time, step, edge, missing=()):
+    """The reference's pwl source, rising at T/4 + nT and moved by `step` from step_time on. The pulses whose index n
+    is in `missing` are left out, the reference staying low."""
+    points, start, index = ["0 0"], period / 4, 0
     while start < stop:
         shifted = start + (step if start >= step_time else 0.0)
-        points += [f"{shifted:.6e} 0", f"{shifted + edge:.6e} {{vdd}}", f"{shifted + period / 2:.6e} {{vdd}}",
-                   f"{shifted + period / 2 + edge:.6e} 0"]
+        if index not in missing:
+            points += [f"{shifted:.6e} 0", f"{shifted + edge:.6e} {{vdd}}", f"{shifted + period / 2:.6e} {{vdd}}",
+                       f"{shifted + period / 2 + edge:.6e} 0"]
         start += period
+        index += 1
     return "vref ref_source 0 pwl(" + "\n+ ".join(points) + ")"
 
 
@@ -286,11 +290,11 @@ def core_instance(band, gates, core="dll_core"):
 
 
 def core_deck(header, cells, band, values, vd, title, *, gates, step, end, tolerance, max_step, probes, name,
-              core=("dll_core", CORE), stop=None):
+              core=("dll_core", CORE), stop=None, missing=()):
     """The core on transistors without the controller (benches/loop_step.spice), vd started at `vd` with the lines
     around vcm, the detector released once at STEP_RELEASE, and the reference moved by `step` at step time (or None).
     core is the subcircuit's name and its file, with dll_core's ports. With `stop`, the run ends once ph0 has risen
-    after that time, and `end` only bounds it."""
+    after that time, and `end` only bounds it. The reference pulses numbered in `missing` are left out."""
     period, edge = 1 / values["fref"], values["tedge"]
     vcm = values["vcm"] * values["vdd"] / 1.8
     step_time, shift = step if step else (end, 0.0)
@@ -298,7 +302,7 @@ def core_deck(header, cells, band, values, vd, title, *, gates, step, end, toler
     lines = [f"* loop bench, {title}, band {band}, {values['fref'] / 1e6:g} MHz", spice.head(header, cells),
              f'.include "{LOOP_KIT_CELLS}"', f'.include "{core[1]}"',
              f".param release={STEP_RELEASE:.4e}", f'.include "{STEP_DECK}"', f".option {options}",
-             reference_pwl(period, end, step_time, shift, edge), core_instance(band, gates, core[0]),
+             reference_pwl(period, end, step_time, shift, edge, missing), core_instance(band, gates, core[0]),
              f".ic v(xdut.vcnt)={vcm + vd / 2:.6f} v(xdut.vcntb)={vcm - vd / 2:.6f}"]
     lines += [".control", "set num_threads=1", f"save {probes}"]
     if stop:

@@ -5,7 +5,8 @@
 
 * reference and detector
 Xrefbuf ref_in line_en ref_pfd ref_line ref_samp ref_div vdd vss refbuf
-Xpfd ref_pfd ph0 ph8 pfd_en preset up dn line_en vdd vss pfd
+* this core has no output gates, so the detector's gap guard stays disarmed
+Xpfd ref_pfd ph0 ph8 vss pfd_en preset vss up dn line_en vdd vss pfd
 
 * pumps and filter
 Xpump up dn preset vcnt vcntb vd_fast vd_slow vdd vss pump

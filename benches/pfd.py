@@ -113,7 +113,7 @@ Ven en_src 0 pwl(0 0 {{release}} 0 {{release+tedge}} {{vdd}} {{stop}} {{vdd}} {{
 Ren en_src en_in {{rsource}}
 Xen en_in 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_1
 
-Xpfd ref_pfd ph0 ph8 pfd_en 0 up dn line_en vdd_pfd 0 pfd
+Xpfd ref_pfd ph0 ph8 0 pfd_en 0 0 up dn line_en vdd_pfd 0 pfd
 
 * pump inputs
 Xup_load up 0 0 vdd vdd up_b sky130_fd_sc_hd__inv_1
@@ -129,7 +129,7 @@ Rskew_ref skew_src skew_ref {rsource}
 Rskew_ph8 skew_src skew_ph8 {rsource}
 Rskew_gate skew_src skew_gate {rsource}
 Xskew_en en_in 0 0 vdd vdd skew_en sky130_fd_sc_hd__buf_1
-Xskew skew_gate skew_ref skew_ph8 skew_en 0 skew_up skew_dn skew_line_en vdd 0 pfd
+Xskew skew_gate skew_ref skew_ph8 0 skew_en 0 0 skew_up skew_dn skew_line_en vdd 0 pfd
 Xskew_up skew_up 0 0 vdd vdd skew_up_b sky130_fd_sc_hd__inv_1
 Xskew_dn skew_dn 0 0 vdd vdd skew_dn_b sky130_fd_sc_hd__inv_1
 """
@@ -294,7 +294,7 @@ Ren en_src en_in {{rsource}}
 Xen en_in 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_1
 
 * The detector's reference port takes ref_pfd itself here, and the offsets are read between the two ports.
-Xpfd ref_pfd ref_pfd ph8 pfd_en 0 up dn line_en vdd_pfd 0 pfd
+Xpfd ref_pfd ref_pfd ph8 0 pfd_en 0 0 up dn line_en vdd_pfd 0 pfd
 
 * pump with vd held by a floating source and its common mode left to the CMFB
 Vpump vdd_pump 0 {{vdd}}

@@ -11,7 +11,7 @@ from kedrin.oppoint import ROOT
 from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, STOP
 
 RTL = ROOT / "rtl" / "kedrin_ctrl.sv"
-CELLS = ["conb_1", "buf_1", "clkbuf_2", "dfrtn_1", "dfrtp_1", "dfxbp_1", "dfxtp_1", "inv_1", "inv_2"]
+CELLS = ["conb_1", "buf_1", "clkbuf_2", "dfrtn_1", "dfrtp_1", "dfstp_1", "dfxbp_1", "dfxtp_1", "inv_1", "inv_2", "nor4_1", "nand2_1"]
 KIT_CELLS = "return_kit_cells.spice"
 CODE = 16
 LOCKED_PATTERN = 0b01100

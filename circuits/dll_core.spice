@@ -5,7 +5,11 @@
 
 * reference and detector
 Xrefbuf ref_in line_en ref_pfd ref_line ref_samp ref_div vdd vss refbuf
-Xpfd ref_pfd ph0 ph8 pfd_en preset up dn line_en vdd vss pfd
+Xpfd ref_pfd ph0 ph8 bdummy1 pfd_en preset arm up dn line_en vdd vss pfd
+* the detector's gap guard is armed while any output gate is open
+Xarm_a gate1 gate2 gate3 gate4 vss vss vdd vdd shut_a sky130_fd_sc_hd__nor4_1
+Xarm_b gate5 gate6 gate7 gate8 vss vss vdd vdd shut_b sky130_fd_sc_hd__nor4_1
+Xarm shut_a shut_b vss vss vdd vdd arm sky130_fd_sc_hd__nand2_1
 
 * pumps and filter
 Xpump up dn preset vcnt vcntb vd_fast vd_slow vdd vss pump
@@ -43,7 +47,8 @@ Xsdummy2 vss ph2 vss vss vdd vdd sdummy2 sky130_fd_sc_hd__dfxtp_1
 Xsdummy4 vss ph4 vss vss vdd vdd sdummy4 sky130_fd_sc_hd__dfxtp_1
 Xsdummy6 vss ph6 vss vss vdd vdd sdummy6 sky130_fd_sc_hd__dfxtp_1
 
-* ph8 reaches the detector through its buffer; the other taps carry the same buffer as a dummy
+* ph8 reaches the detector through its buffer; the other taps carry the same buffer as a dummy, and ph1's closes the
+* window of the detector's gap guard
 Xbdummy1 ph1 vss vss vdd vdd bdummy1 sky130_fd_sc_hd__buf_1
 Cbdummy1 bdummy1 vss 3f $ wire estimate, as the detector's buffered ph8
 Xbdummy2 ph2 vss vss vdd vdd bdummy2 sky130_fd_sc_hd__buf_1

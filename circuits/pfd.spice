@@ -1,5 +1,5 @@
 * Phase-frequency detector with its start gate
-.subckt pfd ref_pfd ref_det ph8 pfd_en preset up dn line_en vdd vss
+.subckt pfd ref_pfd ref_det ph8 ph1_clk pfd_en preset arm up dn line_en vdd vss
 
 * matched clock buffers
 * The detector compares the line's replica tap (ref_det, ph0 in the core) with ph8, each through the same buffer
@@ -8,8 +8,10 @@ Xbuf_ref ref_det vss vss vdd vdd ref_clk sky130_fd_sc_hd__buf_1
 Xbuf_ph8 ph8 vss vss vdd vdd ph8_clk sky130_fd_sc_hd__buf_1
 Cw_ref_clk ref_clk vss 2f $ wire estimate, 20 um
 Cw_ph8_clk ph8_clk vss 2f $ wire estimate, 20 um
-* ref_clk also clocks the enable flip-flop, so ph8_clk gets the same clock pin as a dummy
+* ref_clk also clocks the enable flip-flop, so ph8_clk gets the same clock pin as a dummy, and ph8_clk clocks the
+* flip-flop of the gap guard, so ref_clk gets that one as a dummy
 Xff_dummy ph8_clk vss vdd vss vss vdd vdd dummy_q sky130_fd_sc_hd__dfrtp_1
+Xff_gap_dummy ref_clk vss vdd vss vss vdd vdd gap_dummy_q sky130_fd_sc_hd__dfstp_1
 
 * detector flip-flops
 Xff_up ref_clk vdd reset_b vss vss vdd vdd up_q sky130_fd_sc_hd__dfrtp_1
@@ -42,10 +44,50 @@ Cw_dn dn vss 3f $ wire estimate, 30 um to the pump
 Xff_line ref_pfd pfd_en preset_b vss vss vdd vdd line_en sky130_fd_sc_hd__dfrtn_1
 Xnp preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the timing path
 Xpp preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
-Xff_enable ref_clk line_en line_en vss vss vdd vdd enable sky130_fd_sc_hd__dfrtp_1
+Xff_enable ref_clk line_en keep vss vss vdd vdd enable sky130_fd_sc_hd__dfrtp_1
 Cw_line_en line_en vss 4f $ wire estimate, 40 um to the reference buffer
-Xni enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the timing path
-Xpi enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+* enable_b = !(enable & present), so a missing edge holds the detector in reset before enable has cleared
+Xni enable_b enable ni vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair, twice minimum
+Xni2 ni present vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ other half of the stack
+Xpi enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter it replaces
+Xpi2 enable_b present vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xpi
+* keep = line_en & present, the enable flip-flop's reset
+Xnk keep_b line_en nk vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair, twice minimum
+Xnk2 nk present vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ other half of the stack
+Xpk keep_b line_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the stack
+Xpk2 keep_b present vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xpk
+Xnk3 keep keep_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one reset pin
+Xpk3 keep keep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+
+* gap guard
+* In lock ph8's edge falls between the reference's edge into the pfd branch and that edge's ph1, each a replica stage
+* (T/8) away. While the guard is armed, ph8_clk samples that window, and a closed window means that the reference
+* edge ph8 should meet is missing, whether the reference stopped low or high. present then drops for a self-timed
+* 0.3 to 0.5 ns, which resets the detector and clears enable. The next reference edge re-arms the detector through
+* the start gate without being compared, as at the release, so no comparison runs against a missing edge. Disarmed
+* (arm low, every output gate shut), the set input holds present high, because during acquisition ph8 can lead by
+* more than T/8 and the guard would then chop every comparison.
+Xw1 ref_b ref_pfd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a light load on ref_pfd
+Xw1p ref_b ref_pfd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+* window = !(ref_b | ph1_clk)
+Xw2 window ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xw3 window ph1_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xw4 wm ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, 2:1 per device
+Xw5 window ph1_clk wm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as Xw4
+Xff_gap ph8_clk window gap_set_b vss vss vdd vdd present sky130_fd_sc_hd__dfstp_1
+Xg1 late1 present vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three inverters set the pulse
+Xg1p late1 present vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+Xg2 late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xg1
+Xg2p late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+Xg3 late_b late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xg1
+Xg3p late_b late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+Xga arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+Xgap arm_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1
+* gap_set_b = !(late_b | arm_b)
+Xgs1 gap_set_b late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xgs2 gap_set_b arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xgs3 gs late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, 2:1 per device
+Xgs4 gap_set_b arm_b gs vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as Xgs3
 
 * reset gate, reset_b = !(up & dn | !enable)
 * No delay is added: the flip-flops' reset-to-Q, the output buffers and this gate make a 262 ps reset pulse (pfd bench, tt, schematic).

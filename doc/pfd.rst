@@ -76,7 +76,7 @@ Two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) with D tied high are clocked by th
 
 Each input reaches its flip-flop through a kit buf_1 with the same wire load. ph8 needs its buffer to keep the detector's load off the last tap. If the reference went straight to its flip-flop, the loop would lock ph8 early by the buffer delay (about 75 ps at tt, 100 ps at ss_hot), so the reference gets an identical buffer. With equal edges at both inputs the two paths differ by under 0.05 ps. The reference input (ref_det) is ph0, the output of the line's replica stage, so both buffers see a starved edge with the same tap loads. The buffered reference also clocks the enable flip-flop, and ph8's buffer carries a dummy flip-flop clock to match.
 
-The reset gate is a single AOI21, reset_b = NOT(up AND dn OR NOT enable). We add no delay to it. Each flip-flop's Q drives two small inverters, and the pump and the reset gate see their output (up, dn). The flip-flop's reset-to-Q, the two inverters and the gate give a 262 ps reset pulse at tt, which is wide enough to avoid a dead zone. A 20 ps phase error either side of lock gives a correction of the right sign at every corner.
+The reset gate is a single AOI21, reset_b = NOT(up AND dn OR enable_b), where enable_b = NOT(enable AND present) and present is the gap guard's output (below). We add no delay to it. Each flip-flop's Q drives two small inverters, and the pump and the reset gate see their output (up, dn). The flip-flop's reset-to-Q, the two inverters and the gate give a 262 ps reset pulse at tt, which is wide enough to avoid a dead zone. A 20 ps phase error either side of lock gives a correction of the right sign at every corner.
 
 Start gate
 ~~~~~~~~~~
@@ -92,6 +92,15 @@ The line must be empty at release. At 300 MHz with D = 1.3T, an edge launched a 
 When pfd_en falls, line_en falls just after the next falling edge of the reference, so the last pulse into the line is whole, and enable is cleared at once, so both flip-flops are held in reset.
 
 When the reference itself stops, no falling edge comes to retime pfd_en's fall, and line_en would keep its last value until the reference returned, so the first edge back would enter the line at once, at the preset delay. The controller raises preset one housekeeping cycle (20 ns) after pfd_en falls, and preset drives the line_en flip-flop's asynchronous reset through an inverter. With the reference running, line_en has already been retimed low by then and the reset changes nothing, so no pulse into the line is ever cut. With the reference stopped, the reset clears line_en, and nothing enters the line until pfd_en rises again and a falling edge retimes it. The buffer bench's return case shows both this and the output buffers' close with q low.
+
+Gap guard
+~~~~~~~~~
+
+A reference that skips a few edges and comes back is not a loss of reference to the controller, which needs four housekeeping cycles without a divider edge (about 12 edges at 250 MHz) before it drops lock. Without a guard, the ph8 edge launched by the last edge before the gap finds no reference edge to meet, so dn stays high for a whole period and vd moves by I·T/C. At ff_cold and 250 MHz that was 90 mV for one missing edge, which moved ph8 by 467 ps and left ADC clock pulses of 43 %, and seven missing edges pushed vd outside W.
+
+The guard lets the loop ride through a gap instead. In lock, ph8's edge arrives a replica stage (T/8) after the reference's edge enters the pfd branch, and a stage before that edge reaches ph1. ph8_clk samples this window, which is ref_pfd high and the buffered ph1 (the dummy buffer on ph1 in the core) low, into a set flip-flop (dfstp_1). If the window is closed, the reference edge that ph8 should meet has not come, whether the reference stopped low or high. Q (present) then falls for a self-timed 0.3 to 0.5 ns (three inverters into the set input). While present is low, enable_b holds the detector in reset, and the enable flip-flop is cleared through its reset. The dn pulse that the lonely ph8 edge started therefore ends about as quickly as an ordinary reset pulse, and the detector then waits. The first reference edge after the gap re-arms it through the start gate and is not compared, exactly as at a release, and its own copy at ph8 is the first edge compared. A gap of any length therefore costs one short dn pulse and one comparison.
+
+The guard is armed only while at least one output gate is open (a NOR4 pair and a NAND2 in the core). During acquisition ph8 can lead the reference by far more than T/8, and an armed guard would then cut every comparison short and slow the search down. The gates open only in lock, where the error is a few picoseconds against the window's T/8 either side. A reference phase step of more than T/8 while locked is taken as a gap, which costs one comparison.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +123,12 @@ When the reference itself stops, no falling edge comes to retime pfd_en's fall, 
    * - preset
      - input
      - from the controller through a kit cell, high clears line_en at once
+   * - ph1_clk
+     - input
+     - ph1 through a kit buf_1, closes the gap guard's window
+   * - arm
+     - input
+     - high while any output gate is open, arms the gap guard
    * - up
      - output
      - to the pumps, raises vd
@@ -427,6 +442,6 @@ Devices
      - 0
      - 5
    * - pfd
-     - 128
-     - 120 (three dfrtp_1, one dfrtn_1, two buf_1)
-     - 6
+     - 228
+     - 184 (three dfrtp_1, two dfstp_1, one dfrtn_1, two buf_1)
+     - 8

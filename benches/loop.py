@@ -369,15 +369,23 @@ CHECK_PROBES = ("v(xdut.ph0) v(xdut.ph8) v(xdut.vcnt) v(xdut.vcntb) i(vsupply) "
                 + " ".join(f"v(clk_adc{k})" for k in range(1, 9)))
 
 
-def check_end(period):
-    return STEP_RELEASE + (CHECK_CYCLES + 2.5) * period
+def line_start(period):
+    """The reference source's rising edge that sends the line's first edge, at the latest."""
+    # The start gate retimes pfd_en on the reference's falling edge. The source's first falling edge at or after the
+    # release can follow it by less than pfd_en's buffer and the gate's setup (at 275 MHz it falls on the release
+    # itself), so the latest case takes the falling edge a period later, and the line's first edge half a period after.
+    fall = 3 * period / 4 + math.ceil((STEP_RELEASE - 3 * period / 4) / period - 1e-9) * period
+    return fall + 1.5 * period
 
 
 def check_stop(period):
-    """The reference source's rising edge behind the last ph0 edge that check_figures reads, or behind a later one: the
-    CHECK_CYCLES-th after the first edge at or past STEP_RELEASE + period."""
-    first = period / 4 + math.ceil((STEP_RELEASE + period - period / 4) / period - 1e-9) * period
-    return first + CHECK_CYCLES * period
+    """The reference source's rising edge behind the last ph0 edge that check_figures reads, at the latest: the
+    CHECK_CYCLES + 1-th after the one that sends the line's first edge."""
+    return line_start(period) + (CHECK_CYCLES + 1) * period
+
+
+def check_end(period):
+    return check_stop(period) + period
 
 
 def check_deck(header, cells, band, values, vd, name):
@@ -550,30 +558,37 @@ def check_start(vd, gain, offset):
 
 
 def check_figures(path, values, name, late):
-    """Count, correction sign and power of a ten-cycle run. Its first reference period after the release is skipped,
-    while the line's first edge through the opened gate is in flight. Over the CHECK_CYCLES comparisons after it, each
-    reference period must hold one ph8 edge and one pulse at every ADC clock (kedrin.lock.period_counts), and vd
-    (read half a period before the first comparison and after the last, where the pumps are idle) must move the way
-    that shrinks the error: up from a late start (D > T), down from an early one."""
+    """Count, correction sign and power of a ten-cycle run. The line's first edge after the release only enables the
+    detector (circuits/pfd.spice, start gate), so the comparisons start on the ph0 edge after it, wherever the
+    reference's period puts it, and each is paired as the detector pairs it, with the ph8 copy of the ph0 edge before.
+    Over the CHECK_CYCLES comparisons each reference period must hold one ph8 edge and one pulse at every ADC clock
+    (kedrin.lock.period_counts), and vd (read half a period before the first comparison and after the last, where the
+    pumps are idle) must move the way that shrinks the error: up from a late start (D > T), down from an early one."""
     period = 1 / values["fref"]
     time, vectors = waveform.load(path)
     level = values["vdd"] / 2
     reference = waveform.crossings(time, vectors["v(xdut.ph0)"], level, "rise")
-    reference = reference[reference > STEP_RELEASE + period][:CHECK_CYCLES + 1]
-    if reference.size < CHECK_CYCLES + 1:
+    if np.any(reference <= STEP_RELEASE):
+        raise BenchError(f"ph0 rose before the release in the ten-cycle run {name}, so the start gate did not hold the line")
+    reference = reference[:CHECK_CYCLES + 2]
+    if reference.size < CHECK_CYCLES + 2:
         raise BenchError(f"the ten-cycle run {name} has {reference.size} ph0 edges after its release, fewer than "
-                         f"{CHECK_CYCLES + 1}")
+                         f"{CHECK_CYCLES + 2}")
     feedback = waveform.crossings(time, vectors["v(xdut.ph8)"], level, "rise")
-    compared = reference[:CHECK_CYCLES]
+    feedback = feedback[feedback > reference[0]]
+    compared = reference[1:CHECK_CYCLES + 1]
     signals = [feedback] + [waveform.crossings(time, vectors[f"v(clk_adc{k})"], level, "rise") for k in range(1, 9)]
     wrong = sum(int(np.count_nonzero(lock.period_counts(compared, signal, period) != 1)) for signal in signals)
-    # each reference edge against its nearest ph8 edge, positive when ph8 is late
-    errors = -lock.phase_errors(feedback, compared)[1]
+    # each compared edge against its nearest ph8 edge, positive when ph8 is late
+    try:
+        errors = -lock.phase_errors(feedback, compared)[1]
+    except ValueError as error:
+        raise BenchError(f"the ten-cycle run {name}: {error}") from None
     vd = np.interp([compared[0] - period / 2, compared[-1] + period / 2], time,
                    vectors["v(xdut.vcnt)"] - vectors["v(xdut.vcntb)"])
     move = float(vd[1] - vd[0])
     right = (move > 0) == late and abs(errors[-1]) < abs(errors[0])
-    supply = waveform.average(time, -vectors["i(vsupply)"], reference[0], reference[-1])
+    supply = waveform.average(time, -vectors["i(vsupply)"], compared[0], reference[-1])
     return {f"check_{name}_count_errors": wrong, f"check_{name}_first_error_ps": errors[0] * 1e12,
             f"check_{name}_last_error_ps": errors[-1] * 1e12, f"check_{name}_vd_move_mv": move * 1e3,
             f"check_{name}_right": float(right), f"check_{name}_power_mw": supply * values["vdd"] * 1e3}

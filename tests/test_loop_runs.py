@@ -11,13 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import loop  # noqa: E402
+from kedrin import lock  # noqa: E402
 
 PERIOD = 4e-9
 VALUES = {"fref": 1 / PERIOD, "vdd": 1.8, "tedge": 60e-12}
 
 
-def square(time, rises, width=PERIOD / 2, edge=50e-12):
-    """A 0 to 1.8 V wave with linear edges of `edge`, rising at `rises` and falling `width` later."""
+def square(time, rises, period=PERIOD, width=None, edge=50e-12):
+    """A 0 to 1.8 V wave with linear edges of `edge`, rising at `rises` and falling `width` (half a period) later."""
+    width = period / 2 if width is None else width
     wave = np.zeros_like(time)
     for start in rises:
         up = np.clip((time - start) / edge, 0, 1)
@@ -26,29 +28,50 @@ def square(time, rises, width=PERIOD / 2, edge=50e-12):
     return 1.8 * wave
 
 
-def write_check(path, errors, vd_from, vd_to, drop=None, double=None):
-    """A ten-cycle run's waveforms: ph0 every period from 6.5 ns, ph8 `errors` later at the compared edges, vd moving
-    linearly, 1 mA from the supply, and every ADC clock at its own phase (output `drop` misses its sixth pulse,
-    output `double` has a second one in its fourth period)."""
-    time = np.arange(0, loop.check_end(PERIOD) + 1e-12, 5e-12)
-    reference = 6.5e-9 + PERIOD * np.arange(14)
+# The reference source's rising edge that sends the line's first edge: the one after the source's first falling
+# edge at or after the release at 10 ns, which retimes pfd_en into line_en
+FIRST_EDGE = {200e6: 16.25e-9, 250e6: 13e-9, 300e6: 14.1667e-9}
+
+
+def line_edges(period, first, delay, count=20):
+    """ph0's rising edges: the reference source's rising edges (T/4 + n T) from `first` on, each `delay` later."""
+    source = period / 4 + period * np.arange(round(first / period) + count + 2)
+    return source[source > first - period / 8][:count] + delay
+
+
+def write_check(path, errors, vd_from, vd_to, frequency=250e6, first=None, delay=0.6e-9, drop=None, double=None,
+                missing=None):
+    """A ten-cycle run's waveforms from the line's first edge on: ph0 on the reference source's edges, the ph8 copy of
+    each ph0 edge n a period plus errors[n] later, vd moving linearly, 1 mA from the supply, and every ADC clock at
+    its own phase (output `drop` misses its pulse in the sixth compared period, output `double` has a second one in
+    the fourth, and ph8 misses its copy of ph0 edge `missing`). The run ends as ngspice stops it, once ph0 is past
+    three quarters of the supply after check_stop."""
+    period = 1 / frequency
+    reference = line_edges(period, FIRST_EDGE[frequency] if first is None else first, delay)
     shifts = np.zeros(reference.size)
-    first = int(np.searchsorted(reference, loop.STEP_RELEASE + PERIOD, side="right"))
-    shifts[first:first + len(errors)] = errors
-    columns = {"v(xdut.ph0)": square(time, reference), "v(xdut.ph8)": square(time, reference + shifts)}
+    shifts[:len(errors)] = errors
+    copies = np.delete(reference + period + shifts, [] if missing is None else [missing])
+    time = np.arange(0, loop.check_end(period) + 1e-12, 5e-12)
+    columns = {"v(xdut.ph0)": square(time, reference, period), "v(xdut.ph8)": square(time, copies, period)}
     vd = np.interp(time, [0, time[-1]], [vd_from, vd_to])
     columns |= {"v(xdut.vcnt)": 0.9 + vd / 2, "v(xdut.vcntb)": 0.9 - vd / 2, "i(vsupply)": np.full(time.size, -1e-3)}
     for k in range(1, 9):
-        rises = list(reference + (k + 3) * PERIOD / 8)
+        rises = list(reference + (k + 3) * period / 8)
         if k == drop:
-            del rises[first + 5]
+            del rises[6]
         if k == double:
-            rises.append(reference[first + 3] + (k + 3) * PERIOD / 8 + PERIOD / 2)
-        columns[f"v(clk_adc{k})"] = square(time, sorted(rises), width=PERIOD / 4)
+            rises.append(reference[4] + (k + 3) * period / 8 + period / 2)
+        columns[f"v(clk_adc{k})"] = square(time, sorted(rises), period, width=period / 4)
+    stop = np.flatnonzero((time > loop.check_stop(period)) & (columns["v(xdut.ph0)"] > 0.75 * 1.8))
+    kept = slice(0, stop[0] + 1 if stop.size else time.size)
     names = ["time", *columns]
-    rows = np.column_stack([time, *columns.values()])
+    rows = np.column_stack([time[kept], *(column[kept] for column in columns.values())])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     return path
+
+
+def values(frequency):
+    return VALUES | {"fref": frequency}
 
 
 def decaying(start, ratio=0.8):
@@ -60,8 +83,49 @@ def test_late_start_corrected_upwards_is_right(tmp_path):
     assert found["check_late_count_errors"] == 0 and found["check_late_right"] == 1
     assert found["check_late_first_error_ps"] == pytest.approx(60, abs=0.5)
     assert found["check_late_last_error_ps"] == pytest.approx(60 * 0.8 ** 9, abs=0.5)
-    assert found["check_late_vd_move_mv"] == pytest.approx(10 * 40 / 60, rel=0.01)
+    # vd read half a period before the first comparison and after the last, ten periods apart, on a ramp to check_end
+    assert found["check_late_vd_move_mv"] == pytest.approx(10 * 10 * PERIOD / loop.check_end(PERIOD), rel=0.01)
     assert found["check_late_power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency", sorted(FIRST_EDGE))
+def test_locked_loop_is_judged_from_the_line_own_first_edge(tmp_path, frequency):
+    # ph8 late by 30 ps, halving every cycle, and the ADC clocks all there: a loop that locks
+    errors = decaying(30e-12, 0.5)
+    found = loop.check_figures(write_check(tmp_path / "run.txt", errors, -0.11, -0.10, frequency), values(frequency),
+                               "late", late=True)
+    assert found["check_late_count_errors"] == 0 and found["check_late_right"] == 1
+    assert found["check_late_first_error_ps"] == pytest.approx(30, abs=0.5)
+    assert found["check_late_last_error_ps"] == pytest.approx(30 / 2 ** 9, abs=0.5)
+
+
+def old_span(reference, period):
+    """The comparisons as the fixed skip of a period after the release took them."""
+    return reference[reference > loop.STEP_RELEASE + period][:loop.CHECK_CYCLES]
+
+
+@pytest.mark.parametrize("frequency", [200e6, 300e6])
+def test_first_line_edge_inside_the_old_span_no_longer_counts(frequency):
+    # At 200 and 300 MHz the line's first edge came after the old skip, so it was compared with its own ph8 copy a
+    # period later and its period held no ph8 edge.
+    period = 1 / frequency
+    reference = line_edges(period, FIRST_EDGE[frequency], 0.6e-9)
+    copies = reference + period
+    assert old_span(reference, period)[0] == reference[0]
+    assert lock.period_counts(old_span(reference, period), copies, period)[0] == 0
+    assert np.all(lock.period_counts(reference[1:loop.CHECK_CYCLES + 1], copies, period) == 1)
+
+
+def test_old_span_at_250_mhz_is_unchanged():
+    reference = line_edges(PERIOD, FIRST_EDGE[250e6], 0.6e-9)
+    assert np.array_equal(old_span(reference, PERIOD), reference[1:loop.CHECK_CYCLES + 1])
+
+
+@pytest.mark.parametrize("frequency", sorted(FIRST_EDGE))
+def test_missing_ph8_edge_is_counted(tmp_path, frequency):
+    found = loop.check_figures(write_check(tmp_path / "run.txt", decaying(30e-12, 0.5), -0.11, -0.10, frequency,
+                                           missing=4), values(frequency), "late", late=True)
+    assert found["check_late_count_errors"] == 1
 
 
 def test_correction_of_the_wrong_sign_is_caught(tmp_path):
@@ -90,7 +154,14 @@ def test_missing_or_short_run_fails(tmp_path):
     path = write_check(tmp_path / "f.txt", decaying(60e-12), -0.11, -0.10)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(loop.BenchError, match="fewer than"):
+        loop.check_figures(path, VALUES, "late", late=True)
+
+
+def test_line_running_before_the_release_fails(tmp_path):
+    # ph0 edges from 5 ns: the start gate did not hold the line, and its first edge cannot be told
+    path = write_check(tmp_path / "g.txt", decaying(60e-12), -0.11, -0.10, first=5e-9)
+    with pytest.raises(loop.BenchError, match="before the release"):
         loop.check_figures(path, VALUES, "late", late=True)
 
 
@@ -199,12 +270,28 @@ def test_step_core_fails_on_a_core_without_its_interpolators(tmp_path, monkeypat
         loop.step_core(tmp_path)
 
 
-@pytest.mark.parametrize("delay", [0.1e-9, 0.67e-9, 0.99e-9, 1.01e-9, 2.5e-9])
-def test_check_run_stops_after_the_last_edge_read(delay):
-    # ph0 follows each reference source edge (T/4 + n T) by the replica stage's delay
-    edges = PERIOD / 4 + PERIOD * np.arange(20) + delay
-    read = edges[edges > loop.STEP_RELEASE + PERIOD][loop.CHECK_CYCLES]
-    stop = loop.check_stop(PERIOD)
-    after = edges[edges > stop][0]
-    assert after >= read and after < loop.check_end(PERIOD)
-    assert stop == pytest.approx(57e-9)
+@pytest.mark.parametrize("lead", [-0.3e-9, 0.0, 0.3e-9, 1.5e-9, 3.2e-9])
+def test_check_run_stops_after_the_last_edge_read(lead):
+    # line_en rises on the source's first falling edge more than `lead` after the release (pfd_en's buffer and the
+    # start gate's setup less the reference buffer's delay), the line's first edge on the rising edge after it, and
+    # ph0 follows each source edge by the replica stage's delay. ngspice stops once ph0 is high after check_stop.
+    for frequency in np.linspace(200e6, 300e6, 101):
+        period = 1 / frequency
+        falls = 3 * period / 4 + period * np.arange(40)
+        first = falls[falls > loop.STEP_RELEASE + lead][0] + period / 2
+        assert first <= loop.line_start(period) + 1e-15
+        for delay in (0.05e-9, period / 8 + 0.3e-9, period / 2 - 0.05e-9):
+            edges = line_edges(period, first, delay)
+            read = edges[loop.CHECK_CYCLES + 1]
+            stop = loop.check_stop(period)
+            high = np.any((edges <= stop) & (stop < edges + period / 2))
+            halted = stop if high else edges[edges > stop][0]
+            assert read <= halted < loop.check_end(period)
+
+
+def test_check_stop_on_the_reference_source_edges():
+    assert loop.check_stop(PERIOD) == pytest.approx(61e-9)
+    for frequency, first in FIRST_EDGE.items():
+        period = 1 / frequency
+        assert loop.line_start(period) == pytest.approx(first + period, abs=1e-13)
+        assert (loop.check_stop(period) - period / 4) / period == pytest.approx(round((loop.check_stop(period) - period / 4) / period))

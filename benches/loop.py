@@ -29,6 +29,10 @@ IMAGE = "kedrin_ctrl.vvp"
 
 # the settling run's tail after the reference stops at STOP (kedrin.timeline)
 TAIL = 230e-9
+# STOP holds the lock flag and the lock window at 250 MHz. The preset, the loop's settling and the window all count
+# reference cycles, so below 250 MHz the stop moves out with the period. Above it the stop stays, because the flag's
+# acceptance counts housekeeping cycles.
+STOP_PERIOD = 4e-9
 WINDOW = 20
 CODE = 16
 
@@ -46,7 +50,10 @@ SETTLE_STEP = 19.7e-12
 SETTLE_DECK = ROOT / "benches" / "loop_settle.spice"
 SETTLE_MODELS = [ROOT / "benches" / name for name in ("line_model.spice", "div16_model.spice", "sampler_model.spice")]
 LOGIC_FIT_DECK = ROOT / "benches" / "logic_fit.spice"
-LOGIC_FIT_END = 75e-9
+# The divider's output toggles on every eighth clock edge, so from any start state its rise and its fall need 16
+# edges. The run ends halfway between edges, 18.5 cycles after the clock starts, to leave room for its delay.
+LOGIC_FIT_START = 1e-9
+LOGIC_FIT_CYCLES = 18.5
 STAGES = 9
 # The line's delay at 250 MHz differs from its delay to isolated edges: fitted to isolated edges, the settling run
 # locked 36 mV from the transistor loop's vd at tt. The fit runs the line at the reference period instead, as the
@@ -121,7 +128,8 @@ def gray(value):
 
 
 def timeline(period):
-    return {"stop": STOP, "end": STOP + TAIL}
+    stop = STOP * max(1.0, period / STOP_PERIOD)
+    return {"stop": stop, "end": stop + TAIL}
 
 
 def step_timeline(period):
@@ -196,15 +204,20 @@ def fit_points(values):
     return np.linspace(-half, half, FIT_POINTS)
 
 
+def logic_fit_end(period):
+    return LOGIC_FIT_START + LOGIC_FIT_CYCLES * period
+
+
 def logic_fit_deck(header, cells, values):
     period, edge = 1 / values["fref"], values["tedge"]
     return "\n".join([
         f"* loop bench, logic fit, {values['fref'] / 1e6:g} MHz", spice.head(header, cells), f'.include "{LOOP_KIT_CELLS}"',
         f'.include "{LOGIC_FIT_DECK}"', ".option method=trap klu",
-        f"vclock clock_source 0 pulse(0 {{vdd}} 1n {{tedge}} {{tedge}} {period / 2 - edge:.6e} {period:.6e})",
-        f"vdata data_source 0 pulse(0 {{vdd}} {1e-9 + period / 2:.6e} {{tedge}} {{tedge}} {period - edge:.6e} {2 * period:.6e})",
+        f"vclock clock_source 0 pulse(0 {{vdd}} {LOGIC_FIT_START:g} {{tedge}} {{tedge}} {period / 2 - edge:.6e} {period:.6e})",
+        f"vdata data_source 0 pulse(0 {{vdd}} {LOGIC_FIT_START + period / 2:.6e} {{tedge}} {{tedge}} {period - edge:.6e} "
+        f"{2 * period:.6e})",
         ".control", "set num_threads=1", "save v(clock) v(div_out) v(s0)",
-        f"tran {period / 100:.4e} {LOGIC_FIT_END:.4e} 0 {MAX_STEP:.4e}", "rusage all",
+        f"tran {period / 100:.4e} {logic_fit_end(period):.4e} 0 {MAX_STEP:.4e}", "rusage all",
         "set wr_singlescale", "set wr_vecnames", "wrdata logic_fit.txt v(clock) v(div_out) v(s0)", ".endc"])
 
 

@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
@@ -40,7 +42,7 @@ def code(schedule, prefix, when):
 
 
 def test_every_clamp_step_and_gate_offset_is_scheduled_with_the_gate_open():
-    for period in (4e-9, 1 / 300e6):
+    for period in (1 / 200e6, 4e-9, 1 / 300e6):
         schedule, windows = buffer.plan(period, 1.8, 100e-12)
         gate = schedule.points["gate"]
         moves = sorted({time for prefix in ("ga", "gb") for bit in range(5)
@@ -59,8 +61,12 @@ def test_every_clamp_step_and_gate_offset_is_scheduled_with_the_gate_open():
         assert phases == list(range(buffer.GATE_OFFSETS))
 
 
-def test_run_ends_after_the_stop_with_the_gate_shut():
-    schedule, windows = buffer.plan(4e-9, 1.8, 100e-12)
+@pytest.mark.parametrize("period", [1 / 200e6, 4e-9, 1 / 300e6])
+def test_run_ends_after_the_stop_with_the_gate_shut(period):
+    schedule, windows = buffer.plan(period, 1.8, 100e-12)
     assert windows["power"][1] < windows["stop"] < windows["end"]
     assert level(schedule.points["gate"], windows["stop"]) == 1
     assert level(schedule.points["gate"], windows["end"]) == 0
+    # after the stop only the gate's fall, 1 ns later
+    late = [time for track in schedule.points.values() for time in changes(track) if time >= windows["stop"]]
+    assert late == [pytest.approx(windows["stop"] + 1e-9)]

@@ -295,3 +295,41 @@ def test_check_stop_on_the_reference_source_edges():
         period = 1 / frequency
         assert loop.line_start(period) == pytest.approx(first + period, abs=1e-13)
         assert (loop.check_stop(period) - period / 4) / period == pytest.approx(round((loop.check_stop(period) - period / 4) / period))
+
+
+@pytest.mark.parametrize("frequency", sorted(FIRST_EDGE))
+def test_settling_run_holds_the_lock_window_before_its_stop(frequency):
+    # The flag rose at 562.5 ns at the latest at 250 MHz, two comparisons clear of a whole window before the stop.
+    # Below 250 MHz every part of that time is taken in reference cycles; above it the time stays.
+    period = 1 / frequency
+    rise = 562.5e-9 * max(1.0, period / PERIOD)
+    comparisons = period / 4 + period * np.arange(400) + 0.6e-9
+    window = lock.flag_window(comparisons, [rise], loop.timeline(period)["stop"], loop.WINDOW + 2)
+    assert window.size == loop.WINDOW + 2
+    assert loop.timeline(PERIOD)["stop"] == loop.STOP and loop.timeline(1 / 300e6)["stop"] == loop.STOP
+
+
+@pytest.mark.parametrize("frequency", sorted(FIRST_EDGE))
+def test_logic_fit_holds_the_divider_rise_and_fall(frequency):
+    # From the worst start state the divider's output toggles on the clock's 8th and 16th rising edges, and its four
+    # stages and buffer take well under 2 ns.
+    period = 1 / frequency
+    deck = loop.logic_fit_deck("header.spice", "cells.spice", values(frequency) | {"tedge": 60e-12})
+    end = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    assert loop.LOGIC_FIT_START + 15 * period + 2e-9 < end == pytest.approx(loop.logic_fit_end(period), rel=1e-4)
+    assert loop.logic_fit_end(PERIOD) == pytest.approx(75e-9)
+
+
+@pytest.mark.parametrize("frequency", np.arange(200e6, 301e6, 1e6))
+def test_housekeeping_edges_stay_off_the_reference_breakpoints(frequency):
+    # An hk_clk edge on a reference breakpoint drove the time step to 5e-23 s at ss_hot. Over the settling run every
+    # hk_clk edge keeps 10 fs or more from every corner of the reference source (0.07 ps at 289 MHz is the closest).
+    period, edge = 1 / frequency, VALUES["tedge"]
+    end = loop.timeline(period)["end"]
+    clock = loop.HK_PHASE + loop.HK_PERIOD / 2 * np.arange(int(end / (loop.HK_PERIOD / 2)) + 1)
+    clock = np.concatenate([clock, clock + edge])
+    corners = period / 4 + period / 2 * np.arange(int(end / (period / 2)) + 1)
+    corners = np.concatenate([corners, corners + edge])
+    assert np.min(np.abs(clock[:, None] - corners[None, :])) > 1e-14
+    if frequency == 250e6:
+        assert np.min(np.abs(clock[:, None] - corners[None, :])) > 0.8e-9

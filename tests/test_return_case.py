@@ -67,15 +67,22 @@ def test_trace_without_rows_fails():
 
 
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is not installed")
-def test_controller_loses_and_restarts(tmp_path):
-    changes = case.reference_edges(PERIOD, case.STOP, case.BACK, case.BACK + 800e-9, high_first=False)
-    trace = case.controller_trace(tmp_path, PERIOD, 1, case.divider_toggles(changes), case.BACK + 800e-9)
+@pytest.mark.parametrize("period", [1 / 200e6, PERIOD, 1 / 300e6])
+@pytest.mark.parametrize("high_first", [False, True])
+def test_controller_loses_and_restarts(tmp_path, period, high_first):
+    changes = case.reference_edges(period, case.STOP, case.BACK, case.BACK + 800e-9, high_first=high_first)
+    trace = case.controller_trace(tmp_path, period, 1, case.divider_toggles(changes), case.BACK + 800e-9)
     assert case.level_at(trace["lock"], case.STOP) == 1
     lost = case.first_change(trace["lor"], 1, case.STOP)
     assert case.STOP < lost < case.BACK
     assert case.level_at(trace["gate4"], lost + 1e-9) == 0
     assert case.first_change(trace["preset"], 1, case.STOP) > lost
     assert case.first_change(trace["pfd_en"], 1, case.BACK) > case.first_change(trace["preset"], 0, case.BACK)
+    # the analog run's spans hold every controller change and skip whole cycles
+    enable = case.first_change(trace["pfd_en"], 1, case.BACK)
+    covered = case.spans(trace, changes, period, case.STOP - case.LEAD * period,
+                         enable + case.OUTPUT_DELAY + (case.AFTER_ENTRY + 2) * period)
+    assert covered.inside(case.STOP) and covered.inside(case.BACK)
 
 
 # pulses after the return

@@ -203,6 +203,11 @@ def tap_sources(time, waves, edges, period, vdd, stop):
     return lines
 
 
+def lock_frequencies(fref):
+    """The gated runs' frequencies and the return case's reference, each once."""
+    return sorted({*FREQUENCIES, fref})
+
+
 def plan(period, vdd, edge):
     """Sources and measurement windows of one run. Times are in seconds."""
     schedule = Schedule(vdd, edge)
@@ -395,12 +400,14 @@ def main():
     # lock point of each frequency, found as the line bench finds it
     vds, delays = sweep(header, netlist, folder, vdd, values)
     locks, decks = {}, {}
-    for frequency in FREQUENCIES:
+    for frequency in lock_frequencies(values["fref"]):
         period = 1 / frequency
         band, vd = line.lock_point(vds, delays, period, values["vlock"])
         gain = float(np.interp(vd, vds, line.delay_gain(vds, delays[band], values["vwin"])))
         vd, time, waves, edges = locked(header, netlist, folder, vdd, period, band, vd, gain)
         locks[frequency] = dict(band=band, vd=vd, edges=edges)
+        if frequency not in FREQUENCIES:
+            continue
         schedule, windows = plan(period, vdd, 100e-12)
         sources = tap_sources(time, waves, edges, period, vdd, windows["stop"])
         decks[frequency] = (deck(header, netlist, period, schedule, sources, windows["end"]), windows)

@@ -70,3 +70,8 @@ def test_run_ends_after_the_stop_with_the_gate_shut(period):
     # after the stop only the gate's fall, 1 ns later
     late = [time for track in schedule.points.values() for time in changes(track) if time >= windows["stop"]]
     assert late == [pytest.approx(windows["stop"] + 1e-9)]
+
+
+def test_return_case_has_a_lock_point_at_any_reference():
+    assert buffer.lock_frequencies(250e6) == list(buffer.FREQUENCIES)
+    assert buffer.lock_frequencies(200e6) == [200e6, *buffer.FREQUENCIES]

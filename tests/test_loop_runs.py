@@ -39,20 +39,22 @@ def line_edges(period, first, delay, count=20):
     return source[source > first - period / 8][:count] + delay
 
 
-def write_check(path, errors, vd_from, vd_to, frequency=250e6, first=None, delay=0.6e-9, drop=None, double=None,
-                missing=None):
+def write_check(path, errors, vd_from, vd_to, frequency=250e6, delay=0.6e-9, drop=None, double=None, missing=None,
+                early=None):
     """A ten-cycle run's waveforms from the line's first edge on: ph0 on the reference source's edges, the ph8 copy of
     each ph0 edge n a period plus errors[n] later, vd moving linearly, 1 mA from the supply, and every ADC clock at
     its own phase (output `drop` misses its pulse in the sixth compared period, output `double` has a second one in
-    the fourth, and ph8 misses its copy of ph0 edge `missing`). The run ends as ngspice stops it, once ph0 is past
-    three quarters of the supply after check_stop."""
+    the fourth, ph8 misses its copy of ph0 edge `missing`, and an edge at `early` goes through the line before the
+    release). The run ends as ngspice stops it, once ph0 is past three quarters of the supply after check_stop."""
     period = 1 / frequency
-    reference = line_edges(period, FIRST_EDGE[frequency] if first is None else first, delay)
+    reference = line_edges(period, FIRST_EDGE[frequency], delay)
     shifts = np.zeros(reference.size)
     shifts[:len(errors)] = errors
     copies = np.delete(reference + period + shifts, [] if missing is None else [missing])
+    before = [] if early is None else [early]
     time = np.arange(0, loop.check_end(period) + 1e-12, 5e-12)
-    columns = {"v(xdut.ph0)": square(time, reference, period), "v(xdut.ph8)": square(time, copies, period)}
+    columns = {"v(xdut.ph0)": square(time, [*before, *reference], period),
+               "v(xdut.ph8)": square(time, [*(when + period for when in before), *copies], period)}
     vd = np.interp(time, [0, time[-1]], [vd_from, vd_to])
     columns |= {"v(xdut.vcnt)": 0.9 + vd / 2, "v(xdut.vcntb)": 0.9 - vd / 2, "i(vsupply)": np.full(time.size, -1e-3)}
     for k in range(1, 9):
@@ -158,11 +160,13 @@ def test_missing_or_short_run_fails(tmp_path):
         loop.check_figures(path, VALUES, "late", late=True)
 
 
-def test_line_running_before_the_release_fails(tmp_path):
-    # ph0 edges from 5 ns: the start gate did not hold the line, and its first edge cannot be told
-    path = write_check(tmp_path / "g.txt", decaying(60e-12), -0.11, -0.10, first=5e-9)
-    with pytest.raises(loop.BenchError, match="before the release"):
-        loop.check_figures(path, VALUES, "late", late=True)
+def test_an_edge_before_the_release_is_not_the_line_first(tmp_path):
+    # a start gate that came out of the operating point open lets the reference's first edge through the line before
+    # its first falling edge closes it
+    path = write_check(tmp_path / "g.txt", decaying(60e-12), -0.11, -0.10, early=1.6e-9)
+    found = loop.check_figures(path, VALUES, "late", late=True)
+    assert found["check_late_count_errors"] == 0
+    assert found["check_late_first_error_ps"] == pytest.approx(60, abs=0.5)
 
 
 def test_check_starts_straddle_the_lock_point():

@@ -295,3 +295,10 @@ def test_period_counts_garbled_inputs_fail():
         lock.period_counts(edges(4), [np.nan], PERIOD)
     with pytest.raises(ValueError):
         lock.period_counts(edges(4), edges(4), 0.0)
+
+
+def test_increment_ratio_with_an_unstepped_comparison_after_the_step_time():
+    # Where the step time falls less than the replica stage's delay before a reference edge (235 to 245 MHz in the
+    # loop bench), the last comparison before the step is read after it: the fit skips it with the step's own.
+    times, values, step = settling_step(0.9, ripple=2e-6)
+    assert lock.increment_ratio(times, values, step - PERIOD) == pytest.approx(lock.increment_ratio(times, values, step))

@@ -337,3 +337,13 @@ def test_housekeeping_edges_stay_off_the_reference_breakpoints(frequency):
     assert np.min(np.abs(clock[:, None] - corners[None, :])) > 1e-14
     if frequency == 250e6:
         assert np.min(np.abs(clock[:, None] - corners[None, :])) > 0.8e-9
+
+
+def test_first_departure_with_an_unstepped_comparison_after_the_step_time():
+    # the step's own comparison at 40, a decay of 0.9 a cycle after it, and the step time a comparison early or not
+    times = PERIOD * np.arange(60)
+    errors = 0.3e-12 * (-1.0) ** np.arange(60)
+    errors[40:] += -PERIOD / 16 * 0.9 ** np.arange(20)
+    found = loop.first_departure(times, errors, 39.5 * PERIOD)
+    assert found == pytest.approx(-PERIOD / 16 * 0.9, rel=0.01)
+    assert loop.first_departure(times, errors, 38.5 * PERIOD) == pytest.approx(found, rel=0.01)

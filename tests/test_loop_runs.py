@@ -161,9 +161,10 @@ def test_missing_or_short_run_fails(tmp_path):
 
 
 def test_an_edge_before_the_release_is_not_the_line_first(tmp_path):
-    # a start gate that came out of the operating point open lets the reference's first edge through the line before
-    # its first falling edge closes it
-    path = write_check(tmp_path / "g.txt", decaying(60e-12), -0.11, -0.10, early=1.6e-9)
+    # The start gate comes out of the operating point open and lets the reference's first edge through the line
+    # before its first falling edge closes the gate: ph0 rose at 1.63 to 1.71 ns in the ten-cycle runs at all three
+    # corners (CI run of commit 6bda73e).
+    path = write_check(tmp_path / "g.txt", decaying(60e-12), -0.11, -0.10, early=1.67e-9)
     found = loop.check_figures(path, VALUES, "late", late=True)
     assert found["check_late_count_errors"] == 0
     assert found["check_late_first_error_ps"] == pytest.approx(60, abs=0.5)

@@ -29,9 +29,9 @@ IMAGE = "kedrin_ctrl.vvp"
 
 # the settling run's tail after the reference stops at STOP (kedrin.timeline)
 TAIL = 230e-9
-# STOP holds the lock flag and the lock window at 250 MHz. The preset, the loop's settling and the window all count
-# reference cycles, so below 250 MHz the stop moves out with the period. Above it the stop stays, because the flag's
-# acceptance counts housekeeping cycles.
+# STOP holds the lock flag and the lock window at 250 MHz. The preset before the release and the window count
+# reference cycles, so below 250 MHz the stop moves out with the period, more than they need. Above 250 MHz it stays,
+# because the flag's acceptance counts housekeeping cycles.
 STOP_PERIOD = 4e-9
 WINDOW = 20
 CODE = 16

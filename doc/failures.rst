@@ -123,7 +123,7 @@ The loop was first closed at tt and 250 MHz with every block behavioural (sim/be
 
 **The core lacked the tap route estimates.** The line bench loads every tap with a 10 fF route estimate, but dll_core carried none, so the loop's line ran fast and locked at vd = -169 to -210 mV, about 110 mV from the lock point of the band table, with ff_cold at the inner window's edge. The control lines, on the other hand, carried three route estimates (pump, capacitor and core). Fix: the core carries the eight tap route estimates and leaves the control lines' estimates to the pump and the capacitor. The loop then locks at -60, -44 and -118 mV (loop bench, schematic).
 
-**The ten-cycle runs compared the line's first edge at 200 and 300 MHz.** The ten-cycle runs compared the ph0 edges more than a period after the detector's release at 10 ns. At 250 MHz that leaves out the line's first edge, which only enables the detector, but at 200 and 300 MHz the reference's falling edge that sets line_en comes later (13.75 and 12.5 ns against 11 ns), so the line's first edge fell inside the compared span. It was compared with its own ph8 copy a period later, and its period held no ph8 edge, so both runs counted 8 errors and the bench printed locked = 0 for a loop that had locked (design review L25). Synthetic edges of a locked loop whose ph8 trails by 30 ps give the same 8 errors on the old span, with a first error of 5,030 ps at 200 MHz and 3,363 ps at 300 MHz. Fix: check_figures finds the line's first ph0 edge after the release in the waveform and compares from the edge after it, each against the ph8 copy of the edge before, as the detector does. The run's stop is taken from the reference source's edges, with a period of margin for a falling edge too close after the release to retime pfd_en (at 275 MHz it falls on the release itself). A ph0 edge before the release is left out: the start gate comes out of the operating point open, and the reference's first edge passes the line at about 1.7 ns before the first falling edge closes it. At 250 MHz the comparisons are the same edges as before, and the run stops at 61 ns instead of 57 ns. On the ten-cycle waveforms of the CI run of commit 6bda73e (tt, ss_hot and ff_cold, both starts), the new check_figures gives every figure exactly as that run printed it. Two more fixed times held only at the higher frequencies. The settling run's reference stop at 650 ns leaves 88 ns after a flag rising at 562.5 ns (tt, 542.5 ns at ss_hot and ff_cold, 380 to 400 ns after the release at 162.5 ns in the CI run of commit 6bda73e), enough for the 20 comparisons of the lock window at 250 MHz but not at 200 MHz, where they take 100 ns and the preset before the release takes longer. The logic fit's 75 ns held both of the divider's toggles from every start state only above about 210 MHz, although the state that the fits of that CI run start in toggles on the first clock edge and would give both at 200 MHz as well. The settling run's stop now moves out with the period below 250 MHz, and the logic fit runs 18.5 clock cycles, 75 ns at 250 MHz.
+**The ten-cycle runs compared the line's first edge at 200 and 300 MHz.** The ten-cycle runs compared the ph0 edges more than a period after the detector's release at 10 ns. At 250 MHz that leaves out the line's first edge, which only enables the detector, but at 200 and 300 MHz the reference's falling edge that sets line_en comes later (13.75 and 12.5 ns against 11 ns), so the line's first edge fell inside the compared span. It was compared with its own ph8 copy a period later, and its period held no ph8 edge, so both runs counted 8 errors and the bench printed locked = 0 for a loop that had locked (design review L25). Synthetic edges of a locked loop whose ph8 trails by 30 ps give the same 8 errors on the old span, with a first error of 5,030 ps at 200 MHz and 3,363 ps at 300 MHz. Fix: check_figures finds the line's first ph0 edge after the release in the waveform and compares from the edge after it, each against the ph8 copy of the edge before, as the detector does. The run's stop is taken from the reference source's edges, with a period of margin for a falling edge too close after the release to retime pfd_en (at 275 MHz it falls on the release itself). A ph0 edge before the release is left out: the start gate comes out of the operating point open, and the reference's first edge passes the line at about 1.7 ns before the first falling edge closes it. At 250 MHz the comparisons are the same edges as before, and the run stops at 61 ns instead of 57 ns. On the ten-cycle waveforms of the CI run of commit 6bda73e (tt, ss_hot and ff_cold, both starts), the new check_figures gives every figure exactly as that run printed it. Two more fixed times held only at the higher frequencies. The settling run's reference stop at 650 ns leaves 88 ns after a flag rising at 562.5 ns (tt, 542.5 ns at ss_hot and ff_cold, 380 to 400 ns after the release at 162.5 ns in the CI run of commit 6bda73e), enough for the 20 comparisons of the lock window at 250 MHz but not at 200 MHz, where they take 100 ns and the preset before the release takes longer. The logic fit's 75 ns held both of the divider's toggles from every start state only above about 210 MHz, although the state that the fits of that CI run start in toggles on the first clock edge and would give both at 200 MHz as well. The settling run's stop now moves out with the period below 250 MHz, and the logic fit runs 18.5 clock cycles, 75 ns at 250 MHz. The loop bench at tt after these changes (signoff sim, extracted line, alone on the machine) printed every figure as the CI run of commit 6bda73e did, except the CPU seconds and the ten-cycle runs' time points, 2,249 and 2,217 against 2,082 and 2,049 for their extra period.
 
 Loop dynamics
 -------------

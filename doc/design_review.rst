@@ -167,7 +167,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The whole CI run costs 327 to 378 CPU minutes, three times what a two-core machine finishes inside CI's time.
      - serious
      - The line bench's sweep at a 30 ps cap, the model and pump benches without a reset per run and with a coarser preset run, the return case at T/16 (T/4 tried and not kept), the capacitor fault on the capacitor bench, and the loop bench split as the specification allows: the co-simulated run of the whole transistor core gave way to a settling run with the controller around a behavioural line, divider and sampler fitted at the corner, and two ten-cycle runs of the whole core on transistors started on either side of lock. Then the line and detector sweeps set by alter without a reset and stopped after the edges they read, the detector fault run at tt alone, the loop bench's band pick from rising edges with the model's measurements inside its pool of three, and the return case's quiet stretch after the return skipped with a drift check, the loop's step run on the interpolators' tap side at chgtol = 1e-16 (which also showed the whole core's decay at 3e-16 unconverged), and the model, buffer and interp benches' runs stopped after their last read edge with only their read vectors saved. Then every ngspice heap on transparent huge pages, the loop's ten-cycle runs, the buffer's gated runs and the interp's main run stopped at the last edge read or without idle cycles, and the pump bench's static points as dc sweeps (doc/failures.rst, with the figures that moved and the attempts not kept).
-     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of commit 53cbf4f printed 425.4 CPU minutes against 180 and ended SIGNOFF FAIL, because it shared the machine and lost seven interp samples to memory; that of commit 2faf71e printed 445.7 and failed on spacing_after_trim alone. make run on commit 4faa218 gave the loop bench 4,401.5 CPU s at tt with nothing else on the machine, 1,893.8 s of it in the co-simulated run. The settling run that replaced it took 426 to 441 CPU s a corner, outside CI. The CI run of commit 1f4e021 printed 357.3 CPU minutes in 56 minutes of wall time on 8 cores, with kedrin SIGNOFF PASS and the loop bench at 2,442.2, 2,134.6 and 3,137.7 CPU s a corner. With the step run on the interpolators' tap side at chgtol = 1e-16 and the model, buffer and interp benches' cuts, the CI run of commit 099a141 printed 386.4 CPU minutes in 60 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,996.5, 1,706.8 and 2,567.3 CPU s, on a run in which unchanged decks printed 1.3 to 1.6 times their earlier CPU for the same time points. The CI run of commit 024b40f, with this round's cuts, printed 325.9 CPU minutes in 53 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,772.0, 1,546.4 and 2,209.9 CPU s a corner, on a run in which the pfd and jitter benches, changed only by the huge pages, printed 0.73 and 0.70 times their CPU of the run before. Not met (signoff/pending, ci_cpu and loop_cpu; doc/failures.rst).
+     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of commit 53cbf4f printed 425.4 CPU minutes against 180 and ended SIGNOFF FAIL, because it shared the machine and lost seven interp samples to memory; that of commit 2faf71e printed 445.7 and failed on spacing_after_trim alone. make run on commit 4faa218 gave the loop bench 4,401.5 CPU s at tt with nothing else on the machine, 1,893.8 s of it in the co-simulated run. The settling run that replaced it took 426 to 441 CPU s a corner, outside CI. The CI run of commit 1f4e021 printed 357.3 CPU minutes in 56 minutes of wall time on 8 cores, with kedrin SIGNOFF PASS and the loop bench at 2,442.2, 2,134.6 and 3,137.7 CPU s a corner. With the step run on the interpolators' tap side at chgtol = 1e-16 and the model, buffer and interp benches' cuts, the CI run of commit 099a141 printed 386.4 CPU minutes in 60 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,996.5, 1,706.8 and 2,567.3 CPU s, on a run in which unchanged decks printed 1.3 to 1.6 times their earlier CPU for the same time points. The CI run of commit 6bda73e, with this round's cuts, printed 300.3 CPU minutes in 55 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,623.5, 1,448.3 and 1,966.0 CPU s a corner, on a run in which the pfd and jitter benches, changed only by the huge pages, printed 0.73 and 0.66 times their CPU of the run of commit 099a141. Not met (signoff/pending, ci_cpu and loop_cpu; doc/failures.rst).
    * - L16
      - The ph8 duty rows take 37.5 and 62.5 % as the sampler's limits and leave out its clock buffer, setup and hold.
      - moderate

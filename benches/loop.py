@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line as line_bench  # noqa: E402
 from kedrin import events, line, lock, model, netlist, oppoint, spice, waveform  # noqa: E402
 from kedrin.oppoint import ROOT  # noqa: E402
-from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, STOP  # noqa: E402
+from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, SETTLED, STOP  # noqa: E402
 
 KIT_CELLS = ["conb_1", "dfxtp_1", "buf_1", "inv_1", "inv_2", "clkbuf_2"]
 # the loop's decks read their kit cells from a file of their own: the model's measurements, which run beside them,
@@ -166,7 +166,13 @@ def controller(band, vdd, edge, image):
               "alock [d_lock] [lock_flag] bridge_out", "rlock_flag lock_flag vss 100k",
               "* out to the core through a source impedance and a kit cell each",
               f".model bridge_out dac_bridge(out_low=0 out_high={vdd:.4f} t_rise={edge:.3e} t_fall={edge:.3e})",
-              f"adrive [{' '.join('d_' + name for name in DRIVEN)}] [{' '.join(name + '_s' for name in DRIVEN)}] bridge_out"]
+              f"adrive [{' '.join('d_' + name for name in DRIVEN if name != 'preset')}] "
+              f"[{' '.join(name + '_s' for name in DRIVEN if name != 'preset')}] bridge_out",
+              "* From power-up preset is unknown until the controller's second hk_clk edge, and an unknown level",
+              "* would leave it at mid-rail. Its bridge drives it high, as the reset then will.",
+              f".model bridge_preset dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd:.4f} t_rise={edge:.3e} "
+              f"t_fall={edge:.3e})",
+              "apreset [d_preset] [preset_s] bridge_preset"]
     for name in DRIVEN:
         lines += [f"r{name} {name}_s {name}_n {{rsource}}", f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"]
     return lines
@@ -525,7 +531,7 @@ def measure(path, trace, values, band):
     if divider_edges.size < 2 or divider_edges[0] > reference_edges[-1]:
         raise BenchError("the divider never toggled while the reference ran")
     figures = controller_figures(changes, band, times, reference_edges, divider_edges)
-    check_codes(changes, RESET)
+    check_codes(changes, SETTLED)
 
     # lock over the WINDOW comparisons after the flag rose
     # The behavioural line and ngspice's default charge tolerance make this run's error only a sign that the loop has

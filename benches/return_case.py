@@ -8,7 +8,7 @@ import numpy as np
 
 from kedrin import events, pulses, spice, waveform
 from kedrin.oppoint import ROOT
-from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, STOP
+from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, SETTLED, STOP
 
 RTL = ROOT / "rtl" / "kedrin_ctrl.sv"
 CELLS = ["conb_1", "buf_1", "clkbuf_2", "dfrtn_1", "dfrtp_1", "dfxbp_1", "dfxtp_1", "inv_1", "inv_2"]
@@ -117,7 +117,7 @@ def parse_trace(text):
         levels |= {f"gate{k}": gate[8 - k] for k in range(1, 9)}
         for name, value in levels.items():
             if value not in "01":
-                if when > 0:
+                if when > SETTLED:
                     raise ValueError(f"controller output {name} is {value} at {when * 1e9:.1f} ns")
                 continue
             if not trace[name] or trace[name][-1][1] != int(value):

@@ -37,8 +37,9 @@ Cw_dn dn vss 3f $ wire estimate, 30 um to the pump
 * rising edge. enable follows line_en on the first edge out of the replica stage, which therefore is never compared
 * (its own copy reaches ph8 a line delay later), and it clears at once when line_en falls.
 * With the reference stopped its falling edge never comes to retime pfd_en's fall, so preset, which rises one
-* housekeeping cycle after pfd_en falls, clears line_en at once. With the reference running line_en is already low
-* by then and the clear changes nothing, so no edge into the line is ever cut.
+* housekeeping cycle after pfd_en falls, clears line_en at once and may cut the pulse in flight. With the reference
+* running, preset rises at least one housekeeping cycle after pfd_en falls, whether the controller stops the loop or
+* rst_n is asserted, so line_en has already fallen on its own retiming and the clear changes nothing.
 Xff_line ref_pfd pfd_en preset_b vss vss vdd vdd line_en sky130_fd_sc_hd__dfrtn_1
 Xnp preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off the timing path
 Xpp preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1

@@ -1,5 +1,5 @@
-"""The core's timeline, shared by the loop bench's settling run and the buffer bench's return case, which replays
-the controller's outputs on the same clock."""
+"""The core's timeline, shared by the loop bench's settling run and the buffer bench's return and reset cases, which
+replay the controller's outputs on the same clock."""
 
 # reset released, then the housekeeping clock
 RESET = 0.5e-9
@@ -13,3 +13,6 @@ HK_PHASE = 2.12e-9
 STOP = 650e-9
 # clock to output of the controller's registers
 OUTPUT_DELAY = 300e-12
+# The controller resets band, preset and the codes on the second rising hk_clk edge after rst_n falls, so from
+# power-up they are unknown until then.
+SETTLED = HK_PHASE + HK_PERIOD + OUTPUT_DELAY

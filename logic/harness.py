@@ -15,6 +15,11 @@ CLAMP = 8
 CODES = [f"code{k}" for k in range(1, 9)]
 OUTPUTS = ["band", "preset", "pfd_en", *CODES, "gate", "lock", "lor", "cal_fail"]
 EVENTS = ["band", "preset", "pfd_en", "gate", "lock", "lor", "cal_fail"]
+# rst_n resets the first group at once and the second on the second housekeeping edge after it
+AT_ONCE = ["pfd_en", "gate", "lock", "lor", "cal_fail"]
+SEQUENCED = ["band", "preset", *CODES]
+RESET_VALUES = {"band": 1, "preset": 1, "pfd_en": 0, "gate": 0, "lock": 0, "lor": 0, "cal_fail": 0}
+SETTLE_CYCLES = 2
 SETTLE_TOLERANCE = 0.01
 SETTLE_PERIODS = 100
 
@@ -23,6 +28,9 @@ _clock = None
 
 def gray(value):
     return value ^ (value >> 1)
+
+
+RESET_VALUES |= {name: gray(16) for name in CODES}
 
 
 def binary(code):
@@ -114,6 +122,7 @@ class Bench:
         self.outputs = None
         self.preset_rise = None
         self.in_reset = False
+        self.settling = 0
         self.events = []
         self.releases = []
         self.code_steps = []
@@ -135,6 +144,7 @@ class Bench:
         self.now = now()
         rise = self.now - HK_PERIOD / 2
         self._read(rise)
+        self.settling = max(self.settling - 1, 0)
         self._advance(rise + HK_PERIOD)
         self._drive()
 
@@ -144,6 +154,8 @@ class Bench:
             value = getattr(self.dut, name).value
             if value.is_resolvable:
                 outputs[name] = int(value)
+            elif self.settling:
+                outputs[name] = RESET_VALUES[name]
             else:
                 self.case.check("outputs_known", False, f"{name} = {value} at {rise * 1e9:.1f} ns")
                 outputs[name] = 0 if self.outputs is None else self.outputs[name]
@@ -181,9 +193,10 @@ class Bench:
                 self.events.append((rise, name, outputs[name]))
         if outputs["pfd_en"] and not was["pfd_en"]:
             self.releases.append((rise, outputs["band"]))
+        # a reset takes every code back to 16 in one move
         for k, name in enumerate(CODES):
             old, new = was[name], outputs[name]
-            if old != new:
+            if old != new and not self.in_reset:
                 flipped = bin(old ^ new).count("1")
                 check("gray_one_bit", flipped == 1, f"{name} {old:05b} to {new:05b} {at}")
                 check("code_one_lsb", abs(binary(new) - binary(old)) == 1, f"{name} {binary(old)} to {binary(new)} {at}")
@@ -224,9 +237,14 @@ class Bench:
     # sequences
 
     async def reset(self, cycles=5):
-        """Assert rst_n for some cycles. The reset itself may drop pfd_en and raise preset together."""
+        """Assert rst_n for some cycles. The reset itself may drop pfd_en and raise preset together.
+
+        From power-up the sequenced outputs stay unknown until the reset's second edge, so during its first cycles
+        an unknown output reads as its reset value.
+        """
         self.dut.rst_n.value = 0
         self.in_reset = True
+        self.settling = SETTLE_CYCLES
         for _ in range(cycles):
             await self.step()
         self.dut.rst_n.value = 1

@@ -2,7 +2,8 @@
 // and searches the four bands, accepting a band once the sampler reads 0, 0, 1, 1 with both window comparators quiet,
 // which raises lock and opens the gates asked for. A false lock or a lost reference closes every gate and restarts
 // the search from the preset. Beside this, every interpolator code walks towards its target one Gray step at a time
-// within the eight-LSB pair clamp.
+// within the eight-LSB pair clamp. A reset shuts the gates and pfd_en at once, and moves preset, band and the codes
+// only two housekeeping edges later, once the detector has closed the line on its own retiming.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -58,7 +59,20 @@ module kedrin_ctrl (
   always_ff @(posedge hk_clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
-  wire reset_n = reset_sync[1];
+  wire stop_n = reset_sync[1];
+
+  // The rest of the controller is reset on the second rising edge with stop_n low, at least 20 ns after rst_n fell,
+  // by when the detector has cleared line_en on a falling reference edge. Preset clears line_en at once, so an
+  // earlier preset would cut the reference pulse in flight. The release comes on the falling edge after stop_n
+  // rises, so both halves leave reset for the same rising edge. These three flip-flops have no reset and come out
+  // of power-up known on the second edge.
+  logic stopped, held, released;
+  always_ff @(posedge hk_clk) begin
+    stopped <= !stop_n;
+    held <= !stop_n && stopped;
+  end
+  always_ff @(negedge hk_clk) released <= held && stop_n;
+  wire reset_n = !held || released;
 
   // input synchronisers
   logic       ref_meta, ref_sync, ref_last;
@@ -240,6 +254,7 @@ module kedrin_ctrl (
   wire wants_pfd = state_next == TRIAL || state_next == LOCK || state_next == DRAIN;
   wire moving = state_next != state;
 
+  // sequencer, held while stop_n is low and reset with the codes
   always_ff @(posedge hk_clk or negedge reset_n)
     if (!reset_n) begin
       state <= START;
@@ -254,12 +269,7 @@ module kedrin_ctrl (
       forced <= 1'b0;
       band <= 2'd1;
       preset <= 1'b1;
-      pfd_en <= 1'b0;
-      gate <= 8'b0;
-      lock <= 1'b0;
-      lor <= 1'b0;
-      cal_fail <= 1'b0;
-    end else begin
+    end else if (stop_n) begin
       state <= state_next;
       count <= count_next;
       fast_run <= moving ? 3'd0 : fast_run_next;
@@ -272,6 +282,17 @@ module kedrin_ctrl (
       forced <= forced_next;
       band <= band_next;
       preset <= wants_preset && !pfd_en;
+    end
+
+  // gates, pfd_en and flags, reset at once
+  always_ff @(posedge hk_clk or negedge stop_n)
+    if (!stop_n) begin
+      pfd_en <= 1'b0;
+      gate <= 8'b0;
+      lock <= 1'b0;
+      lor <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
       pfd_en <= wants_pfd && !preset;
       gate <= state_next == LOCK ? out_en : 8'b0;
       lock <= state_next == LOCK;
@@ -307,7 +328,7 @@ module kedrin_ctrl (
         code[k] <= CODE_RESET;
         code_gray[k] <= CODE_RESET ^ (CODE_RESET >> 1);
       end
-    end else begin
+    end else if (stop_n) begin
       step_count <= step_count == STEP_CYCLES - 1 ? 4'd0 : step_count + 4'd1;
       for (int k = 0; k < 8; k++) begin
         code[k] <= code_next[k];

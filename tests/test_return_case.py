@@ -61,6 +61,12 @@ def test_trace_with_an_unknown_level_late_fails():
         case.parse_trace(TRACE + "900000 01 x 0 00000000 0 1\n")
 
 
+def test_trace_unknown_until_the_reset_settles_is_left_out():
+    trace = case.parse_trace("1 xx x 0 00000000 0 0\n22120 01 1 0 00000000 0 0\n")
+    assert trace["preset"] == [(pytest.approx(22.12e-9), 1)]
+    assert trace["pfd_en"] == [(pytest.approx(1e-12), 0)]
+
+
 def test_trace_without_rows_fails():
     with pytest.raises(ValueError):
         case.parse_trace("nothing here\n")

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import reset_case  # noqa: E402
 import return_case  # noqa: E402
 from kedrin import line, oppoint, pulses, spice, taps, trim, waveform  # noqa: E402
 
@@ -32,7 +33,7 @@ LINE_DECK = Path(__file__).resolve().parent / "line.spice"
 # the gated run's vectors, the only ones it keeps
 WAVES = ("v(ph1)", "v(ph4)", "v(ph5)", "v(int1)", "v(int5)", "v(out1)", "v(out5)", "v(gate)",
          "i(vsi1)", "i(vsi5)", "i(vso1)", "i(vso5)")
-# the return case runs at tt and at ff_cold, where the line is fastest at the preset level
+# the return and reset cases run at tt and at ff_cold, where the line is fastest at the preset level
 RETURN_CORNERS = ("tt", "ff_cold")
 
 
@@ -405,20 +406,24 @@ def main():
         sources = tap_sources(time, waves, edges, period, vdd, windows["stop"])
         decks[frequency] = (deck(header, netlist, period, schedule, sources, windows["end"]), windows)
 
-    # the gated runs, then the reference stopped with a real line draining and back low-first and high-first
+    # the gated runs, then the reference stopped with a real line draining and back low-first and high-first, and
+    # rst_n asserted in lock at three phases of the reference
     corner = os.environ.get("SIGNOFF_CORNER", "").split("_sample")[0]
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {frequency: pool.submit(gated, folder, frequency, text) for frequency, (text, _) in decks.items()}
-        cases = {}
+        cases, resets = {}, {}
         if corner in RETURN_CORNERS:
             lock = locks[values["fref"]]
             cases = {high_first: pool.submit(return_case.run, header, netlist, folder, values, vdd, lock["band"], lock["vd"],
                                              high_first) for high_first in (False, True)}
+            resets = {phase: pool.submit(reset_case.run, header, netlist, folder, values, vdd, lock["band"], lock["vd"], phase)
+                      for phase in reset_case.PHASES}
         results, costs = {}, {}
         for frequency, run in runs.items():
             time, wave, costs[frequency] = run.result()
             results[frequency] = measure(time, wave, 1 / frequency, vdd, decks[frequency][1])
         returns = {high_first: case.result() for high_first, case in cases.items()}
+        resets = {phase: case.result() for phase, case in resets.items()}
 
     delay_errors, spacing_errors = [], []
     for frequency, lock in locks.items():
@@ -442,7 +447,14 @@ def main():
         for node, when, drift, tolerance in details["drift"]:
             print(f"return case, {'high' if high_first else 'low'}-first: largest drift across a skip {drift * 1e3:.3f} mV "
                   f"({node}, {tolerance * 1e3:g} mV allowed)")
-    shortest = min([result["min_pulse"] for result in results.values()] + [case for case, _ in returns.values()])
+    for phase, (case, details) in resets.items():
+        shortest = "none" if details["shortest"] is None else f"{details['shortest']:.3f} %"
+        print(f"reset case at {phase:g} T: shortest pulse {shortest}, {details['after']} after the gates fell, "
+              f"{details['late']} late, {details['runts']} runts, preset {details['hold'] * 1e9:.1f} ns after rst_n with "
+              f"line_en at {details['line_en']:.3f} V, {details['simulated'] * 1e9:.1f} ns simulated, "
+              f"{details['points']} time points, {details['cpu']:.1f} CPU s")
+    cases = [case for case, _ in returns.values()] + [case for case, _ in resets.values()]
+    shortest = min([result["min_pulse"] for result in results.values()] + cases)
     print(f"min_pulse_pct = {shortest:.3f}")
     print(f"step_ps_min = {typical['step'].min() * 1e12:.2f}")
     print(f"step_ps_max = {typical['step'].max() * 1e12:.2f}")

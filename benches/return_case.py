@@ -8,7 +8,7 @@ import numpy as np
 
 from kedrin import events, pulses, spice, waveform
 from kedrin.oppoint import ROOT
-from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, SETTLED, STOP
+from kedrin.timeline import HK_PERIOD, HK_PHASE, OUTPUT_DELAY, RESET, STOP
 
 RTL = ROOT / "rtl" / "kedrin_ctrl.sv"
 CELLS = ["conb_1", "buf_1", "clkbuf_2", "dfrtn_1", "dfrtp_1", "dfxbp_1", "dfxtp_1", "inv_1", "inv_2"]
@@ -21,6 +21,11 @@ BACK = 1000e-9
 LEAD = 5
 AFTER_ENTRY = 8
 CONTROLS = ["band0", "band1", "preset", "pfd_en", *[f"gate{k}" for k in range(1, 9)]]
+# The testbench's clock waits before each toggle, so it first rises half a period after HK_PHASE, and band, preset
+# and the codes are known from its second rise.
+FIRST_RISE = HK_PHASE + HK_PERIOD / 2
+KNOWN = FIRST_RISE + HK_PERIOD
+CODE_BITS = [f"code{k}_{bit}" for k in range(1, 9) for bit in range(5)]
 
 # The analog run follows the core from the last locked cycles through the drain, the controller's reaction, the
 # preset and the return, then skips ahead to a few cycles before preset falls. In the skipped time the line is off,
@@ -68,35 +73,51 @@ def divider_toggles(changes):
     return rises[7::8]
 
 
-def testbench(period, band, toggles, end):
+def testbench(period, band, toggles, end, resets=(), writes=()):
+    """The controller's Icarus testbench: rst_n pulsed at power-up and at each (time, length) of resets, each
+    (time, phase, code) of writes set up on the skew inputs for one hk_clk cycle."""
     lines = ["`timescale 1ps / 1ps", "module return_tb;",
-             "  logic hk_clk = 0, rst_n = 1, ref_div16 = 0;", "  wire [1:0] band;", "  wire preset, pfd_en, lock, lor, cal_fail;",
+             "  logic hk_clk = 0, rst_n = 1, ref_div16 = 0, skew_we = 0;", "  logic [2:0] skew_phase = 0;",
+             "  logic [4:0] skew_code = 0;", "  wire [1:0] band;", "  wire preset, pfd_en, lock, lor, cal_fail;",
              "  wire [8:1] gate;", "  wire [4:0] code1, code2, code3, code4, code5, code6, code7, code8;",
              "  kedrin_ctrl control (.hk_clk(hk_clk), .rst_n(rst_n), .ref_div16(ref_div16),",
-             f"      .samp(5'd{LOCKED_PATTERN}), .vd_fast(1'b0), .vd_slow(1'b0), .skew_we(1'b0), .skew_phase(3'd0),",
-             f"      .skew_code(5'd0), .band_force_en(1'b1), .band_force(2'd{band}), .out_en(8'hff), .band(band),",
+             f"      .samp(5'd{LOCKED_PATTERN}), .vd_fast(1'b0), .vd_slow(1'b0), .skew_we(skew_we), .skew_phase(skew_phase),",
+             f"      .skew_code(skew_code), .band_force_en(1'b1), .band_force(2'd{band}), .out_en(8'hff), .band(band),",
              "      .preset(preset), .pfd_en(pfd_en), .code1(code1), .code2(code2), .code3(code3), .code4(code4),",
              "      .code5(code5), .code6(code6), .code7(code7), .code8(code8), .gate(gate), .lock(lock), .lor(lor),",
              "      .cal_fail(cal_fail));",
-             f"  initial begin #{round(HK_PHASE * 1e12)}; forever #{round(HK_PERIOD / 2 * 1e12)} hk_clk = ~hk_clk; end",
-             f"  initial begin #1 rst_n = 0; #{round(RESET * 1e12) - 1} rst_n = 1; end",
-             "  initial begin"]
-    now = 0
-    for when in toggles:
-        step = round(when * 1e12) - now
-        lines.append(f"    #{step} ref_div16 = ~ref_div16;")
-        now += step
-    lines += ["  end",
-              "  always @(band, preset, pfd_en, gate, lock, lor)",
-              '    $display("%0d %b %b %b %b %b %b", $time, band, preset, pfd_en, gate, lock, lor);',
+             f"  initial begin #{round(HK_PHASE * 1e12)}; forever #{round(HK_PERIOD / 2 * 1e12)} hk_clk = ~hk_clk; end"]
+    pulses = [(1e-12, RESET - 1e-12), *resets]
+    lines += ["  initial begin", *delays([(when, "rst_n = 0;") for when, _ in pulses] +
+                                         [(when + length, "rst_n = 1;") for when, length in pulses]), "  end"]
+    if writes:
+        steps = [(when, f"skew_phase = {phase}; skew_code = {code}; skew_we = 1;") for when, phase, code in writes]
+        steps += [(when + HK_PERIOD, "skew_we = 0;") for when, _, _ in writes]
+        lines += ["  initial begin", *delays(steps), "  end"]
+    lines += ["  initial begin", *delays([(when, "ref_div16 = ~ref_div16;") for when in toggles]), "  end",
+              "  always @(band, preset, pfd_en, gate, lock, lor, code1, code2, code3, code4, code5, code6, code7, code8)",
+              '    $display("%0d %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time, band, preset, pfd_en, gate, lock, lor,',
+              "             code1, code2, code3, code4, code5, code6, code7, code8);",
               f"  initial begin #{round(end * 1e12)}; $finish; end", "endmodule"]
     return "\n".join(lines) + "\n"
 
 
-def controller_trace(folder, period, band, toggles, end):
+def delays(steps):
+    """Verilog delay statements for (time, statement) steps, in time order."""
+    lines, now = [], 0
+    for when, statement in sorted(steps, key=lambda step: step[0]):
+        step = round(when * 1e12) - now
+        if step < 0:
+            raise ValueError(f"two steps at {when * 1e9:.3f} ns fall in the same picosecond")
+        lines.append(f"    #{step} {statement}")
+        now += step
+    return lines
+
+
+def controller_trace(folder, period, band, toggles, end, resets=(), writes=()):
     """{signal: [(time, level), ...]} of the controller's outputs, from Icarus."""
     folder = Path(folder)
-    (folder / "return_tb.sv").write_text(testbench(period, band, toggles, end))
+    (folder / "return_tb.sv").write_text(testbench(period, band, toggles, end, resets, writes))
     image = folder / "return_tb.vvp"
     for command in (["iverilog", "-g2012", "-o", str(image), str(folder / "return_tb.sv"), str(RTL)], ["vvp", "-n", str(image)]):
         done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -106,18 +127,24 @@ def controller_trace(folder, period, band, toggles, end):
 
 
 def parse_trace(text):
-    trace = {name: [] for name in [*CONTROLS, "lock", "lor"]}
+    """Every output's changes from the testbench's rows, the codes as their Gray bits code{k}_{bit}. From power-up,
+    band, preset and the codes are unknown until KNOWN, and any unknown level after it fails."""
+    trace = {name: [] for name in [*CONTROLS, "lock", "lor", *CODE_BITS]}
     for row in text.splitlines():
         words = row.split()
-        if len(words) != 7 or not words[0].isdigit():
+        if len(words) != 15 or not words[0].isdigit():
             continue
         when = int(words[0]) * 1e-12
-        band, preset, pfd_en, gate, lock, lor = words[1:]
+        band, preset, pfd_en, gate, lock, lor = words[1:7]
         levels = {"band0": band[1], "band1": band[0], "preset": preset, "pfd_en": pfd_en, "lock": lock, "lor": lor}
         levels |= {f"gate{k}": gate[8 - k] for k in range(1, 9)}
+        for k, code in enumerate(words[7:], 1):
+            if len(code) != 5:
+                raise ValueError(f"code{k} is {code!r} at {when * 1e9:.1f} ns")
+            levels |= {f"code{k}_{bit}": code[4 - bit] for bit in range(5)}
         for name, value in levels.items():
             if value not in "01":
-                if when > SETTLED:
+                if when > KNOWN:
                     raise ValueError(f"controller output {name} is {value} at {when * 1e9:.1f} ns")
                 continue
             if not trace[name] or trace[name][-1][1] != int(value):
@@ -125,6 +152,16 @@ def parse_trace(text):
     if any(not changes for changes in trace.values()):
         raise ValueError("the controller's trace misses an output")
     return trace
+
+
+def code_at(trace, k, when):
+    """Controller code k in binary at a time."""
+    gray = sum(level_at(trace[f"code{k}_{bit}"], when) << bit for bit in range(5))
+    value = 0
+    while gray:
+        value ^= gray
+        gray >>= 1
+    return value
 
 
 def level_at(changes, when):
@@ -239,22 +276,30 @@ def probes():
             *[f"v(gate{k})" for k in range(1, 9)], *taps, *outputs, *latches, *biases]
 
 
-def deck(header, netlist, values, vdd, band, vd, reference, trace, spans):
+def deck(header, netlist, values, vdd, band, vd, reference, trace, spans, title="return case", output="return.txt",
+         codes=False):
+    """The whole core with the reference and the controller's outputs replayed, the codes tied at Gray(CODE) or, with
+    codes, replayed from the trace as well."""
     edge = values["tedge"]
     vcm = values["vcm"] * vdd / 1.8
     code = CODE ^ (CODE >> 1)
     tied = " ".join(f"code_{'hi' if code >> bit & 1 else 'lo'}" for bit in range(5))
     source = pwl(reference, spans, vdd, edge).split(" ")
     source = "\n+ ".join(" ".join(source[index:index + 2]) for index in range(0, len(source), 2))
-    lines = [f"* buffer bench, return case, band {band}", spice.head(header, netlist), f'.include "{KIT_CELLS}"']
+    lines = [f"* buffer bench, {title}, band {band}", spice.head(header, netlist), f'.include "{KIT_CELLS}"']
     lines += [f'.include "{ROOT / "circuits" / "dll_core.spice"}"', "", "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
-              "* reference, stopped and brought back", f"vref ref_source 0 pwl({source})",
+              "* reference", f"vref ref_source 0 pwl({source})",
               "rsource ref_source ref_in {rsource}", "", "* controller outputs from the RTL's trace, through a kit buffer each"]
-    for name in CONTROLS:
+    for name in CONTROLS + (CODE_BITS if codes else []):
         lines += [f"v{name} {name}_v vss pwl({pwl(trace[name], spans, vdd, edge, OUTPUT_DELAY)})",
                   f"r{name} {name}_v {name}_n {{rsource}}", f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"]
-    lines += ["", "* codes held at Gray(16), as the controller holds them", "xtie vss vss vdd vdd code_hi code_lo sky130_fd_sc_hd__conb_1",
-              f"xdut ref_in band0 band1 preset pfd_en {' '.join([tied] * 8)} {' '.join(f'gate{k}' for k in range(1, 9))} "
+    if codes:
+        inputs = " ".join(CODE_BITS)
+    else:
+        inputs = " ".join([tied] * 8)
+        lines += ["", "* codes held at Gray(16), as the controller holds them",
+                  "xtie vss vss vdd vdd code_hi code_lo sky130_fd_sc_hd__conb_1"]
+    lines += [f"xdut ref_in band0 band1 preset pfd_en {inputs} {' '.join(f'gate{k}' for k in range(1, 9))} "
               f"{' '.join(f'clk_adc{k}' for k in range(1, 9))} samp0 samp1 samp2 samp3 samp4 vd_fast vd_slow ref_div16 vdd vss dll_core"]
     lines += [f"cadc{k} clk_adc{k} vss {{cadc}}" for k in range(1, 9)]
     lines += [f".ic v(xdut.vcnt)={vcm + vd / 2:.6f} v(xdut.vcntb)={vcm - vd / 2:.6f}"]
@@ -262,7 +307,7 @@ def deck(header, netlist, values, vdd, band, vd, reference, trace, spans):
     step = 1 / values["fref"] / STEPS_PER_CYCLE
     lines += [".option method=trap klu", ".control", "set num_threads=1", f"save {names}",
               f"tran {step:.4e} {spans.end:.6e} 0 {step:.4e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata return.txt {names}", ".endc"]
+              f"wrdata {output} {names}", ".endc"]
     return "\n".join(lines) + "\n"
 
 

@@ -18,7 +18,7 @@ Ports
      - 50 MHz housekeeping clock, unrelated to the reference
    * - rst_n
      - input
-     - reset, asserted at once, released through two flip-flops
+     - reset, asserted at once on the gates, pfd_en and the flags and on the second hk_clk edge on the rest, released through two flip-flops
    * - ref_div16
      - input
      - reference divided by 16 (asynchronous)
@@ -159,6 +159,13 @@ Interpolator codes
 
 Every applied code moves one LSB towards its target every 16 cycles. Codes 1 to 4 step on cycle 0 of a free-running 16-cycle frame and codes 5 to 8 on cycle 8, so the two codes that set and clear one output (k and k+4) never change together, and each output pulse sees at most one of them move. A step is made only if it keeps \|code(k) − code(k+4)\| at 8 or less against the partner's present value (6 in the plan; doc/failures.rst, "Pair clamp too tight for the line's mismatch"). A pair written further apart than that stops at 8 LSB: targets 31 and 0 on code1 and code5 leave them at 20 and 12. Each code leaves a register in Gray form, so a step changes exactly one bit. Out of reset every code is 16, sent as 11000.
 
+Reset
+-----
+
+rst_n clears the gates, pfd_en, lock, lor and cal_fail at once, with no clock edge. Everything else (the sequencer with band and preset, the codes and the synchronisers) holds its state and is reset on the second rising hk_clk edge after rst_n falls, 20 to 40 ns later. By then the detector has cleared line_en on the reference's next falling edge (at most 5 ns at 200 MHz) and the line has drained, and each output buffer has shut its gate on a whole pulse. Preset clears line_en at once, so a preset that came with rst_n would cut the reference pulse in flight and let a pulse of any width into the line while the band switched and the output gates were still retiming. The codes would also have jumped under open gates.
+
+Two flip-flops without reset count the edges with the gates stopped, and the one that ends the reset runs on the falling edge after the synchroniser lets go, so both halves leave reset for the same rising edge and the release is timed as before. Any assertion of rst_n, however short, gives the whole reset. From power-up with no clock, band, preset and the codes are unknown until the reset's second edge (kedrin.timeline.SETTLED in the benches that replay the controller). The gates are shut and pfd_en is off meanwhile, so nothing reaches the outputs.
+
 Forced band
 -----------
 
@@ -172,7 +179,7 @@ rtl/kedrin_ctrl_cosim.sv puts the controller behind vector ports for ngspice's d
 Synthesis
 ---------
 
-``yosys -p "read_slang rtl/kedrin_ctrl.sv; synth -top kedrin_ctrl; stat"`` gives 1,333 generic cells, 193 of them flip-flops with asynchronous reset, and no latches.
+``yosys -p "read_slang rtl/kedrin_ctrl.sv; synth -top kedrin_ctrl; stat"`` gives 1,299 generic cells and no latches. Of its 196 flip-flops, 193 have an asynchronous reset and the reset's own three have none, one of those on the falling edge (Yosys 0.69, which gives 1,291 cells for the controller before the reset was sequenced).
 
 Place and route
 ---------------
@@ -181,7 +188,7 @@ Place and route
 
 The constraints set the 20 ns hk_clk with 0.2 ns of setup and 0.05 ns of hold uncertainty and a 5 % derate (0.95 early, 1.05 late). The inputs from the ADC's register block (skew_*, band_force*, out_en) take 10 ns of the period for their clock to output and wiring. The asynchronous inputs and rst_n land only on a synchroniser's first flip-flop, so any arrival is taken. Their 16 ns late budget leaves 4 ns for the wire, which keeps those flip-flops by their pins, and they keep their hold checks, so the flow places its hold buffers there. The outputs drive kit cells in the analog core and leave half the period for the wires. Port delays count from the registers' mean clock arrival, which is known only once the clock tree is built, so the flow's own repair after the tree is replaced by ``flow/post_cts.tcl``, which reads the constraints again before it repairs. ``flow/final_report.tcl`` writes the worst setup and hold slack at each corner.
 
-The flow bench (``benches/flow.py``, ``signoff sim signoff/kedrin.toml flow``) runs the script and reads the flow's reports. worst_slack_ns is the worst of setup and hold at both corners, checked against the flow's own metrics, and violations counts detailed routing's DRC markers and the antenna checker's violating nets. A report that is missing or cannot be read fails the bench. The routed controller has 1,690 cells without taps and fills (14,094 µm² of cells in a 30,910 µm² core), worst slack 0.087 ns (hold at the fast corner; setup 1.81 ns at the slow corner), and no routing or antenna violation (flow bench in the CI run of commit 3dd664c, on 2 cores, 296 CPU s). ``make flow-plot`` draws the routed block (``doc/plots/controller_layout.png``).
+The flow bench (``benches/flow.py``, ``signoff sim signoff/kedrin.toml flow``) runs the script and reads the flow's reports. worst_slack_ns is the worst of setup and hold at both corners, checked against the flow's own metrics, and violations counts detailed routing's DRC markers and the antenna checker's violating nets. A report that is missing or cannot be read fails the bench. The routed controller has 1,995 cells without taps and fills (14,931 µm² of cells in a 32,866 µm² core), worst slack 0.1105 ns (hold at the fast corner; setup 1.79 ns at the slow corner), and no routing or antenna violation (flow bench on commit 01f849d, on 2 cores, 452.3 CPU s). Before the reset was sequenced the CI run of commit 3dd664c gave 1,690 cells (14,094 µm²) and worst slack 0.087 ns. ``make flow-plot`` draws the routed block (``doc/plots/controller_layout.png``).
 
 .. image:: plots/controller_layout.png
 
@@ -190,9 +197,9 @@ The synchroniser of samp[4] (ph8) is removed by synthesis, because the pattern c
 Verification
 ------------
 
-The logic bench (benches/logic.py, ``signoff sim signoff/kedrin.toml logic --corner tt``) builds the RTL with Icarus through cocotb's runner and runs two cocotb modules. logic/test_reset.py starts from power-up with rst_n low, the asynchronous inputs unknown and no clock, and reads every output bit before the first clock edge, through the reset, for 400 cycles after the release and just after a reset asserted between clock edges. It prints unknown_outputs, the number of output bits that were ever X or Z, and checks the reset values.
+The logic bench (benches/logic.py, ``signoff sim signoff/kedrin.toml logic --corner tt``) builds the RTL with Icarus through cocotb's runner and runs two cocotb modules. logic/test_reset.py starts from power-up with rst_n low, the asynchronous inputs unknown and no clock. It reads the gates, pfd_en and the flags before the first clock edge, every output bit from the reset's second edge on, for 400 cycles after the release, and again after a reset asserted between clock edges. It prints unknown_outputs, the number of output bits that were ever X or Z when read, and checks the reset values. Its second case (reset_locked) locks the controller around the model with the codes walked off 16 and asserts rst_n 0.5, 7, 13 and 19.5 ns after a rising hk_clk edge, and once for 3 ns only. Polled every 0.5 ns, the gates, pfd_en and the flags must be at reset from 1 ps after rst_n, and band, preset and the codes must hold until just after the second edge and then all be at reset. The controller must lock again after each reset. The sequenced outputs moved 20.5 to 39.5 ns after rst_n (logic bench, RTL in Icarus).
 
-logic/test_controller.py closes the controller around the z-domain model (kedrin.model.Loop) with each corner's parameter set from tests/cases. The harness in logic/harness.py waits for each falling edge of hk_clk, runs every reference period that starts before the next rising edge with the outputs as they stand, and drives samp, vd_fast, vd_slow and ref_div16 as the last reference edge left them. The synchronisers sample only on rising edges, so the controller sees exactly what it would with the inputs driven at each reference edge. On every cycle the harness checks that no output is unknown, that the gates are open only in lock, that preset and pfd_en keep their one-cycle gap, that a preset lasts at least eight reference cycles, that lor rises only 120 ns or more after a divider edge, and that every code change is one Gray bit and one LSB with the pair clamp kept. A check that fails counts once in failures, and the case stays in the list as a miss with the first failure's detail.
+logic/test_controller.py closes the controller around the z-domain model (kedrin.model.Loop) with each corner's parameter set from tests/cases. The harness in logic/harness.py waits for each falling edge of hk_clk, runs every reference period that starts before the next rising edge with the outputs as they stand, and drives samp, vd_fast, vd_slow and ref_div16 as the last reference edge left them. The synchronisers sample only on rising edges, so the controller sees exactly what it would with the inputs driven at each reference edge. On every cycle the harness checks that no output is unknown, that the gates are open only in lock, that preset and pfd_en keep their one-cycle gap, that a preset lasts at least eight reference cycles, that lor rises only 120 ns or more after a divider edge, and that every code change outside a reset is one Gray bit and one LSB with the pair clamp kept. A check that fails counts once in failures, and the case stays in the list as a miss with the first failure's detail.
 
 .. list-table:: Logic bench cases
    :header-rows: 1
@@ -252,6 +259,6 @@ Not every corner gives a reference outside every band that the controller can st
      - bands 1 then 2, 0.85 µs, −100 mV
      - band 1, 0.55 µs, −199 mV
 
-Times run from the release of rst_n to the rise of lock. The model bench judges lock time and false locks over every preset start, and these figures only show the search at work. The whole bench ran 61 cases with no failure and unknown_outputs = 0, in 7.4 s of CPU time.
+Times run from the release of rst_n to the rise of lock. The model bench judges lock time and false locks over every preset start, and these figures only show the search at work. The whole bench ran 62 cases with no failure and unknown_outputs = 0, in 12.4 s of CPU time (logic bench on commit 01f849d, on a machine shared with a CI run).
 
 The planted fault (tests/faults/logic_rising_edges_only.patch) makes the timeout count only rising edges of ref_div16. The logic bench then reports 21 failed checks: references from 105 to 168 MHz look lost, so the below-band searches and the false-lock relocks don't finish, trials run twice as long, and after a final falling edge the lock flag is timed from the rising edge before it and falls 88 to 95 ns after the last divider edge.

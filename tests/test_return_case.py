@@ -39,12 +39,13 @@ def test_divider_toggles_on_every_eighth_rise():
 
 
 # controller trace
-TRACE = """VCD info: dumpfile
-0 xx 1 0 xxxxxxxx x x
-500 01 1 0 00000000 0 0
-132100 01 0 1 00000000 0 0
-432100 01 0 1 11111111 1 0
-772100 01 0 0 00000000 0 1
+CODES = " 11000" * 8
+TRACE = f"""VCD info: dumpfile
+0 xx 1 0 xxxxxxxx x x{" xxxxx" * 8}
+500 01 1 0 00000000 0 0{CODES}
+132100 01 0 1 00000000 0 0{CODES}
+432100 01 0 1 11111111 1 0{CODES}
+772100 01 0 0 00000000 0 1{CODES}
 """
 
 
@@ -58,13 +59,26 @@ def test_trace_reads_each_output():
 
 def test_trace_with_an_unknown_level_late_fails():
     with pytest.raises(ValueError):
-        case.parse_trace(TRACE + "900000 01 x 0 00000000 0 1\n")
+        case.parse_trace(TRACE + "900000 01 x 0 00000000 0 1" + CODES + "\n")
 
 
 def test_trace_unknown_until_the_reset_settles_is_left_out():
-    trace = case.parse_trace("1 xx x 0 00000000 0 0\n22120 01 1 0 00000000 0 0\n")
-    assert trace["preset"] == [(pytest.approx(22.12e-9), 1)]
+    trace = case.parse_trace(f"1 xx x 0 00000000 0 0{' xxxxx' * 8}\n32120 01 1 0 00000000 0 0{CODES}\n")
+    assert trace["preset"] == [(pytest.approx(32.12e-9), 1)]
     assert trace["pfd_en"] == [(pytest.approx(1e-12), 0)]
+    assert trace["code3_3"] == [(pytest.approx(32.12e-9), 1)] and case.code_at(trace, 3, 40e-9) == 16
+
+
+def test_trace_reads_every_code_bit():
+    codes = " 11000 11001 11011 11010 11110 11111 11101 11100"
+    trace = case.parse_trace(f"500 01 1 0 00000000 0 0{codes}\n")
+    assert [case.code_at(trace, k, 1e-9) for k in range(1, 9)] == [16, 17, 18, 19, 20, 21, 22, 23]
+    assert trace["code2_0"] == [(pytest.approx(0.5e-9), 1)] and trace["code1_0"] == [(pytest.approx(0.5e-9), 0)]
+
+
+def test_trace_with_a_code_cut_short_fails():
+    with pytest.raises(ValueError):
+        case.parse_trace("500 01 1 0 00000000 0 0" + CODES[:-1] + "\n")
 
 
 def test_trace_without_rows_fails():

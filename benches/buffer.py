@@ -449,7 +449,8 @@ def main():
                   f"({node}, {tolerance * 1e3:g} mV allowed)")
     for phase, (case, details) in resets.items():
         shortest = "none" if details["shortest"] is None else f"{details['shortest']:.3f} %"
-        print(f"reset case at {phase:g} T: shortest pulse {shortest}, {details['after']} after the gates fell, "
+        longest = "none" if details["longest"] is None else f"{details['longest']:.3f} %"
+        print(f"reset case at {phase:g} T: shortest pulse {shortest}, longest {longest}, {details['after']} after the gates fell, "
               f"{details['late']} late, {details['runts']} runts, preset {details['hold'] * 1e9:.1f} ns after rst_n with "
               f"line_en at {details['line_en']:.3f} V, {details['simulated'] * 1e9:.1f} ns simulated, "
               f"{details['points']} time points, {details['cpu']:.1f} CPU s")

@@ -22,9 +22,10 @@ EARLIEST = 2.4e-6
 RESET_LENGTH = 200e-9
 # The run starts from an operating point with the gates open, so its first cycles are the core starting up. Pulses
 # are read from WARM cycles after the start, LEAD - WARM cycles before rst_n falls, and the run ends AFTER cycles
-# after the later of preset and band has moved.
+# after the later of preset and band has moved. Read from two cycles, output 6's first pulse came out at 45.136 %
+# against 48.2 % a cycle later (tt, rst_n at 0.1 T); from the third cycle on each output repeats within 0.32 % of T.
 LEAD = 5
-WARM = 2
+WARM = 3
 AFTER = 3
 
 
@@ -51,9 +52,9 @@ def writes():
 def after_reset(time, wave, period, vdd, start, names=None):
     """Every output pulse that starts after `start`, each output against its own gate's fall (v(gate{k}) at vdd/2).
 
-    Returns (shortest as % of T or None, late pulses, runts, pulses after the gates fell). The output buffer passes
-    the pulse in flight when its gate falls, and at most the next, which starts within a period; a pulse that starts
-    more than 1.25 periods after the fall has gone through a shut gate and is late.
+    Returns (shortest and longest as % of T or None, late pulses, runts, pulses after the gates fell). The output
+    buffer passes the pulse in flight when its gate falls, and at most the next, which starts within a period; a pulse
+    that starts more than 1.25 periods after the fall has gone through a shut gate and is late.
     """
     half = vdd / 2
     inside = time >= start
@@ -74,8 +75,9 @@ def after_reset(time, wave, period, vdd, start, names=None):
             late += begin > falls[0] + 1.25 * period
         if wave[output][inside].size and wave[output][inside][-1] > half:
             late += 1
-    shortest = pulses.shortest_pct(widths, period) if widths else None
-    return shortest, late, runts, after
+    if not widths:
+        return None, None, late, runts, after
+    return pulses.shortest_pct(widths, period), 100 * max(widths) / period, late, runts, after
 
 
 def level_before(time, value, when):
@@ -107,9 +109,9 @@ def run(header, netlist, folder, values, vdd, band, vd, phase):
     codes = [return_case.code_at(trace, k, origin) for k in range(1, 9)]
     if codes != list(TARGETS.values()):
         raise ValueError(f"the codes were {codes} before the reset, not {list(TARGETS.values())}")
-    preset = return_case.first_change(trace["preset"], 1, asserted)
+    preset = return_case.first_change(trace["preset"], 1, origin)
     # band goes back to 1
-    moved = [preset] + [return_case.first_change(trace[f"band{bit}"], 1 >> bit & 1, asserted)
+    moved = [preset] + [return_case.first_change(trace[f"band{bit}"], 1 >> bit & 1, origin)
                         for bit in range(2) if band >> bit & 1 != 1 >> bit & 1]
     covered = return_case.Spans([(origin, max(moved) + OUTPUT_DELAY + AFTER * period)])
 
@@ -118,11 +120,11 @@ def run(header, netlist, folder, values, vdd, band, vd, phase):
     cpu, points = spice.run_cost(log)
     time, wave = waveform.load(place / "reset.txt")
 
-    shortest, late, runts, after = after_reset(time, wave, period, vdd, covered.analog(origin + WARM * period))
+    shortest, longest, late, runts, after = after_reset(time, wave, period, vdd, covered.analog(origin + WARM * period))
     rise = waveform.crossings(time, wave["v(preset)"], vdd / 2, "rise")
     if rise.size != 1:
         raise ValueError("preset does not rise once in the reset run")
     line_en = level_before(time, wave["v(xdut.line_en)"], rise[0])
-    details = dict(shortest=shortest, late=late, runts=runts, after=after, line_en=line_en,
+    details = dict(shortest=shortest, longest=longest, late=late, runts=runts, after=after, line_en=line_en,
                    hold=preset - asserted, simulated=covered.end, cpu=cpu, points=points)
     return return_case.figure(shortest, late, runts), details

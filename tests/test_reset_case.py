@@ -85,10 +85,16 @@ def waves(pulses, gate_fall=60e-9, end=100e-9, gate_end=0.0):
 
 def test_pulses_around_the_fall_give_the_shortest():
     time, wave = waves({1: [(50e-9, 1.9e-9), (58e-9, 1.8e-9), (62e-9, 2.0e-9)], 5: [(54e-9, 2.1e-9)]})
-    shortest, late, runts, after = case.after_reset(time, wave, PERIOD, 1.8, 45e-9)
-    assert shortest == pytest.approx(45, abs=0.2)
+    shortest, longest, late, runts, after = case.after_reset(time, wave, PERIOD, 1.8, 45e-9)
+    assert shortest == pytest.approx(45, abs=0.2) and longest == pytest.approx(52.5, abs=0.2)
     assert (late, runts, after) == (0, 0, 1)
     assert return_case.figure(shortest, late, runts) == pytest.approx(45, abs=0.2)
+
+
+def test_a_stretched_last_pulse_is_the_longest_in_either_order():
+    for first, second in ((1.9e-9, 2.8e-9), (2.8e-9, 1.9e-9)):
+        time, wave = waves({4: [(56e-9, first)], 8: [(58e-9, second)]})
+        assert case.after_reset(time, wave, PERIOD, 1.8, 45e-9)[:2] == (pytest.approx(47.5, abs=0.2), pytest.approx(70, abs=0.2))
 
 
 def test_pulses_before_the_start_are_left_out():
@@ -98,27 +104,28 @@ def test_pulses_before_the_start_are_left_out():
 
 def test_a_pulse_a_period_and_more_after_the_fall_is_late():
     time, wave = waves({3: [(62e-9, 2.0e-9), (66e-9, 2.0e-9)], 7: [(70e-9, 2.0e-9)]})
-    shortest, late, runts, after = case.after_reset(time, wave, PERIOD, 1.8, 45e-9)
+    shortest, _, late, runts, after = case.after_reset(time, wave, PERIOD, 1.8, 45e-9)
     assert (late, after) == (2, 3)
     assert return_case.figure(shortest, late, runts) == 0.0
 
 
 def test_an_output_left_high_is_late():
     time, wave = waves({4: [(63e-9, 50e-9)]})
-    assert case.after_reset(time, wave, PERIOD, 1.8, 45e-9)[1] == 1
+    assert case.after_reset(time, wave, PERIOD, 1.8, 45e-9)[2] == 1
 
 
 def test_a_runt_sets_zero():
     time, wave = waves({})
     wave["v(clk_adc6)"] = np.where((time > 52e-9) & (time < 52.5e-9), 0.6, 0.0)
-    shortest, late, runts, _ = case.after_reset(time, wave, PERIOD, 1.8, 45e-9)
-    assert (shortest, runts) == (None, 1)
+    shortest, longest, late, runts, _ = case.after_reset(time, wave, PERIOD, 1.8, 45e-9)
+    assert (shortest, longest, runts) == (None, None, 1)
     assert return_case.figure(shortest, late, runts) == 0.0
 
 
 def test_no_pulse_passes():
     time, wave = waves({})
-    assert return_case.figure(*case.after_reset(time, wave, PERIOD, 1.8, 45e-9)[:3]) == 100.0
+    shortest, _, late, runts, _ = case.after_reset(time, wave, PERIOD, 1.8, 45e-9)
+    assert return_case.figure(shortest, late, runts) == 100.0
 
 
 def test_a_missing_output_or_gate_fails():

@@ -225,6 +225,18 @@ run of commit 3dd664c). The largest time step is T/16. Against a run at 39.1 ps 
 before the repair (tt, low-first), it gave the same four pulses through closed gates, their widths
 within 0.34 % of T. A step of T/4 was tried and not kept (doc/failures.rst, "Return case at T/4").
 
+At the same corners the bench adds three reset cases (benches/reset_case.py), built from the return case's parts. The
+controller's RTL runs in Icarus as before, locks, has codes 1 to 8 written to 18, 14, 17, 15, 14, 18, 15 and 17, and
+gets rst_n 0.1, 0.4 and 0.7 of a period after a reference rise at ref_in, in the cycles that put rst_n late, in the
+middle and early in a housekeeping cycle. Its band, preset, pfd_en, gate and code outputs drive dll_core from five
+cycles before rst_n, with vd at the line's lock point, to three cycles after preset rises. The run starts from an
+operating point with the gates open, so pulses are read from its third cycle on, where each output repeats within
+0.32 % of T. Every pulse of the eight outputs is measured. A runt, or a pulse that starts more than 1.25 periods after
+its gate fell, sets the case's figure to 0, and the bench prints the longest pulse as well. At tt the three cases gave
+47.751, 47.836 and 47.825 %, preset 22.7, 29.5 and 36.3 ns after rst_n with line_en at 0 V, and 1,280 to 1,575 time
+points in 94.2 to 114.7 CPU s each (commit 9d5dc47). Band stays at 1, its reset value, because the line locks
+250 MHz in band 1. At 0.4 T output 4's last pulse lasts 70.706 % (signoff/pending, reset_last_pulse).
+
 .. list-table:: Buffer bench results (line's taps from the extracted line, CI run of commit 099a141)
    :header-rows: 1
 

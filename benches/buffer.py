@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gap_case  # noqa: E402
+import reset_case  # noqa: E402
 import return_case  # noqa: E402
 from kedrin import line, oppoint, pulses, spice, taps, trim, waveform  # noqa: E402
 
@@ -33,14 +34,15 @@ LINE_DECK = Path(__file__).resolve().parent / "line.spice"
 # the gated run's vectors, the only ones it keeps
 WAVES = ("v(ph1)", "v(ph4)", "v(ph5)", "v(int1)", "v(int5)", "v(out1)", "v(out5)", "v(gate)",
          "i(vsi1)", "i(vsi5)", "i(vso1)", "i(vso5)")
-# the return case runs at tt and at ff_cold, where the line is fastest at the preset level
+# the return and reset cases run at tt and at ff_cold, where the line is fastest at the preset level
 RETURN_CORNERS = ("tt", "ff_cold")
-# The gap case runs where make gaps found the shortest pulses: the fastest corner, whose loop gain is the largest,
-# at the top of the reference range, where a given shift of the taps is the largest part of T. One to seven missing
-# pulses gave the same shortest pulse there, because the guard stops the detector at the first, so the cheapest runs.
-GAP_CORNERS = ("ff_cold",)
+# The reset cases run at tt alone, for run time. The gap case runs where make gaps found the shortest pulse: at
+# ss_hot and 300 MHz, in the first cycle after two missing pulses, where the line's first edge after an idle
+# stretch comes out of its late taps later than in steady running.
+RESET_CORNERS = ("tt",)
+GAP_CORNERS = ("ss_hot",)
 GAP_FREQUENCY = 300e6
-GAP_MISSING = 1
+GAP_MISSING = 2
 
 
 class Schedule:
@@ -419,15 +421,20 @@ def main():
         sources = tap_sources(time, waves, edges, period, vdd, windows["stop"])
         decks[frequency] = (deck(header, netlist, period, schedule, sources, windows["end"]), windows)
 
-    # the gated runs, then the reference stopped with a real line draining and back low-first and high-first
+    # the gated runs, then the reference stopped with a real line draining and back low-first and high-first, and
+    # rst_n asserted in lock at three phases of the reference
     corner = os.environ.get("SIGNOFF_CORNER", "").split("_sample")[0]
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {frequency: pool.submit(gated, folder, frequency, text) for frequency, (text, _) in decks.items()}
-        cases, gaps = {}, {}
+        cases, resets, gaps = {}, {}, {}
         if corner in RETURN_CORNERS:
             lock = locks[values["fref"]]
             cases = {high_first: pool.submit(return_case.run, header, netlist, folder, values, vdd, lock["band"], lock["vd"],
                                              high_first) for high_first in (False, True)}
+        if corner in RESET_CORNERS:
+            lock = locks[values["fref"]]
+            resets = {phase: pool.submit(reset_case.run, header, netlist, folder, values, vdd, lock["band"], lock["vd"], phase)
+                      for phase in reset_case.PHASES}
         if corner in GAP_CORNERS:
             band, vd = line.lock_point(vds, delays, 1 / GAP_FREQUENCY, values["vlock"])
             gaps = {GAP_MISSING: pool.submit(gap_case.run, header, netlist, folder, values, vdd, band, vd, GAP_FREQUENCY,
@@ -437,6 +444,7 @@ def main():
             time, wave, costs[frequency] = run.result()
             results[frequency] = measure(time, wave, 1 / frequency, vdd, decks[frequency][1])
         returns = {high_first: case.result() for high_first, case in cases.items()}
+        resets = {phase: case.result() for phase, case in resets.items()}
         gaps = {missing: case.result() for missing, case in gaps.items()}
 
     delay_errors, spacing_errors = [], []
@@ -461,12 +469,19 @@ def main():
         for node, when, drift, tolerance in details["drift"]:
             print(f"return case, {'high' if high_first else 'low'}-first: largest drift across a skip {drift * 1e3:.3f} mV "
                   f"({node}, {tolerance * 1e3:g} mV allowed)")
+    for phase, (case, details) in resets.items():
+        shortest = "none" if details["shortest"] is None else f"{details['shortest']:.3f} %"
+        longest = "none" if details["longest"] is None else f"{details['longest']:.3f} %"
+        print(f"reset case at {phase:g} T: shortest pulse {shortest}, longest {longest}, {details['after']} after the gates fell, "
+              f"{details['late']} late, {details['runts']} runts, preset {details['hold'] * 1e9:.1f} ns after rst_n with "
+              f"line_en at {details['line_en']:.3f} V, {details['simulated'] * 1e9:.1f} ns simulated, "
+              f"{details['points']} time points, {details['cpu']:.1f} CPU s")
     for missing, (_, details) in gaps.items():
         print(f"gap case, {missing} missing at {GAP_FREQUENCY / 1e6:.0f} MHz: shortest high {details['high']:.3f} %, "
               f"low {details['low']:.3f} %, {details['runts']} runts, vd moved {details['vd_moved'] * 1e3:.2f} mV, "
               f"{details['points']} time points, {details['cpu']:.1f} CPU s")
-    shortest = min([result["min_pulse"] for result in results.values()] + [case for case, _ in returns.values()]
-                   + [case for case, _ in gaps.values()])
+    cases = [case for case, _ in [*returns.values(), *resets.values(), *gaps.values()]]
+    shortest = min([result["min_pulse"] for result in results.values()] + cases)
     print(f"min_pulse_pct = {shortest:.3f}")
     print(f"step_ps_min = {typical['step'].min() * 1e12:.2f}")
     print(f"step_ps_max = {typical['step'].max() * 1e12:.2f}")

@@ -36,9 +36,8 @@ WAVES = ("v(ph1)", "v(ph4)", "v(ph5)", "v(int1)", "v(int5)", "v(out1)", "v(out5)
          "i(vsi1)", "i(vsi5)", "i(vso1)", "i(vso5)")
 # the return and reset cases run at tt and at ff_cold, where the line is fastest at the preset level
 RETURN_CORNERS = ("tt", "ff_cold")
-# The reset cases run at tt alone, for run time. The gap case runs where make gaps found the shortest pulse: at
-# ss_hot and 300 MHz, in the first cycle after two missing pulses, where the line's first edge after an idle
-# stretch comes out of its late taps later than in steady running.
+# The reset cases run at tt alone, for run time. The gap case runs where make gaps found the shortest pulse, at
+# ss_hot and 300 MHz with two missing pulses, in the first cycle after the gap.
 RESET_CORNERS = ("tt",)
 GAP_CORNERS = ("ss_hot",)
 GAP_FREQUENCY = 300e6

@@ -37,7 +37,7 @@ Cw_dn dn vss 3f $ wire estimate, 30 um to the pump
 * start gate
 * line_en is retimed on the reference's falling edge, so the line gate opens and closes half a period clear of any
 * rising edge. enable follows line_en on the first edge out of the replica stage, which therefore is never compared
-* (its own copy reaches ph8 a line delay later), and it clears at once when line_en falls.
+* (its own copy reaches ph8 a line delay later), and it clears at once when line_en falls or the gap guard fires.
 * With the reference stopped its falling edge never comes to retime pfd_en's fall, so preset, which rises one
 * housekeeping cycle after pfd_en falls, clears line_en at once and may cut the pulse in flight. With the reference
 * running, preset rises at least one housekeeping cycle after pfd_en falls, whether the controller stops the loop or

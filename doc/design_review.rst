@@ -193,6 +193,31 @@ The plan was reviewed before any design work by readers who had only the require
      - moderate
      - The run target builds the line's GDS first.
      - make run from a fresh clone of commit 4faa218 with HOME set to an empty folder, alone on the machine: it built the GDS, ran the loop bench at tt (locked, every row of the bench met) and wrote doc/plots/lock_transient.png, in 38 minutes of wall time and 79 CPU minutes (/usr/bin/time: 4,732 s user and 18 s system, 207 % of one core). An earlier try was stopped after about 21 CPU minutes to leave the machine to a CI run. After the loop bench's split and the step run's tap-side core, make run from a fresh clone of commit 6551740 (HOME as usual, with other simulations on the machine) built the GDS, ran the loop bench at tt (locked, every row of the bench met) and wrote the plot in 11.7 minutes of wall time and 25.2 CPU minutes (1,502 s user and 13 s system, 215 % of one core).
+   * - L21
+     - A reference gap shorter than the controller's loss timeout leaves the last ph8 edge without a reference edge, so the detector pumps for a whole period: one missing edge at ff_cold and 250 MHz moved vd by 90 mV and left ADC clock pulses of 43.1 % high and 44.3 % low, and seven left 8.9 and 9.9 % with the lock flag high.
+     - serious
+     - A gap guard in the detector, armed while any output gate is open: ph8_clk samples the window from the reference's edge into the pfd branch to that edge's buffered ph1, and a closed window resets the detector and clears enable, so the first reference edge after the gap re-arms it through the start gate uncompared (doc/pfd.rst).
+     - Buffer bench's gap case in CI (whole core, extracted line, gates open, ss_hot, 300 MHz, two missing pulses, every output's high and low time in min_pulse_pct). make gaps: 1, 2, 3 and 7 missing pulses at 200, 250 and 300 MHz at tt, ss_hot and ff_cold, shortest pulse 46.14 % (ss_hot, 300 MHz, two missing), no runt (doc/pfd.rst, doc/failures.rst).
+   * - L22
+     - min_output_pulse is judged on nominal devices only, while the interpolators' offset under mismatch puts a pair's difference near the pulse margin at equal codes.
+     - serious
+     - None yet.
+     - signoff/pending (L22_pulse_mismatch, interp_offset).
+   * - L23
+     - rst_n asserted in lock changed preset, band, pfd_en, the gates and the codes at once, so preset cleared line_en under the reference pulse in flight while the band switched and the gates were still retiming: with the codes off 16 the shortest output pulse was 44.512 % of T at 0.1 T after a reference rise (buffer bench's reset case run by hand on the controller before the change, tt).
+     - moderate
+     - rst_n clears the gates, pfd_en and the flags at once. The rest of the controller holds and is reset on the second rising hk_clk edge after it, 20 to 40 ns later, once line_en has fallen on its own retiming, and is released on the same edge as before. The start gate's comment in circuits/pfd.spice says when an edge into the line can be cut.
+     - Logic bench: rst_n in lock at four phases of hk_clk and as a 3 ns pulse, the sequenced outputs moved 20.5 to 39.5 ns after rst_n. Buffer bench at tt: three reset cases, rst_n at 0.1, 0.4 and 0.7 T with the controller's outputs and codes replayed, every pulse read until the gates are shut and preset has risen, in min_pulse_pct. A stretched last pulse at 0.4 T is on signoff/pending (reset_last_pulse).
+   * - L24
+     - Neither circuit fault is shown to move a row of the model since the capacitor's fault moved to the capacitor bench.
+     - moderate
+     - None yet.
+     - signoff/pending (L24_model_fault).
+   * - L25
+     - The ten-cycle runs skip a fixed period after the detector's release, which keeps the line's first edge out of the compared span only at 250 MHz. At 200 and 300 MHz that edge is compared with its own ph8 copy a period later, both runs count 8 errors and the bench prints locked = 0 for a loop that locked.
+     - moderate
+     - The comparisons start on the ph0 edge after the line's first edge after the release, found in the waveform, each against the ph8 copy of the edge before. The runs stop on the reference source's edge behind the last edge read, 61 ns at 250 MHz. The settling run's reference stop moves out with the period below 250 MHz, the logic fit runs 18.5 clock cycles, and the buffer bench locks the line at the reference for the return case whatever its frequency.
+     - tests/test_loop_runs.py: a locked loop at 200, 250 and 300 MHz gives no count error and its first and last errors, the old span at 200 and 300 MHz starts on the line's first edge with no ph8 edge in its period, a missing ph8 edge counts one error, a short run raises, and the stop holds the last edge read at every whole MHz from 200 to 300 for every start-gate timing.
 
 Notes
 -----

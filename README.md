@@ -2,7 +2,7 @@
 
 Kedrin is an eight-phase delay-locked loop that clocks a time-interleaved SAR ADC on SKY130 at 1.8 V. A 200 to 300 MHz reference runs down a replica stage and a line of eight current-starved stages, and the loop holds the delay from the replica's tap ph0 to ph8 at one reference period, so the eight taps sit T/8 apart. Each pair of adjacent taps feeds a 32-step phase interpolator, and a gated buffer turns interpolators k and k+4 into the ADC's sampling phase k. The loop filter is one floating gate capacitor between the two differential control lines. Every block is a hand-written ngspice subcircuit on the kit's devices in `circuits/`, and a SystemVerilog controller (`rtl/kedrin_ctrl.sv`) on the chip's 50 MHz housekeeping clock starts the loop, searches its band, flags lock and loss of reference, and walks the interpolator codes.
 
-The loop now calibrates itself. From reset the controller presets the loop, searches the four bands and raises lock, and a sampled z-domain model (`kedrin/model.py`), fed with block parameters that its bench measures at each corner, runs the controller's RTL from every preset start. The loop settles with the controller co-simulated in ngspice around a behavioural line fitted to the line bench, and the whole core runs on transistors in a step run and in two ten-cycle runs started on either side of lock. The delay line is drawn by a short KLayout script, extracted with Magic and checked by netgen LVS, and every bench that holds the line simulates the extraction. The jitter bench estimates the random jitter at ph8 from kick sensitivities along the ph8 path and `.noise` at the cycle's bias points (doc/jitter.rst), and the controller goes through the kit's stock OpenROAD flow (doc/controller.rst), so every binding row of the specification is judged in CI.
+The loop now calibrates itself. From reset the controller presets the loop, searches the four bands and raises lock, and a sampled z-domain model (`kedrin/model.py`), fed with block parameters that its bench measures at each corner, runs the controller's RTL from every preset start. The loop settles with the controller co-simulated in ngspice around a behavioural line fitted to the line bench, and the whole core runs on transistors in a step run and in two ten-cycle runs started on either side of lock. The delay line is drawn by a short KLayout script, extracted with Magic and checked by netgen LVS, and every bench that holds the line simulates the extraction. The jitter bench estimates the random jitter at ph8 from kick sensitivities along the ph8 path and `.noise` at the cycle's bias points (doc/jitter.rst), and the controller goes through the kit's stock OpenROAD flow (doc/controller.rst), so every binding row of the specification is judged in CI. The detector rides through a short gap in the reference: while the outputs are open, a ph8 edge that finds no reference edge resets it and the next reference edge re-arms it uncompared (doc/pfd.rst). A reset shuts the gates and pfd_en at once and moves preset, band and the codes only after the line has closed on its own retiming (doc/controller.rst). The buffer bench reads every output pulse through both, in its gap case and its reset cases.
 
 ## Block diagram
 
@@ -12,8 +12,8 @@ ref_in ─ REFBUF ─┬─ ref_pfd ─ PFD start gate (line_en)
                  │                 band[1:0], vcnt, vcntb
                  ├─ ref_samp ─ dummy load (the sampler is clocked by ph0)
                  └─ ref_div ── DIV16 ─ ref_div16
-ph0, ph8 ─ PFD (matched buffers) ── up/dn ── PUMP ─┬─ vcnt    BIGCAP + two grounded caps
-                                                    └─ vcntb   PUMP also: CMFB, preset, vd_fast, vd_slow
+ph0, ph8 ─ PFD (matched buffers, gap guard) ─ up/dn ─ PUMP ─┬─ vcnt    BIGCAP + two grounded caps
+                                                            └─ vcntb   PUMP also: CMFB, preset, vd_fast, vd_slow
 ph0 ─ SAMPLER (ph1, ph3, ph5, ph7, ph8) ─ samp[4:0]
 ph(k), ph(k+1) ─ INTERPOLATOR k (Gray code latched on ph(k+3)) ─┐
                  OUTBUF k: set by interpolator k, cleared by interpolator k+4, gate k ─ clk_adc[k]
@@ -213,6 +213,7 @@ On a fresh machine with the kit, ngspice and `signoff` installed:
 | `make tuning` | Delay against vd for the four bands at three corners, extracted line and schematic, into `doc/plots/tuning.png`. |
 | `make steps` | The interpolator alone between ideal taps, every code at tt, into `doc/interpolator_steps.csv` (outside CI). |
 | `make crossings` | Each block's shortest bench at the crossings of `benches/crossings.toml` (slow and cold, fast and hot at low supply, passives against transistors), into `doc/crossings.rst` and `doc/crossings.csv`. |
+| `make gaps` | The buffer bench's gap case at tt, ss_hot and ff_cold, with 1, 2, 3 and 7 missing reference pulses at 200, 250 and 300 MHz, into `build/gaps/` (outside CI, recorded in doc/pfd.rst); 54, 41 and 80 CPU minutes at tt, ss_hot and ff_cold on this machine. |
 | `make flow` | The controller through the stock OpenROAD flow (`flow/run.sh`), into `build/flow/kedrin_ctrl`; about 5 CPU minutes. |
 | `make flow-plot` | The flow, then the routed controller's picture, `doc/plots/controller_layout.png`. |
 | `make jitter-plot` | The jitter bench at tt, then the phase noise by source, `doc/plots/phase_noise.png`. |

@@ -233,9 +233,9 @@ cycles before rst_n, with vd at the line's lock point, to three cycles after pre
 operating point with the gates open, so pulses are read from its third cycle on, where each output repeats within
 0.32 % of T. Every pulse of the eight outputs is measured. A runt, or a pulse that starts more than 1.25 periods after
 its gate fell, sets the case's figure to 0, and the bench prints the longest pulse as well. At tt the three cases gave
-47.751, 47.836 and 47.825 %, preset 22.7, 29.5 and 36.3 ns after rst_n with line_en at 0 V, and 1,280 to 1,575 time
-points in 94.2 to 114.7 CPU s each (commit 9d5dc47). Band stays at 1, its reset value, because the line locks
-250 MHz in band 1. At 0.4 T output 4's last pulse lasts 70.706 % (signoff/pending, reset_last_pulse).
+47.871, 47.841 and 47.841 %, preset 22.7, 29.5 and 36.3 ns after rst_n with line_en at 0 V, in 107.3 to 116.0
+CPU s each (commit df1f06e, with the detector's gap guard). Band stays at 1, its reset value, because the line locks
+250 MHz in band 1. At 0.4 T output 4's last pulse lasts 70.302 % (signoff/pending, reset_last_pulse).
 
 .. list-table:: Buffer bench results (line's taps from the extracted line, CI run of commit 099a141)
    :header-rows: 1

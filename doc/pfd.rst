@@ -102,7 +102,7 @@ The guard lets the loop ride through a gap instead. In lock, ph8's edge arrives 
 
 The guard is armed only while at least one output gate is open (a NOR4 pair and a NAND2 in the core). During acquisition ph8 can lead the reference by far more than T/8, and an armed guard would then cut every comparison short and slow the search down. The gates open only in lock, where the error is a few picoseconds against the window's T/8 either side. A reference phase step of more than T/8 while locked is taken as a gap, which costs one comparison.
 
-make gaps runs the buffer bench's gap case at tt, ss_hot and ff_cold: the whole core on transistors with the extracted line, every gate open, the codes at 16, started at the line sweep's lock point and released at 10 ns, with 1, 2, 3 and 7 reference pulses left out after 8 pulses and 10 more after the gap. Every output's high and low time is read from two periods before the gap to the end. The table gives the shortest of them in % of T, and no case had a runt. At ff_cold the shortest pulse came before the gap, while the loop was still settling from the line's lock point. At tt and ss_hot it is the first pulse after the gap, on outputs 5 to 7 high and 1 to 3 low, because the line does not carry its first edge after an idle stretch exactly as it carries a steady train, and the outputs set by that edge's late taps and cleared by the next edge come out short. CI runs the worst case, ss_hot at 300 MHz with 2 missing pulses, in the buffer bench.
+make gaps runs the buffer bench's gap case at tt, ss_hot and ff_cold: the whole core on transistors with the extracted line, every gate open, the codes at 16, started at the line sweep's lock point and released at 10 ns, with 1, 2, 3 and 7 reference pulses left out after 8 pulses and 10 more after the gap. Every output's high and low time is read from two periods before the gap to the end. The table gives the shortest of them in % of T, and no case had a runt. At ff_cold the shortest pulse came before the gap, while the loop was still settling from the line's lock point. At tt and ss_hot it is the first pulse after the gap, on outputs 5 to 7 high and 1 to 3 low, because the line does not carry its first edge after an idle stretch exactly as it carries a steady train, and the outputs set by that edge's late taps and cleared by the next edge come out short. CI runs the worst case, ss_hot at 300 MHz with 2 missing pulses, in the buffer bench. The table's figures are those that make gaps printed on the circuits and benches of commit 56fdf82, where the guard was added.
 
 .. list-table::
    :header-rows: 1

@@ -290,6 +290,38 @@ def cpu_table(clone):
     return lines
 
 
+# the buffer bench's disturbed-reference cases, as the bench prints them
+CASES = re.compile(r"^(?P<case>return case, (?:high|low)-first|reset case at [0-9.]+ T|gap case, \d+ missing at \d+ MHz): "
+                   r"(?P<rest>.*), (?P<points>\d+) time points, (?P<cpu>[0-9.]+) CPU s$", re.M)
+PULSE = re.compile(r"shortest (?:pulse (?P<pulse>[0-9.]+|none)|high (?P<high>[0-9.]+) %, low (?P<low>[0-9.]+) %)")
+
+
+def case_table(report):
+    """Shortest pulse, time points and CPU of every return, reset and gap case that the buffer bench ran."""
+    lines = ["| Corner | Case | Shortest pulse (% of T) | Time points | CPU s |", "|---|---|---|---|---|"]
+    added = 0.0
+    for corner in CORNERS:
+        log = report / "spec" / "buffer" / corner / "command.log"
+        if not log.exists():
+            raise TableError(f"{log} is missing")
+        text = log.read_text()
+        told = [line for line in text.splitlines() if re.match(r"(return|reset|gap) case", line)
+                and not line.startswith(("return case, high-first: largest", "return case, low-first: largest"))]
+        found = list(CASES.finditer(text))
+        if len(found) != len(told):
+            raise TableError(f"{log} has a case line that doesn't parse")
+        for match in found:
+            pulse = PULSE.search(match["rest"])
+            if pulse is None:
+                raise TableError(f"{log}: no shortest pulse in '{match[0]}'")
+            shortest = pulse["pulse"] if pulse["pulse"] else f"{min(float(pulse['high']), float(pulse['low'])):.3f}"
+            lines.append(f"| {corner} | {match['case']} | {shortest} | {int(match['points']):,} | {float(match['cpu']):,.1f} |")
+            if not match["case"].startswith("return"):
+                added += float(match["cpu"])
+    lines.append(f"| all | reset and gap cases | | | {added:,.1f} ({added / 60:.1f} CPU minutes) |")
+    return lines
+
+
 def run_line(clone):
     commit = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if commit.returncode != 0:
@@ -317,7 +349,8 @@ def main(clone):
               "delay_line": spec_table(line, "signoff/delay_line.toml", LINE_CORNERS, True),
               "loop": bench_table(kedrin, "loop", LOOP, "Loop run (extracted line)"),
               "model": bench_table(kedrin, "model", MODEL, "Model bench (extracted line)"),
-              "cpu": cpu_table(clone)}
+              "cpu": cpu_table(clone),
+              "cases": case_table(kedrin)}
     text = README.read_text()
     for name, lines in tables.items():
         text = replace(text, name, lines)

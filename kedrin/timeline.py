@@ -14,5 +14,6 @@ STOP = 650e-9
 # clock to output of the controller's registers
 OUTPUT_DELAY = 300e-12
 # The controller resets band, preset and the codes on the second rising hk_clk edge after rst_n falls, so from
-# power-up they are unknown until then.
-SETTLED = HK_PHASE + HK_PERIOD + OUTPUT_DELAY
+# power-up they are unknown until then. They are read half a cycle later, because the input bridge's threshold
+# crossing adds about 60 ps to OUTPUT_DELAY.
+SETTLED = HK_PHASE + 1.5 * HK_PERIOD

@@ -98,3 +98,42 @@ def test_fault_of_signoffs_own_checks_runs_no_bench(tmp_path):
     report.parent.mkdir(parents=True)
     report.write_text("{}")
     assert tables.fault_cost(tmp_path / "lvs_fault") == (None, None)
+
+
+BUFFER_LOG = """gated run at 250 MHz: 43595 time points, 210.4 CPU s
+return case, high-first: shortest pulse 47.512 %, 0 through a closed gate, 0 runts, line_en 0.000 V before the return, 700.0 ns simulated, 10267 time points, 489.0 CPU s
+return case, high-first: largest drift across a skip 0.120 mV (vcnt, 1 mV allowed)
+reset case at 0.4 T: shortest pulse 47.836 %, longest 70.706 %, 3 after the gates fell, 0 late, 0 runts, preset 31.0 ns after rst_n with line_en at 0.000 V, 120.0 ns simulated, 3000 time points, 100.5 CPU s
+gap case, 2 missing at 300 MHz: shortest high 48.200 %, low 46.138 %, 0 runts, vd moved 1.20 mV, 2777 time points, 186.1 CPU s
+min_pulse_pct = 46.138
+"""
+
+
+def buffer_logs(tmp_path, text):
+    for corner in tables.CORNERS:
+        log = tmp_path / "spec" / "buffer" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+
+
+def test_cases_read_from_the_buffer_logs(tmp_path):
+    buffer_logs(tmp_path, BUFFER_LOG)
+    lines = tables.case_table(tmp_path)
+    assert "| tt | return case, high-first | 47.512 | 10,267 | 489.0 |" in lines
+    assert "| tt | reset case at 0.4 T | 47.836 | 3,000 | 100.5 |" in lines
+    assert "| ss_hot | gap case, 2 missing at 300 MHz | 46.138 | 2,777 | 186.1 |" in lines
+    assert lines[-1] == "| all | reset and gap cases | | | 859.8 (14.3 CPU minutes) |"
+
+
+def test_gap_case_takes_the_shorter_of_high_and_low(tmp_path):
+    swapped = BUFFER_LOG.replace("high 48.200 %, low 46.138 %", "high 46.138 %, low 48.200 %")
+    buffer_logs(tmp_path, swapped)
+    assert "| tt | gap case, 2 missing at 300 MHz | 46.138 | 2,777 | 186.1 |" in tables.case_table(tmp_path)
+
+
+def test_garbled_or_missing_case_lines_fail(tmp_path):
+    buffer_logs(tmp_path / "garbled", BUFFER_LOG.replace(", 186.1 CPU s", ""))
+    with pytest.raises(tables.TableError):
+        tables.case_table(tmp_path / "garbled")
+    with pytest.raises(tables.TableError):
+        tables.case_table(tmp_path / "none")

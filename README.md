@@ -181,6 +181,11 @@ CPU time of each bench in the CI run named at the top of this section (cpu_s, se
 
 Against the run of commit 099a141 (386.4 CPU minutes), every bench's ngspice now keeps its heap on transparent huge pages, which gives the same waveforms in about 10 % less CPU on the whole core's decks. The loop bench's ten-cycle runs stop after the last edge that they read (2,082 against 2,169 time points at tt), the buffer bench's gated runs lost their idle cycles (43,595 against 44,331 points at 250 MHz and tt), the interp bench stops at its last read edge, and the pump bench sweeps its static points instead of solving an operating point for each. Every figure in the tables above is the same as in that run except min_output_pulse at ss_hot, 46.724 against 46.725 %, and each change was checked on its bench's whole printed output at tt, and at ff_cold where it touches that corner (doc/failures.rst, Run time). The machine's speed also varies between runs. The pfd and jitter benches, whose decks changed only by the huge pages, printed 0.73 and 0.66 times their CPU of the run of commit 099a141, and the flow, which runs no ngspice, 0.90 times. An earlier CI run of the same decks printed 325.9 CPU minutes. The whole run, at 300.3 CPU minutes as .ci/run printed, is still about 1.7 times the 180 that a two-core machine allows within CI's time. The loop bench is inside its 30 minutes at tt and ss_hot (1,623.5 and 1,448.3 CPU s) and over them at ff_cold (1,966.0 s). Both stay on `signoff/pending`.
 
+The buffer bench's return, reset and gap cases in the same run, with the shortest output pulse that each case read. The reset and gap cases came with the gap guard and the sequenced reset, and their sum is what they add to the whole run:
+
+<!-- table:cases -->
+<!-- end:cases -->
+
 ## Departures from the plan
 
 The floating capacitor is a reversed pair of nfet_01v8 gate capacitors in isolated p-wells, with no pMOS share (x = 0). The C-V sweep (`make cv`) shows that in this kit both usable pairs sit in depletion over W and bend the same way, so a pMOS share of 15 to 25 % makes the worst corner slightly worse. The x sweep is recorded in doc/cv/x_sweep.csv. The pMOS starving devices of the line and the preset switches of the pump are pfet_01v8_lvt, because a plain pfet_01v8 is below threshold with its gate at half the supply. doc/design_review.rst keeps both as open points for review.

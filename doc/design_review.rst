@@ -167,7 +167,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The whole CI run costs 327 to 378 CPU minutes, three times what a two-core machine finishes inside CI's time.
      - serious
      - The line bench's sweep at a 30 ps cap, the model and pump benches without a reset per run and with a coarser preset run, the return case at T/16 (T/4 tried and not kept), the capacitor fault on the capacitor bench, and the loop bench split as the specification allows: the co-simulated run of the whole transistor core gave way to a settling run with the controller around a behavioural line, divider and sampler fitted at the corner, and two ten-cycle runs of the whole core on transistors started on either side of lock. Then the line and detector sweeps set by alter without a reset and stopped after the edges they read, the detector fault run at tt alone, the loop bench's band pick from rising edges with the model's measurements inside its pool of three, and the return case's quiet stretch after the return skipped with a drift check, the loop's step run on the interpolators' tap side at chgtol = 1e-16 (which also showed the whole core's decay at 3e-16 unconverged), and the model, buffer and interp benches' runs stopped after their last read edge with only their read vectors saved. Then every ngspice heap on transparent huge pages, the loop's ten-cycle runs, the buffer's gated runs and the interp's main run stopped at the last edge read or without idle cycles, and the pump bench's static points as dc sweeps (doc/failures.rst, with the figures that moved and the attempts not kept).
-     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of commit 53cbf4f printed 425.4 CPU minutes against 180 and ended SIGNOFF FAIL, because it shared the machine and lost seven interp samples to memory; that of commit 2faf71e printed 445.7 and failed on spacing_after_trim alone. make run on commit 4faa218 gave the loop bench 4,401.5 CPU s at tt with nothing else on the machine, 1,893.8 s of it in the co-simulated run. The settling run that replaced it took 426 to 441 CPU s a corner, outside CI. The CI run of commit 1f4e021 printed 357.3 CPU minutes in 56 minutes of wall time on 8 cores, with kedrin SIGNOFF PASS and the loop bench at 2,442.2, 2,134.6 and 3,137.7 CPU s a corner. With the step run on the interpolators' tap side at chgtol = 1e-16 and the model, buffer and interp benches' cuts, the CI run of commit 099a141 printed 386.4 CPU minutes in 60 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,996.5, 1,706.8 and 2,567.3 CPU s, on a run in which unchanged decks printed 1.3 to 1.6 times their earlier CPU for the same time points. The CI run of commit 6bda73e, with this round's cuts, printed 300.3 CPU minutes in 55 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,623.5, 1,448.3 and 1,966.0 CPU s a corner, on a run in which the pfd and jitter benches, changed only by the huge pages, printed 0.73 and 0.66 times their CPU of the run of commit 099a141. Not met (signoff/pending, ci_cpu and loop_cpu; doc/failures.rst).
+     - CPU time of each bench printed in every run, and every bench's and fault's total in the README from the CI run. The CI run of commit 53cbf4f printed 425.4 CPU minutes against 180 and ended SIGNOFF FAIL, because it shared the machine and lost seven interp samples to memory; that of commit 2faf71e printed 445.7 and failed on spacing_after_trim alone. make run on commit 4faa218 gave the loop bench 4,401.5 CPU s at tt with nothing else on the machine, 1,893.8 s of it in the co-simulated run. The settling run that replaced it took 426 to 441 CPU s a corner, outside CI. The CI run of commit 1f4e021 printed 357.3 CPU minutes in 56 minutes of wall time on 8 cores, with kedrin SIGNOFF PASS and the loop bench at 2,442.2, 2,134.6 and 3,137.7 CPU s a corner. With the step run on the interpolators' tap side at chgtol = 1e-16 and the model, buffer and interp benches' cuts, the CI run of commit 099a141 printed 386.4 CPU minutes in 60 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,996.5, 1,706.8 and 2,567.3 CPU s, on a run in which unchanged decks printed 1.3 to 1.6 times their earlier CPU for the same time points. The CI run of commit 6bda73e, with this round's cuts, printed 300.3 CPU minutes in 55 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,623.5, 1,448.3 and 1,966.0 CPU s a corner, on a run in which the pfd and jitter benches, changed only by the huge pages, printed 0.73 and 0.66 times their CPU of the run of commit 099a141. The CI run of commit fb4def0, with the detector's gap guard and the buffer bench's reset and gap cases, printed 307.6 CPU minutes in 48 minutes, with kedrin SIGNOFF PASS and the loop bench at 1,790.8, 1,579.1 and 2,114.0 CPU s a corner. Not met (signoff/pending, ci_cpu and loop_cpu; doc/failures.rst).
    * - L16
      - The ph8 duty rows take 37.5 and 62.5 % as the sampler's limits and leave out its clock buffer, setup and hold.
      - moderate
@@ -197,7 +197,7 @@ The plan was reviewed before any design work by readers who had only the require
      - A reference gap shorter than the controller's loss timeout leaves the last ph8 edge without a reference edge, so the detector pumps for a whole period: one missing edge at ff_cold and 250 MHz moved vd by 90 mV and left ADC clock pulses of 43.1 % high and 44.3 % low, and seven left 8.9 and 9.9 % with the lock flag high.
      - serious
      - A gap guard in the detector, armed while any output gate is open: ph8_clk samples the window from the reference's edge into the pfd branch to that edge's buffered ph1, and a closed window resets the detector and clears enable, so the first reference edge after the gap re-arms it through the start gate uncompared (doc/pfd.rst).
-     - Buffer bench's gap case in CI (whole core, extracted line, gates open, ss_hot, 300 MHz, two missing pulses, every output's high and low time in min_pulse_pct). make gaps: 1, 2, 3 and 7 missing pulses at 200, 250 and 300 MHz at tt, ss_hot and ff_cold, shortest pulse 46.14 % (ss_hot, 300 MHz, two missing), no runt (doc/pfd.rst, doc/failures.rst).
+     - Buffer bench's gap case in CI (whole core, extracted line, gates open, ss_hot, 300 MHz, two missing pulses, every output's high and low time in min_pulse_pct): 46.138 % high and 46.325 % low, no runt, in the CI run of commit fb4def0. make gaps: 1, 2, 3 and 7 missing pulses at 200, 250 and 300 MHz at tt, ss_hot and ff_cold, shortest pulse 46.14 % (ss_hot, 300 MHz, two missing), no runt (doc/pfd.rst, doc/failures.rst).
    * - L22
      - min_output_pulse is judged on nominal devices only, while the interpolators' offset under mismatch puts a pair's difference near the pulse margin at equal codes.
      - serious
@@ -207,7 +207,7 @@ The plan was reviewed before any design work by readers who had only the require
      - rst_n asserted in lock changed preset, band, pfd_en, the gates and the codes at once, so preset cleared line_en under the reference pulse in flight while the band switched and the gates were still retiming: with the codes off 16 the shortest output pulse was 44.512 % of T at 0.1 T after a reference rise (buffer bench's reset case run by hand on the controller before the change, tt).
      - moderate
      - rst_n clears the gates, pfd_en and the flags at once. The rest of the controller holds and is reset on the second rising hk_clk edge after it, 20 to 40 ns later, once line_en has fallen on its own retiming, and is released on the same edge as before. The start gate's comment in circuits/pfd.spice says when an edge into the line can be cut.
-     - Logic bench: rst_n in lock at four phases of hk_clk and as a 3 ns pulse, the sequenced outputs moved 20.5 to 39.5 ns after rst_n. Buffer bench at tt: three reset cases, rst_n at 0.1, 0.4 and 0.7 T with the controller's outputs and codes replayed, every pulse read until the gates are shut and preset has risen, in min_pulse_pct. A stretched last pulse at 0.4 T is on signoff/pending (reset_last_pulse).
+     - Logic bench: rst_n in lock at four phases of hk_clk and as a 3 ns pulse, the sequenced outputs moved 20.5 to 39.5 ns after rst_n. Buffer bench at tt: three reset cases, rst_n at 0.1, 0.4 and 0.7 T with the controller's outputs and codes replayed, every pulse read until the gates are shut and preset has risen, in min_pulse_pct: 47.871, 47.841 and 47.841 % in the CI run of commit fb4def0. A stretched last pulse at 0.4 T is on signoff/pending (reset_last_pulse).
    * - L24
      - Neither circuit fault is shown to move a row of the model since the capacitor's fault moved to the capacitor bench.
      - moderate

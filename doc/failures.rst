@@ -210,6 +210,8 @@ Short reference gaps
 
 **A missing reference edge pumped for a whole period.** A gap shorter than the controller's loss timeout (about 12 edges at 250 MHz) left the ph8 edge of the last reference edge with no reference edge to meet, so dn stayed high for a whole period and vd moved by I·T/C. In a run kept from the review of the signed-off loop (whole core on transistors, extracted line, gates open, ff_cold, 250 MHz, band 2, started at the step run's lock point), one missing edge moved vd from -125 to -215 mV and ph8 by 467 ps, and the shortest ADC clock pulse after it was 43.1 % high and 44.3 % low; three missing edges gave 24.0 and 25.3 %, and seven 8.9 and 9.9 % with vd outside W, while the lock flag stayed high. Fix: the detector's gap guard (doc/pfd.rst). While any output gate is open, ph8_clk samples a window from the reference's edge into the pfd branch to that edge's buffered ph1, and a closed window resets the detector and clears enable, so the first reference edge after the gap re-arms it through the start gate uncompared. make gaps (the buffer bench's gap case, whole core, extracted line, gates open, codes at 16, started at the line sweep's lock point, 1, 2, 3 and 7 missing pulses at 200, 250 and 300 MHz) then gave no runt and shortest pulses of 47.98 % at tt, 46.14 % at ss_hot and 48.12 % at ff_cold, all at 300 MHz. At 300 MHz vd moved by at most 7.7, 12.1 and 15.5 mV (ss_hot, tt, ff_cold) from its level half a period before the gap to the run's end, a figure that also holds the loop's own settling from the line's lock point. At ff_cold one to seven missing pulses gave the same shortest pulse, taken before the gap while the loop was still settling from the line's lock point. At tt and ss_hot the shortest pulse is the first after the gap, on outputs 5 to 7 high and 1 to 3 low, and it changes little with the gap's length (tt, 300 MHz: 48.29, 48.37, 48.09 and 47.98 % for 1, 2, 3 and 7 missing, and 47.96 % for 12 missing in a single extra case run by hand from the same folder), because the line does not carry its first edge after an idle stretch exactly as it carries a steady train, and the outputs set by that edge's late taps and cleared by the next edge come out short. The guard's dn pulse lasted 224 ps in a first scratch deck at ff_cold and 250 MHz (the kept run's deck with the new detector), against the whole period before.
 
+**The gap guard in the full run.** The CI run of commit fb4def0 (kedrin SIGNOFF PASS) ran the gap case at ss_hot and 300 MHz with two missing pulses: shortest pulse 46.138 %, no runt, in 266.6 CPU s, and with the three reset cases at tt (595.9 CPU s for the four) the new cases add 9.9 CPU minutes. The guard's flip-flops load the detector's reference and ph8 buffers, and a few figures moved by more than their run-to-run scatter against the CI run of commit 6bda73e, before the guard: the reference buffer's branch skew rose from 0.9, 1.2 and 1.0 ps to 3.365, 4.653 and 3.033 ps at tt, ss_hot and ff_cold, and the detector's power at tt from 87.4 to 116.1 µW (pfd bench; the earlier figures are from the run of doc/pfd.rst's previous table); the step run's phase error at the ports went from 8.734, 11.2 and 7.833 ps to 8.281, 11.6 and 7.94 ps and model_agreement from 10.87, 14.89 and 16.77 % to 12.61, 13.12 and 11.84 % (loop bench). The interp bench's detector load took the guard's two flip-flops, whose mismatch draws come before the interpolators', so its ten samples are a new draw: spacing_after_trim 3.45 to 7.83 ps against 4.60 to 10.26 ps, and spacing_before_trim 51.02 to 147.97 ps against 68.25 to 162.2 ps. Every row stays met.
+
 Run time
 --------
 

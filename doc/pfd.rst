@@ -215,7 +215,7 @@ The pfd bench (cells refbuf, pfd and pump) drives ref_in from a source through r
 
 For each of twelve delays from 0.3T to 1.7T at 250 MHz, and for D = 1.3T at 300 MHz, pfd_en is held low for two reference cycles and then raised through a kit buffer at a fixed pseudo-random phase. The sign of (up width - dn width) in the first three comparisons must say "raise vd" when D > T and "lower vd" when D < T. At D = T the bench measures the up and dn widths and the reference buffer's edges, skew and power, then drops pfd_en and checks that line_en falls while the reference is low, that every ref_line pulse is whole, and that the detector stays quiet afterwards. A second detector with equal edges on both inputs gives the clock-buffer skew.
 
-The figures below are from the schematic, with junction areas and estimated wire loads, from the last full CI run on the repaired detector (see Repair below).
+The figures below are from the schematic, with junction areas and estimated wire loads, as the pfd bench printed them in the CI run of commit fb4def0, on the repaired detector with the gap guard (see Repair below). The guard's flip-flops and gates raise the detector's power at tt from 87.4 µW, in the full run from which this table was taken before the guard, to 116.1 µW.
 
 .. list-table::
    :header-rows: 1
@@ -232,44 +232,44 @@ The figures below are from the schematic, with junction areas and estimated wire
      - 0
    * - reset_pulse_ps_min
      - 150 or more
-     - 261.5
-     - 359.0
-     - 199.0
+     - 263.6
+     - 359.6
+     - 198.2
    * - reset_pulse_ps_max
      - 250 or less
-     - 263.2
-     - 361.3
-     - 199.5
+     - 263.7
+     - 359.7
+     - 198.2
    * - up_dn_skew_ps
      -
-     - 1.8
-     - 2.3
-     - 0.5
+     - 0.1176
+     - 0.08164
+     - 0.02369
    * - buffer_skew_ps
      -
-     - -0.04
-     - -0.01
-     - 0.00
+     - -0.1302
+     - -0.02484
+     - -0.2575
    * - refbuf_edge_ps
      - under 80
-     - 48.7
-     - 57.4
-     - 44.2
+     - 47.66
+     - 56.05
+     - 42.72
    * - refbuf_skew_ps
      - a few ps
-     - 0.9
-     - 1.2
-     - 1.0
+     - 3.365
+     - 4.653
+     - 3.033
    * - refbuf_power_uw
      -
-     - 83.7
-     - 77.7
-     - 90.7
+     - 82.55
+     - 76.65
+     - 89.38
    * - pfd_power_uw
      -
-     - 87.4
-     - 79.7
-     - 96.7
+     - 116.1
+     - 105.9
+     - 128.6
 
 Before the repair the bench was also run once outside signoff at two crossings, ss at 1.71 V and -40 C and ff at 1.71 V and 125 C (doc/crossings.rst has the repaired detector at four crossings). Neither showed a sign error, and the worst branch skew was 1.8 ps. The reset pulse was 290 to 292 ps and 200 to 202 ps there.
 

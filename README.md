@@ -94,7 +94,7 @@ The project's own rows, from the design reviews:
 
 The ten-sample rows give the worst of ten fixed-seed mismatch samples at tt. The interp bench's ten samples ranged from 3.45 to 7.83 ps after trim and 51.02 to 147.97 ps before it in the CI run above (4.60 to 10.26 and 68.25 to 162.2 ps in that of commit 6bda73e, a different draw before the detector's gap guard added two flip-flops to the bench's detector load). Most of the untrimmed error is the interpolators' own offset under mismatch (about 55 ps one sigma at code 16, against about 6 ps for the taps), which the trim takes out. At the nominal corners, in an interp bench run alone on the extracted line before this change (not part of the CI run above, which runs the ten samples only), it gave 2.76, 7.67 and 1.30 ps after trim (4.37, 25.59 and 1.78 before) at tt, ss_hot and ff_cold. pump_mismatch_error takes the detector's 360 ps reset pulse at ss_hot.
 
-model_agreement reads 10.87, 14.89 and 16.77 % at tt, ss_hot and ff_cold, so it is met at every corner. It read 2.15, 17.46 and 13.78 % in the CI run of commit 1f4e021, when the step run held the whole core at chgtol = 3e-16, whose decay at tt had not converged (doc/failures.rst, Run time). The loop bench reads it from a step run of the core at chgtol = 1e-16, because at ngspice's default tolerance, which the settling and ten-cycle runs keep, the charge per comparison in the whole core bends near lock (make core-transfer, doc/pfd.rst). At ss_hot the transistors' first increment after the step is 0.360 mV against the model's 0.297 mV, a loop gain about 21 % above the model's (`signoff/pending`, model_gain_ss_hot), although the core's own detector slope and running line gain, measured with vd held (core-transfer deck at ss_hot, band 0, run outside CI), lie within 8 and 2 % of the model's; the three attempts and what is left to measure are in doc/failures.rst.
+model_agreement reads 12.605, 13.117 and 11.8401 % at tt, ss_hot and ff_cold in the CI run of commit fb4def0, so it is met at every corner. It read 2.15, 17.46 and 13.78 % in the CI run of commit 1f4e021, when the step run held the whole core at chgtol = 3e-16, whose decay at tt had not converged (doc/failures.rst, Run time). The loop bench reads it from a step run of the core at chgtol = 1e-16, because at ngspice's default tolerance, which the settling and ten-cycle runs keep, the charge per comparison in the whole core bends near lock (make core-transfer, doc/pfd.rst). At ss_hot the transistors' first increment after the step is 0.356083 mV against the model's 0.29875 mV in that run, a loop gain about 19 % above the model's (`signoff/pending`, model_gain_ss_hot), although the core's own detector slope and running line gain, measured with vd held (core-transfer deck at ss_hot, band 0, run outside CI), lie within 8 and 2 % of the model's; the three attempts and what is left to measure are in doc/failures.rst.
 
 The loop bench runs three kinds of run at 250 MHz, three simulations at a time with the model's measurements at the corner in the same pool, because the whole transistor core with the controller co-simulated took 1,894 to 3,944 CPU seconds a corner for that run alone. The settling run holds the controller's RTL in ngspice through d_cosim and Icarus, around the core's reference buffer, detector, pumps and capacitor on transistors and a behavioural line, divider and sampler (`benches/loop_settle.spice`). Each of the line's nine stages (`benches/line_model.spice`) charges a ramp over its own rising or falling delay, interpolated in the delay's logarithm between nine points evenly across W. The delays come from the line bench's deck on the extracted line running at the reference period at each point, for the forced band at the same corner, because the line's delay to isolated edges is 3.6 % longer at tt: fitted to those, the settling run locked 36 mV from the transistors' vd. The fitted delay at the step run's lock point (-105.4 mV) is 3,995.6 ps against the period's 4,000 ps (the loop bench's line fit at tt on the extracted line, run outside CI), and at the run's largest step of 19.7 ps a test line of nine such stages with a curved delay came out 0.45 % longer than the delay it was given. The divider and the sampler are XSPICE flip-flops whose delays after their clock are fitted to the transistor divider and sampler in a 75 ns run at the same corner (`benches/logic_fit.spice`), because on transistors they took about two thirds of the settling run's time. The bench forces the band that the line's band table picks at the corner (band_force), releases reset at 0.5 ns, and lets the controller preset the loop, release it and raise lock; the reference stops at 650 ns, after which the lock flag must fall. Lock is judged over the 20 comparisons after the lock flag's last rise before the reference stops (kedrin.lock.judge): the error drifts by less than 1 ps per cycle (slope of a fitted line), vd lies inside W, and the flag stays high. A flag that rises too late for 20 comparisons fails the bench rather than reading as unlocked. Two ten-cycle runs hold the whole core on transistors (dll_core, every gate open, 100 fF on each output) without the controller, with the band, the codes and the preset tied as the controller holds them in lock. They start where the line alone has D = T(1 + 1/64) and T(1 - 1/64) and release the detector at 10 ns. Over the ten comparisons after the first period, each reference edge must meet one ph8 edge and each period one pulse at every ADC clock, and vd must move the way that shrinks the error (up from the late start, down from the early one) while the error shrinks. Power is read over the same ten periods, and the row takes the larger of the two runs. The lock rows' figure stands on all three kinds of run: the settling run locked, both ten-cycle runs counted right and corrected the right way, and the step run settled inside W. The controller's image is built in the run folder and named there by a relative path, because ngspice lowercases the path in the d_cosim model line (tests/test_cosim_path.py runs a short d_cosim deck from a folder whose name has capitals). The step run holds the core without the controller at chgtol = 1e-16, with the band, the codes and the preset tied as the controller holds them in lock and the gates shut. With the gates shut and an ideal supply the interpolators and output buffers reach the loop only through their tap inputs, so the step run keeps each interpolator's tap side (its tap buffers, its latch clock's input and pulse stage, and the devices these drive as gate loads on the rails) and drops the rest of the interpolators and the output buffers, which are 64 % of the core's transistors (dll_core_step, written by the bench from dll_core and the interpolator). At tt the whole core at 1e-16 and this core at 1e-16 and 3e-17 gave a decay of 0.8939, 0.8936 and 0.8943 a cycle, where the whole core at 3e-16, the earlier setting, gave 0.9015 (doc/failures.rst, Run time). It starts with vd at the line's own lock point, releases the detector at 10 ns, settles for 28 cycles, holds 16 (one period of the divider), steps the reference by T/16 and runs 14 cycles more. The static error, the ripple and the detector buffers' skew on the line's own ph0 and ph8 edges (the error after the buffers less the error at the ports, comparison by comparison, row detector_buffer_skew) are read over the held cycles, and the decay is the ratio of vd's increments from one cycle to the next after the step (kedrin.lock.increment_ratio), read halfway between comparisons, where the pumps are idle. The model's vd after the same step is read with the same estimator over the same span.
 

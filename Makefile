@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := refbuf pfd pump bigcap delay_line interpolator outbuf sampler div16
 
-.PHONY: all build gds layout-plot unit signoff test run cv tuning steps crossings gaps core-transfer jitter-plot jitter-check plots pending clean
+.PHONY: all build gds layout-plot unit signoff test run cv tuning steps crossings gaps power-up core-transfer jitter-plot jitter-check plots pending clean
 
 all: build
 
@@ -79,6 +79,10 @@ gaps: gds
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim benches/gap_sweep.toml gap_sweep --corner $$corner --out build/gaps/$$corner || exit 1; \
 	done
+
+# the pump bench, with its power-up run, at ss_cold, outside CI
+power-up:
+	signoff sim benches/power_up.toml pump --corner ss_cold --samples 0 --out build/power_up
 
 # the core's transfer with vd held, at the loop deck's chgtol and at 1e-17, tt, outside CI
 core-transfer:

@@ -19,6 +19,10 @@ SKEW = 20e-12
 SPAN = 0.08
 RAMP = 2 * SPAN / 10e3
 OPEN = 1e12
+# Power-up: a 2 ns supply ramp, because slower ramps leave the comparators wrong for less time after the ramp's end,
+# and a run of more than twice the slowest corner's settling.
+RISE = 2e-9
+POWER_UP = 1.5e-6
 
 # The leak and the mismatch currents scale with the bias unit as the pump current does, so their ratios to the pump
 # current in a tt sample hold at ss_hot, the corner with the least current, to first order. The static error is taken
@@ -307,6 +311,35 @@ wrdata trips.txt vd v(fast) v(slow) v(vddc)
 """
 
 
+def power_up_deck(header, netlist):
+    """The supply ramped from zero with preset held and the pumps idle, as the core sits in reset at power-up."""
+    return f"""* Pump bench, power-up with preset held
+{spice.head(header, netlist)}
+.option method=trap
+
+* supplies ramped together
+Vddu vddu 0 pwl(0 0 {RISE * 1e9:g}n {{vdd}})
+Vdrv vdrv vddu 0
+Vss vss 0 0
+
+* pumps idle, preset held
+Vidle idle_src vddu 0
+{driver("idle")}
+Vpr pr_src 0 0
+{driver("pr")}
+X1 idle idle pr vcnt vcntb fast slow vddu vss pump
+{LOADS.format(tag="u", vcnt="vcnt", vcntb="vcntb")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n {POWER_UP * 1e9:g}n
+let vd = v(vcnt) - v(vcntb)
+wrdata power_up.txt vd v(fast) v(slow) v(vddu)
+.endc
+"""
+
+
 def dc_rows(log, free=True):
     rows = []
     for line in log.splitlines():
@@ -369,6 +402,15 @@ def main():
     tau = waveform.crossings(step_time, kick - base, 0.632 * moved, "rise")[0] - 60e-9
     overshoot = 100 * ((kick[(step_time > 60e-9) & (step_time < 160e-9)] - base).max() / moved - 1)
 
+    # power-up with preset held
+    spice.run(power_up_deck(header, netlist), folder, "pump_power_up")
+    up_time, up_run = waveform.load(Path(folder) / "power_up.txt")
+    powered_vd = waveform.average(up_time, up_run["vd"], POWER_UP - 50e-9, POWER_UP)
+    if not pump.inner([slow_rise, slow_fall], "slow") < powered_vd < fast_trip:
+        raise spice.SimulationError(f"preset held vd at {powered_vd * 1e3:.1f} mV after power-up, outside the comparators' trips")
+    powered = pump.power_up_settling(up_time, up_run["v(fast)"], up_run["v(slow)"], up_run["v(vddu)"], RISE)
+    powered_settle = pump.settling(up_time, up_run["vd"], RISE, POWER_UP, powered_vd, 0.01) - RISE
+
     figures = {
         "i_up_min_ua": i_up.min() * 1e6,
         "i_up_max_ua": i_up.max() * 1e6,
@@ -396,6 +438,9 @@ def main():
         "cmfb_overshoot_pct": overshoot,
         "pump_power_uw": waveform.average(time, fast["p1"], start, stop) * 1e6,
         "up_width_ps": up_width * 1e12,
+        "power_up_settle_ns": powered * 1e9,
+        "power_up_vd_mv": powered_vd * 1e3,
+        "power_up_vd_settle_ns": powered_settle * 1e9,
     }
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -18,7 +18,7 @@ Ports
      - 50 MHz housekeeping clock, unrelated to the reference
    * - rst_n
      - input
-     - reset, asserted at once on the gates, pfd_en and the flags and on the second hk_clk edge on the rest, released through two flip-flops
+     - reset, asserted at once on the gates, pfd_en and the flags and on the second hk_clk edge on the rest, released through two flip-flops. Hold low for at least 1 µs after vdd is within its range
    * - ref_div16
      - input
      - reference divided by 16 (asynchronous)
@@ -63,6 +63,8 @@ Out of reset every gate is closed, preset is on (vd sits at W's fast edge), pfd_
 The search is binary over the bands still possible, lo to hi, starting with 0 to 3. Each trial takes the band nearest the middle (band 1 first), a rejection towards faster sets hi below it and one towards slower sets lo above it, and the search ends when lo passes hi. That takes three trials at most. For example, 200 MHz with the ff_cold parameters rejects band 1 and band 2 on vd_slow and locks in band 3. Note that the search accepts the first band whose window holds the period, which may be near a window edge: 200 MHz with the tt parameters locks in band 1 at vd = −228 mV, 23 mV inside the slow trip, although band 2 would hold it nearer the middle.
 
 When the search runs out of bands, cal_fail rises and the controller waits 64 µs (3,200 cycles) with preset on and pfd_en off, then starts a new search. cal_fail stays high until a band is accepted, so software can still see that a retry was needed.
+
+The window comparators read the preset right within 0.41 µs of power-up, counted from vdd reaching its range (pump bench's power-up run on the schematic, slowest at ss_cold; doc/pump.rst), and a reset released earlier can fail the first search and wait 64 µs for the retry.
 
 .. list-table:: States
    :header-rows: 1

@@ -218,6 +218,11 @@ The plan was reviewed before any design work by readers who had only the require
      - moderate
      - The comparisons start on the ph0 edge after the line's first edge after the release, found in the waveform, each against the ph8 copy of the edge before. The runs stop on the reference source's edge behind the last edge read, 61 ns at 250 MHz. The settling run's reference stop moves out with the period below 250 MHz, the logic fit runs 18.5 clock cycles, and the buffer bench locks the line at the reference for the return case whatever its frequency.
      - tests/test_loop_runs.py: a locked loop at 200, 250 and 300 MHz gives no count error and its first and last errors, the old span at 200 and 300 MHz starts on the line's first edge with no ph8 edge in its period, a missing ph8 edge counts one error, a short run raises, and the stop holds the last edge read at every whole MHz from 200 to 300 for every start-gate timing.
+   * - P1
+     - rst_n released 40 ns after power-up: the comparators still read high, the first search fails, lock waits 64 µs.
+     - moderate
+     - rst_n's hold after power-up stated (doc/controller.rst); circuit unchanged.
+     - Pump bench's power-up run, row pump_power_up; make power-up at ss_cold.
 
 Notes
 -----

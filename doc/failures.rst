@@ -198,6 +198,8 @@ Controller
 
 **A reset in lock cut the pulse in flight.** rst_n cleared every register of the controller at once, so preset rose with pfd_en's fall, cleared line_en through the flip-flop's asynchronous reset (the reference-return repair) and cut the reference pulse in flight, while the band switched, preset pulled vd and the codes went to 16 with the output gates still retiming. With rst_n asserted in lock at 0.1, 0.4 and 0.7 of a period after a reference rise and the codes off 16, the shortest output pulse was 44.512, 45.670 and 47.924 % of T and the longest 51.18, 63.32 and 112.93 %, with line_en at 1.80 V when preset rose (the buffer bench's three reset cases run by hand on the controller before this change, tt, extracted line's lock point, signoff's start-up file). Fix: rst_n clears the gates, pfd_en and the flags at once, and the rest of the controller holds and is reset on the second rising hk_clk edge after it, 20 to 40 ns later, once line_en has fallen on its own retiming. Both halves leave reset on the same edge as before. The same cases then gave 47.751, 47.836 and 47.825 %, preset 22.7, 29.5 and 36.3 ns after rst_n with line_en at 0 V, and no pulse through a shut gate, in 94.2, 102.9 and 114.7 CPU s (buffer bench, tt, commit 9d5dc47; min_pulse_pct 46.510 from the gated runs, as before). The logic bench's reset_locked case saw the sequenced outputs move 20.5 to 39.5 ns after rst_n, and the flow still routes with worst slack 0.1105 ns. At 0.4 T one output still passes a last pulse of 70.706 % (signoff/pending, reset_last_pulse). From power-up band, preset and the codes are now unknown until the second edge, so the loop bench's bridge drives an unknown preset high and its code check starts from that edge (kedrin.timeline.SETTLED). The first loop run at tt after the merge failed that check ("the controller moved d_code1_3 off Gray(16)"), because the codes settle at 22.479 ns, after the bridge's threshold crossing, where SETTLED read them at 22.42 ns. The check now starts half an hk_clk period after that edge, and the loop bench then met every row at tt (lock_flag_fall 131.449 ns, power 5.15117 mW, loop_cpu_s 1,227.3, run alone beside the pfd bench on the merged branch). On the merged branch, with the gap guard, the three reset cases gave 47.871, 47.841 and 47.841 % (longest 51.264, 70.302 and 51.214 %), preset 22.7, 29.5 and 36.3 ns after rst_n, in 107.3, 116.0 and 113.8 CPU s (buffer bench, tt, commit df1f06e).
 
+**A reset released soon after power-up failed the first search.** In a run outside the project's benches (whole core on transistors with the extracted line and the controller co-simulated, tt, 250 MHz, the supply ramped from zero in 20 ns), rst_n released 40 ns after the ramp left vd_fast and vd_slow both high until about 250 ns, although preset held vd at +196 mV, inside W. The first trial rejected band 1, which holds 250 MHz at tt, towards a faster band, band 0 then ran out of W on the slow side as it should, and cal_fail rose at 765 ns, so lock waited for the retry 64 µs later. With rst_n released 0.5 µs after the ramp the same run locked 0.506 µs after the release. Cause: the comparators' bias and the divider's taps settle slowly after power-up (doc/pump.rst, Results), while the controller trusts the comparators from its first trial, about 120 ns after the release. No bench powered the core up with the controller acting: the loop bench starts from an operating point with the supply up, and the logic bench's comparators are ideal. Fix: no change to the circuit or the logic. The pump bench's power-up run gives the time after which the comparators read right (row pump_power_up, and ``make power-up`` at ss_cold), and doc/controller.rst gives the hold that rst_n needs after power-up.
+
 Reference return
 ----------------
 

@@ -82,6 +82,8 @@ benches/pump.py puts every figure that mismatch moves on one pump, so that a mis
 
 A second run pulses up and dn together, 200 ps wide at 250 MHz, with vd held at 0 and at +vwin, and the current in the holding source gives the net charge per cycle. A third run, in which nothing switches, steps 2 uA into both lines for the CMFB's response.
 
+A fourth run ramps the supply from zero in 2 ns with preset held and the pumps idle, as the core sits in reset at power-up, and lasts 1.5 µs. power_up_settle_ns is the time from the end of the ramp until vd_fast and vd_slow last fall, each read against half the supply. With preset holding vd inside W both must read low, and the bench fails if either is still high at the end, or fell too late for the run to show it low for as long again.
+
 mismatch_error_ps is the standing phase error that the leak and the up/down mismatch need at the slowest reference, (|L| T + |I_up - I_dn| t_reset) / I with T = 5 ns and t_reset = 360 ps, the detector's widest reset pulse at ss_hot (detector bench). The mismatch term takes the worse line at each vd point and I is the mean pump current there. The leak and the mismatch currents scale with the bias unit as the pump current does, so their ratios to I from a tt sample hold at ss_hot, the corner with the least current, to first order. Its row allows 100 ps, so that the specification's 150 ps of static error holds with the loop's nominal error of up to 50 ps at ss_hot (loop bench) added.
 
 One run of the bench takes 60 to 90 s of CPU time (cpu_s).
@@ -158,8 +160,14 @@ Schematic, from ``signoff sim signoff/kedrin.toml pump`` at each corner. Window 
      - 479
      - 382
      - 607
+   * - comparators reading the preset after a 2 ns supply ramp (ns)
+     - 313.6
+     - 365.7
+     - 262.7
 
 The net charge at vd = 0 is under 0.0001 fC, because the two lines' errors cancel in vd. Away from vd = 0 the steered sources' drains jump between the dump node at vcm and their line, which puts a charge of about -3.2 fC/V times vd on each locked cycle. At the window edge that is 0.79 to 0.81 fC, worth 22 to 27 ps of static phase error. A dump node for each line would remove it but would have to carry a whole source current.
+
+After power-up both comparators read high until their bias comes up. Their tails and output sinks copy nbc, which a pMOS unit feeds from the reference's gate, pgate, and both nodes carry large long-channel gates (thirteen pMOS units on pgate, and on nbc its diode with eight tails and sinks). At tt pgate reaches its level about 150 ns after the supply and nbc rises between 100 and 250 ns, and until then each output stage pulls its output high. When the outputs fall, 314 ns after the supply, the divider's taps are still about 0.11 V low (26 mV at 600 ns), but their difference, which sets the trips, is within 2 mV of its final 250 mV (the power-up deck at tt with the bias nodes written out). Slower ramps leave the comparators wrong for less time after the ramp's end: 305.0, 232.0 and 0 ns with ramps of 20 ns, 200 ns and 1 µs at tt (the same deck with its ramp changed, run outside the bench). At ss_cold (ss, 1.71 V, -40 C, high passives, ``make power-up``) the comparators read right 402.4 ns after the supply, the slowest of the corners run (359.4 ns there with the typical passives, ``signoff sim benches/crossings.toml pump --corner ss_cold``). That figure sets the hold of rst_n after power-up (doc/controller.rst, Ports), and the row pump_power_up keeps the figure under half of that hold at the three corners.
 
 The CMFB is slower than in the first design (69 to 169 MHz), because the quarter copies and their long diodes cost gain and speed. Its bandwidth stays at least 2.7 times the loop's 10 MHz limit. The power is 479 uW at tt, against 340 uW in the first design. The four-unit pMOS reference, the CMFB's two-unit tails and the comparators' bias add about 75 uW, and the switch drives the rest.
 

@@ -56,6 +56,7 @@ LABELS = {
     "pump_match_mismatch": "up/down mismatch under mismatch (%)",
     "pump_release_margin": "preset margin after release (mV)",
     "pump_mismatch_error": "standing error from leak and mismatch at 200 MHz (ps)",
+    "pump_power_up": "comparators reading the preset after a 2 ns supply ramp (ns)",
     "line_ph8_duty_low": "ph8 duty, lowest over bands and W edges (%)",
     "line_ph8_duty_high": "ph8 duty, highest over bands and W edges (%)",
     "cap_design_value": "floating capacitor's differential capacitance at vd = 0 (pF)",

@@ -121,3 +121,31 @@ def inner(trip_points, side):
     if side == "slow":
         return float(points.max())
     raise ValueError(f"side must be fast or slow, not {side!r}")
+
+
+def power_up_settling(time, fast, slow, supply, ready):
+    """Time after ready (the supply at its level) at which vd_fast and vd_slow last fell from high, 0 if neither was
+    high after it. With preset holding vd inside W both must read low. Each output is read against half the supply.
+    Fails if either is high at the run's end, or fell so late that the run does not show it low for as long again."""
+    time, fast, slow, supply = (np.asarray(values, float) for values in (time, fast, slow, supply))
+    if not time.shape == fast.shape == slow.shape == supply.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("time, vd_fast, vd_slow and the supply must be equal arrays")
+    if not all(np.all(np.isfinite(values)) for values in (time, fast, slow, supply)):
+        raise ValueError("a waveform holds nan or inf")
+    if not time[0] <= ready < time[-1]:
+        raise ValueError(f"the supply's ready time {ready:g} s lies outside the run")
+    after = time >= ready
+    last = ready
+    for output in (fast, slow):
+        high = output > supply / 2
+        if high[-1]:
+            raise ValueError("a comparator still reads high at the run's end")
+        if np.any(high & after):
+            index = np.nonzero(high & after)[0][-1]
+            t0, t1 = time[index], time[index + 1]
+            v0, v1 = output[index] - supply[index] / 2, output[index + 1] - supply[index + 1] / 2
+            last = max(last, t0 + v0 * (t1 - t0) / (v0 - v1))
+    if last - ready > (time[-1] - ready) / 2:
+        raise ValueError(f"the comparators last fell {(last - ready) * 1e9:.1f} ns after the supply, too late in a "
+                         f"{(time[-1] - ready) * 1e9:.1f} ns run to show that they stay low")
+    return float(last - ready)

@@ -174,3 +174,59 @@ def test_settling_never_fails():
         pump.settling(time, np.zeros_like(time), 0, 100e-9, 0.2, 0.01)
     with pytest.raises(ValueError):
         pump.settling(time, np.zeros_like(time), 200e-9, 300e-9, 0, 0.01)
+
+
+def power_up(fast_fall, slow_fall, stop=1.5e-6):
+    """A 2 ns supply ramp to 1.8 V, both comparators low while the supply is low, then high from 40 ns until each falls."""
+    time = np.linspace(0, stop, 15001)
+    supply = np.minimum(time / 2e-9, 1) * 1.8
+    fast = np.where((time > 40e-9) & (time < fast_fall), 1.8, 0.0)
+    slow = np.where((time > 40e-9) & (time < slow_fall), 1.8, 0.0)
+    return time, fast, slow, supply
+
+
+def test_power_up_known():
+    time, fast, slow, supply = power_up(316e-9, 250e-9)
+    # the steps fall between samples 100 ps apart, read at half the supply
+    assert pump.power_up_settling(time, fast, slow, supply, 2e-9) == pytest.approx(314e-9, abs=0.1e-9)
+
+
+def test_power_up_takes_the_later_output_either_order():
+    for fast_fall, slow_fall in ((316e-9, 250e-9), (250e-9, 316e-9)):
+        time, fast, slow, supply = power_up(fast_fall, slow_fall)
+        assert pump.power_up_settling(time, fast, slow, supply, 2e-9) == pytest.approx(314e-9, abs=0.1e-9)
+
+
+def test_power_up_reads_the_last_wrong_pulse():
+    time, fast, slow, supply = power_up(316e-9, 250e-9)
+    slow[(time > 400e-9) & (time < 420e-9)] = 1.8
+    assert pump.power_up_settling(time, fast, slow, supply, 2e-9) == pytest.approx(418e-9, abs=0.1e-9)
+
+
+def test_power_up_low_from_the_ramp_is_zero():
+    time, fast, slow, supply = power_up(0, 0)
+    assert pump.power_up_settling(time, fast, slow, supply, 2e-9) == 0
+    # a level during the ramp, below half of the final supply but above half of the present one, is not read
+    fast[time < 1e-9] = 0.5
+    assert pump.power_up_settling(time, fast, slow, supply, 2e-9) == 0
+
+
+def test_power_up_still_high_or_too_late_fails():
+    time, fast, slow, supply = power_up(2e-6, 250e-9)
+    with pytest.raises(ValueError):
+        pump.power_up_settling(time, fast, slow, supply, 2e-9)
+    time, fast, slow, supply = power_up(316e-9, 800e-9)
+    with pytest.raises(ValueError):
+        pump.power_up_settling(time, fast, slow, supply, 2e-9)
+
+
+def test_power_up_garbled_fails():
+    time, fast, slow, supply = power_up(316e-9, 250e-9)
+    with pytest.raises(ValueError):
+        pump.power_up_settling(time, fast[:-1], slow, supply, 2e-9)
+    garbled = slow.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        pump.power_up_settling(time, fast, garbled, supply, 2e-9)
+    with pytest.raises(ValueError):
+        pump.power_up_settling(time, fast, slow, supply, 2e-6)

@@ -230,6 +230,7 @@ On a fresh machine with the kit, ngspice and `signoff` installed:
 | `make steps` | The interpolator alone between ideal taps, every code at tt, into `doc/interpolator_steps.csv` (outside CI). |
 | `make crossings` | Each block's shortest bench at the crossings of `benches/crossings.toml` (slow and cold, fast and hot at low supply, passives against transistors), into `doc/crossings.rst` and `doc/crossings.csv`. |
 | `make gaps` | The buffer bench's gap case at tt, ss_hot and ff_cold, with 1, 2, 3 and 7 missing reference pulses at 200, 250 and 300 MHz, into `build/gaps/` (outside CI, recorded in doc/pfd.rst); 54, 41 and 80 CPU minutes at tt, ss_hot and ff_cold on this machine. |
+| `make power-up` | The pump bench, with its power-up run, at ss_cold (ss, 1.71 V, -40 C, high passives, `benches/power_up.toml`), the slowest corner for the comparators to read right after power-up (outside CI, recorded in doc/pump.rst); about 2 CPU minutes. |
 | `make flow` | The controller through the stock OpenROAD flow (`flow/run.sh`), into `build/flow/kedrin_ctrl`; about 5 CPU minutes. |
 | `make flow-plot` | The flow, then the routed controller's picture, `doc/plots/controller_layout.png`. |
 | `make jitter-plot` | The jitter bench at tt, then the phase noise by source, `doc/plots/phase_noise.png`. |

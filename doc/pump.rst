@@ -86,7 +86,7 @@ A fourth run ramps the supply from zero in 2 ns with preset held and the pumps i
 
 mismatch_error_ps is the standing phase error that the leak and the up/down mismatch need at the slowest reference, (|L| T + |I_up - I_dn| t_reset) / I with T = 5 ns and t_reset = 360 ps, the detector's widest reset pulse at ss_hot (detector bench). The mismatch term takes the worse line at each vd point and I is the mean pump current there. The leak and the mismatch currents scale with the bias unit as the pump current does, so their ratios to I from a tt sample hold at ss_hot, the corner with the least current, to first order. Its row allows 100 ps, so that the specification's 150 ps of static error holds with the loop's nominal error of up to 50 ps at ss_hot (loop bench) added.
 
-One run of the bench takes 60 to 90 s of CPU time (cpu_s).
+One run of the bench printed 121.6 to 137.0 s of CPU time (cpu_s) at the three corners in the CI run of commit 39ee2f7. The power-up run takes 5.2 s of it when run alone.
 
 Results
 -------
@@ -228,6 +228,11 @@ The pump bench's mismatch rows run ten fixed-seed samples of the kit's mismatch 
      - 36.0
      - 35.3 to 37.6
      -
+     -
+   * - comparators reading the preset after power-up (ns)
+     - 313.6
+     - 307.8 to 320.7
+     - 8
      -
 
 The least preset margin, in sample 1, comes from a preset level 2.1 mV high and a trip 1 mV low, with its 52 nA of leak adding 1.6 mV after release. ngspice draws the samples in the netlist's device order, so any added device gives a seed other draws. Before the switch drives were rebuilt, the same ten seeds gave up to 183 nA of leak, 2.2 % of up/down mismatch and 43.3 mV of release margin at the least. The first design gave 153 to 612 nA of leak, 4.2 to 7.5 % of up/down mismatch and a vd_fast trip between 207 and 279 mV on the same seeds.

@@ -19,8 +19,8 @@ SKEW = 20e-12
 SPAN = 0.08
 RAMP = 2 * SPAN / 10e3
 OPEN = 1e12
-# Power-up: a 2 ns supply ramp, because slower ramps leave the comparators wrong for less time after the ramp's end,
-# and a run of more than twice the slowest corner's settling.
+# Power-up: a 2 ns supply ramp, because slower ramps left the comparators wrong for less time after the ramp's end
+# at tt, and a run of more than twice the slowest corner's settling.
 RISE = 2e-9
 POWER_UP = 1.5e-6
 
